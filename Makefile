@@ -1,0 +1,46 @@
+# udlibtk: make (the starter cells at tt into build/), make characterise (the committed
+# libraries), make test. Only `make characterise` writes liberty/ (design review DR-8):
+# no rule remakes a committed file from the sources' timestamps.
+SHELL := /bin/bash
+TCLSH ?= tclsh
+CELL_LIST ?= cells/starter.list
+FLAVOURS ?= R L SL
+CORNERS ?= tt ss ff
+DEFAULT_CORNER ?= tt
+
+BASES := $(shell sed -e 's/\#.*//' $(CELL_LIST) | tr -s ' \t' '\n' | grep -v '^$$')
+CELLS := $(foreach b,$(BASES),$(foreach f,$(FLAVOURS),$(b)_ASAP7_75t_$(f)))
+
+# One target a cell and corner; make -j spreads them, one ngspice each.
+DEFAULT_TARGETS := $(foreach c,$(CELLS),default/$(DEFAULT_CORNER)/$(c))
+CHAR_TARGETS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),char/$(k)/$(c)))
+
+.PHONY: all characterise test $(DEFAULT_TARGETS) $(CHAR_TARGETS)
+
+all: $(DEFAULT_TARGETS)
+	@echo "make: wrote $(words $(DEFAULT_TARGETS)) libraries under build/liberty/$(DEFAULT_CORNER)/:"
+	@ls -l build/liberty/$(DEFAULT_CORNER)/*.lib
+
+$(DEFAULT_TARGETS): default/%:
+	@$(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
+	  -out build/liberty/$*.lib -rundir build/run/$(subst /,_,$*)
+
+characterise: $(CHAR_TARGETS)
+
+$(CHAR_TARGETS): char/%:
+	@$(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
+	  -out liberty/$*.lib -rundir build/run/$(subst /,_,$*)
+
+test:
+	@$(TCLSH) tests/all.tcl
+
+# DR-8: the named sample characterised from a cold cache of its own, for sign-off's
+# [[rebuilt]] comparison with the committed files.
+REBUILT_CELLS := BUFx8_ASAP7_75t_R XOR2xp5_ASAP7_75t_R
+REBUILT_TARGETS := $(foreach c,$(REBUILT_CELLS),rebuilt/tt/$(c))
+.PHONY: rebuild $(REBUILT_TARGETS)
+rebuild: $(REBUILT_TARGETS)
+
+$(REBUILT_TARGETS): rebuilt/%:
+	@UDLIBTK_CACHE=build/rebuilt/cache $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) \
+	  -corner $(patsubst %/,%,$(dir $*)) -out build/rebuilt/$*.lib -rundir build/run/rebuilt_$(subst /,_,$*)

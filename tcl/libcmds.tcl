@@ -1,0 +1,87 @@
+# libcmds.tcl: the udlibtk commands, one proc each, with keys and flags parsed in the
+# OpenSTA manner: the same procs and keys in tclsh and in the sta shell.
+
+namespace eval ::udlibtk::cmd {}
+
+# Parse args against key names (taking a value) and flag names; an unknown key, a key with
+# no value or a stray word is an error naming it. Returns a dict of key -> value, flag -> 1.
+proc ::udlibtk::cmd::parse_keys {cmd argv keys flags} {
+    set out [dict create]
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {$a in $keys} {
+            if {$i + 1 >= [llength $argv]} { error "udlibtk $cmd: $a needs a value" }
+            dict set out $a [lindex $argv [incr i]]
+        } elseif {$a in $flags} {
+            dict set out $a 1
+        } else {
+            error "udlibtk $cmd: unknown argument '$a' (keys: [join $keys { }]; flags: [join $flags { }])"
+        }
+    }
+    return $out
+}
+
+proc ::udlibtk::cmd::need {cmd opts key} {
+    if {![dict exists $opts $key]} { error "udlibtk $cmd: $key is required" }
+    return [dict get $opts $key]
+}
+
+# characterise -cell FULLNAME -corner CORNER -out FILE [-rundir DIR]
+proc ::udlibtk::cmd::characterise {args} {
+    set o [parse_keys characterise $args {-cell -corner -out -rundir} {}]
+    set cell [need characterise $o -cell]
+    set corner [need characterise $o -corner]
+    set out [need characterise $o -out]
+    ::udlibtk::corners::get $corner
+    set rundir [expr {[dict exists $o -rundir] ? [dict get $o -rundir] : [file join $::udlibtk::root build run ${cell}_$corner]}]
+    set t0 [clock milliseconds]
+    set r [::udlibtk::characterise::cell $cell $corner $rundir]
+    ::udlibtk::write_atomic $out [dict get $r text]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    puts "udlibtk characterise: wrote $out ([file size $out] bytes): $cell $corner,\
+        [dict get $r points] points, [dict get $r simulated] simulated now, [format %.1f $secs] s"
+    return $out
+}
+
+# read FILE: a summary of a Liberty file.
+proc ::udlibtk::cmd::read {args} {
+    if {[llength $args] != 1} { error "udlibtk read: give one Liberty file" }
+    set tree [::udlibtk::liberty::read_lib [lindex $args 0]]
+    set L ::udlibtk::liberty
+    set cells [lmap c [${L}::groups $tree cell] {${L}::names $c}]
+    set tmpl [lmap c [concat [${L}::groups $tree lu_table_template] [${L}::groups $tree power_lut_template]] {${L}::names $c}]
+    set units {}
+    foreach u {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        set v [${L}::attr $tree $u ""]
+        if {$v ne ""} { lappend units "$u=$v" }
+    }
+    set cu [${L}::complex $tree capacitive_load_unit ""]
+    if {$cu ne ""} { lappend units "capacitive_load_unit=($cu)" }
+    puts "library [${L}::names $tree]"
+    puts "cells ([llength $cells]): [join $cells { }]"
+    puts "templates ([llength $tmpl]): [join $tmpl { }]"
+    puts "units: [join $units { }]"
+    return [llength $cells]
+}
+
+# write IN OUT: parse and write back.
+proc ::udlibtk::cmd::write {args} {
+    if {[llength $args] != 2} { error "udlibtk write: give an input and an output file" }
+    lassign $args in out
+    ::udlibtk::liberty::write_lib [::udlibtk::liberty::read_lib $in] $out
+    return $out
+}
+
+proc ::udlibtk::cmd::main {argv} {
+    set sub [lindex $argv 0]
+    set known {characterise read write}
+    if {$sub ni $known} {
+        error "udlibtk: unknown command '$sub' (known: [join $known {, }])"
+    }
+    return [$sub {*}[lrange $argv 1 end]]
+}
+
+# The same commands in the sta shell or tclsh: udlibtk characterise ... .
+proc ::udlibtk {args} {
+    return [::udlibtk::cmd::main $args]
+}

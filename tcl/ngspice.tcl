@@ -1,0 +1,154 @@
+# ngspice.tcl: run one deck in its own run folder with one ngspice thread, and read what it
+# printed. Any ngspice error, a failed or missing .measure, a non-finite value or an
+# unknown warning ends the run with an error naming the deck and its line: no default, ever.
+# There is no wall-clock time-out; ngspice's own iteration counts bound each analysis.
+
+namespace eval ::udlibtk::ngspice {
+    variable version ""
+    # Warnings the kit's model cards always raise in ngspice's OSDI BSIM-CMG: these
+    # parameters are Spectre or HSPICE options that the Verilog-A model does not define.
+    variable known_warning {^(Warning: Model issue on line \d+ :|\s*\.model [np]mos_\w+ bsimcmg_va .*|unrecognized parameter \((version|coremod|capmod|nseg)\) - ignored)$}
+}
+
+# ngspice's version banner, part of every cache key.
+proc ::udlibtk::ngspice::version {} {
+    variable version
+    if {$version eq ""} {
+        if {[auto_execok ngspice] eq ""} { error "udlibtk: ngspice is not on PATH" }
+        catch {exec ngspice -v} out
+        if {![regexp {ngspice-(\d+)} $out -> major]} { error "udlibtk: cannot read ngspice's version from: $out" }
+        set version [string trim [lindex [regexp -inline {\*\* ngspice-[^\n]*} $out] 0]]
+    }
+    return $version
+}
+
+# The OSDI line of the run folder's .spiceinit: BSIM-CMG is loaded from the kit.
+proc ::udlibtk::ngspice::osdi_file {} {
+    ::udlibtk::require_env PDK_ROOT
+    set f [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
+    if {![file readable $f]} { error "udlibtk: the BSIM-CMG OSDI model $f is missing" }
+    return $f
+}
+
+proc ::udlibtk::ngspice::model_file {corner} {
+    ::udlibtk::require_env PDK_ROOT
+    set m [dict get [::udlibtk::corners::get $corner] models]
+    set f [file join $::env(PDK_ROOT) asap7 models ngspice $m]
+    if {![file readable $f]} { error "udlibtk: the model file $f is missing" }
+    return $f
+}
+
+# Run a deck. rundir is the worker's own folder; online, if given, is called with each
+# output line as it arrives (so a caller can store finished points while the run goes on).
+# Returns the list of output lines. Errors name the deck file and, where known, its line.
+proc ::udlibtk::ngspice::run {deck_text rundir {online ""}} {
+    set rundir [file normalize $rundir]
+    file mkdir $rundir
+    set deck [file join $rundir deck.sp]
+    ::udlibtk::write_atomic $deck $deck_text
+    ::udlibtk::write_atomic [file join $rundir .spiceinit] "osdi [osdi_file]\nset num_threads=1\n"
+    set log [file join $rundir deck.log]
+    set lines {}
+    # ngspice reads .spiceinit from its working folder: it starts in the run folder (env -C),
+    # while this process keeps its own, so relative paths of the caller stay right.
+    set fh [open [list | env -C $rundir ngspice -b deck.sp 2>@1] r]
+    fconfigure $fh -buffering line
+    set rc [catch {
+        while {[gets $fh line] >= 0} {
+            lappend lines $line
+            if {$online ne ""} { {*}$online $line }
+        }
+    } err opts]
+    if {$rc} {
+        # The caller stopped reading (an error in its handler): stop ngspice too.
+        catch {exec kill {*}[pid $fh]}
+        catch {close $fh}
+        set lf [open $log w]; puts $lf [join $lines \n]; close $lf
+        return -options $opts $err
+    }
+    set rc [catch {close $fh} err]
+    set lf [open $log w]; puts $lf [join $lines \n]; close $lf
+    if {$rc} {
+        # close reports a non-zero exit; the output still says why, so look there first.
+        check_output $lines $deck $deck_text
+        error "udlibtk: ngspice failed on $deck: $err (log $log)"
+    }
+    check_output $lines $deck $deck_text
+    return $lines
+}
+
+# The deck line that holds a text, for error messages: "deck.sp:LINE".
+proc ::udlibtk::ngspice::deck_line {deck deck_text needle} {
+    set n 0
+    set needle [string tolower [string trim $needle]]
+    foreach l [split $deck_text \n] {
+        incr n
+        if {$needle ne "" && [string first $needle [string tolower $l]] >= 0} { return "$deck:$n" }
+    }
+    return $deck
+}
+
+# Refuse output that shows an error, a failed measure, an unknown warning or a non-finite value.
+proc ::udlibtk::ngspice::check_output {lines deck deck_text} {
+    variable known_warning
+    foreach line $lines {
+        set l [string trim $line]
+        if {[regexp {^\s*(meas\S*\s.*\S)\s+failed!} $line -> what]} {
+            error "udlibtk: measure failed at [deck_line $deck $deck_text $what]: $l"
+        }
+        if {[regexp -nocase {^error|\serror[: ]} $l] || [regexp -nocase {^fatal|aborted|doAnalyses:|singular matrix|timestep too small} $l]} {
+            error "udlibtk: ngspice error in $deck: $l"
+        }
+        if {[regexp -nocase {warning} $l] && ![regexp $known_warning $l]} {
+            error "udlibtk: ngspice warning in $deck: $l"
+        }
+        if {[regexp {^(\S+)\s+=\s+(\S+)} $l -> name value] && ![finite $value]} {
+            error "udlibtk: non-finite value $name = $value at [deck_line $deck $deck_text $name]"
+        }
+    }
+}
+
+proc ::udlibtk::ngspice::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+# The name = value pairs of a block of output lines, as a dict. A value that is not a
+# finite number is an error; so is a name given twice.
+proc ::udlibtk::ngspice::values {lines origin} {
+    set d [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*([A-Za-z_][\w.()]*)\s+=\s+(\S+)} $line -> name value]} {
+            if {![finite $value]} { error "udlibtk: $origin: non-finite value $name = $value" }
+            if {[dict exists $d $name]} { error "udlibtk: $origin: $name printed twice" }
+            dict set d $name $value
+        }
+    }
+    return $d
+}
+
+# --- the per-point cache (DR-9) ----------------------------------------------------------
+# An entry is the output lines of one grid point (or of one DC deck), under the SHA-256 of
+# the deck that would simulate it alone. Entries are written whole, as each point finishes.
+namespace eval ::udlibtk::cache {}
+
+proc ::udlibtk::cache::dir {} {
+    if {[info exists ::env(UDLIBTK_CACHE)] && $::env(UDLIBTK_CACHE) ne ""} {
+        return [file normalize $::env(UDLIBTK_CACHE)]
+    }
+    return [file join $::udlibtk::root build cache]
+}
+
+proc ::udlibtk::cache::path {kind key} {
+    return [file join [dir] $kind [string range $key 0 1] $key.out]
+}
+
+# The cached lines, or "" when the key is absent.
+proc ::udlibtk::cache::get {kind key} {
+    set p [path $kind $key]
+    if {![file exists $p]} { return "" }
+    return [split [string trimright [::udlibtk::read_file $p] \n] \n]
+}
+
+proc ::udlibtk::cache::put {kind key lines} {
+    ::udlibtk::write_atomic [path $kind $key] "[join $lines \n]\n"
+}

@@ -1,0 +1,49 @@
+# udlibtk.tcl: the package's root; sources each part. One part a file, one step a proc.
+package require Tcl 8.6
+
+namespace eval ::udlibtk {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable version 0.1
+}
+
+# An environment variable the flow needs; a clear error when it is unset or empty.
+proc ::udlibtk::require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "udlibtk: \$$name is not set (it must point at the installed kit or flow)"
+    }
+    return $::env($name)
+}
+
+# Write a file whole or not at all: the text goes to a temporary beside it, then is renamed.
+proc ::udlibtk::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set fh [open $tmp w]
+    fconfigure $fh -translation lf -encoding utf-8
+    if {[catch {puts -nonewline $fh $text} err]} {
+        close $fh
+        file delete -force $tmp
+        error $err
+    }
+    close $fh
+    file rename -force $tmp $path
+}
+
+proc ::udlibtk::read_file {path} {
+    set fh [open $path r]
+    fconfigure $fh -encoding utf-8
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# SHA-256 of a text, through coreutils (tcllib's pure-Tcl sha256 takes 0.2 s per 100 KB).
+proc ::udlibtk::sha256 {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+source [file join $::udlibtk::root corners.tcl]
+foreach part {liberty cells netlist logic header deck ngspice characterise libcmds} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+package provide udlibtk $::udlibtk::version

@@ -1,0 +1,92 @@
+# ngspice.test: what a run printed is read strictly. A missing measure, a garbled line, a
+# non-finite value, an error or an unknown warning fails; nothing gets a default.
+source [file join [file dirname [info script]] common.tcl]
+
+set ::point_lines [split [string trimright [::udlibtk::read_file [fixture bufx8_R_tt_point_A_0_0.out]] \n] \n]
+
+# The values of the BUFx8 fixture point, read through a scratch cache holding given lines.
+proc point_from {lines} {
+    set d [scratch point_cache]
+    with_env UDLIBTK_CACHE $d {
+        ::udlibtk::cache::put point k0 $lines
+        set p [dict create pid A_0_0 key k0 run [dict create id A input A state {} outputs {Y positive_unate}]]
+        set v [::udlibtk::characterise::point_values $p [dict create vdd_v 0.7] [dict create slew_derate 1]]
+    }
+    return $v
+}
+
+proc replace_line {lines pattern new} {
+    set i [lsearch -regexp $lines $pattern]
+    if {$i < 0} { error "no line matches $pattern" }
+    return [lreplace $lines $i $i {*}$new]
+}
+
+test ngspice-point-good {the fixture point reads, in ps and fF} -body {
+    set v [point_from $::point_lines]
+    list [format %.3f [dict get $v Y cell_rise]] [format %.3f [dict get $v Y fall_transition]] \
+        [format %.4f [dict get $v cap rise]]
+} -result {23.950 13.536 0.8395}
+
+test ngspice-point-missing-measure {a point without one of its measures fails} -body {
+    point_from [replace_line $::point_lines {^d2_y } {}]
+} -returnCodes error -match glob -result {*measure d2_Y is missing*}
+
+test ngspice-point-garbled {a garbled value line fails} -body {
+    point_from [replace_line $::point_lines {^t1_y } [list "t1_y                =  1.40#917e-11 targ=  3.56e-11"]]
+} -returnCodes error -match glob -result {*non-finite value t1_y*}
+
+test ngspice-point-nan {a non-finite value fails} -body {
+    point_from [replace_line $::point_lines {^d1_y } [list "d1_y                =  nan targ=  nan trig=  3.9e-12"]]
+} -returnCodes error -match glob -result {*non-finite value d1_y = nan*}
+
+test ngspice-point-unsettled {an output that has not reached its rail before the second edge fails} -body {
+    point_from [replace_line $::point_lines {^v1_y } [list "v1_y                =  6.92e-01"]]
+} -returnCodes error -match glob -result {*has not settled*}
+
+test ngspice-point-settled-just {within 1% of the rail counts as settled} -body {
+    dict exists [point_from [replace_line $::point_lines {^v1_y } [list "v1_y                =  6.931e-01"]]] Y
+} -result 1
+
+test ngspice-point-negative-delay {a negative delay is outside the physical range} -body {
+    point_from [replace_line $::point_lines {^d1_y } [list "d1_y                =  -2.0e-12 targ=  1e-12 trig=  3e-12"]]
+} -returnCodes error -match glob -result {*outside the physical range*}
+
+test ngspice-point-charge-sign {input charge of the wrong sign fails} -body {
+    point_from [replace_line $::point_lines {^q1 } [list "q1                  =  5.87620e-16 from=  1e-12 to=  7e-11"]]
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test ngspice-check-failed-measure {a failed measure names the deck and its line} -body {
+    set deck "* t\n.control\nmeas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
+    ::udlibtk::ngspice::check_output [list {Error: measure  d1_y  trig(TRIG) : out of interval} \
+        { meas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
+} -returnCodes error -match glob -result {*deck.sp*}
+
+test ngspice-check-failed-measure-line {the failed measure's line number is given} -body {
+    set deck "* t\n.control\nmeas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
+    ::udlibtk::ngspice::check_output [list { meas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
+} -returnCodes error -match glob -result {*deck.sp:3*}
+
+test ngspice-check-error {any ngspice error line fails} -body {
+    ::udlibtk::ngspice::check_output [list "Error: no such vector v(q)"] deck.sp ""
+} -returnCodes error -match glob -result {*ngspice error in deck.sp*}
+
+test ngspice-check-unknown-warning {a warning other than the kit's model-card ones fails} -body {
+    ::udlibtk::ngspice::check_output [list "Warning: singular matrix, check node y"] deck.sp ""
+} -returnCodes error -match glob -result {*deck.sp*}
+
+test ngspice-check-known-warning {the kit's model-card warnings pass} -body {
+    ::udlibtk::ngspice::check_output [lrange $::point_lines 0 20] deck.sp ""
+} -result {}
+
+test ngspice-values-twice {a name printed twice in one block fails} -body {
+    ::udlibtk::ngspice::values [list "q1 = 1e-15" "q1 = 2e-15"] here
+} -returnCodes error -match glob -result {*printed twice*}
+
+test ngspice-missing-binary {a missing ngspice is an error, not a pass} -body {
+    with_env PATH /nonexistent {
+        set ::udlibtk::ngspice::version ""
+        ::udlibtk::ngspice::version
+    }
+} -returnCodes error -match glob -result {*ngspice is not on PATH*}
+
+cleanupTests
