@@ -540,6 +540,8 @@ proc ::udlibtk::characterise::cell {cell corner rundir} {
     if {![regexp {^(.+)_ASAP7_75t_(R|L|SL)$} $cell -> base flavour]} {
         error "udlibtk: '$cell' is not a full ASAP7 cell name (BASE_ASAP7_75t_R, _L or _SL)"
     }
+    # The netlist first: an unknown cell is named against the netlist file.
+    ::udlibtk::netlist::ports $cell $flavour
     set h [::udlibtk::header::load $flavour $corner]
     set ix [::udlibtk::header::cell_index $cell $flavour $corner]
     set logic [::udlibtk::logic::analyse $cell $flavour $corner [file join $rundir logic]]

@@ -72,9 +72,19 @@ proc ::udlibtk::cmd::write {args} {
     return $out
 }
 
+# pending [FILE]: print the open list and refuse one on which an accuracy check stands.
+proc ::udlibtk::cmd::pending {args} {
+    if {[llength $args] > 1} { error "udlibtk pending: give at most one file" }
+    set path [expr {[llength $args] ? [lindex $args 0] : [file join $::udlibtk::root signoff pending]}]
+    set n [::udlibtk::pending::check $path]
+    puts "$path: $n rows"
+    foreach r [::udlibtk::pending::read_rows $path] { puts "  [lindex $r 0]  [lindex $r 1]" }
+    return $n
+}
+
 proc ::udlibtk::cmd::main {argv} {
     set sub [lindex $argv 0]
-    set known {characterise read write}
+    set known {characterise read write pending}
     if {$sub ni $known} {
         error "udlibtk: unknown command '$sub' (known: [join $known {, }])"
     }

@@ -48,6 +48,13 @@ proc ::udlibtk::ngspice::run {deck_text rundir {online ""}} {
     ::udlibtk::write_atomic $deck $deck_text
     ::udlibtk::write_atomic [file join $rundir .spiceinit] "osdi [osdi_file]\nset num_threads=1\n"
     set log [file join $rundir deck.log]
+    # CI counts the ngspice runs of each step: one line a run, with the points its deck holds.
+    if {[info exists ::env(UDLIBTK_RUNLOG)] && $::env(UDLIBTK_RUNLOG) ne ""} {
+        set npts [regexp -all -line {^echo udl point \S+ begin$} $deck_text]
+        set rl [open $::env(UDLIBTK_RUNLOG) a]
+        puts $rl "$deck points=$npts"
+        close $rl
+    }
     set lines {}
     # ngspice reads .spiceinit from its working folder: it starts in the run folder (env -C),
     # while this process keeps its own, so relative paths of the caller stay right.

@@ -43,7 +43,7 @@ proc ::udlibtk::sha256 {text} {
 }
 
 source [file join $::udlibtk::root corners.tcl]
-foreach part {liberty cells netlist logic header deck ngspice characterise libcmds} {
+foreach part {liberty cells netlist logic header deck ngspice characterise pending libcmds} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide udlibtk $::udlibtk::version

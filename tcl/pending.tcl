@@ -1,0 +1,51 @@
+# pending.tcl: the open list, signoff/pending. One row a line: a key, then its reason.
+# Sign-off's own rows are NAME:CHECK or NAME:CHECK:ITEM; the project's own rows start with
+# brief: (a part of the mission not built yet) or test: (a failing test kept as a listed
+# miss). An accuracy check never stands on the list (architecture section 4): a row on
+# sign-off's arcs or reference check, or on the project's own scaled-table or path
+# checks, fails, as does a row with no reason or a key that cannot be read.
+
+namespace eval ::udlibtk::pending {
+    variable accuracy_keys {
+        {^[^:]+:arcs(:.*)?$}
+        {^[^:]+:reference(:.*)?$}
+        {^check:scaled_tables(:.*)?$}
+        {^check:paths(:.*)?$}
+    }
+}
+
+# Rows of a pending file: a list of {key reason line-number}.
+proc ::udlibtk::pending::read_rows {path} {
+    if {![file exists $path]} { error "udlibtk: the open list $path is missing (it must exist, even empty)" }
+    set rows {}
+    set n 0
+    foreach line [split [::udlibtk::read_file $path] \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] eq "#"} { continue }
+        if {![regexp {^([A-Za-z0-9_*.:/+-]+)\s+(\S.*)$} $t -> key reason]} {
+            error "udlibtk: $path:$n: a row is a key and its reason: '$t'"
+        }
+        if {[string first : $key] < 0} {
+            error "udlibtk: $path:$n: key '$key' has no ':' (NAME:CHECK, brief:PART or test:NAME)"
+        }
+        lappend rows [list $key $reason $n]
+    }
+    return $rows
+}
+
+# Refuse a list on which an accuracy check stands. Returns the number of rows.
+proc ::udlibtk::pending::check {path} {
+    variable accuracy_keys
+    set rows [read_rows $path]
+    foreach r $rows {
+        lassign $r key reason n
+        # A cell or corner left out for a miss stands as NAME:liberty:.../present: allowed.
+        foreach re $accuracy_keys {
+            if {[regexp $re $key]} {
+                error "udlibtk: $path:$n: accuracy check '$key' stands on the open list; it must be met, or the part left out and listed as present"
+            }
+        }
+    }
+    return [llength $rows]
+}

@@ -1,0 +1,73 @@
+# cli.test: bad input gives a clear error naming what is missing, and leaves no file.
+source [file join [file dirname [info script]] common.tcl]
+
+# Run bin/udlibtk with environment changes (NAME=VALUE, or -u NAME); returns {rc output}.
+proc udl {envs args} {
+    set cmd [list env {*}$envs [info nameofexecutable] [file join $::root bin udlibtk] {*}$args]
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    return [list $rc $out]
+}
+
+proc no_file_after {out body} {
+    file delete -force $out
+    set r [uplevel 1 $body]
+    return [list {*}$r [file exists $out]]
+}
+
+test cli-unknown-cell {an unknown cell names the netlist file and writes nothing} -body {
+    set out [file join [scratch cli1] x.lib]
+    no_file_after $out { udl {} characterise -cell NOPE_ASAP7_75t_R -corner tt -out $out }
+} -match regexp -result {^1 {.*cell NOPE_ASAP7_75t_R is not in netlist file .*asap7sc7p5t_28_R.sp.*} 0$}
+
+test cli-unset-pdk-root {an unset PDK_ROOT is named and nothing is written} -body {
+    set out [file join [scratch cli2] x.lib]
+    no_file_after $out { udl {-u PDK_ROOT} characterise -cell BUFx8_ASAP7_75t_R -corner tt -out $out }
+} -match regexp -result {^1 {.*\$PDK_ROOT is not set.*} 0$}
+
+test cli-unset-flow-home {an unset FLOW_HOME is named and nothing is written} -body {
+    set out [file join [scratch cli3] x.lib]
+    no_file_after $out { udl {-u FLOW_HOME} characterise -cell BUFx8_ASAP7_75t_R -corner tt -out $out }
+} -match regexp -result {^1 {.*\$FLOW_HOME is not set.*} 0$}
+
+test cli-missing-netlist {a kit without its netlist names the missing file} -body {
+    set d [scratch cli4]
+    set out [file join $d x.lib]
+    no_file_after $out { udl [list PDK_ROOT=$d] characterise -cell BUFx8_ASAP7_75t_R -corner tt -out $out }
+} -match regexp -result {^1 {.*netlist file .*asap7sc7p5t_28_R.sp is missing.*} 0$}
+
+test cli-missing-shipped-file {a flow without the shipped Liberty names what is missing} -body {
+    set d [scratch cli5]
+    file mkdir [file join $d platforms asap7 lib NLDM]
+    set out [file join $d x.lib]
+    no_file_after $out { udl [list FLOW_HOME=$d] characterise -cell BUFx8_ASAP7_75t_R -corner tt -out $out }
+} -match regexp -result {^1 {.*expected one shipped AO file for R tt.*} 0$}
+
+test cli-nokit-corner {an unknown corner is named} -body {
+    udl {} characterise -cell BUFx8_ASAP7_75t_R -corner nokit -out [file join [scratch cli6] x.lib]
+} -match regexp -result {^1 {.*unknown corner 'nokit'.*}$}
+
+test cli-bad-key {an unknown key is named} -body {
+    udl {} characterise -cell BUFx8_ASAP7_75t_R -corner tt -out x.lib -fast
+} -match regexp -result {^1 {.*unknown argument '-fast'.*}$}
+
+test cli-key-without-value {a key with no value is named} -body {
+    udl {} characterise -cell BUFx8_ASAP7_75t_R -corner
+} -match regexp -result {^1 {.*-corner needs a value.*}$}
+
+test cli-not-full-name {a base name where a full name is needed is refused} -body {
+    udl {} characterise -cell BUFx8 -corner tt -out [file join [scratch cli7] x.lib]
+} -match regexp -result {^1 {.*not a full ASAP7 cell name.*}$}
+
+test cli-read-summary {read prints the library, its cells, templates and units} -body {
+    lindex [udl {} read [file join $::root liberty tt BUFx8_ASAP7_75t_R.lib]] 1
+} -match glob -result {library udlibtk_BUFx8_ASAP7_75t_R_tt*cells (1): BUFx8_ASAP7_75t_R*templates (2): delay_template_7x7_x1 waveform_template_name*time_unit=1ps*}
+
+test cli-write-atomic {a write that cannot finish leaves no file and no temporary} -body {
+    set d [scratch cli8]
+    # The output's folder is a file, so the write fails.
+    set fh [open [file join $d notadir] w]; close $fh
+    set rc [catch {::udlibtk::write_atomic [file join $d notadir y.lib] "text"}]
+    list $rc [llength [glob -nocomplain -directory $d *]]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,45 @@
+# pending.test: the open list's own check. An accuracy check standing on it fails; a cell
+# left out for a miss may stand; a garbled or missing list fails.
+source [file join [file dirname [info script]] common.tcl]
+
+proc list_of {text} {
+    set d [scratch pending]
+    set f [file join $d pending]
+    ::udlibtk::write_atomic $f $text
+    return $f
+}
+
+test pending-committed {the committed open list passes its check} -body {
+    expr {[::udlibtk::pending::check [file join $::root signoff pending]] > 0}
+} -result 1
+
+test pending-arcs-refused {a row on sign-off's arcs check fails} -body {
+    ::udlibtk::pending::check [list_of "udlibtk:arcs:XOR2xp5_ASAP7_75t_R/tt 6% over\n"]
+} -returnCodes error -match glob -result {*accuracy check 'udlibtk:arcs:XOR2xp5_ASAP7_75t_R/tt'*}
+
+test pending-reference-refused {a row on the kit median fails} -body {
+    ::udlibtk::pending::check [list_of "udlibtk:reference 26% median\n"]
+} -returnCodes error -match glob -result {*accuracy check*}
+
+test pending-own-accuracy-refused {a row on the project's own scaled-table or path check fails} -body {
+    list [catch {::udlibtk::pending::check [list_of "check:scaled_tables:SL 6%\n"]}] \
+        [catch {::udlibtk::pending::check [list_of "check:paths 7% on path 3\n"]}]
+} -result {1 1}
+
+test pending-present-allowed {a cell left out for a miss stands by name as present} -body {
+    ::udlibtk::pending::check [list_of "# a comment\n\nudlibtk:liberty:XOR2xp5_ASAP7_75t_SL/ff/present arcs 7.1% over at ff\n"]
+} -result 1
+
+test pending-no-reason {a row with no reason fails} -body {
+    ::udlibtk::pending::check [list_of "brief:scale\n"]
+} -returnCodes error -match glob -result {*a row is a key and its reason*}
+
+test pending-garbled-key {a key without a colon fails} -body {
+    ::udlibtk::pending::check [list_of "scale not built\n"]
+} -returnCodes error -match glob -result {*has no ':'*}
+
+test pending-missing {a missing list fails} -body {
+    ::udlibtk::pending::check [file join [scratch pending_missing] pending]
+} -returnCodes error -match glob -result {*is missing*}
+
+cleanupTests
