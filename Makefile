@@ -7,6 +7,9 @@ CELL_LIST ?= cells/starter.list
 FLAVOURS ?= R L SL
 CORNERS ?= tt ss ff
 DEFAULT_CORNER ?= tt
+# One target a core; each target runs one ngspice at a time.
+NPROC ?= $(shell nproc)
+MAKEFLAGS += -j$(NPROC)
 
 BASES := $(shell sed -e 's/\#.*//' $(CELL_LIST) | tr -s ' \t' '\n' | grep -v '^$$')
 CELLS := $(foreach b,$(BASES),$(foreach f,$(FLAVOURS),$(b)_ASAP7_75t_$(f)))
