@@ -172,21 +172,16 @@ proc ::udlibtk::logic::vector_index {inputs assign} {
 }
 
 # Liberty's when: "!B", or "(A2 * B1 * !B2)" for several side inputs; "" for none.
-proc ::udlibtk::logic::when_string {state} {
-    set lits {}
-    dict for {p b} $state { lappend lits [expr {$b ? $p : "!$p"}] }
-    if {[llength $lits] == 0} { return "" }
-    if {[llength $lits] == 1} { return [lindex $lits 0] }
-    return "([join $lits { * }])"
-}
+proc ::udlibtk::logic::when_string {state} { return [cond_string $state ! *] }
 
 # SDF's condition: "~B", or "(A2 & B1 & ~B2)".
-proc ::udlibtk::logic::sdf_string {state} {
+proc ::udlibtk::logic::sdf_string {state} { return [cond_string $state ~ &] }
+
+proc ::udlibtk::logic::cond_string {state not and} {
     set lits {}
-    dict for {p b} $state { lappend lits [expr {$b ? $p : "~$p"}] }
-    if {[llength $lits] == 0} { return "" }
-    if {[llength $lits] == 1} { return [lindex $lits 0] }
-    return "([join $lits { & }])"
+    dict for {p b} $state { lappend lits [expr {$b ? $p : "$not$p"}] }
+    if {[llength $lits] <= 1} { return [join $lits] }
+    return "([join $lits " $and "])"
 }
 
 # The function of an output as a minimal sum of products (prime implicants, then a cover
