@@ -269,7 +269,7 @@ proc ::udlibtk::characterise::run_points {head points rundir} {
     set ::udlibtk::characterise::pending [dict create]
     foreach p $todo {
         lappend blocks [dict get $p block]
-        dict set ::udlibtk::characterise::pending [dict get $p pid] [dict get $p key]
+        dict set ::udlibtk::characterise::pending [dict get $p pid] [dict create key [dict get $p key] block [dict get $p block]]
     }
     set deck [string map [list "*udl:points" [join $blocks \n]] $head]
     set ::udlibtk::characterise::current ""
@@ -301,11 +301,35 @@ proc ::udlibtk::characterise::on_line {line} {
     if {[regexp {^udl point (\S+) end$} [string trim $line] -> pid]} {
         if {$pid ne $current} { error "udlibtk: point $pid ended inside point $current" }
         ::udlibtk::ngspice::check_output $lines $deck_path $deck_text
-        ::udlibtk::cache::put point [dict get $pending $pid] $lines
+        check_measures $pid [dict get $pending $pid block] $lines $deck_path $deck_text
+        ::udlibtk::cache::put point [dict get $pending $pid key] $lines
         set current ""
         return
     }
     lappend lines $line
+}
+
+# Every .measure of a point's block printed its value: a measure that printed nothing is an
+# error naming the deck and the measure's line, and the point is not stored.
+proc ::udlibtk::characterise::check_measures {pid block lines deck deck_text} {
+    set v [::udlibtk::ngspice::values $lines "point $pid of $deck"]
+    foreach name [measure_names $block] {
+        if {![dict exists $v $name]} {
+            # The line of this point's own measure: the first after its begin marker.
+            set dl [split $deck_text \n]
+            set b [lsearch -exact $dl "echo udl point $pid begin"]
+            set n [lsearch -start [expr {max($b, 0)}] -regexp $dl "(?i)^meas tran $name "]
+            set at [expr {$n >= 0 ? "$deck:[expr {$n + 1}]" : $deck}]
+            error "udlibtk: point $pid: measure $name printed no value at $at"
+        }
+    }
+}
+
+# The names of a block's measures, lower case as ngspice prints them.
+proc ::udlibtk::characterise::measure_names {block} {
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^meas tran (\S+) } $block] { lappend names [string tolower $name] }
+    return $names
 }
 
 # The measured values of a point, checked: every measure present, finite and physical.
@@ -321,7 +345,14 @@ proc ::udlibtk::characterise::point_values {p logic h} {
         set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set e2 [expr {$e1 eq "rise" ? "fall" : "rise"}]
         foreach name [list d1_$o t1_$o d2_$o t2_$o v0_$o v1_$o v2_$o] {
-            if {![dict exists $v [string tolower $name]]} { error "udlibtk: $origin: measure $name is missing" }
+            if {![dict exists $v [string tolower $name]]} {
+                set where ""
+                if {[dict exists $p block]} {
+                    set n [lsearch -regexp [split [dict get $p block] \n] "^meas tran $name "]
+                    if {$n >= 0} { set where " (line [expr {$n + 1}] of the point's block)" }
+                }
+                error "udlibtk: $origin: measure $name is missing$where"
+            }
         }
         set d1 [expr {[dict get $v [string tolower d1_$o]] * 1e12}]
         set t1 [expr {[dict get $v [string tolower t1_$o]] * 1e12}]

@@ -89,4 +89,44 @@ test ngspice-missing-binary {a missing ngspice is an error, not a pass} -body {
     }
 } -returnCodes error -match glob -result {*ngspice is not on PATH*}
 
+# Feed a looped deck's output, line by line, through the run's callback, as a run does.
+proc feed_points {deck_text blocks lines} {
+    set ns ::udlibtk::characterise
+    set ${ns}::pending [dict create]
+    dict for {pid block} $blocks { dict set ${ns}::pending $pid [dict create key k_$pid block $block] }
+    set ${ns}::current ""
+    set ${ns}::deck_text $deck_text
+    set ${ns}::deck_path deck.sp
+    with_env UDLIBTK_CACHE [scratch feed_cache] {
+        foreach l $lines { ${ns}::on_line $l }
+        set stored [file exists [::udlibtk::cache::path point k_P1]]
+    }
+    return $stored
+}
+
+proc two_blocks {} {
+    set blocks {}
+    foreach pid {P0 P1} {
+        dict set blocks $pid [join [list "echo udl point $pid begin" \
+            "meas tran d1_Y trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 rise=1" \
+            "meas tran d2_Y trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 fall=1" \
+            "echo udl point $pid end"] \n]
+    }
+    return $blocks
+}
+
+test ngspice-loop-measure-printed-nothing {a measure of a looped point that printed no value fails, naming that point's line} -body {
+    set blocks [two_blocks]
+    set deck "* t\n.control\n[dict get $blocks P0]\n[dict get $blocks P1]\n.endc\n"
+    feed_points $deck $blocks [list "udl point P0 begin" "d1_y = 1.0e-11" "d2_y = 1.1e-11" "udl point P0 end" \
+        "udl point P1 begin" "d1_y = 1.2e-11" "udl point P1 end"]
+} -returnCodes error -match glob -result {*point P1: measure d2_y printed no value at deck.sp:9*}
+
+test ngspice-loop-measures-stored {a looped point with every measure printed is stored} -body {
+    set blocks [two_blocks]
+    set deck "* t\n.control\n[dict get $blocks P0]\n[dict get $blocks P1]\n.endc\n"
+    feed_points $deck $blocks [list "udl point P0 begin" "d1_y = 1.0e-11" "d2_y = 1.1e-11" "udl point P0 end" \
+        "udl point P1 begin" "d1_y = 1.2e-11" "d2_y = 1.3e-11" "udl point P1 end"]
+} -result 1
+
 cleanupTests
