@@ -70,8 +70,9 @@ sign-off's `rebuilt` check), `bin/udlibtk read FILE`, `bin/udlibtk write IN OUT`
 
 Each names the run that made it; runs were on this session's machine (8 cores).
 
-- **Sign-off**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) on the committed files of
-  commit "Tests, open list, CI script, rebuild target" with `make rebuild` done first:
+- **Sign-off**: `signoff run signoff/udlibtk.toml` (signoff 1.6c), as `.ci/run` runs it on a
+  clean clone of commit "logic: when and sdf_cond share one condition builder" after its cold
+  `make rebuild`:
   `SIGNOFF PASS` — lock 2 of 2, liberty 66 of 66, logic 18 of 18, arcs 531 of 531 items (each
   delay and slew table at a grid point and between points within 5% or 2 ps of sign-off's own
   ngspice), reference 3 of 3, rebuilt 2 of 2. Sign-off notes that it compares capacitance
@@ -97,8 +98,12 @@ Each names the run that made it; runs were on this session's machine (8 cores).
 - **Step**: at half the maximum step a point's delay and slew move by 0.0098% (BUFx8 R, slew
   320 ps, load 5.76 fF) and 0.036% (XOR2xp5 R, A with B low, slew 5 ps, load 0.36 fF), under the
   0.1% bound (`char-step-*` in `make test`). A step of 1/40 moved that XOR2xp5 fall slew 0.28%.
-- **CI**: `.ci/run` prints the ngspice runs and grid points of its rebuild and test steps;
-  sign-off counts its own.
+- **CI**: `.ci/run` on a clean clone of commit "logic: when and sdf_cond share one condition
+  builder", with an empty HOME, CI=true and `taskset -c 0,1` (2 cores): 2 min 31 s wall, last
+  line `107 passed, 0 failed`. Its rebuild step ran 4 ngspice runs (245 grid points; BUFx8 R
+  55 s and XOR2xp5 R 87 s, side by side), its tests 18 runs (16 grid
+  points), and sign-off gave `SIGNOFF PASS` with lock 2 of 2 compared, the same item counts and
+  kit medians as above; the budget is 60 minutes.
 
 ## Layout
 

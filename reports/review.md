@@ -13,7 +13,7 @@ under `tests/`; `make test` runs them all, and `.ci/run` runs `make test` and si
 | DR-5 | default groups on binate inputs contradict the function | `char-default-xor-b-slower` and `char-default-xor-notb-slower` (XOR2xp5's A default is `non_unate` and equals the entry-wise larger of its `!B` and `B` tables, in both orders of which state is slower), `char-default-xor-mixed` and `char-default-xor-mixed-other-order`, `char-default-sense`; sign-off's liberty check (senses fit the function) | built |
 | DR-6 | path correlation compares SPICE in an arbitrary state with STA's slowest | path correlation is not built yet | open: `brief:sta/path-correlation` |
 | DR-7 | a listed miss at one corner breaks the checks that span corners | the mapping with `abc -dont_use` and the envelope are not built yet; the test that deletes one cell's ss file comes with them | open: `brief:sta/mapped-design`, `brief:envelope` |
-| DR-8 | CI silently needs characterisation-sized work | only `make characterise` writes `liberty/` (no rule remakes a committed file from timestamps); `make rebuild` characterises BUFx8 R and XOR2xp5 R at tt from a cold cache of their own and sign-off's `rebuilt` check compares them with the committed files; `.ci/run` prints the count of ngspice runs and grid points of each step | built; the scaled checks' fixed count comes with the scale command |
+| DR-8 | CI silently needs characterisation-sized work | only `make characterise` writes `liberty/` (no rule remakes a committed file from timestamps); `make rebuild` characterises BUFx8 R and XOR2xp5 R at tt from a cold cache of their own and sign-off's `rebuilt` check compares them with the committed files; `.ci/run` prints the count of ngspice runs and grid points of each step; a clean-clone `.ci/run` on 2 cores (`taskset -c 0,1`, commit "logic: when and sdf_cond share one condition builder") took 2 min 31 s wall: rebuild 4 ngspice runs and 245 grid points, tests 18 runs and 16 points, within the 60-minute budget | built; the scaled checks' fixed count comes with the scale command |
 | DR-9 | a whole-deck cache loses work | `cache-cut-resume` (a deck cut after two of four points keeps them and resumes with only the other two), `cache-new-index-point` (a new slew index runs only its own point), `cache-key-is-the-deck`, `cache-alone-equals-looped` | built |
 | DR-10 | the parser cannot meet its speed with a command per token | the reader rewrites the text into Tcl list syntax with `regsub` and lets Tcl's list parser build the tree (`tcl/liberty.tcl`); the side-by-side timing against OpenSTA's `read_liberty` is not measured yet | open: `brief:parser/speed` |
 | DR-11 | bulk in the repository | `determinism-warm-twice` (BUFx8 R and XOR2xp5 R at tt characterised twice into `liberty/` from a warm cache leave `git status` clean); `.gitignore` keeps `build/` (cache, run folders, merged libraries) out | built |
