@@ -10,6 +10,9 @@ DEFAULT_CORNER ?= tt
 # One target a core; each target runs one ngspice at a time.
 NPROC ?= $(shell nproc)
 MAKEFLAGS += -j$(NPROC)
+# A batch engine's prefix for each characterisation target (RUN=srun): the targets are
+# independent and cached by content, so nothing else changes (architecture section 3.4).
+RUN ?=
 
 BASES := $(shell sed -e 's/\#.*//' $(CELL_LIST) | tr -s ' \t' '\n' | grep -v '^$$')
 CELLS := $(foreach b,$(BASES),$(foreach f,$(FLAVOURS),$(b)_ASAP7_75t_$(f)))
@@ -25,13 +28,13 @@ all: $(DEFAULT_TARGETS)
 	@ls -l build/liberty/$(DEFAULT_CORNER)/*.lib
 
 $(DEFAULT_TARGETS): default/%:
-	@$(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
+	@$(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
 	  -out build/liberty/$*.lib -rundir build/run/$(subst /,_,$*)
 
 characterise: $(CHAR_TARGETS)
 
 $(CHAR_TARGETS): char/%:
-	@$(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
+	@$(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
 	  -out liberty/$*.lib -rundir build/run/$(subst /,_,$*)
 
 test:
@@ -45,5 +48,5 @@ REBUILT_TARGETS := $(foreach c,$(REBUILT_CELLS),rebuilt/tt/$(c))
 rebuild: $(REBUILT_TARGETS)
 
 $(REBUILT_TARGETS): rebuilt/%:
-	@UDLIBTK_CACHE=build/rebuilt/cache $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) \
+	@UDLIBTK_CACHE=build/rebuilt/cache $(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) \
 	  -corner $(patsubst %/,%,$(dir $*)) -out build/rebuilt/$*.lib -rundir build/run/rebuilt_$(subst /,_,$*)

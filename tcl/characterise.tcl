@@ -332,7 +332,9 @@ proc ::udlibtk::characterise::measure_names {block} {
     return $names
 }
 
-# The measured values of a point, checked: every measure present, finite and physical.
+# The measured values of a point, checked: every measure present, finite and physical. A
+# point is stored only after check_measures, so a measure missing here means the cache file
+# named in the error was damaged after it was written.
 proc ::udlibtk::characterise::point_values {p logic h} {
     variable SETTLE_FRAC
     set lines [::udlibtk::cache::get point [dict get $p key]]
@@ -345,14 +347,7 @@ proc ::udlibtk::characterise::point_values {p logic h} {
         set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set e2 [expr {$e1 eq "rise" ? "fall" : "rise"}]
         foreach name [list d1_$o t1_$o d2_$o t2_$o v0_$o v1_$o v2_$o] {
-            if {![dict exists $v [string tolower $name]]} {
-                set where ""
-                if {[dict exists $p block]} {
-                    set n [lsearch -regexp [split [dict get $p block] \n] "^meas tran $name "]
-                    if {$n >= 0} { set where " (line [expr {$n + 1}] of the point's block)" }
-                }
-                error "udlibtk: $origin: measure $name is missing$where"
-            }
+            if {![dict exists $v [string tolower $name]]} { error "udlibtk: $origin: measure $name is missing" }
         }
         set d1 [expr {[dict get $v [string tolower d1_$o]] * 1e12}]
         set t1 [expr {[dict get $v [string tolower t1_$o]] * 1e12}]
@@ -381,6 +376,9 @@ proc ::udlibtk::characterise::point_values {p logic h} {
     }
     # Pin capacitance by charge over swing (fF): the charge the input source gives while rising
     # and takes back while falling.
+    foreach name {q1 q2} {
+        if {![dict exists $v $name]} { error "udlibtk: $origin: measure $name is missing" }
+    }
     set q1 [dict get $v q1]
     set q2 [dict get $v q2]
     set crise [expr {-$q1 / $vdd * 1e15}]

@@ -70,4 +70,10 @@ test cli-write-atomic {a write that cannot finish leaves no file and no temporar
     list $rc [llength [glob -nocomplain -directory $d *]]
 } -result {1 1}
 
+test cli-make-run-prefix {RUN prefixes each characterisation target's command, and only that} -body {
+    set out [exec make -C $::root -n RUN=nice char/tt/BUFx8_ASAP7_75t_R rebuilt/tt/XOR2xp5_ASAP7_75t_R 2>@1]
+    list [regexp -line {^nice tclsh bin/udlibtk characterise -cell BUFx8_ASAP7_75t_R -corner tt} $out] \
+        [regexp -line {^UDLIBTK_CACHE=build/rebuilt/cache nice tclsh bin/udlibtk characterise -cell XOR2xp5_ASAP7_75t_R} $out]
+} -result {1 1}
+
 cleanupTests

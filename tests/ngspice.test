@@ -31,6 +31,10 @@ test ngspice-point-missing-measure {a point without one of its measures fails} -
     point_from [replace_line $::point_lines {^d2_y } {}]
 } -returnCodes error -match glob -result {*measure d2_Y is missing*}
 
+test ngspice-point-missing-charge {a point without its input charge measure fails, naming it} -body {
+    point_from [replace_line $::point_lines {^q2 } {}]
+} -returnCodes error -match glob -result {*measure q2 is missing*}
+
 test ngspice-point-garbled {a garbled value line fails} -body {
     point_from [replace_line $::point_lines {^t1_y } [list "t1_y                =  1.40#917e-11 targ=  3.56e-11"]]
 } -returnCodes error -match glob -result {*non-finite value t1_y*}

@@ -20,7 +20,8 @@ cold cache, runs `make test` and sign-off.
 Other commands: `make characterise` (the committed libraries under `liberty/CORNER/`; the only
 rule that writes them), `make rebuild` (BUFx8 R and XOR2xp5 R at tt from a cold cache, for
 sign-off's `rebuilt` check), `bin/udlibtk read FILE`, `bin/udlibtk write IN OUT`,
-`bin/udlibtk pending`. The same commands run in the `sta` shell after
+`bin/udlibtk pending`. `make characterise RUN=srun` (or any batch engine's prefix) runs
+each independent target under that engine. The same commands run in the `sta` shell after
 `source tcl/udlibtk.tcl`, as `udlibtk characterise -cell ... -corner ... -out ...`.
 
 ## What it needs
@@ -97,7 +98,10 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   a point. The probe took 1.9 s a point for BUFx8 at a fixed 0.2 ps step.
 - **Step**: at half the maximum step a point's delay and slew move by 0.0098% (BUFx8 R, slew
   320 ps, load 5.76 fF) and 0.036% (XOR2xp5 R, A with B low, slew 5 ps, load 0.36 fF), under the
-  0.1% bound (`char-step-*` in `make test`). A step of 1/40 moved that XOR2xp5 fall slew 0.28%.
+  0.1% bound (`char-step-*` in `make test`). The same XOR2xp5 point simulated alone
+  (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
+  commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
+  8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
 - **CI**: `.ci/run` on a clean clone of commit "logic: when and sdf_cond share one condition
   builder", with an empty HOME, CI=true and `taskset -c 0,1` (2 cores): 2 min 31 s wall, last
   line `107 passed, 0 failed`. Its rebuild step ran 4 ngspice runs (245 grid points; BUFx8 R

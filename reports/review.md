@@ -6,7 +6,7 @@ under `tests/`; `make test` runs them all, and `.ci/run` runs `make test` and si
 
 | row | fault | covered by | state |
 |---|---|---|---|
-| DR-1 | the planted threshold fault would be absorbed by the scaling fit | the scale command, its check and the fault `sl_uses_r_threshold.patch` are not built yet | open: `brief:corner/tt_0p60`, `brief:check/scaled-tables`, `brief:fault/sl_uses_r_threshold` |
+| DR-1 | the planted threshold fault would be absorbed by the scaling fit | the scale command, its check and the fault `sl_uses_r_threshold.patch` are not built yet | open: `brief:corner/tt_0p60` (with its scaled-table check), `brief:fault/sl_uses_r_threshold` |
 | DR-2 | one shipped header per cell breaks merge and OpenSTA | `header-threshold-refused` and `header-threshold-refused-other-order` (a header with one threshold changed is refused, naming both files); `header-ff-bufx8-xor2-accepted` (BUFx8_R's INVBUF file and XOR2xp5_R's 2025 SIMPLE file at ff agree with the AO header and each other); `header-ff-link-resolved`; `sta-read-tt`, `sta-read-ss`, `sta-read-ff` (all per-cell files of a corner read in OpenSTA together with no warning; each library is named `udlibtk_CELL_CORNER`) | header part built; the merge part is open: `brief:commands/merge` |
 | DR-3 | subset and the writer drop the driver waveform's template | `header-values-from-ao` (the written header keeps exactly the delay template and `waveform_template_name`, the one `normalized_driver_waveform` uses); `sta-read-*` (no Warning 1256) | writer part built; subset is open: `brief:commands/subset` |
 | DR-4 | FAx1 and AOI22xp5 break 50 KB | `liberty-size-over` (a fixture of 50,001 bytes fails), `liberty-size-committed` (every committed file passes), `liberty-compact-layout`, `liberty-num-digits` | built for BUFx8 (7.9 KB) and XOR2xp5 (19.4 KB); FAx1 and AOI22xp5 are open: `brief:cells/FAx1`, `brief:cells/AOI22xp5` |
