@@ -107,7 +107,12 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   line `107 passed, 0 failed`. Its rebuild step ran 4 ngspice runs (245 grid points; BUFx8 R
   55 s and XOR2xp5 R 87 s, side by side), its tests 18 runs (16 grid
   points), and sign-off gave `SIGNOFF PASS` with lock 2 of 2 compared, the same item counts and
-  kit medians as above; the budget is 60 minutes.
+  kit medians as above; the budget is 60 minutes. A later clean clone, of commit "One
+  missing-measure check at read time, charges included; ...", into a temporary folder
+  (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, `taskset -c 0,1`): 1 min 59 s
+  wall, last line `111 passed, 0 failed`, the same rebuild and test run counts, `SIGNOFF PASS`
+  with the same item counts and kit medians; there sign-off reports its `lock` check as not
+  applicable, since the locked file is compared only from a clone beside the shared plan.
 
 ## Layout
 
