@@ -1,5 +1,5 @@
 # udlibtk: make (the starter cells at tt into build/), make characterise (the committed
-# libraries), make test. Only `make characterise` writes liberty/ (design review DR-8):
+# libraries), make test. Only `make characterise` writes liberty/:
 # no rule remakes a committed file from the sources' timestamps.
 SHELL := /bin/bash
 TCLSH ?= tclsh
@@ -40,7 +40,7 @@ $(CHAR_TARGETS): char/%:
 test:
 	@$(TCLSH) tests/all.tcl
 
-# DR-8: the named sample characterised from a cold cache of its own, for sign-off's
+# The named sample characterised from a cold cache of its own, for sign-off's
 # [[rebuilt]] comparison with the committed files.
 REBUILT_CELLS := BUFx8_ASAP7_75t_R XOR2xp5_ASAP7_75t_R
 REBUILT_TARGETS := $(foreach c,$(REBUILT_CELLS),rebuilt/tt/$(c))

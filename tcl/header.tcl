@@ -1,11 +1,12 @@
 # header.tcl: the library header of a flavour and corner, read from the kit's shipped files.
 #
-# One header per flavour and corner comes from the AO library, which exists at every corner
-# (design review DR-2): thresholds, slew derate, units, operating conditions, driver waveform
-# and templates are read, never typed in. The shipped file a cell comes from must agree with
+# One header per flavour and corner comes from the AO library, which exists at every
+# corner: thresholds, slew derate, units, operating conditions, driver waveform and
+# templates are read, never typed in. The shipped file a cell comes from must agree with
 # it in value; from that file only the cell's own index values are taken.
 
 namespace eval ::udlibtk::header {
+    namespace path ::udlibtk::liberty
     variable text_cache   ;# resolved file -> whole text
     variable head_cache   ;# resolved file -> header tree
     array set text_cache {}
@@ -47,11 +48,11 @@ proc ::udlibtk::header::resolve {path} {
 
 # Every shipped standard-cell file of a flavour and corner, links resolved, each once.
 proc ::udlibtk::header::shipped_files {flavour corner} {
-    set kf [::udlibtk::corners::kit_flavour $flavour]
+    set kit_flavour [::udlibtk::corners::kit_flavour $flavour]
     set tag [dict get [::udlibtk::corners::get $corner] kit_tag]
     if {$tag eq ""} { error "udlibtk: corner $corner has no shipped reference" }
     set out {}
-    foreach f [lsort [glob -nocomplain -directory [kit_dir] asap7sc7p5t_*_${kf}_${tag}_nldm_*.lib*]] {
+    foreach f [lsort [glob -nocomplain -directory [kit_dir] asap7sc7p5t_*_${kit_flavour}_${tag}_nldm_*.lib*]] {
         set r [resolve $f]
         if {$r ni $out} { lappend out $r }
     }
@@ -60,9 +61,9 @@ proc ::udlibtk::header::shipped_files {flavour corner} {
 
 # The AO file of a flavour and corner: the one header source.
 proc ::udlibtk::header::ao_file {flavour corner} {
-    set kf [::udlibtk::corners::kit_flavour $flavour]
+    set kit_flavour [::udlibtk::corners::kit_flavour $flavour]
     set tag [dict get [::udlibtk::corners::get $corner] kit_tag]
-    set found [glob -nocomplain -directory [kit_dir] asap7sc7p5t_AO_${kf}_${tag}_nldm_*.lib*]
+    set found [glob -nocomplain -directory [kit_dir] asap7sc7p5t_AO_${kit_flavour}_${tag}_nldm_*.lib*]
     if {[llength $found] != 1} {
         error "udlibtk: expected one shipped AO file for $flavour $corner in [kit_dir], found [llength $found]"
     }
@@ -140,8 +141,8 @@ proc ::udlibtk::header::same_value {a b} {
     set na [::udlibtk::liberty::numbers $a]
     set nb [::udlibtk::liberty::numbers $b]
     regsub -all {[-+0-9.eE]+} $a # ta
-    regsub -all {[-+0-9.eE]+} $b # tb
-    if {$ta ne $tb || [llength $na] != [llength $nb]} { return 0 }
+    regsub -all {[-+0-9.eE]+} $b # table
+    if {$ta ne $table || [llength $na] != [llength $nb]} { return 0 }
     foreach x $na y $nb {
         if {![string is double -strict $x] || ![string is double -strict $y]} {
             if {$x ne $y} { return 0 }
@@ -161,7 +162,7 @@ proc ::udlibtk::header::facts {tree} {
         if {$v eq ""} { set v [::udlibtk::liberty::complex $tree $a ""] }
         dict set f $a $v
     }
-    # Operating conditions are compared by value, not by name (DR-2).
+    # Operating conditions are compared by value, not by name .
     set oc_name [::udlibtk::liberty::attr $tree default_operating_conditions ""]
     set oc [lindex [::udlibtk::liberty::groups $tree operating_conditions $oc_name] 0]
     foreach a {process temperature voltage} {
@@ -210,20 +211,22 @@ proc ::udlibtk::header::delay_template {tree} {
 }
 
 # The header as a dict:
-#   file tree vdd_v temp_c delay_template delay_index_1 delay_index_2
-#   in_rise_pct in_fall_pct out_rise_pct out_fall_pct slew_lo_pct slew_hi_pct slew_derate
-#   waveform_rise waveform_fall: {slews normalized-voltages rows-of-times}
+#   file tree vdd_v temp_c time_unit capacitive_load_unit
+#   delay_template delay_index_1 delay_index_2
+#   in_rise_pct in_fall_pct out_rise_pct out_fall_pct slew_derate
+#   slew_lo_rise_pct slew_hi_rise_pct slew_lo_fall_pct slew_hi_fall_pct
+#   waveform_rise waveform_fall (and waveform_default where the file has an unnamed one):
+#     {slews normalized-voltages rows-of-times}
 #   items: the header items to write, with only the templates that are used.
 proc ::udlibtk::header::load {flavour corner} {
     set file [ao_file $flavour $corner]
     set tree [head_tree $file]
-    set L ::udlibtk::liberty
-    set h [dict create file $file tree $tree]
-    dict set h vdd_v [${L}::attr $tree nom_voltage]
-    dict set h temp_c [${L}::attr $tree nom_temperature]
-    set cv [dict get [::udlibtk::corners::get $corner] vdd_v]
-    if {abs([dict get $h vdd_v] - $cv) > 1e-9} {
-        error "udlibtk: $file gives nom_voltage [dict get $h vdd_v], but corner $corner is $cv V"
+    set header [dict create file $file tree $tree]
+    dict set header vdd_v [attr $tree nom_voltage]
+    dict set header temp_c [attr $tree nom_temperature]
+    set corner_vdd [dict get [::udlibtk::corners::get $corner] vdd_v]
+    if {abs([dict get $header vdd_v] - $corner_vdd) > 1e-9} {
+        error "udlibtk: $file gives nom_voltage [dict get $header vdd_v], but corner $corner is $corner_vdd V"
     }
     foreach {key attr} {
         in_rise_pct input_threshold_pct_rise in_fall_pct input_threshold_pct_fall
@@ -232,46 +235,46 @@ proc ::udlibtk::header::load {flavour corner} {
         slew_lo_fall_pct slew_lower_threshold_pct_fall slew_hi_fall_pct slew_upper_threshold_pct_fall
         slew_derate slew_derate_from_library
     } {
-        dict set h $key [${L}::attr $tree $attr]
+        dict set header $key [attr $tree $attr]
     }
     foreach u {time_unit capacitive_load_unit} {
-        set v [${L}::attr $tree $u ""]
-        if {$v eq ""} { set v [${L}::complex $tree $u] }
-        dict set h $u $v
+        set v [attr $tree $u ""]
+        if {$v eq ""} { set v [complex $tree $u] }
+        dict set header $u $v
     }
-    if {[dict get $h time_unit] ne "1ps" || [string map {" " ""} [dict get $h capacitive_load_unit]] ne "1,ff"} {
-        error "udlibtk: $file: units [dict get $h time_unit] and [dict get $h capacitive_load_unit]; the writer works in 1ps and 1ff"
+    if {[dict get $header time_unit] ne "1ps" || [string map {" " ""} [dict get $header capacitive_load_unit]] ne "1,ff"} {
+        error "udlibtk: $file: units [dict get $header time_unit] and [dict get $header capacitive_load_unit]; the writer works in 1ps and 1ff"
     }
     set tmpl [delay_template $tree]
-    dict set h delay_template [${L}::names $tmpl]
-    dict set h delay_index_1 [${L}::numbers [${L}::complex $tmpl index_1]]
-    dict set h delay_index_2 [${L}::numbers [${L}::complex $tmpl index_2]]
+    dict set header delay_template [names $tmpl]
+    dict set header delay_index_1 [numbers [complex $tmpl index_1]]
+    dict set header delay_index_2 [numbers [complex $tmpl index_2]]
     # Driver waveform: the groups named rise and fall; the unnamed one serves both.
-    set used [list [dict get $h delay_template]]
-    foreach w [${L}::groups $tree normalized_driver_waveform] {
-        set wname [${L}::attr $w driver_waveform_name ""]
-        lappend used [${L}::names $w]
-        set wf [list [${L}::numbers [${L}::complex $w index_1]] \
-                    [${L}::numbers [${L}::complex $w index_2]] \
-                    [${L}::rows [${L}::complex $w values]]]
-        if {[string match *:rise $wname]} { dict set h waveform_rise $wf }
-        if {[string match *:fall $wname]} { dict set h waveform_fall $wf }
-        if {$wname eq ""} { dict set h waveform_default $wf }
+    set used [list [dict get $header delay_template]]
+    foreach w [groups $tree normalized_driver_waveform] {
+        set waveform_name [attr $w driver_waveform_name ""]
+        lappend used [names $w]
+        set waveform [list [numbers [complex $w index_1]] \
+                    [numbers [complex $w index_2]] \
+                    [rows [complex $w values]]]
+        if {[string match *:rise $waveform_name]} { dict set header waveform_rise $waveform }
+        if {[string match *:fall $waveform_name]} { dict set header waveform_fall $waveform }
+        if {$waveform_name eq ""} { dict set header waveform_default $waveform }
     }
     foreach edge {rise fall} {
-        if {![dict exists $h waveform_$edge]} {
-            if {![dict exists $h waveform_default]} {
+        if {![dict exists $header waveform_$edge]} {
+            if {![dict exists $header waveform_default]} {
                 error "udlibtk: $file has no normalized_driver_waveform for the $edge edge"
             }
-            dict set h waveform_$edge [dict get $h waveform_default]
+            dict set header waveform_$edge [dict get $header waveform_default]
         }
     }
-    dict set h items [header_items $tree $used]
-    return $h
+    dict set header items [header_items $tree $used]
+    return $header
 }
 
 # Header items carried into a written library: all but the kit file's own notes, and of the
-# templates only those that are used, library-level groups included (DR-3).
+# templates only those that are used, library-level groups included .
 proc ::udlibtk::header::header_items {tree used} {
     variable dropped_attrs
     set out {}
@@ -286,30 +289,30 @@ proc ::udlibtk::header::header_items {tree used} {
 }
 
 # A cell's index values at a flavour and corner, from its own shipped file, after checking
-# that file's header against the AO header. Returns a dict: output pin -> {index_1 index_2}.
+# that file's header against the AO header. Returns a dict: source (that file) and index
+# (output pin -> {index_1 index_2}).
 proc ::udlibtk::header::cell_index {cell flavour corner} {
     set ao [ao_file $flavour $corner]
     set src [cell_file $cell $flavour $corner]
     if {$src ne $ao} {
         check_agree [head_tree $ao] $ao [head_tree $src] $src
     }
-    set L ::udlibtk::liberty
     set g [cell_group $src $cell]
     set out [dict create]
-    foreach pin [${L}::groups $g pin] {
+    foreach pin [groups $g pin] {
         set seen {}
-        foreach tm [${L}::groups $pin timing] {
-            foreach tb [${L}::items $tm] {
-                if {[lindex $tb 0] ne "G" || [lindex $tb 1] ni {cell_rise cell_fall rise_transition fall_transition}} { continue }
-                set ix [list [${L}::numbers [${L}::complex $tb index_1]] [${L}::numbers [${L}::complex $tb index_2]]]
+        foreach timing [groups $pin timing] {
+            foreach table [items $timing] {
+                if {[lindex $table 0] ne "G" || [lindex $table 1] ni {cell_rise cell_fall rise_transition fall_transition}} { continue }
+                set index [list [numbers [complex $table index_1]] [numbers [complex $table index_2]]]
                 if {$seen eq ""} {
-                    set seen $ix
-                } elseif {$seen ne $ix} {
-                    error "udlibtk: $src: cell $cell pin [${L}::names $pin] has tables on different indices"
+                    set seen $index
+                } elseif {$seen ne $index} {
+                    error "udlibtk: $src: cell $cell pin [names $pin] has tables on different indices"
                 }
             }
         }
-        if {$seen ne ""} { dict set out [${L}::names $pin] $seen }
+        if {$seen ne ""} { dict set out [names $pin] $seen }
     }
     if {[dict size $out] == 0} { error "udlibtk: $src: cell $cell has no delay tables to take indices from" }
     return [dict create source $src index $out]

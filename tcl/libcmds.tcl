@@ -72,6 +72,31 @@ proc ::udlibtk::cmd::write {args} {
     return $out
 }
 
+# trace -lib FILE -cell CELL -pin PIN -table TABLE
+#       [-related_pin PIN -index_1 VALUE -index_2 VALUE [-when WHEN | -default]] [-run] [-rundir DIR]
+# Prints the deck and .measure line behind one entry; -run simulates its points again. An
+# entry that its decks do not reproduce is an error, after the report.
+proc ::udlibtk::cmd::trace {args} {
+    set o [parse_keys trace $args {-lib -cell -pin -related_pin -when -table -index_1 -index_2 -rundir} {-default -run}]
+    set opts [dict create]
+    foreach key {-lib -cell -pin -table} { dict set opts [string range $key 1 end] [need trace $o $key] }
+    foreach key {-related_pin -when -index_1 -index_2 -default} {
+        if {[dict exists $o $key]} { dict set opts [string range $key 1 end] [dict get $o $key] }
+    }
+    if {![file exists [dict get $opts lib]]} { error "udlibtk trace: -lib [dict get $opts lib] does not exist" }
+    dict set opts run [dict exists $o -run]
+    dict set opts rundir [expr {[dict exists $o -rundir] ? [dict get $o -rundir] :
+        [file join $::udlibtk::root build run trace]}]
+    set result [::udlibtk::trace::entry $opts]
+    puts [::udlibtk::trace::report $result]
+    foreach verdict [list [dict get $result verdict] [expr {[dict exists $result rerun] ? [dict get $result rerun verdict] : "agrees"}]] {
+        if {$verdict ni {agrees "not cached"} && ![string match "differs only across*" $verdict]} {
+            error "udlibtk trace: the entry is not what its decks give: $verdict"
+        }
+    }
+    return
+}
+
 # pending [FILE]: print the open list and refuse one on which an accuracy check stands.
 proc ::udlibtk::cmd::pending {args} {
     if {[llength $args] > 1} { error "udlibtk pending: give at most one file" }
@@ -84,7 +109,7 @@ proc ::udlibtk::cmd::pending {args} {
 
 proc ::udlibtk::cmd::main {argv} {
     set sub [lindex $argv 0]
-    set known {characterise read write pending}
+    set known {characterise trace read write pending}
     if {$sub ni $known} {
         error "udlibtk: unknown command '$sub' (known: [join $known {, }])"
     }

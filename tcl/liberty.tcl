@@ -5,9 +5,9 @@
 # attributes {C name args} (the argument text between the parentheses, as written).
 # Numbers are kept as their text: the writer never reformats a number it did not compute.
 #
-# The reader builds no token loop in Tcl (design review DR-10): comments and line
-# continuations are cut, each statement is rewritten by regsub into Tcl list syntax, and
-# Tcl's own list parser builds the tree in one call.
+# The reader builds no token loop in Tcl: comments and line continuations are cut, each
+# statement is rewritten by regsub into Tcl list syntax, and Tcl's own list parser builds
+# the tree in one call.
 
 namespace eval ::udlibtk::liberty {}
 
@@ -152,9 +152,9 @@ proc ::udlibtk::liberty::rows {args_text} {
 
 proc ::udlibtk::liberty::group  {type names items} { return [list G $type $names $items] }
 proc ::udlibtk::liberty::simple {name value}       { return [list S $name $value] }
-proc ::udlibtk::liberty::cplx   {name args_text}   { return [list C $name $args_text] }
+proc ::udlibtk::liberty::complex_attribute {name args_text} { return [list C $name $args_text] }
 
-# A number written to 4 significant digits, with no trailing zeros (DR-4: at most 0.05%).
+# A number written to 4 significant digits, with no trailing zeros (at most 0.05%).
 proc ::udlibtk::liberty::num {x} {
     if {![string is double -strict $x] || $x != $x || abs($x) > 1e300} {
         error "udlibtk: non-finite or non-numeric value '$x' reached the writer"
@@ -177,7 +177,7 @@ proc ::udlibtk::liberty::quoted_list {values} {
 
 # --- writing --------------------------------------------------------------------------
 
-# Liberty text of a tree. Compact layout (DR-4): values rows unindented, one a line.
+# Liberty text of a tree. Compact layout: values rows unindented, one a line.
 proc ::udlibtk::liberty::write_text {tree {header_comment ""}} {
     set out {}
     if {$header_comment ne ""} {
@@ -223,7 +223,7 @@ proc ::udlibtk::liberty::write_lib {tree path {header_comment ""}} {
     ::udlibtk::write_atomic $path [write_text $tree $header_comment]
 }
 
-# --- size (DR-4) ------------------------------------------------------------------------
+# --- size ------------------------------------------------------------------------------
 # A committed per-cell, per-corner file is under 50 KB, taken as 50,000 bytes.
 namespace eval ::udlibtk::liberty { variable MAX_BYTES 50000 }
 

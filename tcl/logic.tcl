@@ -37,7 +37,7 @@ proc ::udlibtk::logic::deck {cell flavour corner inputs outputs} {
     foreach i $inputs { lappend srcs "Vin_$i $i 0 DC 0" }
     set forces {}
     foreach o $outputs {
-        lappend forces "Rforce_$o $o force_$o 1e12" "Vforce_$o force_$o 0 DC [::udlibtk::deck::sn [expr {$vdd / 2.0}]]"
+        lappend forces "Rforce_$o $o force_$o 1e12" "Vforce_$o force_$o 0 DC [::udlibtk::deck::spice_number [expr {$vdd / 2.0}]]"
     }
     set vec {}
     for {set v 0} {$v < (1 << $n)} {incr v} {
@@ -53,7 +53,7 @@ proc ::udlibtk::logic::deck {cell flavour corner inputs outputs} {
     }
     return [::udlibtk::deck::fill logic.sp [dict create \
         CELL $cell CORNER $corner VDD $vdd TEMP [dict get $c temp_c] \
-        MODELS [::udlibtk::ngspice::model_file $corner] \
+        MODELS [file tail [::udlibtk::ngspice::model_file $corner]] \
         SUBCKT [string trimright [::udlibtk::netlist::subckt_text $cell $flavour] \n] \
         PORTS [join [::udlibtk::netlist::ports $cell $flavour] " "] \
         INPUTS [join $srcs \n] FORCES [join $forces \n] VECTORS [join $vec \n]]]
@@ -116,11 +116,23 @@ proc ::udlibtk::logic::level {v vdd origin} {
     error "udlibtk: $origin: $v V is within 10% of neither rail"
 }
 
+# The cache key of a DC deck: its text with ngspice's version.
+proc ::udlibtk::logic::cache_key {text} {
+    return [::udlibtk::sha256 "[::udlibtk::ngspice::version]\n$text"]
+}
+
+# Whether the DC deck of a full cell name at a corner is cached.
+proc ::udlibtk::logic::cached {cell corner} {
+    if {![regexp {_ASAP7_75t_(R|L|SL)$} $cell -> flavour]} { return 0 }
+    lassign [pins $cell $flavour] inputs outputs
+    return [::udlibtk::cache::has logic [cache_key [deck $cell $flavour $corner $inputs $outputs]]]
+}
+
 # Run the DC deck (or take it from the cache) and return the logic dict.
 proc ::udlibtk::logic::analyse {cell flavour corner rundir} {
     lassign [pins $cell $flavour] inputs outputs
     set text [deck $cell $flavour $corner $inputs $outputs]
-    set key [::udlibtk::sha256 "[::udlibtk::ngspice::version]\n$text"]
+    set key [cache_key $text]
     set cached [::udlibtk::cache::get logic $key]
     if {$cached ne ""} {
         set lines $cached
@@ -260,4 +272,34 @@ proc ::udlibtk::logic::covers {implicant v n} {
         if {$c ne "-" && $c ne [string index $b $k]} { return 0 }
     }
     return 1
+}
+
+# --- the transient runs -----------------------------------------------------------------
+
+# One run per switching input and side state; it serves every output that follows that input
+# in that state. Returns a list of dicts {id input state outputs: output -> sense}.
+proc ::udlibtk::logic::runs {logic} {
+    set out {}
+    set position [dict create]
+    foreach a [dict get $logic arcs] {
+        set key [list [dict get $a input] [dict get $a state]]
+        if {![dict exists $position $key]} {
+            dict set position $key [llength $out]
+            set id "[dict get $a input][state_tag [dict get $a state]]"
+            lappend out [dict create id $id input [dict get $a input] state [dict get $a state] outputs {}]
+        }
+        set k [dict get $position $key]
+        set run [lindex $out $k]
+        dict set run outputs [dict get $a output] [dict get $a sense]
+        lset out $k $run
+    }
+    return $out
+}
+
+# A state as a tag for names: {B 0 C 1} -> _B0C1.
+proc ::udlibtk::logic::state_tag {state} {
+    if {[dict size $state] == 0} { return "" }
+    set tag "_"
+    dict for {pin bit} $state { append tag $pin$bit }
+    return $tag
 }

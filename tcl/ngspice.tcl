@@ -38,15 +38,29 @@ proc ::udlibtk::ngspice::model_file {corner} {
     return $f
 }
 
-# Run a deck. rundir is the worker's own folder; online, if given, is called with each
-# output line as it arrives (so a caller can store finished points while the run goes on).
+# Decks include their model file by name, so that a deck's text, and the cache key made
+# from it, does not change with where the kit is installed: each corner's model file is
+# linked into the run folder under that name.
+proc ::udlibtk::ngspice::link_models {rundir} {
+    foreach corner [::udlibtk::corners::names] {
+        set f [model_file $corner]
+        set link [file join $rundir [file tail $f]]
+        file delete -force $link
+        file link -symbolic $link $f
+    }
+}
+
+# Run a deck. rundir is the worker's own folder. online, if given, is a command prefix
+# called as {*}$online STATE LINE with each output line as it arrives, returning the next
+# state (so a caller can store finished points while the run goes on); state is its first.
 # Returns the list of output lines. Errors name the deck file and, where known, its line.
-proc ::udlibtk::ngspice::run {deck_text rundir {online ""}} {
+proc ::udlibtk::ngspice::run {deck_text rundir {online ""} {state ""}} {
     set rundir [file normalize $rundir]
     file mkdir $rundir
     set deck [file join $rundir deck.sp]
     ::udlibtk::write_atomic $deck $deck_text
     ::udlibtk::write_atomic [file join $rundir .spiceinit] "osdi [osdi_file]\nset num_threads=1\n"
+    link_models $rundir
     set log [file join $rundir deck.log]
     # CI counts the ngspice runs of each step: one line a run, with the points its deck holds.
     if {[info exists ::env(UDLIBTK_RUNLOG)] && $::env(UDLIBTK_RUNLOG) ne ""} {
@@ -63,7 +77,7 @@ proc ::udlibtk::ngspice::run {deck_text rundir {online ""}} {
     set rc [catch {
         while {[gets $fh line] >= 0} {
             lappend lines $line
-            if {$online ne ""} { {*}$online $line }
+            if {$online ne ""} { set state [{*}$online $state $line] }
         }
     } err opts]
     if {$rc} {
@@ -131,31 +145,4 @@ proc ::udlibtk::ngspice::values {lines origin} {
         }
     }
     return $d
-}
-
-# --- the per-point cache (DR-9) ----------------------------------------------------------
-# An entry is the output lines of one grid point (or of one DC deck), under the SHA-256 of
-# the deck that would simulate it alone. Entries are written whole, as each point finishes.
-namespace eval ::udlibtk::cache {}
-
-proc ::udlibtk::cache::dir {} {
-    if {[info exists ::env(UDLIBTK_CACHE)] && $::env(UDLIBTK_CACHE) ne ""} {
-        return [file normalize $::env(UDLIBTK_CACHE)]
-    }
-    return [file join $::udlibtk::root build cache]
-}
-
-proc ::udlibtk::cache::path {kind key} {
-    return [file join [dir] $kind [string range $key 0 1] $key.out]
-}
-
-# The cached lines, or "" when the key is absent.
-proc ::udlibtk::cache::get {kind key} {
-    set p [path $kind $key]
-    if {![file exists $p]} { return "" }
-    return [split [string trimright [::udlibtk::read_file $p] \n] \n]
-}
-
-proc ::udlibtk::cache::put {kind key lines} {
-    ::udlibtk::write_atomic [path $kind $key] "[join $lines \n]\n"
 }

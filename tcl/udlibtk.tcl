@@ -42,8 +42,14 @@ proc ::udlibtk::sha256 {text} {
     return [lindex [exec sha256sum << $text] 0]
 }
 
+# SHA-256 of a file's bytes.
+proc ::udlibtk::sha256_file {path} {
+    if {![file readable $path]} { error "udlibtk: cannot read $path to hash it" }
+    return [lindex [exec sha256sum $path] 0]
+}
+
 source [file join $::udlibtk::root corners.tcl]
-foreach part {liberty cells netlist logic header deck ngspice characterise pending libcmds} {
+foreach part {liberty cells netlist logic header cache ngspice deck stimulus measure timing stamp characterise trace pending libcmds} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide udlibtk $::udlibtk::version

@@ -1,9 +1,11 @@
 * udlibtk characterisation deck: @CELL@ at @CORNER@ (@VDD@ V, @TEMP@ C)
-* Made from templates/char.sp by tcl/characterise.tcl. Inputs follow the library's
+* Made from templates/char.sp by tcl/deck.tcl. Inputs follow the library's
 * normalized_driver_waveform, scaled to each point's slew: the switching input rises, then
 * falls; side inputs hold their state. Each point in the .control block sets its slew, load
 * and state, reloads the circuit and runs one transient that measures both output edges.
-* Models @MODELSHA@  netlist @NETSHA@  @NGSPICE@
+* Each .measure is named after the Liberty table it fills and the pin: cell_rise_Y.
+* The model file is included by name; each run folder links it from the kit.
+* Models @MODELSHA@  OSDI @OSDISHA@  netlist @NETSHA@  @NGSPICE@
 .include "@MODELS@"
 @SUBCKT@
 .param vdd=@VDD@ cl=1e-15

@@ -1,30 +1,29 @@
-# cache.test: the per-point cache (design review DR-9). A run cut after some points keeps
-# them; run again it simulates only the rest; a new index point runs only the new points.
+# cache.test: the per-point cache. A run cut after some points keeps them; run again it
+# simulates only the rest; a new index point runs only the new points.
 source [file join [file dirname [info script]] common.tcl]
 
+# BUFx8 R at tt on a small index of its own: the job's head and its points.
 proc bufx8_points {index} {
-    set cell BUFx8_ASAP7_75t_R
-    set h [::udlibtk::header::load R tt]
-    set logic [::udlibtk::logic::analyse $cell R tt [file join [scratch cache_logic] logic]]
-    set head [::udlibtk::characterise::deck_head $cell R tt $h $logic]
-    set pts [::udlibtk::characterise::points $cell R tt $h $logic $index $head]
-    return [list $head $pts]
+    set job [::udlibtk::characterise::job BUFx8_ASAP7_75t_R tt [scratch cache_logic]]
+    dict set job index $index
+    return [list [dict get $job head] [::udlibtk::characterise::points $job] $job]
 }
 
 # Stop reading the run after n points have been stored, as a cut run would stop.
 proc cut_after {n} {
-    rename ::udlibtk::characterise::on_line ::udlibtk::characterise::on_line_real
+    rename ::udlibtk::characterise::collect ::udlibtk::characterise::collect_real
     set ::stored 0
-    proc ::udlibtk::characterise::on_line {line} [string map [list @N@ $n] {
-        ::udlibtk::characterise::on_line_real $line
+    proc ::udlibtk::characterise::collect {context state line} [string map [list @N@ $n] {
+        set state [::udlibtk::characterise::collect_real $context $state $line]
         if {[regexp {^udl point \S+ end$} [string trim $line]] && [incr ::stored] >= @N@} {
             error "cut after @N@ points"
         }
+        return $state
     }]
 }
 proc uncut {} {
-    rename ::udlibtk::characterise::on_line {}
-    rename ::udlibtk::characterise::on_line_real ::udlibtk::characterise::on_line
+    rename ::udlibtk::characterise::collect {}
+    rename ::udlibtk::characterise::collect_real ::udlibtk::characterise::collect
 }
 
 test cache-cut-resume {a deck cut after two of four points resumes with only the other two} -setup {
@@ -57,21 +56,20 @@ test cache-new-index-point {a new slew index point runs only its own points} -se
 test cache-key-is-the-deck {a point's key is the SHA-256 of the deck that simulates it alone} -body {
     lassign [bufx8_points [dict create Y {{5} {5.76}}]] head pts
     set p [lindex $pts 0]
-    expr {[dict get $p key] eq [::udlibtk::sha256 [string map [list "*udl:points" [dict get $p block]] $head]]}
+    expr {[dict get $p key] eq [::udlibtk::sha256 [::udlibtk::deck::with_points $head [list [dict get $p block]]]]}
 } -result 1
 
 test cache-alone-equals-looped {a point simulated alone gives the same values as in the looped deck} -setup {
     set d [scratch cache_alone]
 } -body {
     with_env UDLIBTK_CACHE [file join $d cache] {
-        lassign [bufx8_points [dict create Y {{5 10} {5.76}}]] head pts
+        lassign [bufx8_points [dict create Y {{5 10} {5.76}}]] head pts job
         ::udlibtk::characterise::run_points $head $pts [file join $d run]
         set p [lindex $pts 1]
-        set logic [::udlibtk::logic::analyse BUFx8_ASAP7_75t_R R tt [file join $d logic]]
-        set looped [::udlibtk::characterise::point_values $p $logic [::udlibtk::header::load R tt]]
+        set looped [::udlibtk::characterise::point_values $job $p]
     }
     set alone [::udlibtk::characterise::point_alone BUFx8_ASAP7_75t_R tt [dict get $p pid] \
-        $::udlibtk::characterise::N_STEP [file join $d alone]]
+        [dict get [::udlibtk::stimulus::settings] n_step] [file join $d alone]]
     expr {[dict get $looped Y] eq [dict get $alone Y]}
 } -result 1
 

@@ -1,6 +1,5 @@
 # characterise.test: defaults, interpolation, worst picks, the step and the per-point cache.
 source [file join [file dirname [info script]] common.tcl]
-namespace eval ::udlibtk::characterise {}
 
 proc xor_logic {} {
     set lines [split [::udlibtk::read_file [fixture xor2xp5_R_tt_logic.out]] \n]
@@ -17,7 +16,7 @@ proc synthetic_group {base_of_state} {
     set index [dict create Y {{5 10} {1 2}}]
     set points {}
     set values [dict create]
-    foreach run [::udlibtk::characterise::runs $logic] {
+    foreach run [::udlibtk::logic::runs $logic] {
         set base [dict get $base_of_state [dict get $run id]]
         foreach i1 {0 1} {
             foreach i2 {0 1} {
@@ -30,7 +29,7 @@ proc synthetic_group {base_of_state} {
             }
         }
     }
-    return [::udlibtk::characterise::cell_group XOR2xp5_ASAP7_75t_R R $h $logic $index $points $values]
+    return [::udlibtk::timing::cell_group XOR2xp5_ASAP7_75t_R R $h $logic $index $points $values]
 }
 
 # The tables of a pin Y timing group of a related pin and when ("" for the default).
@@ -64,11 +63,11 @@ test char-default-xor-notb-slower {the same with !B slower: the other state's en
 } -result {non_unate {{30 31} {40 41}} {{130.5 131.5} {140.5 141.5}}}
 
 test char-default-xor-mixed {where each state is slower at some entries, each entry takes the slower} -body {
-    ::udlibtk::characterise::table_max [list {{1 5} {3 2}} {{2 4} {3 9}}]
+    ::udlibtk::timing::table_max [list {{1 5} {3 2}} {{2 4} {3 9}}]
 } -result {{2 5} {3 9}}
 
 test char-default-xor-mixed-other-order {the same tables in the other order} -body {
-    ::udlibtk::characterise::table_max [list {{2 4} {3 9}} {{1 5} {3 2}}]
+    ::udlibtk::timing::table_max [list {{2 4} {3 9}} {{1 5} {3 2}}]
 } -result {{2 5} {3 9}}
 
 test char-state-groups {each side state keeps its own tables, sense, when and sdf_cond} -body {
@@ -79,40 +78,40 @@ test char-state-groups {each side state keeps its own tables, sense, when and sd
 } -result {positive_unate {{20 21} {30 31}} negative_unate {{30 31} {40 41}}}
 
 test char-default-sense {a default takes the states' common sense, else non_unate} -body {
-    list [::udlibtk::characterise::default_sense {positive_unate positive_unate}] \
-        [::udlibtk::characterise::default_sense {negative_unate positive_unate}] \
-        [::udlibtk::characterise::default_sense {positive_unate negative_unate}]
+    list [::udlibtk::timing::default_sense {positive_unate positive_unate}] \
+        [::udlibtk::timing::default_sense {negative_unate positive_unate}] \
+        [::udlibtk::timing::default_sense {positive_unate negative_unate}]
 } -result {positive_unate non_unate non_unate}
 
 test char-table-shapes {tables of different shapes are refused} -body {
-    ::udlibtk::characterise::table_max [list {{1 2}} {{1 2 3}}]
+    ::udlibtk::timing::table_max [list {{1 2}} {{1 2 3}}]
 } -returnCodes error -match glob -result {*different shapes*}
 
 # A driver waveform whose entries all differ: rows at slews 10, 20 and 40 ps.
 set ::wf {{10 20 40} {0 0.5 1} {{0 7 13} {0 15 28} {0 33 61}}}
 
 test char-waveform-on-grid {a slew on the grid takes its row} -body {
-    ::udlibtk::characterise::waveform_times $::wf 20
+    ::udlibtk::stimulus::waveform_times $::wf 20
 } -result {0 15 28}
 
 test char-waveform-off-grid-last {a slew in the last interval interpolates its two rows} -body {
-    lmap x [::udlibtk::characterise::waveform_times $::wf 30] {format %.3f $x}
+    lmap x [::udlibtk::stimulus::waveform_times $::wf 30] {format %.3f $x}
 } -result {0.000 24.000 44.500}
 
 test char-waveform-off-grid-first {a slew in the first interval interpolates its two rows} -body {
-    lmap x [::udlibtk::characterise::waveform_times $::wf 12.5] {format %.3f $x}
+    lmap x [::udlibtk::stimulus::waveform_times $::wf 12.5] {format %.3f $x}
 } -result {0.000 9.000 16.750}
 
 test char-waveform-outside {a slew past the table is refused, not extrapolated} -body {
-    ::udlibtk::characterise::waveform_times $::wf 41
+    ::udlibtk::stimulus::waveform_times $::wf 41
 } -returnCodes error -match glob -result {*outside the driver waveform*}
 
 test char-tau-worst-drive {the time constant takes the weaker of a run's two final drives, in both orders} -body {
     set logic [dict create vdd_v 0.7 inputs {A} outputs {Y} drive {Y {1e-4 2e-4}}]
     set run [dict create input A state {} outputs {Y positive_unate}]
-    set a [::udlibtk::characterise::tau_s $logic $run 1e-15 0.0]
+    set a [::udlibtk::stimulus::tau_s $logic $run 1e-15 0.0]
     dict set logic drive Y {2e-4 1e-4}
-    set b [::udlibtk::characterise::tau_s $logic $run 1e-15 0.0]
+    set b [::udlibtk::stimulus::tau_s $logic $run 1e-15 0.0]
     # (0.35 V / 100 uA) x 1 fF = 3.5 ps
     list [format %.3g $a] [format %.3g $b]
 } -result {3.5e-12 3.5e-12}
@@ -125,7 +124,7 @@ test char-pincap-worst-state {pin capacitance takes the greater of the states, i
         set points {}
         set values [dict create]
         set k 0
-        foreach run [::udlibtk::characterise::runs $logic] {
+        foreach run [::udlibtk::logic::runs $logic] {
             set c [expr {[dict get $run input] eq "A" ? [lindex $caps [expr {$k % 2}]] : 0.5}]
             if {[dict get $run input] eq "A"} { incr k }
             foreach i2 {0 1} {
@@ -135,7 +134,7 @@ test char-pincap-worst-state {pin capacitance takes the greater of the states, i
                     cap [dict create rise $c fall [expr {$c / 2}]]]
             }
         }
-        set cg [::udlibtk::characterise::cell_group XOR2xp5_ASAP7_75t_R R $h $logic [dict create Y {{5} {1 2}}] $points $values]
+        set cg [::udlibtk::timing::cell_group XOR2xp5_ASAP7_75t_R R $h $logic [dict create Y {{5} {1 2}}] $points $values]
         set a [lindex [::udlibtk::liberty::groups $cg pin A] 0]
         lappend out [::udlibtk::liberty::attr $a rise_capacitance] [::udlibtk::liberty::attr $a capacitance]
     }
@@ -150,7 +149,7 @@ test char-area-hand {area is the LEF SIZE product: BUFx8 is 0.648 um x 0.27 um} 
 foreach {cell pid} {BUFx8_ASAP7_75t_R A_6_0 XOR2xp5_ASAP7_75t_R A_B0_0_0} {
     test char-step-$cell "$cell $pid: delay and slew move by less than 0.1% at half the step" -body {
         set d [scratch step_$cell]
-        set n $::udlibtk::characterise::N_STEP
+        set n [dict get [::udlibtk::stimulus::settings] n_step]
         set a [::udlibtk::characterise::point_alone $cell tt $pid $n [file join $d a]]
         set b [::udlibtk::characterise::point_alone $cell tt $pid [expr {2 * $n}] [file join $d b]]
         set worst 0.0

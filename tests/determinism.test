@@ -1,4 +1,4 @@
-# determinism.test: the same runs give the same bytes (design review DR-11). BUFx8 R and
+# determinism.test: the same runs give the same bytes. BUFx8 R and
 # XOR2xp5 R at tt are characterised twice into liberty/ from the rebuild's cache (warm after
 # `make rebuild`; filled here otherwise), and git status stays clean.
 source [file join [file dirname [info script]] common.tcl]

@@ -1,5 +1,5 @@
 # header.test: one header per flavour and corner, read from the kit; other shipped files
-# must agree with it in value (design review DR-2).
+# must agree with it in value.
 source [file join [file dirname [info script]] common.tcl]
 
 test header-threshold-refused {a header with one threshold changed is refused, naming both files} -body {

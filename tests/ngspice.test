@@ -4,15 +4,11 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::point_lines [split [string trimright [::udlibtk::read_file [fixture bufx8_R_tt_point_A_0_0.out]] \n] \n]
 
-# The values of the BUFx8 fixture point, read through a scratch cache holding given lines.
+# The values of the BUFx8 fixture point (A_0_0 of BUFx8 R at tt, first edge rising).
 proc point_from {lines} {
-    set d [scratch point_cache]
-    with_env UDLIBTK_CACHE $d {
-        ::udlibtk::cache::put point k0 $lines
-        set p [dict create pid A_0_0 key k0 run [dict create id A input A state {} outputs {Y positive_unate}]]
-        set v [::udlibtk::characterise::point_values $p [dict create vdd_v 0.7] [dict create slew_derate 1]]
-    }
-    return $v
+    set run [dict create id A input A state {} outputs {Y positive_unate}]
+    return [::udlibtk::measure::point_values $lines fixture $run [dict create vdd_v 0.7] \
+        [dict create slew_derate 1] [::udlibtk::stimulus::settings]]
 }
 
 proc replace_line {lines pattern new} {
@@ -28,46 +24,46 @@ test ngspice-point-good {the fixture point reads, in ps and fF} -body {
 } -result {23.950 13.536 0.8395}
 
 test ngspice-point-missing-measure {a point without one of its measures fails} -body {
-    point_from [replace_line $::point_lines {^d2_y } {}]
-} -returnCodes error -match glob -result {*measure d2_Y is missing*}
+    point_from [replace_line $::point_lines {^cell_fall_y } {}]
+} -returnCodes error -match glob -result {*measure cell_fall_Y is missing*}
 
 test ngspice-point-missing-charge {a point without its input charge measure fails, naming it} -body {
-    point_from [replace_line $::point_lines {^q2 } {}]
-} -returnCodes error -match glob -result {*measure q2 is missing*}
+    point_from [replace_line $::point_lines {^pin_charge_fall_a } {}]
+} -returnCodes error -match glob -result {*measure pin_charge_fall_A is missing*}
 
 test ngspice-point-garbled {a garbled value line fails} -body {
-    point_from [replace_line $::point_lines {^t1_y } [list "t1_y                =  1.40#917e-11 targ=  3.56e-11"]]
-} -returnCodes error -match glob -result {*non-finite value t1_y*}
+    point_from [replace_line $::point_lines {^rise_transition_y } [list "rise_transition_y   =  1.40#917e-11 targ=  3.56e-11"]]
+} -returnCodes error -match glob -result {*non-finite value rise_transition_y*}
 
 test ngspice-point-nan {a non-finite value fails} -body {
-    point_from [replace_line $::point_lines {^d1_y } [list "d1_y                =  nan targ=  nan trig=  3.9e-12"]]
-} -returnCodes error -match glob -result {*non-finite value d1_y = nan*}
+    point_from [replace_line $::point_lines {^cell_rise_y } [list "cell_rise_y         =  nan targ=  nan trig=  3.9e-12"]]
+} -returnCodes error -match glob -result {*non-finite value cell_rise_y = nan*}
 
 test ngspice-point-unsettled {an output that has not reached its rail before the second edge fails} -body {
-    point_from [replace_line $::point_lines {^v1_y } [list "v1_y                =  6.92e-01"]]
+    point_from [replace_line $::point_lines {^level_turn_y } [list "level_turn_y        =  6.92e-01"]]
 } -returnCodes error -match glob -result {*has not settled*}
 
 test ngspice-point-settled-just {within 1% of the rail counts as settled} -body {
-    dict exists [point_from [replace_line $::point_lines {^v1_y } [list "v1_y                =  6.931e-01"]]] Y
+    dict exists [point_from [replace_line $::point_lines {^level_turn_y } [list "level_turn_y        =  6.931e-01"]]] Y
 } -result 1
 
 test ngspice-point-negative-delay {a negative delay is outside the physical range} -body {
-    point_from [replace_line $::point_lines {^d1_y } [list "d1_y                =  -2.0e-12 targ=  1e-12 trig=  3e-12"]]
+    point_from [replace_line $::point_lines {^cell_rise_y } [list "cell_rise_y         =  -2.0e-12 targ=  1e-12 trig=  3e-12"]]
 } -returnCodes error -match glob -result {*outside the physical range*}
 
 test ngspice-point-charge-sign {input charge of the wrong sign fails} -body {
-    point_from [replace_line $::point_lines {^q1 } [list "q1                  =  5.87620e-16 from=  1e-12 to=  7e-11"]]
+    point_from [replace_line $::point_lines {^pin_charge_rise_a } [list "pin_charge_rise_a   =  5.87620e-16 from=  1e-12 to=  7e-11"]]
 } -returnCodes error -match glob -result {*wrong sign*}
 
 test ngspice-check-failed-measure {a failed measure names the deck and its line} -body {
-    set deck "* t\n.control\nmeas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
-    ::udlibtk::ngspice::check_output [list {Error: measure  d1_y  trig(TRIG) : out of interval} \
-        { meas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
+    set deck "* t\n.control\nmeas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
+    ::udlibtk::ngspice::check_output [list {Error: measure  cell_rise_y  trig(TRIG) : out of interval} \
+        { meas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
 } -returnCodes error -match glob -result {*deck.sp*}
 
 test ngspice-check-failed-measure-line {the failed measure's line number is given} -body {
-    set deck "* t\n.control\nmeas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
-    ::udlibtk::ngspice::check_output [list { meas tran d1_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
+    set deck "* t\n.control\nmeas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
+    ::udlibtk::ngspice::check_output [list { meas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
 } -returnCodes error -match glob -result {*deck.sp:3*}
 
 test ngspice-check-error {any ngspice error line fails} -body {
@@ -83,7 +79,7 @@ test ngspice-check-known-warning {the kit's model-card warnings pass} -body {
 } -result {}
 
 test ngspice-values-twice {a name printed twice in one block fails} -body {
-    ::udlibtk::ngspice::values [list "q1 = 1e-15" "q1 = 2e-15"] here
+    ::udlibtk::ngspice::values [list "pin_charge_rise_a = 1e-15" "pin_charge_rise_a = 2e-15"] here
 } -returnCodes error -match glob -result {*printed twice*}
 
 test ngspice-missing-binary {a missing ngspice is an error, not a pass} -body {
@@ -93,16 +89,14 @@ test ngspice-missing-binary {a missing ngspice is an error, not a pass} -body {
     }
 } -returnCodes error -match glob -result {*ngspice is not on PATH*}
 
-# Feed a looped deck's output, line by line, through the run's callback, as a run does.
+# Feed a looped deck's output, line by line, through the run's collector, as a run does.
 proc feed_points {deck_text blocks lines} {
-    set ns ::udlibtk::characterise
-    set ${ns}::pending [dict create]
-    dict for {pid block} $blocks { dict set ${ns}::pending $pid [dict create key k_$pid block $block] }
-    set ${ns}::current ""
-    set ${ns}::deck_text $deck_text
-    set ${ns}::deck_path deck.sp
+    set todo [dict create]
+    dict for {pid block} $blocks { dict set todo $pid [dict create key k_$pid block $block] }
+    set context [dict create todo $todo deck_path deck.sp deck_text $deck_text]
+    set state [dict create current "" lines {}]
     with_env UDLIBTK_CACHE [scratch feed_cache] {
-        foreach l $lines { ${ns}::on_line $l }
+        foreach l $lines { set state [::udlibtk::characterise::collect $context $state $l] }
         set stored [file exists [::udlibtk::cache::path point k_P1]]
     }
     return $stored
@@ -112,8 +106,8 @@ proc two_blocks {} {
     set blocks {}
     foreach pid {P0 P1} {
         dict set blocks $pid [join [list "echo udl point $pid begin" \
-            "meas tran d1_Y trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 rise=1" \
-            "meas tran d2_Y trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 fall=1" \
+            "meas tran cell_rise_Y trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 rise=1" \
+            "meas tran cell_fall_Y trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 fall=1" \
             "echo udl point $pid end"] \n]
     }
     return $blocks
@@ -122,15 +116,15 @@ proc two_blocks {} {
 test ngspice-loop-measure-printed-nothing {a measure of a looped point that printed no value fails, naming that point's line} -body {
     set blocks [two_blocks]
     set deck "* t\n.control\n[dict get $blocks P0]\n[dict get $blocks P1]\n.endc\n"
-    feed_points $deck $blocks [list "udl point P0 begin" "d1_y = 1.0e-11" "d2_y = 1.1e-11" "udl point P0 end" \
-        "udl point P1 begin" "d1_y = 1.2e-11" "udl point P1 end"]
-} -returnCodes error -match glob -result {*point P1: measure d2_y printed no value at deck.sp:9*}
+    feed_points $deck $blocks [list "udl point P0 begin" "cell_rise_y = 1.0e-11" "cell_fall_y = 1.1e-11" "udl point P0 end" \
+        "udl point P1 begin" "cell_rise_y = 1.2e-11" "udl point P1 end"]
+} -returnCodes error -match glob -result {*point P1: measure cell_fall_y printed no value at deck.sp:9*}
 
 test ngspice-loop-measures-stored {a looped point with every measure printed is stored} -body {
     set blocks [two_blocks]
     set deck "* t\n.control\n[dict get $blocks P0]\n[dict get $blocks P1]\n.endc\n"
-    feed_points $deck $blocks [list "udl point P0 begin" "d1_y = 1.0e-11" "d2_y = 1.1e-11" "udl point P0 end" \
-        "udl point P1 begin" "d1_y = 1.2e-11" "d2_y = 1.3e-11" "udl point P1 end"]
+    feed_points $deck $blocks [list "udl point P0 begin" "cell_rise_y = 1.0e-11" "cell_fall_y = 1.1e-11" "udl point P0 end" \
+        "udl point P1 begin" "cell_rise_y = 1.2e-11" "cell_fall_y = 1.3e-11" "udl point P1 end"]
 } -result 1
 
 cleanupTests

@@ -1,4 +1,4 @@
-# sta.test: all per-cell files of a corner read in OpenSTA together with no warning (DR-2),
+# sta.test: all per-cell files of a corner read in OpenSTA together with no warning,
 # and Yosys reads each. A missing tool fails.
 source [file join [file dirname [info script]] common.tcl]
 

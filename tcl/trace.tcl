@@ -1,0 +1,444 @@
+# trace.tcl: the deck and .measure line behind one entry of a library that udlibtk wrote.
+#
+# The cell's job is built again from the present inputs, its point decks and their keys
+# with it, and the library's first comment must list the same deck inputs; otherwise the
+# deck shown would not be the one that made the entry. The entry is then rebuilt from the
+# cached output of every point that feeds it, with the writer's own procs, and set beside
+# the table. Nothing is simulated but the cell's DC logic deck when it is not cached, and,
+# with -run, the entry's points again in fresh run folders.
+
+namespace eval ::udlibtk::trace {
+    namespace path ::udlibtk::liberty
+    variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable pin_tables {capacitance rise_capacitance fall_capacitance}
+}
+
+# Trace one entry. opts is a dict of the command's keys without their dashes: lib cell pin
+# table, and for a timing table related_pin index_1 index_2 and when or default; run and
+# rundir. Returns a dict that describes the entry, its points and their decks; its key
+# verdict is "agrees", "not cached" or the reason the table differs.
+proc ::udlibtk::trace::entry {opts} {
+    variable delay_tables
+    variable pin_tables
+    set lib [dict get $opts lib]
+    set table [dict get $opts table]
+    if {$table ni [concat $delay_tables $pin_tables]} {
+        error "udlibtk trace: unknown -table '$table' (known: [join [concat $delay_tables $pin_tables] {, }])"
+    }
+    set stamp [::udlibtk::stamp::read $lib]
+    set tree [read_lib $lib]
+    set cell [dict get $opts cell]
+    set cells [lmap c [groups $tree cell] {names $c}]
+    if {$cell ni $cells} {
+        error "udlibtk trace: $lib has no cell '$cell' (cells: [join $cells {, }])"
+    }
+    if {$cell ne [dict get $stamp cell]} {
+        error "udlibtk trace: $lib: its first comment is for cell [dict get $stamp cell], not $cell"
+    }
+    set cell_group [lindex [groups $tree cell $cell] 0]
+    set pin [dict get $opts pin]
+    set pin_group [lindex [groups $cell_group pin $pin] 0]
+    if {$pin_group eq ""} {
+        error "udlibtk trace: cell $cell has no pin '$pin' (pins: [join [lmap p [groups $cell_group pin] {names $p}] {, }])"
+    }
+    if {$table in $pin_tables} {
+        foreach key {related_pin when default index_1 index_2} {
+            if {[dict exists $opts $key]} { error "udlibtk trace: -$key is not taken with the pin attribute $table" }
+        }
+    } else {
+        foreach key {related_pin index_1 index_2} {
+            if {![dict exists $opts $key]} { error "udlibtk trace: -$key is required for table $table" }
+        }
+    }
+
+    set corner [dict get $stamp corner]
+    set rundir [dict get $opts rundir]
+    set logic_cached [::udlibtk::logic::cached $cell $corner]
+    set job [::udlibtk::characterise::job $cell $corner [file join $rundir logic]]
+    set points [::udlibtk::characterise::points $job]
+    ::udlibtk::stamp::check $lib [dict get $stamp inputs] [::udlibtk::deck::inputs $job $points]
+
+    set result [dict create lib $lib cell $cell corner $corner pin $pin table $table \
+        logic_cached $logic_cached run [dict get $opts run]]
+    if {$table in $pin_tables} {
+        return [dict merge $result [capacitance $opts $job $points $pin_group]]
+    }
+    return [dict merge $result [delay $opts $job $points $tree $pin_group]]
+}
+
+# --- finding the entry ------------------------------------------------------------------
+
+# A when string as its truth table over the cell's inputs (a list of 0 and 1, one per input
+# vector, first input most significant), so that "!B", "(!B)" and "~B" are one condition.
+proc ::udlibtk::trace::when_function {when inputs} {
+    if {[string trim $when] eq ""} { return [lrepeat [expr {1 << [llength $inputs]}] 1] }
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!~*&+|^()]|\S} $when] {
+        switch -- $token {
+            ! - ~ { append expression " !" }
+            * - & { append expression " &&" }
+            + - | { append expression " ||" }
+            ^ - ( - ) { append expression " $token" }
+            default {
+                if {$token ni $inputs} {
+                    error "udlibtk trace: when '$when' names '$token', which is not an input ([join $inputs {, }])"
+                }
+                append expression " \$bit($token)"
+            }
+        }
+    }
+    set out {}
+    for {set v 0} {$v < (1 << [llength $inputs])} {incr v} {
+        foreach input $inputs value [::udlibtk::logic::bits $v [llength $inputs]] { set bit($input) $value }
+        if {[catch {expr $expression} value]} { error "udlibtk trace: when '$when' is not a Boolean expression of the inputs" }
+        lappend out [expr {$value ? 1 : 0}]
+    }
+    return $out
+}
+
+# The timing group of a pin for a related pin: the one whose when is the given condition,
+# the one with no when (default), or the only one there is.
+proc ::udlibtk::trace::timing_group {pin_group related when default inputs} {
+    set pin [names $pin_group]
+    set of_related {}
+    set related_pins {}
+    foreach g [groups $pin_group timing] {
+        set r [attr $g related_pin ""]
+        lappend related_pins $r
+        if {$r eq $related} { lappend of_related $g }
+    }
+    if {[llength $of_related] == 0} {
+        error "udlibtk trace: pin $pin has no timing group with -related_pin '$related' (related pins: [join [lsort -unique $related_pins] {, }])"
+    }
+    set whens [lmap g $of_related {expr {[attr $g when ""] eq "" ? "(none)" : [attr $g when]}}]
+    if {$when ne "" && $default} { error "udlibtk trace: give -when or -default, not both" }
+    if {$when eq "" && !$default} {
+        if {[llength $of_related] == 1} { return [lindex $of_related 0] }
+        error "udlibtk trace: pin $pin has [llength $of_related] timing groups related to $related (when: [join $whens {, }]); give -when or -default"
+    }
+    foreach g $of_related {
+        set w [attr $g when ""]
+        if {$default && $w eq ""} { return $g }
+        if {!$default && $w ne "" && [when_function $w $inputs] eq [when_function $when $inputs]} { return $g }
+    }
+    set asked [expr {$default ? "with no when (-default)" : "with -when '$when'"}]
+    error "udlibtk trace: pin $pin has no timing group related to $related $asked (when: [join $whens {, }])"
+}
+
+# The index values of a table: its own index line, else its template's.
+proc ::udlibtk::trace::table_index {tree table_group which} {
+    set own [complex $table_group $which ""]
+    if {$own ne ""} { return [numbers $own] }
+    set template [lindex [groups $tree lu_table_template [names $table_group]] 0]
+    if {$template eq ""} { error "udlibtk trace: no lu_table_template [names $table_group]" }
+    return [numbers [complex $template $which]]
+}
+
+# The position of a value on an axis, matched as a number.
+proc ::udlibtk::trace::position {axis value key variable} {
+    if {![string is double -strict $value]} { error "udlibtk trace: -$key '$value' is not a number" }
+    set k 0
+    foreach x $axis {
+        if {abs($x - $value) <= 1e-6 * max(abs($x), 1e-12)} { return $k }
+        incr k
+    }
+    error "udlibtk trace: -$key $value is not a point of the table's $key ($variable: [join $axis {, }])"
+}
+
+# What a point's deck and cache give for one quantity at one pin: the deck, its key, the
+# .measure line and its line number, and when cached the printed line and the values.
+proc ::udlibtk::trace::point_record {job p quantity pin} {
+    set deck [::udlibtk::deck::with_points [dict get $job head] [list [dict get $p block]]]
+    set key [dict get $p key]
+    if {[::udlibtk::sha256 $deck] ne $key} { error "udlibtk trace: point [dict get $p pid]: its deck does not hash to its key" }
+    set name [::udlibtk::deck::measure_name $quantity $pin]
+    set deck_lines [split $deck \n]
+    set n [lsearch -regexp $deck_lines "^meas tran $name "]
+    set record [dict create pid [dict get $p pid] when [::udlibtk::logic::when_string [dict get $p run state]] \
+        slew_ps [dict get $p slew_ps] load_ff [dict get $p load_ff] key $key deck $deck \
+        cache_file [::udlibtk::cache::path point $key] measure_name $name \
+        measure_line [lindex $deck_lines $n] measure_line_number [expr {$n + 1}] cached 0]
+    if {[::udlibtk::cache::has point $key]} {
+        dict set record cached 1
+        dict set record printed [::udlibtk::measure::printed_line [::udlibtk::cache::get point $key] $name]
+        dict set record values [::udlibtk::characterise::point_values $job $p]
+    }
+    return $record
+}
+
+# A point simulated again in a fresh run folder: {folder lines values}.
+proc ::udlibtk::trace::rerun {job p rundir} {
+    set folder [file join $rundir "run_[dict get $p pid]_[pid]"]
+    file delete -force $folder
+    set lines [::udlibtk::characterise::simulate_alone $job $p $folder]
+    set values [::udlibtk::measure::point_values $lines "point [dict get $p pid] run again in $folder" \
+        [dict get $p run] [dict get $job logic] [dict get $job header] [dict get $job settings]]
+    return [dict create folder $folder lines $lines values $values]
+}
+
+# The verdict of a value against the table's text: the writer's formatter must give it.
+proc ::udlibtk::trace::verdict {value table_text {cached ""}} {
+    if {[num $value] eq $table_text} { return agrees }
+    if {$cached ne "" && [num $cached] eq $table_text && abs($value - $cached) <= 1e-5 * abs($cached)} {
+        return "differs only across a rounding boundary (cached [format %.7g $cached], fresh [format %.7g $value])"
+    }
+    return "differs: [num $value] is not the table's $table_text"
+}
+
+# --- a delay or slew entry --------------------------------------------------------------
+
+proc ::udlibtk::trace::delay {opts job points tree pin_group} {
+    set pin [names $pin_group]
+    set table [dict get $opts table]
+    set related [dict get $opts related_pin]
+    set when [expr {[dict exists $opts when] ? [dict get $opts when] : ""}]
+    set default [expr {[dict exists $opts default] && [dict get $opts default]}]
+    set inputs [dict get $job logic inputs]
+    set group [timing_group $pin_group $related $when $default $inputs]
+    set group_when [attr $group when ""]
+    set table_group [lindex [groups $group $table] 0]
+    if {$table_group eq ""} { error "udlibtk trace: the timing group has no $table table" }
+    set rows [rows [complex $table_group values]]
+    set axis_1 [table_index $tree $table_group index_1]
+    set axis_2 [table_index $tree $table_group index_2]
+    lassign [dict get $job index $pin] built_1 built_2
+    foreach which {1 2} {
+        if {![::udlibtk::timing::same_index [set axis_$which] [set built_$which]]} {
+            error "udlibtk trace: the $table table's index_$which ([join [set axis_$which] {, }]) is not the one its decks were built on ([join [set built_$which] {, }])"
+        }
+    }
+    set i1 [position $axis_1 [dict get $opts index_1] index_1 input_net_transition]
+    set i2 [position $axis_2 [dict get $opts index_2] index_2 total_output_net_capacitance]
+    set table_text [lindex $rows $i1 $i2]
+
+    # The side states behind the group: its own, or every state of the arc for a default.
+    set records {}
+    foreach a [dict get $job logic arcs] {
+        if {[dict get $a output] ne $pin || [dict get $a input] ne $related} { continue }
+        if {$group_when ne "" && [when_function [dict get $a when] $inputs] ne [when_function $group_when $inputs]} { continue }
+        set id "$related[::udlibtk::logic::state_tag [dict get $a state]]"
+        set p [::udlibtk::characterise::find_point $points "${id}_${i1}_${i2}" [dict get $job cell]]
+        set record [point_record $job $p $table $pin]
+        if {[dict get $record cached]} { dict set record value_ps [dict get $record values $pin $table] }
+        lappend records $record
+    }
+    if {[llength $records] == 0} { error "udlibtk trace: the cell's logic has no arc $related -> $pin for this group" }
+    set result [dict create related_pin $related when $group_when timing_sense [attr $group timing_sense ""] \
+        position [list $i1 $i2] size [list [llength $axis_1] [llength $axis_2]] \
+        index_1 [lindex $axis_1 $i1] index_2 [lindex $axis_2 $i2] table_text $table_text \
+        slew_derate [dict get $job header slew_derate] records $records]
+
+    if {[lsearch -exact [lmap r $records {dict get $r cached}] 0] < 0} {
+        set slowest [slowest [lmap r $records {dict get $r value_ps}]]
+        dict set result slowest $slowest
+        dict set result value_ps [dict get [lindex $records [lindex $slowest 0]] value_ps]
+        dict set result verdict [verdict [dict get $result value_ps] $table_text]
+    } else {
+        dict set result verdict "not cached"
+    }
+    if {[dict get $opts run]} {
+        set fresh {}
+        foreach r $records {
+            set p [::udlibtk::characterise::find_point $points [dict get $r pid] [dict get $job cell]]
+            set again [rerun $job $p [dict get $opts rundir]]
+            dict set again printed [::udlibtk::measure::printed_line [dict get $again lines] [dict get $r measure_name]]
+            dict set again value_ps [dict get $again values $pin $table]
+            lappend fresh $again
+        }
+        set slowest [slowest [lmap f $fresh {dict get $f value_ps}]]
+        set value [dict get [lindex $fresh [lindex $slowest 0]] value_ps]
+        set cached [expr {[dict exists $result value_ps] ? [dict get $result value_ps] : ""}]
+        dict set result rerun [dict create runs $fresh slowest $slowest value_ps $value \
+            verdict [verdict $value $table_text $cached]]
+    }
+    return $result
+}
+
+# The positions of the greatest of some values (several when they tie): the writer takes
+# each entry of a default group from the greatest of its states.
+proc ::udlibtk::trace::slowest {values} {
+    set greatest [tcl::mathfunc::max {*}$values]
+    return [lsearch -all -exact -real $values $greatest]
+}
+
+# --- a pin capacitance ------------------------------------------------------------------
+
+# Per state the points at the smallest load; the value rebuilt by the writer's own proc.
+proc ::udlibtk::trace::capacitance {opts job points pin_group} {
+    set pin [names $pin_group]
+    set table [dict get $opts table]
+    if {[attr $pin_group direction ""] ne "input"} {
+        error "udlibtk trace: pin $pin is not an input; $table is traced on input pins"
+    }
+    set table_text [attr $pin_group $table]
+    set runs [lmap r [::udlibtk::logic::runs [dict get $job logic]] {expr {[dict get $r input] eq $pin ? $r : [continue]}}]
+    set feeding [lmap p $points {expr {[dict get $p run input] eq $pin && [dict get $p i2] == 0 ? $p : [continue]}}]
+    set records {}
+    set values [dict create]
+    foreach p $feeding {
+        set record [point_record $job $p rise_capacitance $pin]
+        set fall [point_record $job $p fall_capacitance $pin]
+        dict set record fall_measure_line [dict get $fall measure_line]
+        if {[dict get $record cached]} {
+            dict set record fall_printed [dict get $fall printed]
+            dict set values [dict get $p pid] [dict get $record values]
+        }
+        lappend records $record
+    }
+    set result [dict create table_text $table_text records $records]
+    if {[dict size $values] == [llength $feeding]} {
+        dict set result rebuilt [rebuild_capacitance $pin $runs $feeding $values $table]
+        dict set result verdict [verdict [dict get $result rebuilt value] $table_text]
+    } else {
+        dict set result verdict "not cached"
+    }
+    if {[dict get $opts run]} {
+        set fresh [dict create]
+        foreach p $feeding {
+            dict set fresh [dict get $p pid] [dict get [rerun $job $p [dict get $opts rundir]] values]
+        }
+        set rebuilt [rebuild_capacitance $pin $runs $feeding $fresh $table]
+        set cached [expr {[dict exists $result rebuilt] ? [dict get $result rebuilt value] : ""}]
+        dict set result rerun [dict create points [dict size $fresh] rebuilt $rebuilt \
+            verdict [verdict [dict get $rebuilt value] $table_text $cached]]
+    }
+    return $result
+}
+
+# A pin's capacitances from its points' values, by the writer's proc, with each state's
+# medians to name the state: {rise fall capacitance value medians_rise medians_fall}.
+proc ::udlibtk::trace::rebuild_capacitance {pin runs points values table} {
+    lassign [::udlibtk::timing::pin_capacitance $pin $runs $points $values] rise fall
+    set out [dict create rise_capacitance $rise fall_capacitance $fall capacitance [expr {max($rise, $fall)}]]
+    dict set out value [dict get $out $table]
+    foreach edge {rise fall} {
+        set medians {}
+        foreach run $runs {
+            set caps {}
+            foreach p $points {
+                if {[dict get $p run id] eq [dict get $run id]} { lappend caps [dict get $values [dict get $p pid] cap $edge] }
+            }
+            lappend medians [::udlibtk::logic::when_string [dict get $run state]] [::udlibtk::timing::median $caps]
+        }
+        dict set out medians_$edge $medians
+    }
+    return $out
+}
+
+# --- the report ---------------------------------------------------------------------------
+
+proc ::udlibtk::trace::state_text {when} {
+    return [expr {$when eq "" ? "none" : $when}]
+}
+
+proc ::udlibtk::trace::deck_lines {record} {
+    return [list "---- deck of point [dict get $record pid] (its SHA-256 is the cache key) ----" \
+        [string trimright [dict get $record deck] \n] "---- end of deck ----"]
+}
+
+# The report of a traced entry as a user reads it: the deck first, then what stands behind
+# the entry, and last the verdict.
+proc ::udlibtk::trace::report {result} {
+    if {[dict exists $result position]} { return [report_delay $result] }
+    return [report_capacitance $result]
+}
+
+proc ::udlibtk::trace::report_head {result} {
+    set out [list "trace of [dict get $result lib]"]
+    lappend out "  deck inputs: as the library's first comment records them"
+    if {![dict get $result logic_cached]} {
+        lappend out "  the cell's DC logic deck was not cached and was run now: the decks are built from its drive currents"
+    }
+    return $out
+}
+
+proc ::udlibtk::trace::report_delay {result} {
+    set table [dict get $result table]
+    set records [dict get $result records]
+    set out {}
+    # The deck of the state the entry came from; every state's deck while that is not known.
+    if {[dict exists $result slowest]} {
+        set shown [lindex $records [lindex [dict get $result slowest] 0]]
+        lappend out {*}[deck_lines $shown]
+    } else {
+        foreach r $records { lappend out {*}[deck_lines $r] }
+    }
+    lappend out {*}[report_head $result]
+    set when [dict get $result when]
+    set group [expr {$when eq "" ? "the timing group with no when" : "the timing group with when \"$when\""}]
+    lappend out "  cell [dict get $result cell] at [dict get $result corner]; pin [dict get $result pin], related_pin [dict get $result related_pin], $group ([dict get $result timing_sense])"
+    lassign [dict get $result position] i1 i2
+    lassign [dict get $result size] n1 n2
+    lappend out "  $table at index_1 (input_net_transition) [dict get $result index_1] ps, point [expr {$i1 + 1}] of $n1;\
+        index_2 (total_output_net_capacitance) [dict get $result index_2] fF, point [expr {$i2 + 1}] of $n2"
+    set derate [dict get $result slew_derate]
+    set arithmetic [expr {[string match *_transition $table] ? "(targ - trig) x 1e12 / slew_derate $derate" : "(targ - trig) x 1e12"}]
+    if {[llength $records] > 1} {
+        lappend out "  a group with no when takes each entry from the greatest of its side states:"
+    }
+    foreach r $records {
+        lappend out "  side state [state_text [dict get $r when]]: point [dict get $r pid], cache key [dict get $r key]"
+        lappend out "    .measure at deck line [dict get $r measure_line_number]: [dict get $r measure_line]"
+        if {[dict get $r cached]} {
+            lappend out "    ngspice printed: [dict get $r printed]"
+            lappend out "    $arithmetic = [format %.7g [dict get $r value_ps]] ps"
+        } else {
+            lappend out "    not cached ([dict get $r cache_file] is absent): this deck has not been run here"
+        }
+    }
+    if {[dict exists $result slowest]} {
+        if {[llength $records] > 1} {
+            lappend out "  greatest: side state [join [lmap k [dict get $result slowest] {state_text [dict get [lindex $records $k] when]}] { and }]"
+        }
+        lappend out "  written to 4 digits: [num [dict get $result value_ps]]; the table holds [dict get $result table_text]: [dict get $result verdict]"
+    } else {
+        lappend out "  the table holds [dict get $result table_text]; not every point behind it is cached, so its value and state are not rebuilt here: -run runs them"
+    }
+    if {[dict exists $result rerun]} {
+        set again [dict get $result rerun]
+        foreach f [dict get $again runs] r $records {
+            lappend out "  run again in [dict get $f folder] (side state [state_text [dict get $r when]]):"
+            lappend out "    ngspice printed: [dict get $f printed]"
+        }
+        if {[llength $records] > 1} {
+            lappend out "  greatest when run again: side state [join [lmap k [dict get $again slowest] {state_text [dict get [lindex $records $k] when]}] { and }]"
+        }
+        lappend out "  fresh value [format %.7g [dict get $again value_ps]] ps, written [num [dict get $again value_ps]]; the table holds [dict get $result table_text]: [dict get $again verdict]"
+    }
+    return [join $out \n]
+}
+
+proc ::udlibtk::trace::report_capacitance {result} {
+    set table [dict get $result table]
+    set records [dict get $result records]
+    set out [report_head $result]
+    lappend out "  cell [dict get $result cell] at [dict get $result corner]; pin [dict get $result pin], $table"
+    lappend out "  by charge over swing: each side state's median over its points at the smallest load, then the greatest over states; capacitance is the greater of rise and fall"
+    set first [lindex $records 0]
+    lappend out "  .measure lines, one pair in each point's deck: [dict get $first measure_line]"
+    lappend out "                                               [dict get $first fall_measure_line]"
+    foreach r $records {
+        lappend out "  side state [state_text [dict get $r when]], point [dict get $r pid] (slew [dict get $r slew_ps] ps, load [dict get $r load_ff] fF), cache key [dict get $r key]"
+        if {[dict get $r cached]} {
+            lappend out "    [dict get $r printed]  -> rise [format %.7g [dict get $r values cap rise]] fF"
+            lappend out "    [dict get $r fall_printed]  -> fall [format %.7g [dict get $r values cap fall]] fF"
+        } else {
+            lappend out "    not cached"
+        }
+    }
+    if {[dict exists $result rebuilt]} {
+        set rebuilt [dict get $result rebuilt]
+        foreach edge {rise fall} {
+            set medians [lmap {w m} [dict get $rebuilt medians_$edge] {expr {"[state_text $w] [format %.7g $m]"}}]
+            lappend out "  ${edge}_capacitance [format %.7g [dict get $rebuilt ${edge}_capacitance]] fF (medians: [join $medians {, }])"
+        }
+        lappend out "  $table written to 4 digits: [num [dict get $rebuilt value]]; the table holds [dict get $result table_text]: [dict get $result verdict]"
+    } else {
+        lappend out "  the table holds [dict get $result table_text]; not every point behind it is cached, so it is not rebuilt here: -run runs them"
+    }
+    if {[dict exists $result rerun]} {
+        set again [dict get $result rerun]
+        lappend out "  run again, [dict get $again points] points each in a fresh run folder: $table [format %.7g [dict get $again rebuilt value]] fF, written [num [dict get $again rebuilt value]]; the table holds [dict get $result table_text]: [dict get $again verdict]"
+    }
+    return [join $out \n]
+}
