@@ -50,3 +50,12 @@ rebuild: $(REBUILT_TARGETS)
 $(REBUILT_TARGETS): rebuilt/%:
 	@UDLIBTK_CACHE=build/rebuilt/cache $(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) \
 	  -corner $(patsubst %/,%,$(dir $*)) -out build/rebuilt/$*.lib -rundir build/run/rebuilt_$(subst /,_,$*)
+
+# Every cached point of the committed cells simulated alone, against what the looped deck
+# printed (outside CI: about 2,200 single-point runs).
+LOOPCHECK_TARGETS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),loopcheck/$(k)/$(c)))
+.PHONY: loopcheck $(LOOPCHECK_TARGETS)
+loopcheck: $(LOOPCHECK_TARGETS)
+
+$(LOOPCHECK_TARGETS): loopcheck/%:
+	@$(RUN) $(TCLSH) tests/loopcheck.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))

@@ -68,6 +68,9 @@ proc ::udlibtk::stamp::check {path recorded present} {
         set now [expr {[dict exists $present $name] ? [dict get $present $name] : "(none)"}]
         if {$was ne $now} { lappend changed "$name (library: $was; now: $now)" }
     }
+    if {[llength $changed] == 1 && [string match "decks *" [lindex $changed 0]]} {
+        error "udlibtk: $path: its decks are no longer the ones that made its entries, while no listed input changed: the code that writes decks has changed since it was written ([lindex $changed 0]); characterise it again"
+    }
     if {[llength $changed] > 0} {
         error "udlibtk: $path: its deck inputs have changed since it was written, so the decks here are not the ones that made its entries: [join $changed {; }]"
     }

@@ -180,7 +180,7 @@ proc ::udlibtk::trace::rerun {job p rundir} {
 proc ::udlibtk::trace::verdict {value table_text {cached ""}} {
     if {[num $value] eq $table_text} { return agrees }
     if {$cached ne "" && [num $cached] eq $table_text && abs($value - $cached) <= 1e-5 * abs($cached)} {
-        return "differs only across a rounding boundary (cached [format %.7g $cached], fresh [format %.7g $value])"
+        return "differs only across a rounding boundary (cached [format %.9g $cached], fresh [format %.9g $value])"
     }
     return "differs: [num $value] is not the table's $table_text"
 }
