@@ -211,8 +211,8 @@ proc ::udlibtk::deck::inputs {job points} {
     foreach t {char.sp logic.sp} { lappend templates $t [short_hash [::udlibtk::sha256 [template $t]]] }
     dict set out templates [join $templates " "]
     set header [dict get $job header]
-    dict set out header "[file tail [dict get $header file]] [short_hash [::udlibtk::sha256 [dict get $header tree]]]"
-    dict set out index "[file tail [dict get $job index_source]] [short_hash [::udlibtk::sha256 [dict get $job index]]]"
+    dict set out header "[file tail [dict get $header file]] [short_hash [::udlibtk::sha256_file [dict get $header file]]]"
+    dict set out index "[file tail [dict get $job index_source]] [short_hash [::udlibtk::sha256_file [dict get $job index_source]]]"
     dict set out steps [dict get $job settings]
     set keys [lmap p $points {dict get $p key}]
     dict set out decks "[llength $points] points [short_hash [::udlibtk::sha256 [join $keys \n]]]"
