@@ -23,6 +23,15 @@ test ngspice-point-good {the fixture point reads, in ps and fF} -body {
         [format %.4f [dict get $v cap rise]]
 } -result {23.950 13.536 0.8395}
 
+test ngspice-point-derate {a transition is the measured time divided by slew_derate_from_library, a delay is not} -body {
+    # Hand calculation from the fixture: rise_transition 3.567792e-11 - 2.159875e-11 s = 14.07917 ps,
+    # over a derate of 0.5 is 28.15834 ps; cell_rise stays 23.95016 ps.
+    set run [dict create id A input A state {} outputs {Y positive_unate}]
+    set v [::udlibtk::measure::point_values $::point_lines fixture $run [dict create vdd_v 0.7] \
+        [dict create slew_derate 0.5] [::udlibtk::stimulus::settings]]
+    list [format %.3f [dict get $v Y rise_transition]] [format %.3f [dict get $v Y cell_rise]]
+} -result {28.158 23.950}
+
 test ngspice-point-missing-measure {a point without one of its measures fails} -body {
     point_from [replace_line $::point_lines {^cell_fall_y } {}]
 } -returnCodes error -match glob -result {*measure cell_fall_Y is missing*}

@@ -292,6 +292,19 @@ test trace-committed-stamps {every committed library records the deck inputs tha
     list [expr {[llength $files] > 0}] $bad
 } -result {1 {}}
 
+test trace-keys-kit-location {the point keys do not depend on where the kit is installed} -setup {
+    set d [scratch trace_kit_link]
+    file link -symbolic [file join $d asap7] [file join $::env(PDK_ROOT) asap7]
+} -body {
+    set here [lmap p [::udlibtk::characterise::points \
+        [::udlibtk::characterise::job BUFx8_ASAP7_75t_R tt [file join $d a]]] {dict get $p key}]
+    with_env PDK_ROOT $d {
+        set there [lmap p [::udlibtk::characterise::points \
+            [::udlibtk::characterise::job BUFx8_ASAP7_75t_R tt [file join $d b]]] {dict get $p key}]
+    }
+    list [llength $here] [expr {$here eq $there}]
+} -result {49 1}
+
 # --- the sta shell ------------------------------------------------------------------------
 
 test trace-sta-shell {the sta shell runs trace with the same keys and prints what tclsh prints} -setup {

@@ -1,0 +1,227 @@
+Design review: the rows and what covers them
+============================================
+
+This is the project's record of the design review of the udlibtk plan. Rows DR-1 to DR-21
+are the review's own; each gives the failing case, its severity, the fix taken into this tree
+or the reason for none, and the test or run that covers it, or ``open`` with the row of
+``signoff/pending`` that keeps it. Rows TR-1 to TR-7 come from a review of the trace command
+and its parts, made while they were built. It was made from the issue and the plan alone,
+with failing cases worked through them by probes on this machine, and stopped at seven
+findings. Test names are tcltest names under ``tests/``; ``make test`` runs them all, and
+``.ci/run`` runs ``make test`` and sign-off.
+
+Severities of DR-1 to DR-11 are the first round's (each reviewer stopped at five serious
+faults). DR-17 to DR-21 carry the severities the review gives them. The review gives none
+for DR-12 to DR-16; those below are assessed here from the failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - The planted threshold fault would be absorbed by a scaling fit with VDD-dependent terms.
+     - serious (limits)
+     - VDD dependence only from the flavour's I-V fit; not built yet.
+     - open: ``brief:corner/tt_0p60``, ``brief:fault/sl_uses_r_threshold``
+   * - DR-2
+     - One shipped header per cell breaks merge (XOR2xp5 and BUFx8 at R ff) and gives OpenSTA
+       Warning 1140.
+     - serious (ordinary)
+     - One header per flavour and corner from the AO file; other files checked to agree in
+       value; files named ``udlibtk_CELL_CORNER``; links resolved.
+     - ``header-threshold-refused``, ``header-threshold-refused-other-order``,
+       ``header-ff-bufx8-xor2-accepted``, ``header-ff-link-resolved``, ``sta-read-tt``,
+       ``sta-read-ss``, ``sta-read-ff``; the merge part is open: ``brief:commands/merge``
+   * - DR-3
+     - Subset and the writer drop the driver waveform's template (Warning 1256).
+     - serious (limits)
+     - The written header keeps every template a kept group uses, library-level ones too.
+     - ``header-values-from-ao``, ``sta-read-*``; subset is open: ``brief:commands/subset``
+   * - DR-4
+     - FAx1 and AOI22xp5 break 50 KB in the kit's layout.
+     - serious (budget)
+     - 4 significant digits, unindented rows, index lines left out where equal to the
+       template's.
+     - ``liberty-size-over``, ``liberty-size-committed``, ``liberty-compact-layout``,
+       ``liberty-num-digits``; FAx1 and AOI22xp5 are open: ``brief:cells/FAx1``,
+       ``brief:cells/AOI22xp5``
+   * - DR-5
+     - Default groups on binate inputs contradict the function.
+     - serious (ordinary)
+     - One default per input, ``non_unate`` where the states' senses differ, each entry the
+       greatest of the states.
+     - ``char-default-xor-b-slower``, ``char-default-xor-notb-slower``,
+       ``char-default-xor-mixed``, ``char-default-xor-mixed-other-order``,
+       ``char-default-sense``; sign-off's liberty check
+   * - DR-6
+     - Path correlation compares SPICE in an arbitrary state with STA's slowest.
+     - serious (ordinary)
+     - Not built yet.
+     - open: ``brief:sta/path-correlation``
+   * - DR-7
+     - A listed miss at one corner breaks the checks that span corners.
+     - serious (limits)
+     - Not built yet.
+     - open: ``brief:sta/mapped-design``, ``brief:envelope``
+   * - DR-8
+     - CI silently needs characterisation-sized work.
+     - serious (budget)
+     - Only ``make characterise`` writes ``liberty/``; ``make rebuild`` characterises BUFx8 R
+       and XOR2xp5 R at tt from a cold cache for sign-off's ``rebuilt`` check; ``.ci/run``
+       prints the ngspice runs of each step.
+     - clean-clone ``.ci/run`` (README, Figures: CI); the scaled checks' count is open with
+       ``brief:corner/tt_0p60``
+   * - DR-9
+     - A whole-deck cache loses work.
+     - serious (budget)
+     - Per-point keys; the looped deck holds only uncached points and stores each as it
+       finishes.
+     - ``cache-cut-resume``, ``cache-new-index-point``, ``cache-key-is-the-deck``,
+       ``cache-alone-equals-looped``
+   * - DR-10
+     - The parser cannot meet its speed with a command per token.
+     - serious (budget)
+     - The reader rewrites the text into Tcl list syntax; the timing beside OpenSTA is not
+       measured yet.
+     - open: ``brief:parser/speed``
+   * - DR-11
+     - Bulk in the repository.
+     - serious (budget)
+     - Merged libraries, the envelope and plots live in ``build/``; per-cell files are small
+       and written deterministically.
+     - ``determinism-warm-twice``
+   * - DR-12
+     - Scale anchors inside the range extrapolate badly at its low end.
+     - high (limits)
+     - Not built yet.
+     - open: ``brief:corner/tt_0p60``
+   * - DR-13
+     - Tracing one BUFx8_R ``cell_rise`` entry to its deck took four steps and reading source.
+     - high (ordinary)
+     - ``udlibtk trace``; ``.measure`` names are Liberty's (``cell_rise_Y``,
+       ``fall_transition_Y``, ``pin_charge_rise_A``), from one table in ``tcl/deck.tcl``.
+     - ``trace-run-bufx8-inner``, ``trace-cached-deck-and-measure``, ``trace-not-cached``,
+       ``trace-default-state-B``, ``trace-default-state-notB``,
+       ``trace-default-state-per-table``, ``trace-pin-capacitance``, ``trace-wrong-*``,
+       ``trace-shipped-file-refused``, ``trace-sta-shell``
+   * - DR-14
+     - A damaged cache file is used (an exponent edited, a last line cut).
+     - high (errors)
+     - Not built yet.
+     - open: ``brief:cache/integrity``
+   * - DR-15
+     - Outputs replace a link, a FIFO or a device; ``-out DIR`` writes into the folder.
+     - medium (errors)
+     - Not built yet.
+     - open: ``brief:outputs/path-check``
+   * - DR-16
+     - A +10% edit of a committed table passes ``make test``; the determinism test writes into
+       ``liberty/``.
+     - high (errors)
+     - Not built yet. Trace reports an edited entry whose points are cached as differing
+       from its decks (``trace-default-faster-refused``), which covers trace only.
+     - open: ``brief:liberty/body-digest``
+   * - DR-17
+     - One factor per table cannot meet 5% or 2 ps at 0.60 V.
+     - high (ordinary)
+     - Not built yet.
+     - open: ``brief:corner/tt_0p60``, ``brief:study/textbook``
+   * - DR-18
+     - Terms fitted on R alone leave SL failing, so the planted fault proves nothing.
+     - high (ordinary)
+     - Not built yet.
+     - open: ``brief:corner/tt_0p60``, ``brief:fault/sl_uses_r_threshold``
+   * - DR-19
+     - The output-path rule broke the atomic writer and CI's rebuild.
+     - medium (modes)
+     - Not built yet.
+     - open: ``brief:outputs/path-check``
+   * - DR-20
+     - Trace cannot name the deck behind a scaled entry, and would show a new deck as the one
+       that made an old entry after a change of ngspice or models.
+     - medium (ordinary)
+     - Each library's first comment lists its deck inputs and a digest of every point's key;
+       trace recomputes them and refuses a library whose inputs changed, naming each. The
+       scaled part is not built yet.
+     - ``trace-ngspice-version-changed``, ``trace-deck-code-changed``,
+       ``trace-comment-edited``, ``trace-committed-stamps``; the scaled entry is open:
+       ``brief:trace/scaled``
+   * - DR-21
+     - If every writer stamps a digest, an ``edit`` of a committed file passes ``make test``.
+     - low (errors)
+     - Not built yet.
+     - open: ``brief:liberty/body-digest``
+   * - TR-1
+     - The deck trace prints is the single-point deck whose SHA-256 is the key, while the
+       cached value came from the looped deck; a fault in the loop (a side input or window
+       left from the previous point) would show a consistent deck and value that no printed
+       deck made.
+     - high (ordinary)
+     - No change to the loop: every point's block is the same text in both decks and sets
+       every parameter it uses, and a run of every committed point alone gave the looped
+       values exactly. ``-run`` simulates the printed deck itself.
+     - ``make loopcheck`` on commit "trace: entries by index value, ...": 2,205 of 2,205
+       points identical in every printed measure; ``cache-alone-equals-looped``;
+       ``trace-run-bufx8-inner``
+   * - TR-2
+     - The deck-input digest as the issue lists it misses inputs (the ``.measure`` text, the
+       OSDI, the header and index values, VDD and temperature, the code that writes decks),
+       so a stale deck would be printed as "not cached".
+     - high (limits)
+     - The first comment lists the corner, the OSDI, the shipped header and index files and a
+       digest of every point's cache key, which covers the deck-writing code; a change of
+       that digest alone is refused as changed deck code. Decks include the model file by
+       name, so keys do not depend on where the kit lies.
+     - ``trace-deck-code-changed``, ``trace-ngspice-version-changed``,
+       ``trace-committed-stamps``, ``trace-keys-kit-location``
+   * - TR-3
+     - A default group's delay and slew at one entry can come from different states (XOR2xp5
+       R tt, B at 40 ps and 0.36 fF: ``cell_rise`` from ``!A``, ``rise_transition`` from
+       ``A``), and a state found by matching text would confirm a writer that took the faster
+       state; a pin capacitance is a median and a greatest over 14 points.
+     - high (ordinary)
+     - Trace rebuilds every reduced entry from all the points behind it with the writer's own
+       procs, names the state per table, reports an entry its decks do not give as an error,
+       and ``-run`` runs every point behind it. ``rise_capacitance`` and
+       ``fall_capacitance`` are traced too.
+     - ``trace-default-state-per-table``, ``trace-default-faster-refused``,
+       ``trace-pin-capacitance``
+   * - TR-4
+     - A fresh clone has no cache, and the decks depend on the cell's DC logic run.
+     - medium (limits)
+     - Trace runs the cell's DC logic deck when it is not cached (one run of about a second,
+       through the same checks as characterisation) and says so; an uncached entry prints
+       every state's deck and runs nothing else. The DC values are not copied into the
+       library, since the run is cheap and its output would then have two sources.
+     - ``trace-not-cached``
+   * - TR-5
+     - Merged, subset, edited, gzip'd and scaled libraries lose or falsify the record.
+     - medium (modes)
+     - A gzip copy traces as the file; an entry whose index or value was edited is refused
+       or reported as differing. The record that must travel with each cell through merge
+       and subset comes with those commands; the body digest with DR-16.
+     - ``trace-gzip-copy``, ``trace-index-changed``, ``trace-default-faster-refused``;
+       open: ``brief:trace/merged``, ``brief:liberty/body-digest``
+   * - TR-6
+     - An index pair given as positions traces a valid but wrong entry when counted from the
+       other base; ``~B`` or ``(!B)`` fail as a wrong ``when``.
+     - medium (ordinary)
+     - Entries are chosen by ``-index_1`` and ``-index_2`` values on the table's own axes;
+       ``when`` is compared as a condition of the inputs; ``-default`` chooses the group with
+       no ``when``, and a pin with several groups needs one of the two.
+     - ``trace-wrong-index``, ``trace-swapped-index``, ``trace-when-forms``,
+       ``trace-when-function``, ``trace-group-ambiguous``, ``trace-when-not-a-group``
+   * - TR-7
+     - "Reproduces to its printed digits" is undefined for entries of fewer than 4 digits and
+       for values at a rounding boundary; no kit file has a slew derate other than 1.
+     - low (limits)
+     - An entry is reproduced when the writer's formatter gives its text; a fresh value
+       within 1e-5 of the cached one across a boundary is said to be so; the report prints
+       the arithmetic from ngspice's value. The derate's direction is tested on the measure
+       code that both the writer and trace call.
+     - ``trace-verdict-digits``, ``ngspice-point-derate``

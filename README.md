@@ -4,10 +4,9 @@ udlibtk is a Tcl Liberty toolkit for sign-off engineers who want to see the SPIC
 table entry before they trust it. It characterises ASAP7 standard cells (R, L and SL flavours,
 BSIM-CMG through `bsimcmg.osdi`) with ngspice and writes one NLDM Liberty library per cell and
 corner that OpenSTA and Yosys read. Every number in a written table comes from the project's
-own ngspice runs: the deck that made an entry is the SHA-256 key of its cache file, and the
-`.measure` lines that made it are in that deck (`templates/char.sp`, filled by
-`tcl/characterise.tcl`). Later parts (editing, merging, subsetting, scaling, the envelope,
-diff reports and the path correlation) are listed as open in `signoff/pending`.
+own ngspice runs, and `udlibtk trace` prints the deck and the `.measure` line behind any entry
+(see "Tracing an entry" below). Later parts (editing, merging, subsetting, scaling, the
+envelope, diff reports and the path correlation) are listed as open in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -17,7 +16,7 @@ diff reports and the path correlation) are listed as open in `signoff/pending`.
 `.ci/run` installs what it uses, checks the tools, prints the open list, rebuilds a sample from a
 cold cache, runs `make test` and sign-off.
 
-Other commands: `make characterise` (the committed libraries under `liberty/CORNER/`; the only
+Other commands: `bin/udlibtk trace ...` (below), `make characterise` (the committed libraries under `liberty/CORNER/`; the only
 rule that writes them), `make rebuild` (BUFx8 R and XOR2xp5 R at tt from a cold cache, for
 sign-off's `rebuilt` check), `bin/udlibtk read FILE`, `bin/udlibtk write IN OUT`,
 `bin/udlibtk pending`. `make characterise RUN=srun` (or any batch engine's prefix) runs
@@ -47,82 +46,170 @@ each independent target under that engine. The same commands run in the `sta` sh
   file (links resolved); the shipped file the cell comes from must agree in value (units,
   thresholds, slew derate, driver waveform, process, voltage, temperature), else an error names
   both files. From the cell's own shipped file only its `index_1`/`index_2` values are taken.
-- **Decks and runs** (`templates/char.sp`, `tcl/characterise.tcl`, `tcl/ngspice.tcl`): one deck
-  per cell, flavour and corner loads the models once and loops over side states and the slew x
-  load grid in one `.control` block (`alterparam`, `reset`, `tran`, `meas`). Inputs follow the
-  header's `normalized_driver_waveform` scaled to each slew; both output edges come from one
-  transient. The edges stand 12 estimated output time constants apart and each point is checked
-  to have settled within 1% of the rail; the maximum step is 1/80 of that time constant.
-  Each point is cached under the SHA-256 of the deck that would simulate it alone and stored as
-  it finishes, so a cut run resumes with only the missing points. One run folder per worker,
-  one ngspice thread a run, `make -j` over cell x corner targets; no wall-clock time-outs.
-  Any ngspice error, failed or missing `.measure`, unknown warning or non-finite value is an
-  error naming the deck (and line); nothing gets a default.
-- **Liberty** (`tcl/liberty.tcl`): `cell_rise`, `cell_fall`, `rise_transition`,
-  `fall_transition`; a `timing ()` group per side state and one default per input (`non_unate`
-  where the states' senses differ; each entry the slowest state for that output edge);
+- **Decks and runs** (`templates/char.sp`, `tcl/deck.tcl`, `tcl/stimulus.tcl`,
+  `tcl/characterise.tcl`, `tcl/ngspice.tcl`, `tcl/cache.tcl`): one deck per cell, flavour and
+  corner loads the models once and loops over side states and the slew x load grid in one
+  `.control` block (`alterparam`, `reset`, `tran`, `meas`). Inputs follow the header's
+  `normalized_driver_waveform` scaled to each slew; both output edges come from one transient.
+  The edges stand 12 estimated output time constants apart and each point is checked to have
+  settled within 1% of the rail; the maximum step is 1/80 of that time constant. Each point is
+  cached under the SHA-256 of the deck that would simulate it alone and stored as it finishes,
+  so a cut run resumes with only the missing points. One run folder per worker, one ngspice
+  thread a run, `make -j` over cell x corner targets; no wall-clock time-outs. Decks include
+  their model file by name and each run folder links it from the kit, so a key does not depend
+  on where the kit is installed. Any ngspice error, failed or missing `.measure`, unknown
+  warning or non-finite value is an error naming the deck (and line); nothing gets a default.
+- **Measures** (`tcl/deck.tcl`, `tcl/measure.tcl`): one table in `tcl/deck.tcl` gives each
+  `.measure`, named after the Liberty table it fills and the pin:
+
+  | `.measure` | fills | what it measures |
+  |---|---|---|
+  | `cell_rise_Y`, `cell_fall_Y` | `cell_rise`, `cell_fall` | input threshold to output threshold, on the output edge the name gives |
+  | `rise_transition_Y`, `fall_transition_Y` | `rise_transition`, `fall_transition` | between the slew thresholds, divided by `slew_derate_from_library` |
+  | `pin_charge_rise_A`, `pin_charge_fall_A` | `rise_capacitance`, `fall_capacitance` | the input source's charge while the input rises and falls, over VDD |
+  | `level_start_Y`, `level_turn_Y`, `level_end_Y` | none | the output at each rail, for the settle check |
+
+- **Liberty** (`tcl/timing.tcl`, `tcl/liberty.tcl`): `cell_rise`, `cell_fall`,
+  `rise_transition`, `fall_transition`; a `timing ()` group per side state and one default per
+  input (`non_unate` where the states' senses differ; each entry of each table the greatest of
+  the states, so one entry's delay and slew may come from different states);
   `capacitance`, `rise_capacitance`, `fall_capacitance` by charge over swing (the median over
-  slews at the smallest load, the greatest over states); `area` from the kit's LEF;
-  `max_capacitance` the last load index; `pg_pin` groups. Values to 4 significant digits,
-  `values` rows unindented, index lines left out where equal to the template's; the same runs
-  give the same bytes.
+  slews at the smallest load, the greatest over states; `capacitance` the greater of rise and
+  fall); `area` from the kit's LEF; `max_capacitance` the last load index; `pg_pin` groups.
+  Values to 4 significant digits, `values` rows unindented, index lines left out where equal to
+  the template's; the same runs give the same bytes.
+- **First comment** (`tcl/stamp.tcl`): the command that remakes the file and its deck inputs,
+  one line each (ngspice version, corner, model and OSDI files, netlist, templates, the shipped
+  header and index files, step settings, and a digest of every point's cache key), closed by
+  the SHA-256 of those lines.
+
+## Tracing an entry
+
+`udlibtk trace` takes a library that udlibtk wrote, a cell, an output pin, a related pin, a
+`when` (or `-default` for the group with no `when`), a table and the entry's index values. It
+builds the cell's decks again from the present inputs, refuses the library when its first
+comment lists other deck inputs (naming each that changed), and prints the single-point deck
+whose SHA-256 is the entry's cache key, the `.measure` line, what ngspice printed and the value
+as the writer writes it. A default group's entry names the side state it came from, with every
+state's value. `-run` simulates the entry's decks again, each in a fresh run folder, and sets
+the fresh value beside the table's. An entry that is not cached prints its decks and says so;
+it runs nothing but the cell's DC logic deck, from which the decks are built. An entry that its
+decks do not reproduce is an error. The same command runs in the `sta` shell after
+`source tcl/udlibtk.tcl`, with the same keys.
+
+    bin/udlibtk trace -lib liberty/tt/XOR2xp5_ASAP7_75t_R.lib -cell XOR2xp5_ASAP7_75t_R -pin Y \
+        -related_pin B -default -table cell_rise -index_1 40 -index_2 0.36 -run
+
+Its output on this machine, with the 312-line deck cut to its head and the point's block
+(`...` marks each cut) and paths shown from the work tree:
+
+    ---- deck of point B_A0_3_0 (its SHA-256 is the cache key) ----
+    * udlibtk characterisation deck: XOR2xp5_ASAP7_75t_R at tt (0.70 V, 25 C)
+    ...
+    .include "7nm_TT.pm"
+    .subckt XOR2xp5_ASAP7_75t_R VSS VDD A B Y
+    ...
+    .control
+    set num_threads=1
+    echo udl point B_A0_3_0 begin
+    alterparam cl=3.6e-16
+    ...
+    reset
+    tran 2.88979984513e-13 6.67121169956e-10 0 2.88979984513e-13
+    meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.77959969027e-12 targ v(Y) val=0.35 rise=1 td=5.77959969027e-12
+    ...
+    echo udl point B_A0_3_0 end
+    destroy all
+    .endc
+    .end
+    ---- end of deck ----
+    trace of liberty/tt/XOR2xp5_ASAP7_75t_R.lib
+      deck inputs: as the library's first comment records them
+      cell XOR2xp5_ASAP7_75t_R at tt; pin Y, related_pin B, the timing group with no when (non_unate)
+      cell_rise at index_1 (input_net_transition) 40 ps, point 4 of 7; index_2 (total_output_net_capacitance) 0.36 fF, point 1 of 7
+      a group with no when takes each entry from the greatest of its side states:
+      side state !A: point B_A0_3_0, cache key ed4435c7b6c1d56b24437010094f5e9f18be6bb123658df2ebfef39f610d1219
+        .measure at deck line 300: meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.77959969027e-12 targ v(Y) val=0.35 rise=1 td=5.77959969027e-12
+        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430669e-11 trig=  2.572288e-11
+        (targ - trig) x 1e12 = 28.5838 ps
+      side state A: point B_A1_3_0, cache key b507d3e6caea395ed23e74168f169324f0d6f44940b16e1681dd9c647afea8b5
+        .measure at deck line 302: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36450384823e-10 targ v(Y) val=0.35 rise=1 td=3.36450384823e-10
+        ngspice printed: cell_rise_y         =  1.812565e-11 targ=  3.745193e-10 trig=  3.563937e-10
+        (targ - trig) x 1e12 = 18.12565 ps
+      greatest: side state !A
+      written to 4 digits: 28.58; the table holds 28.58: agrees
+      run again in build/run/trace/run_B_A0_3_0_7536 (side state !A):
+        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430669e-11 trig=  2.572288e-11
+      run again in build/run/trace/run_B_A1_3_0_7536 (side state A):
+        ngspice printed: cell_rise_y         =  1.812565e-11 targ=  3.745193e-10 trig=  3.563937e-10
+      greatest when run again: side state !A
+      fresh value 28.5838 ps, written 28.58; the table holds 28.58: agrees
+
+The other side state's deck (`B_A1_3_0`) is not printed, since `!A` is the greater; tracing
+the group with `-when A` prints it. A pin capacitance (`-pin A -table capacitance`, no related
+pin or index) lists the 14 points behind it with their charges and rebuilds the value with the
+writer's own procs.
 
 ## Figures
 
 Each names the run that made it; runs were on this session's machine (8 cores).
 
 - **Sign-off**: `signoff run signoff/udlibtk.toml` (signoff 1.6c), as `.ci/run` runs it on a
-  clean clone of commit "logic: when and sdf_cond share one condition builder" after its cold
-  `make rebuild`:
-  `SIGNOFF PASS` — lock 2 of 2, liberty 66 of 66, logic 18 of 18, arcs 531 of 531 items (each
-  delay and slew table at a grid point and between points within 5% or 2 ps of sign-off's own
-  ngspice), reference 3 of 3, rebuilt 2 of 2. Sign-off notes that it compares capacitance
-  only roughly; `pincap-second-simulation` (`make test`) sets BUFx8 R's committed 0.8397 /
-  0.8396 fF beside 0.8383 / 0.8383 fF from a resistor-driven run.
+  clean clone of commit "Deck inputs: the header and index sources by the SHA-256 of their
+  files, not of a parsed tree" after its cold `make rebuild`: `SIGNOFF PASS` with rebuilt 2 of
+  2, liberty 66 of 66, logic 18 of 18, arcs 531 of 531 items (each delay and slew table at a
+  grid point and between points within 5% or 2 ps of sign-off's own ngspice), reference 3 of
+  3; `lock` is not applicable in a clone that does not lie beside the shared plan. Sign-off
+  notes that it compares capacitance only roughly; `pincap-second-simulation` (`make test`)
+  sets BUFx8 R's committed 0.8397 / 0.8396 fF beside 0.8383 / 0.8383 fF from a
+  resistor-driven run.
 - **Kit median** (sign-off's `reference`, median error of delays and slews against the kit's
   tables; plain netlist bound 25%), same run: tt 2.79%, ss 4.23%, ff 1.89%.
-- **Committed file sizes** (bytes, `ls -l liberty/*/*.lib` after `make characterise`):
-  BUFx8 7,938 to 7,978; XOR2xp5 19,377 to 19,452; all 18 under the 50,000-byte limit.
+- **Committed file sizes** (bytes, `ls -l liberty/*/*.lib` after `make characterise` on commit
+  "Deck inputs: the header and index sources ..."): BUFx8 8,666 to 8,711; XOR2xp5 20,107 to
+  20,182; all 18 under the 50,000-byte limit. The first comment's deck inputs take about 730
+  bytes of each.
 
   | corner | BUFx8 R | BUFx8 L | BUFx8 SL | XOR2xp5 R | XOR2xp5 L | XOR2xp5 SL |
   |---|---|---|---|---|---|---|
-  | tt | 7,938 | 7,953 | 7,959 | 19,401 | 19,402 | 19,437 |
-  | ss | 7,948 | 7,965 | 7,978 | 19,448 | 19,419 | 19,406 |
-  | ff | 7,956 | 7,965 | 7,955 | 19,452 | 19,377 | 19,446 |
+  | tt | 8,666 | 8,681 | 8,691 | 20,132 | 20,133 | 20,172 |
+  | ss | 8,677 | 8,694 | 8,711 | 20,180 | 20,151 | 20,142 |
+  | ff | 8,683 | 8,692 | 8,686 | 20,182 | 20,107 | 20,180 |
 
-- **make characterise**, `make -j8` on 8 cores: cold (an empty cache,
-  `UDLIBTK_CACHE=/tmp/coldcache`) 3 min 29 s wall, 2,205 grid points in 36 ngspice runs (18 logic
-  decks, 18 looped transient decks); warm, 6.9 s wall, 0 points simulated, `git status` clean.
+- **make characterise**, `make -j8` on 8 cores, from an empty `build/` (the run that wrote the
+  committed files' tables with the measure names above): 2 min 55 s wall, 2,205 grid points
+  in 36 ngspice runs (18 logic decks, 18 looped transient decks). Every table came out byte
+  for byte as before the measures were renamed; only the first comments changed. Warm, on
+  commit "Deck inputs: the header and index sources ...": 7.5 s wall, 0 points simulated.
 - **Seconds a point**, from the same cold run's log (up to 8 targets at once): BUFx8 49 points
-  in 45 to 64 s a target, 0.9 to 1.3 s a point; XOR2xp5 196 points in 80 to 100 s, 0.4 to 0.5 s
-  a point. The probe took 1.9 s a point for BUFx8 at a fixed 0.2 ps step.
+  in 36 to 49 s a target, 0.7 to 1.0 s a point; XOR2xp5 196 points in 68 to 85 s, 0.34 to 0.43
+  s a point. The probe took 1.9 s a point for BUFx8 at a fixed 0.2 ps step.
+- **Looped against alone**: `make loopcheck` (`make -j6`) on commit "trace: entries by index
+  value, ...", whose decks are those of the committed files, simulated each of the 2,205
+  cached points alone from the deck whose SHA-256 is its key: every printed measure of every
+  point equals what the looped deck printed; 3 min 57 s wall.
 - **Step**: at half the maximum step a point's delay and slew move by 0.0098% (BUFx8 R, slew
   320 ps, load 5.76 fF) and 0.036% (XOR2xp5 R, A with B low, slew 5 ps, load 0.36 fF), under the
   0.1% bound (`char-step-*` in `make test`). The same XOR2xp5 point simulated alone
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit "logic: when and sdf_cond share one condition
-  builder", with an empty HOME, CI=true and `taskset -c 0,1` (2 cores): 2 min 31 s wall, last
-  line `107 passed, 0 failed`. Its rebuild step ran 4 ngspice runs (245 grid points; BUFx8 R
-  55 s and XOR2xp5 R 87 s, side by side), its tests 18 runs (16 grid
-  points), and sign-off gave `SIGNOFF PASS` with lock 2 of 2 compared, the same item counts and
-  kit medians as above; the budget is 60 minutes. A later clean clone, of commit "One
-  missing-measure check at read time, charges included; ...", into a temporary folder
-  (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, `taskset -c 0,1`): 1 min 59 s
-  wall, last line `111 passed, 0 failed`, the same rebuild and test run counts, `SIGNOFF PASS`
-  with the same item counts and kit medians; there sign-off reports its `lock` check as not
-  applicable, since the locked file is compared only from a clone beside the shared plan.
+- **CI**: `.ci/run` on a clean clone of commit "Deck inputs: the header and index sources
+  ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, 8 cores): 2 min 57 s wall,
+  last line `140 passed, 0 failed`. Its rebuild step ran 4 ngspice runs (245 grid points;
+  BUFx8 R 45 s and XOR2xp5 R 71 s, side by side) and its tests 60 runs (40 grid points, most
+  of them trace's `-run`); the budget is 60 minutes on 2 cores.
 
 ## Layout
 
     bin/udlibtk       the command line (tclsh)
-    tcl/              the package: liberty cells netlist logic header deck ngspice characterise pending libcmds
+    tcl/              the package, one part a file: liberty cells netlist logic header cache
+                      ngspice deck stimulus measure timing stamp characterise trace pending libcmds
     corners.tcl       the corner table
     templates/        SPICE deck templates
     cells/            cell lists
     liberty/CORNER/   committed per-cell libraries (generated by make characterise; each says so)
     signoff/          udlibtk.toml, udlibtk.limits.toml (locked), pending (the open list)
-    tests/            tcltest files and fixtures
-    reports/          short committed reports (review.md: the design review's rows)
+    tests/            tcltest files, fixtures, and loopcheck.tcl (make loopcheck, outside CI)
+    doc/              design_review.rst: the design review's rows and what covers them
     build/            ignored: cache, run folders, rebuilt sample
