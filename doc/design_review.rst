@@ -215,7 +215,8 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        ``when`` is compared as a condition of the inputs; ``-default`` chooses the group with
        no ``when``, and a pin with several groups needs one of the two.
      - ``trace-wrong-index``, ``trace-swapped-index``, ``trace-when-forms``,
-       ``trace-when-function``, ``trace-group-ambiguous``, ``trace-when-not-a-group``
+       ``trace-when-function``, ``trace-group-ambiguous``, ``trace-when-not-a-group``,
+       ``trace-index-match-limit``
    * - TR-7
      - "Reproduces to its printed digits" is undefined for entries of fewer than 4 digits and
        for values at a rounding boundary; no kit file has a slew derate other than 1.

@@ -155,9 +155,14 @@ test trace-default-faster-refused {a copy whose default entry holds the faster s
         ::udlibtk::characterise::run_points [dict get $job head] $these [file join $d run]
         set r [trace_entry -lib $copy -cell XOR2xp5_ASAP7_75t_R -pin Y -related_pin B -default 1 \
             -table cell_rise -index_1 40 -index_2 0.36]
+        # The command prints its report and then fails.
+        set rc [catch {exec [info nameofexecutable] [file join $::root bin udlibtk] trace -lib $copy \
+            -cell XOR2xp5_ASAP7_75t_R -pin Y -related_pin B -default -table cell_rise -index_1 40 -index_2 0.36 \
+            -rundir [file join $d run]} out]
     }
-    list [dict get $r table_text] [dict get $r verdict]
-} -match glob -result {18.13 {differs: 28.58 is not the table's 18.13}}
+    list [dict get $r table_text] [dict get $r verdict] $rc [regexp {the table holds 18.13: differs} $out] \
+        [regexp {udlibtk trace: the entry is not what its decks give: differs} $out]
+} -result {18.13 {differs: 28.58 is not the table's 18.13} 1 1 1}
 
 # --- pin capacitance -------------------------------------------------------------------------
 
@@ -273,8 +278,14 @@ test trace-gzip-copy {a gzip copy traces as the file itself} -body {
 
 test trace-verdict-digits {a value reproduces an entry only when the writer's formatter gives the entry's text} -body {
     set v ::udlibtk::trace::verdict
-    list [$v 8.44 8.4] [$v 8.4 8.4] [$v [expr {8.412500e-12 * 1e12}] 8.412] [$v 59.944999 59.95 59.945001] [$v 59.9 59.95 59.945001]
-} -result {{differs: 8.44 is not the table's 8.4} agrees agrees {differs only across a rounding boundary (cached 59.945001, fresh 59.944999)} {differs: 59.9 is not the table's 59.95}}
+    list [$v 8.44 8.4] [$v 8.4 8.4] [$v [expr {8.412500e-12 * 1e12}] 8.412] [$v 59.944999 59.95 59.945001] \
+        [$v 59.944401 59.95 59.945001] [$v 59.9 59.95 59.945001]
+} -result {{differs: 8.44 is not the table's 8.4} agrees agrees {differs only across a rounding boundary (cached 59.945001, fresh 59.944999)} {differs: 59.94 is not the table's 59.95} {differs: 59.9 is not the table's 59.95}}
+
+test trace-index-match-limit {an index value matches its axis point within 1e-6 of it, and not just past} -body {
+    set p ::udlibtk::trace::position
+    list [$p {5.76 46.08} 46.08004 index_2 load] [catch {$p {5.76 46.08} 46.0801 index_2 load}]
+} -result {1 1}
 
 # --- every committed file -----------------------------------------------------------------
 
