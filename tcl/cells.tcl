@@ -68,10 +68,10 @@ proc ::udlibtk::cells::lef_macro {cell flavour} {
 
 # Area in square microns from the macro's SIZE.
 proc ::udlibtk::cells::area {cell flavour} {
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [lef_macro $cell $flavour] -> w h]} {
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [lef_macro $cell $flavour] -> width height]} {
         error "udlibtk: MACRO $cell in [lef_file $flavour] has no SIZE"
     }
-    return [expr {$w * $h}]
+    return [expr {$width * $height}]
 }
 
 # Pin name -> DIRECTION (INPUT, OUTPUT, INOUT) from the macro.

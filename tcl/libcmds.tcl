@@ -47,19 +47,18 @@ proc ::udlibtk::cmd::characterise {args} {
 proc ::udlibtk::cmd::read {args} {
     if {[llength $args] != 1} { error "udlibtk read: give one Liberty file" }
     set tree [::udlibtk::liberty::read_lib [lindex $args 0]]
-    set L ::udlibtk::liberty
-    set cells [lmap c [${L}::groups $tree cell] {${L}::names $c}]
-    set tmpl [lmap c [concat [${L}::groups $tree lu_table_template] [${L}::groups $tree power_lut_template]] {${L}::names $c}]
+    set cells [lmap c [::udlibtk::liberty::groups $tree cell] {::udlibtk::liberty::names $c}]
+    set templates [lmap c [concat [::udlibtk::liberty::groups $tree lu_table_template] [::udlibtk::liberty::groups $tree power_lut_template]] {::udlibtk::liberty::names $c}]
     set units {}
     foreach u {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
-        set v [${L}::attr $tree $u ""]
+        set v [::udlibtk::liberty::attr $tree $u ""]
         if {$v ne ""} { lappend units "$u=$v" }
     }
-    set cu [${L}::complex $tree capacitive_load_unit ""]
-    if {$cu ne ""} { lappend units "capacitive_load_unit=($cu)" }
-    puts "library [${L}::names $tree]"
+    set load_unit [::udlibtk::liberty::complex $tree capacitive_load_unit ""]
+    if {$load_unit ne ""} { lappend units "capacitive_load_unit=($load_unit)" }
+    puts "library [::udlibtk::liberty::names $tree]"
     puts "cells ([llength $cells]): [join $cells { }]"
-    puts "templates ([llength $tmpl]): [join $tmpl { }]"
+    puts "templates ([llength $templates]): [join $templates { }]"
     puts "units: [join $units { }]"
     return [llength $cells]
 }

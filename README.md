@@ -194,11 +194,12 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit "Deck inputs: the header and index sources
-  ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, 8 cores): 2 min 57 s wall,
-  last line `140 passed, 0 failed`. Its rebuild step ran 4 ngspice runs (245 grid points;
-  BUFx8 R 45 s and XOR2xp5 R 71 s, side by side) and its tests 60 runs (40 grid points, most
-  of them trace's `-run`); the budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on a clean clone of commit "trace: the first comment found by its markers;
+  ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, `taskset -c 0,1`, so 2
+  cores): 2 min 52 s wall, last line `143 passed, 0 failed`, `SIGNOFF PASS` with the item
+  counts and kit medians above. Its rebuild step ran 4 ngspice runs (245 grid points; BUFx8 R
+  40 s and XOR2xp5 R 70 s, side by side), its tests 60 runs (40 grid points, most of them
+  trace's `-run`; `trace.test` took 54 s); the budget is 60 minutes on 2 cores.
 
 ## Layout
 
