@@ -106,7 +106,12 @@ proc ::udlibtk::characterise::point_values {job p} {
     set key [dict get $p key]
     set origin "point [dict get $p pid] (cache [::udlibtk::cache::path point $key])"
     if {![::udlibtk::cache::has point $key]} { error "udlibtk: $origin is not cached" }
-    return [::udlibtk::measure::point_values [::udlibtk::cache::get point $key] $origin \
+    return [values_of $job $p [::udlibtk::cache::get point $key] $origin]
+}
+
+# The Liberty values of a point of a job from its printed lines; origin names them in errors.
+proc ::udlibtk::characterise::values_of {job p lines origin} {
+    return [::udlibtk::measure::point_values $lines $origin \
         [dict get $p run] [dict get $job logic] [dict get $job header] [dict get $job settings]]
 }
 
@@ -148,9 +153,7 @@ proc ::udlibtk::characterise::point_alone {cell corner pid n_step rundir} {
     set settings [dict replace [::udlibtk::stimulus::settings] n_step $n_step]
     set job [job $cell $corner $rundir $settings]
     set p [find_point [points $job] $pid $cell]
-    set lines [simulate_alone $job $p $rundir]
-    return [::udlibtk::measure::point_values $lines "point $pid alone in $rundir" \
-        [dict get $p run] [dict get $job logic] [dict get $job header] $settings]
+    return [values_of $job $p [simulate_alone $job $p $rundir] "point $pid alone in $rundir"]
 }
 
 proc ::udlibtk::characterise::find_point {points pid cell} {

@@ -171,8 +171,7 @@ proc ::udlibtk::trace::rerun {job p rundir} {
     set folder [file join $rundir "run_[dict get $p pid]_[pid]"]
     file delete -force $folder
     set lines [::udlibtk::characterise::simulate_alone $job $p $folder]
-    set values [::udlibtk::measure::point_values $lines "point [dict get $p pid] run again in $folder" \
-        [dict get $p run] [dict get $job logic] [dict get $job header] [dict get $job settings]]
+    set values [::udlibtk::characterise::values_of $job $p $lines "point [dict get $p pid] run again in $folder"]
     return [dict create folder $folder lines $lines values $values]
 }
 
