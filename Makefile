@@ -59,3 +59,14 @@ loopcheck: $(LOOPCHECK_TARGETS)
 
 $(LOOPCHECK_TARGETS): loopcheck/%:
 	@$(RUN) $(TCLSH) tests/loopcheck.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+# Reports on the shipped libraries (outside CI's tests): the round trip of every shipped
+# NLDM file and the parser's speed beside OpenSTA's read_liberty.
+.PHONY: reports roundtrip parser-speed
+reports: roundtrip parser-speed
+
+roundtrip:
+	@$(TCLSH) tests/roundtrip.tcl -shipped -report reports/roundtrip.md
+
+parser-speed: roundtrip
+	@$(TCLSH) tests/parser_speed.tcl -report reports/parser.md

@@ -43,10 +43,22 @@ proc ::udlibtk::cmd::characterise {args} {
     return $out
 }
 
+# Positional arguments in the OpenSTA manner: a word that begins with '-' is an unknown
+# flag, named; too few or too many words name what is wanted.
+proc ::udlibtk::cmd::positional {cmd argv names} {
+    foreach a $argv {
+        if {[string match -* $a]} { error "udlibtk $cmd: unknown argument '$a' (this command takes: [join $names { }])" }
+    }
+    if {[llength $argv] != [llength $names]} {
+        error "udlibtk $cmd: give [join $names { and }] ([llength $argv] given)"
+    }
+    return $argv
+}
+
 # read FILE: a summary of a Liberty file.
 proc ::udlibtk::cmd::read {args} {
-    if {[llength $args] != 1} { error "udlibtk read: give one Liberty file" }
-    set tree [::udlibtk::liberty::read_lib [lindex $args 0]]
+    lassign [positional read $args FILE] path
+    set tree [::udlibtk::liberty::read_lib $path]
     set cells [lmap c [::udlibtk::liberty::groups $tree cell] {::udlibtk::liberty::names $c}]
     set templates [lmap c [concat [::udlibtk::liberty::groups $tree lu_table_template] [::udlibtk::liberty::groups $tree power_lut_template]] {::udlibtk::liberty::names $c}]
     set units {}
@@ -65,9 +77,9 @@ proc ::udlibtk::cmd::read {args} {
 
 # write IN OUT: parse and write back.
 proc ::udlibtk::cmd::write {args} {
-    if {[llength $args] != 2} { error "udlibtk write: give an input and an output file" }
-    lassign $args in out
+    lassign [positional write $args {IN OUT}] in out
     ::udlibtk::liberty::write_lib [::udlibtk::liberty::read_lib $in] $out
+    puts "udlibtk write: wrote $out ([file size $out] bytes) from $in"
     return $out
 }
 

@@ -1,92 +1,394 @@
 # liberty.tcl: the Liberty group tree, its reader and its writer.
 #
 # A group is the list {G type names items}; its items, in file order, are groups,
-# simple attributes {S name value} (the value's text, quotes kept) and complex
-# attributes {C name args} (the argument text between the parentheses, as written).
-# Numbers are kept as their text: the writer never reformats a number it did not compute.
-#
-# The reader builds no token loop in Tcl: comments and line continuations are cut, each
-# statement is rewritten by regsub into Tcl list syntax, and Tcl's own list parser builds
-# the tree in one call.
+# simple attributes {S name value} (the value's text, quotes kept) and complex attributes
+# {C name args} (the argument text, with '", "' between the rows of a table). Numbers are
+# kept as their text: the writer never reformats a number it did not compute.
 
 namespace eval ::udlibtk::liberty {}
 
-# Text of a .lib or .lib.gz file.
+# Text of a .lib or .lib.gz file. A truncated .gz names the last line it gave.
 proc ::udlibtk::liberty::read_text {path} {
     if {![file exists $path]} { error "udlibtk: Liberty file $path does not exist" }
     set path [file normalize $path]
     set fh [open $path rb]
     set data [read $fh]
     close $fh
-    if {[string match *.gz $path]} {
-        if {[catch {zlib gunzip $data} data]} {
-            error "udlibtk: $path: not a whole gzip file ($data)"
-        }
+    if {[string match *.gz $path] && [catch {zlib gunzip $data} text]} {
+        error [truncated_gzip $path $data $text]
+    } elseif {![string match *.gz $path]} {
+        set text $data
     }
-    return [encoding convertfrom utf-8 $data]
+    return [encoding convertfrom utf-8 $text]
+}
+
+# The message for a .gz that does not inflate whole: how far its data goes.
+proc ::udlibtk::liberty::truncated_gzip {path data reason} {
+    set stream [zlib stream gunzip]
+    set text ""
+    catch {
+        $stream put $data
+        while {[set chunk [$stream get]] ne ""} { append text $chunk }
+    }
+    $stream close
+    set lines [split [encoding convertfrom utf-8 $text] \n]
+    set last [lindex [regexp -all -inline {\S+} [lindex $lines end]] end]
+    return "udlibtk: $path: line [llength $lines]: the gzip data end after '[printable $last]',\
+        not a whole gzip file ($reason)"
 }
 
 # The group tree of a Liberty text; origin names the file in errors.
+#
+# One regexp checks the whole text against the statement grammar, so a garbled file never
+# gives a tree, and locate finds the faulty line only then. Each cell's body is then cut out
+# whole, by Tcl's list parser, and kept as text in a node {T cell name body origin} until
+# something touches it; the library level is rewritten at once (rewrite).
 proc ::udlibtk::liberty::parse {text {origin "text"}} {
-    if {[string trim $text] eq ""} { error "udlibtk: $origin: empty Liberty text" }
-    regsub -all {/\*.*?\*/} $text " " t
-    regsub -all {\\\r?\n} $t " " t
-    # Rows of a table are one argument list whatever their layout: one space after a comma.
-    regsub -all {"\s*,\s*"} $t {", "} t
-    # Braces inside quoted strings would break the rewrite; Liberty has none in practice.
-    set bad [lsearch -inline -regexp [regexp -all -inline {"[^"]*"} $t] {[{}]}]
-    if {$bad ne ""} {
-        error "udlibtk: $origin: a quoted string holds a brace: $bad"
+    if {[string trim $text] eq ""} { error "udlibtk: $origin: line 1: empty file, no library group" }
+    if {![regexp [grammar] $text]} { error [locate $text $origin] }
+    set text [strip_comments $text]
+    if {[catch {cell_spans $text} spans]} {
+        return [rewrite $text $origin]
     }
-    # Group ends and opens become markers first, so the braces the rewrite adds stay apart.
+
+    # The library level, each cell's body left empty
+    set level ""
+    set from 0
+    foreach span $spans {
+        lassign $span open close
+        append level [string range $text $from $open] " "
+        set from $close
+    }
+    append level [string range $text $from end]
+    set tree [rewrite $level $origin]
+
+    # Cells, in file order, as text until touched
+    set k 0
+    set items {}
+    foreach item [lindex $tree 3] {
+        if {[lindex $item 0] eq "G" && [lindex $item 1] eq "cell"} {
+            lassign [lindex $spans $k] open close
+            set item [list T cell [lindex $item 2] [string range $text $open+1 $close-1] $origin]
+            incr k
+        }
+        lappend items $item
+    }
+    if {$k != [llength $spans]} { return [rewrite $text $origin] }
+    return [lreplace $tree 3 3 $items]
+}
+
+# The statement grammar as one regular expression over the whole text: blanks, comments
+# and line continuations between statements; a group head with its open brace; a close
+# brace; name : value; name (arguments). A statement ends at ';', at the end of its line
+# or before a close brace. Strings end on their line and hold no brace, and a string
+# among arguments holds no ';' or parenthesis either.
+proc ::udlibtk::liberty::grammar {} {
+    variable grammar
+    if {[info exists grammar]} { return $grammar }
+    set continuation {\\[ \t]*\r?\n}
+    set comment {/\*(?:[^*]|\*+[^*/])*\*+/}
+    set blank "(?:\[ \\t\\r\\n\]|$continuation|$comment)"
+    set name {[A-Za-z_][A-Za-z0-9_.]*}
+    set string "\"(?:\[^\"\\n\\\\{}\\x00-\\x08\]|$continuation)*\""
+    set argument_string "\"(?:\[^\"\\n\\\\{};()\\x00-\\x08\]|$continuation)*\""
+    set arguments "(?:$argument_string|\[^()\"\\n;:{}\\\\\\x00-\\x08\]|$continuation)*"
+    set end "(?:\[ \\t\]|$continuation)*(?:;|\\n|(?=\\\x7d))"
+    set head "$name$blank*\\($blank*$arguments\\)$blank*\\\x7b"
+    set simple "$name\[ \\t\]*:\[ \\t\]*(?:$string|\[^\\s;{}\"\\\\()\\x00-\\x08\]+)$end"
+    set complex "$name\[ \\t\]*\\($arguments\\)$end"
+    set grammar "^(?:$blank|$head|\\\x7d|$simple|$complex)*\$"
+    return $grammar
+}
+
+# Comments go whole; a text the grammar took holds only closed ones.
+proc ::udlibtk::liberty::strip_comments {text} {
+    if {[string first "/*" $text] < 0} { return $text }
+    regsub -all {/\*(?:[^*]|\*+[^*/])*\*+/} $text " " text
+    return $text
+}
+
+# Where each cell's body lies: {open close}, the indices of its braces. The text from a
+# cell's open brace up to the next cell is read as a Tcl list, quotes masked, so that its
+# first element is the body, braces matched by Tcl's own parser. Any doubt is an error,
+# and parse then rewrites the whole text.
+proc ::udlibtk::liberty::cell_spans {text} {
+    set heads [regexp -all -indices -inline {(?:^|[;\n{}])\s*cell\s*\([^(){};"]*\)\s*\{} $text]
+    set last [string last "\}" $text]
+    set spans {}
+    set count [llength $heads]
+    for {set k 0} {$k < $count} {incr k} {
+        set open [lindex $heads $k 1]
+        set stop [expr {$k + 1 < $count ? [lindex $heads $k+1 0] : $last - 1}]
+        set chunk [string map {\" \x05} [string range $text $open $stop]]
+        set body [lindex $chunk 0]
+        set close [expr {$open + [string length $body] + 1}]
+        if {[string index $text $close] ne "\}" || [string index $chunk 0] ne "\{"} {
+            error "cell body not found"
+        }
+        lappend spans [list $open $close]
+    }
+    return $spans
+}
+
+# A cell kept as text, parsed; the last cells parsed are kept for the next touch.
+namespace eval ::udlibtk::liberty { variable expanded; array set expanded {} }
+
+proc ::udlibtk::liberty::expand {node} {
+    if {[lindex $node 0] ne "T"} { return $node }
+    variable expanded
+    lassign $node - type names body origin
+    if {![info exists expanded($body)]} {
+        if {[array size expanded] >= 64} { array unset expanded }
+        set tree [rewrite "library (x) \{$body\}\n" "$origin, cell $names"]
+        set expanded($body) [lindex $tree 3]
+    }
+    return [list G $type $names $expanded($body)]
+}
+
+# Every cell of a tree parsed.
+proc ::udlibtk::liberty::expand_all {tree} {
+    return [lreplace $tree 3 3 [lmap item [lindex $tree 3] {expand $item}]]
+}
+
+# The rewrite of a text the grammar took: it becomes a Tcl list in a few passes over the
+# whole text. Comments and continuations go, braces become markers, each statement kind is
+# rewritten by one regsub into {G type names items}, {S name value} or {C name args}, and
+# Tcl's list parser builds the tree. Text left outside any statement is an error.
+proc ::udlibtk::liberty::rewrite {text origin} {
+    if {[string trim $text] eq ""} { error "udlibtk: $origin: line 1: empty file, no library group" }
+    set t $text
+    if {[string first "/*" $t] >= 0} { regsub -all {/\*(?:[^*]|\*+[^*/])*\*+/} $t " " t }
+    regsub -all {[ \t]*\\[ \t]*\r?\n\s*} $t " " t
+    # A string ends on its line: a line with an odd count of quotes leaves one open
+    if {[regexp -line {^[^"]*(?:"[^"]*"[^"]*)*"[^"]*$} $t]} { error [locate $text $origin] }
+    # Rows of a table are one argument list whatever their layout: '", "' between them
+    if {[regexp {"\s+,|",(?:\s{2,}|[^\s])} $t]} { regsub -all {"\s*,\s*"} $t {", "} t }
+    # Control characters are the rewrite's markers: no Liberty text holds them
+    if {[regexp {[\x00-\x08\\]} $t] || [string first "/*" $t] >= 0} { error [locate $text $origin] }
     set t [string map [list "\}" "\x03" "\{" "\x02"] $t]
-    # type (names) OPEN  ->  OPEN G type OPEN names CLOSE OPEN  (OPEN, CLOSE: braces)
-    regsub -all {([A-Za-z_][A-Za-z0-9_.]*)\s*\(([^()\x01\x02\x03;]*)\)\s*\x02} $t "\x02G \\1 \x02\\2\x01 \x02" t
-    # name : value ;  ->  a list S name value (Liberty lets a line end stand for the ;)
-    regsub -all {([A-Za-z_][A-Za-z0-9_.]*)[ \t]*:[ \t]*("[^"]*"|[^;\n\x01\x02\x03"]*?)[ \t]*(?:;|\n)} $t "\x02S \\1 \x02\\2\x01\x01" t
-    # name (args) ;   ->  a list C name args
-    regsub -all {([A-Za-z_][A-Za-z0-9_.]*)\s*\(\s*((?:"[^"]*"|[^()"\x01\x02\x03;])*?)\s*\)\s*;} $t "\x02C \\1 \x02\\2\x01\x01" t
-    set t [string map [list "\x01" "\}" "\x02" "\{" "\x03" "\}\}"] $t]
-    if {[catch {llength $t} n]} {
-        error "udlibtk: $origin: unbalanced group braces or an unterminated string ($n)"
+
+    # Groups, simple attributes, complex attributes
+    set word {([A-Za-z_][A-Za-z0-9_.]*)}
+    set end {[ \t]*(?:;|\n|(\x03))}
+    regsub -all "$word\\s*\\(\\s*(\[^()\x01-\x04;\]*?)\\s*\\)\\s*\x02" $t "\x02G \\1 \x02\\2\x04" t
+    regsub -all "$word\[ \t\]*:\[ \t\]*(\"\[^\"\n\x01-\x04\]*\"|\[^\\s;\x01-\x04\"\]+)$end" $t "\x02S \\1 \x02\\2\x01\x01\\3" t
+    regsub -all "$word\[ \t\]*\\(\[ \t\]*(\[^()\x01-\x04;\n\]*)\\)$end" $t "\x02C \\1 \x02\\2\x01\x01\\3" t
+    # A row list continued to a new line leaves blanks before its ')'
+    regsub -all {[ \t]+\x01\x01} $t "\x01\x01" t
+
+    # Between statements only blanks may stand
+    if {[regexp {(?:^|\x01\x01|\x04|\x03)\s*[^\s\x02\x03]} $t]} { error [locate $text $origin] }
+    set t [string map [list "\x01" "\}" "\x02" " \{" "\x03" "\}\}" "\x04" "\} \{"] $t]
+    if {[catch {llength $t} n] || $n != 1 || [lindex $t 0 0] ne "G" || [lindex $t 0 1] ne "library"} {
+        error [locate $text $origin]
     }
-    if {$n != 1} {
-        error "udlibtk: $origin: expected one library group, found $n top-level items"
-    }
-    set tree [lindex $t 0]
-    check_node $tree $origin
-    return [canon $tree]
+    return [lindex $t 0]
 }
 
-# Every item must have been rewritten; a leftover word means a statement the reader did not know.
-proc ::udlibtk::liberty::check_node {node origin} {
-    if {[catch {llength $node} n] || $n < 2} {
-        error "udlibtk: $origin: unparsed text near '[string range $node 0 80]'"
-    }
-    switch -- [lindex $node 0] {
-        G {
-            if {$n != 4} { error "udlibtk: $origin: malformed group near '[string range $node 0 80]'" }
-            foreach item [lindex $node 3] { check_node $item $origin }
-        }
-        S - C {
-            if {$n != 3} { error "udlibtk: $origin: malformed attribute near '[string range $node 0 80]'" }
-        }
-        default {
-            error "udlibtk: $origin: unparsed text near '[string range [lindex $node 0] 0 80]'"
-        }
-    }
+# --- errors -----------------------------------------------------------------------------
+# The first fault of a text the fast reader refused, with its line and token. It walks the
+# tokens one by one, so it runs only on a refused text.
+
+proc ::udlibtk::liberty::printable {token} {
+    set token [string map {"\n" " " "\t" " " "\r" ""} [string range $token 0 60]]
+    if {[regexp {[^\x20-\x7e]} $token]} { return "(binary data)" }
+    return $token
 }
 
-# The tree in canonical list form, so that two trees compare equal with eq exactly when
-# every group, attribute and value text is the same, in the same order.
+proc ::udlibtk::liberty::locate {text origin} {
+    set newlines [lmap pair [regexp -all -inline -indices \n $text] {lindex $pair 0}]
+    set pattern {/\*(?:[^*]|\*+[^*/])*\*+/|/\*|"(?:[^"\\\n]|\\[ \t]*\r?\n)*"|"[^"\n]*|\\[ \t]*\r?\n|\n|[(){}:;,]|[^\s(){}:;,"\\]+|\\}
+    set tokens [regexp -all -inline -indices $pattern $text]
+    lappend tokens [list [string length $text] -1]
+    set stack {}
+    set state start
+    set i 0
+    while {$i < [llength $tokens]} {
+        lassign [lindex $tokens $i] from to
+        set token [string range $text $from $to]
+        set kind [expr {$to < 0 ? "eof" : [token_kind $token]}]
+        set line [expr {[lsearch -sorted -integer -bisect $newlines [expr {$from - 1}]] + 2}]
+        set where "udlibtk: $origin: line $line"
+        incr i
+        switch -- $kind {
+            comment - continuation { continue }
+            open_comment { return "$where: '/*' opens a comment that is never closed" }
+            open_string {
+                switch -- $state {
+                    arguments {
+                        # A string that ran on to the next line most likely lost its quote
+                        if {[info exists spanning]} { lassign $spanning line token }
+                        return "udlibtk: $origin: line $line: a string in '$name (...)' has no closing quote: [printable $token]"
+                    }
+                    value { return "$where: the string of '$name' has no closing quote: [printable $token]" }
+                }
+                return "$where: unterminated string [printable $token]"
+            }
+            other { return "$where: unexpected '[printable $token]'" }
+            binary { return "$where: binary data, not Liberty text" }
+        }
+        if {$kind eq "string" && [regexp {[{}]} $token]} {
+            return "$where: a brace inside a string, which the reader does not take: [printable $token]"
+        }
+        # A statement ends at ';', at the end of its line or at the close of its group
+        if {$state eq "end" && $kind in {close eof}} { set state statement }
+        switch -- $state {
+            start - statement {
+                switch -- $kind {
+                    newline { }
+                    word {
+                        if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $token]} {
+                            return "$where: '[printable $token]' cannot name an attribute or group"
+                        }
+                        set name $token
+                        set name_line $line
+                        set state name
+                    }
+                    close {
+                        if {[llength $stack] == 0} { return "$where: '\}' closes no group" }
+                        set stack [lrange $stack 0 end-1]
+                        if {[llength $stack] == 0} { set state done }
+                    }
+                    eof {
+                        if {$state eq "start"} { return "$where: no library group" }
+                        lassign [lindex $stack end] type names opened
+                        return "$where: end of file inside group '$type ($names)' opened at line $opened: a '\}' is missing"
+                    }
+                    default { return "$where: a statement cannot begin with '[printable [describe $kind $token]]'" }
+                }
+            }
+            name {
+                switch -- $kind {
+                    colon { set state value }
+                    paren {
+                        set arguments {}
+                        unset -nocomplain spanning
+                        set state arguments
+                    }
+                    default { return "$where: '[printable [describe $kind $token]]' after '$name': expected ':' or '('" }
+                }
+            }
+            value {
+                if {$kind ni {word string}} {
+                    return "$where: '$name :' has no value before '[printable [describe $kind $token]]'"
+                }
+                set value $token
+                set state end
+            }
+            arguments {
+                switch -- $kind {
+                    word - string - comma {
+                        if {$kind eq "string" && ![info exists spanning] && [string first "\n" $token] >= 0} {
+                            set spanning [list $line [lindex [split $token \n] 0]]
+                        }
+                        if {[regexp {[;()]} $token]} {
+                            return "$where: '[printable $token]' inside '$name (...)' holds ';', '(' or ')', which the reader does not take"
+                        }
+                        lappend arguments $token
+                    }
+                    unparen { set state group_or_end }
+                    default {
+                        return "udlibtk: $origin: line $name_line: '(' of '$name' has no ')':\
+                            '[printable [describe $kind $token]]' comes first, at line $line"
+                    }
+                }
+            }
+            group_or_end {
+                switch -- $kind {
+                    open {
+                        if {[llength $stack] == 0 && $name ne "library"} {
+                            return "$where: the file begins with group '$name', not library"
+                        }
+                        lappend stack [list $name [join $arguments ""] $name_line]
+                        set state statement
+                    }
+                    semicolon - newline { set state statement }
+                    close - eof { set state statement; incr i -1 }
+                    default {
+                        return "$where: missing ';' after '$name ([join $arguments {}])' before '[printable $token]'"
+                    }
+                }
+            }
+            end {
+                switch -- $kind {
+                    semicolon - newline { set state statement }
+                    default { return "$where: missing ';' after '$name : $value' before '[printable $token]'" }
+                }
+            }
+            done {
+                if {$kind ni {newline eof}} { return "$where: '[printable $token]' after the library group ends" }
+            }
+        }
+        if {$kind eq "eof"} { break }
+    }
+    return "udlibtk: $origin: the reader refused the text but found no faulty line"
+}
+
+proc ::udlibtk::liberty::token_kind {token} {
+    if {[regexp {[\x00-\x08\x0e-\x1f]} $token]} { return binary }
+    switch -glob -- $token {
+        "/\\**\\*/" {
+            if {[string length $token] >= 4} { return comment }
+            return open_comment
+        }
+        "/\\**" { return open_comment }
+        "\"*" {
+            if {[string length $token] > 1 && [string index $token end] eq "\""} { return string }
+            return open_string
+        }
+        "\\\\" { return other }
+        "\\\\*" { return continuation }
+        "\n" { return newline }
+        "(" { return paren }
+        ")" { return unparen }
+        "\{" { return open }
+        "\}" { return close }
+        ":" { return colon }
+        ";" { return semicolon }
+        "," { return comma }
+    }
+    return word
+}
+
+proc ::udlibtk::liberty::describe {kind token} {
+    switch -- $kind {
+        newline { return "end of line" }
+        eof { return "end of file" }
+    }
+    return $token
+}
+
+# Two trees are the same when every group, attribute and value text is the same, in order:
+# the canonical list form makes their strings equal exactly then.
 proc ::udlibtk::liberty::canon {node} {
-    lassign $node kind name value rest
+    lassign [expand $node] kind name value rest
     if {$kind eq "G"} {
-        set items {}
-        foreach it $rest { lappend items [canon $it] }
-        return [list G $name [string trim $value] $items]
+        return [list G $name $value [lmap item $rest {canon $item}]]
     }
     return [list $kind $name $value]
+}
+
+proc ::udlibtk::liberty::same {tree1 tree2} {
+    return [expr {[canon $tree1] eq [canon $tree2]}]
+}
+
+# Where two trees first differ, as a path of groups and items, or "" when they are the same.
+proc ::udlibtk::liberty::first_difference {tree1 tree2 {path ""}} {
+    lassign [expand $tree1] kind1 name1 value1 items1
+    lassign [expand $tree2] kind2 name2 value2 items2
+    set here "$path/$name1 ($value1)"
+    if {$kind1 ne $kind2 || $name1 ne $name2 || $value1 ne $value2} {
+        return "$path: '$kind1 $name1 $value1' against '$kind2 $name2 $value2'"
+    }
+    if {$kind1 ne "G"} { return "" }
+    foreach item1 $items1 item2 $items2 {
+        if {$item1 eq "" || $item2 eq ""} {
+            return "$here: [llength $items1] items against [llength $items2]"
+        }
+        set found [first_difference $item1 $item2 $here]
+        if {$found ne ""} { return $found }
+    }
+    return ""
 }
 
 proc ::udlibtk::liberty::read_lib {path} {
@@ -97,13 +399,13 @@ proc ::udlibtk::liberty::read_lib {path} {
 
 proc ::udlibtk::liberty::type  {g} { return [lindex $g 1] }
 proc ::udlibtk::liberty::names {g} { return [lindex $g 2] }
-proc ::udlibtk::liberty::items {g} { return [lindex $g 3] }
+proc ::udlibtk::liberty::items {g} { return [lindex [expand $g] 3] }
 
 # Subgroups of a type (and name, if given), in order.
 proc ::udlibtk::liberty::groups {g type {name *}} {
     set out {}
-    foreach it [lindex $g 3] {
-        if {[lindex $it 0] eq "G" && [lindex $it 1] eq $type && [string match $name [lindex $it 2]]} {
+    foreach it [items $g] {
+        if {[lindex $it 0] in {G T} && [lindex $it 1] eq $type && [string match $name [lindex $it 2]]} {
             lappend out $it
         }
     }
@@ -112,7 +414,7 @@ proc ::udlibtk::liberty::groups {g type {name *}} {
 
 # The value text of a simple attribute, or the default when absent; quotes removed.
 proc ::udlibtk::liberty::attr {g name {default "\x00none"}} {
-    foreach it [lindex $g 3] {
+    foreach it [items $g] {
         if {[lindex $it 0] eq "S" && [lindex $it 1] eq $name} {
             return [string trim [lindex $it 2] \"]
         }
@@ -125,7 +427,7 @@ proc ::udlibtk::liberty::attr {g name {default "\x00none"}} {
 
 # The argument text of a complex attribute, or the default.
 proc ::udlibtk::liberty::complex {g name {default "\x00none"}} {
-    foreach it [lindex $g 3] {
+    foreach it [items $g] {
         if {[lindex $it 0] eq "C" && [lindex $it 1] eq $name} { return [lindex $it 2] }
     }
     if {$default eq "\x00none"} {
@@ -179,44 +481,37 @@ proc ::udlibtk::liberty::quoted_list {values} {
 
 # Liberty text of a tree. Compact layout: values rows unindented, one a line.
 proc ::udlibtk::liberty::write_text {tree {header_comment ""}} {
-    set out {}
+    set out ""
     if {$header_comment ne ""} {
-        lappend out "/* [string map {*/ {* /}} $header_comment] */"
+        append out "/* [string map {*/ {* /}} $header_comment] */\n"
     }
-    write_node $tree 0 out
-    return "[join $out \n]\n"
+    write_group $tree "" out
+    return $out
 }
 
-proc ::udlibtk::liberty::write_node {node depth outvar} {
+# Rows of a values table are separated by '", "' in the tree, one a line in the file.
+proc ::udlibtk::liberty::write_group {group pad outvar} {
     upvar 1 $outvar out
-    set pad [string repeat "  " $depth]
-    lassign $node kind name value rest
-    switch -- $kind {
-        G {
-            lappend out "${pad}$name ($value) \{"
-            foreach it $rest { write_node $it [expr {$depth + 1}] out }
-            lappend out "${pad}\}"
-        }
-        S {
-            lappend out "${pad}$name : $value;"
-        }
-        C {
-            set strs [regexp -all -inline {"[^"]*"} $value]
-            if {$name eq "values" && [llength $strs] > 1} {
-                lappend out "${pad}values ( \\"
-                set last [expr {[llength $strs] - 1}]
-                set i 0
-                foreach s $strs {
-                    lappend out "$s[expr {$i < $last ? ", \\" : " \\"}]"
-                    incr i
+    lassign $group - type names items
+    append out $pad $type " (" $names ") \{\n"
+    set inner "$pad  "
+    foreach item $items {
+        lassign $item kind name value
+        switch -- $kind {
+            S { append out $inner $name " : " $value ";\n" }
+            C {
+                if {$name eq "values" && [string first {", "} $value] >= 0} {
+                    append out $inner "values ( \\\n" [string map [list {", "} "\", \\\n\""] $value] " \\\n" $inner ");\n"
+                } else {
+                    append out $inner $name " (" $value ");\n"
                 }
-                lappend out "${pad});"
-            } else {
-                lappend out "${pad}$name ($value);"
             }
+            G { write_group $item $inner out }
+            T { append out $inner $name " (" $value ") \{" [lindex $item 3] "\}\n" }
+            default { error "udlibtk: cannot write an item of kind '$kind'" }
         }
-        default { error "udlibtk: cannot write an item of kind '$kind'" }
     }
+    append out $pad "\}\n"
 }
 
 proc ::udlibtk::liberty::write_lib {tree path {header_comment ""}} {

@@ -76,4 +76,56 @@ test cli-make-run-prefix {RUN prefixes each characterisation target's command, a
         [regexp -line {^UDLIBTK_CACHE=build/rebuilt/cache nice tclsh bin/udlibtk characterise -cell XOR2xp5_ASAP7_75t_R} $out]
 } -result {1 1}
 
+test cli-read-bad-argument {read names an unknown argument} -body {
+    udl {} read -cells [file join $::root tests cases liberty good.lib]
+} -match regexp -result {^1 {udlibtk read: unknown argument '-cells' \(this command takes: FILE\)\n.*}$}
+
+test cli-read-no-file {read without a file says what it wants} -body {
+    udl {} read
+} -match glob -result {1 {udlibtk read: give FILE (0 given)*}}
+
+test cli-write-roundtrip {write gives a file that reads back to the same tree} -body {
+    set out [file join [scratch cli_write] good.lib]
+    set in [file join $::root tests cases liberty good.lib]
+    lassign [udl {} write $in $out] rc text
+    list $rc [::udlibtk::liberty::same [::udlibtk::liberty::read_lib $in] [::udlibtk::liberty::read_lib $out]]
+} -result {0 1}
+
+test cli-write-garbled {write of a garbled file is an error naming its line, and writes nothing} -body {
+    set out [file join [scratch cli_write_bad] out.lib]
+    no_file_after $out { udl {} write [file join $::root tests cases liberty missing_semicolon.lib] $out }
+} -match regexp -result {^1 {.*missing_semicolon.lib: line 24: missing ';'.*} 0$}
+
+test cli-write-too-many {write with three words says what it wants} -body {
+    udl {} write a b c
+} -match glob -result {1 {udlibtk write: give IN and OUT (3 given)*}}
+
+# The sta shell: the same procs and keys
+proc sta_run {name body} {
+    if {[auto_execok sta] eq ""} { error "sta is not on PATH" }
+    set d [scratch $name]
+    set script [file join $d run.tcl]
+    ::udlibtk::write_atomic $script "source [file join $::root tcl udlibtk.tcl]\n$body\n"
+    return [exec sta -no_init -no_splash -exit $script 2>@1]
+}
+
+test cli-sta-read {the sta shell's read prints what tclsh prints} -body {
+    set in [file join $::root tests cases liberty good.lib]
+    set tcl [lindex [udl {} read $in] 1]
+    set sta [sta_run cli_sta_read "udlibtk read $in"]
+    list [expr {[string trim $tcl] eq [string trim $sta]}] [regexp {cells \(1\): INVx1} $sta]
+} -result {1 1}
+
+test cli-sta-write {the sta shell's write gives the bytes tclsh gives} -body {
+    set in [file join $::root tests cases liberty good.lib]
+    set d [scratch cli_sta_write_out]
+    udl {} write $in [file join $d tcl.lib]
+    sta_run cli_sta_write "udlibtk write $in [file join $d sta.lib]"
+    expr {[::udlibtk::read_file [file join $d tcl.lib]] eq [::udlibtk::read_file [file join $d sta.lib]]}
+} -result 1
+
+test cli-sta-bad-argument {a bad argument in the sta shell is an error naming it} -body {
+    sta_run cli_sta_bad {if {[catch {udlibtk write -gz a b} e]} { puts "error: $e" }}
+} -match glob -result {*error: udlibtk write: unknown argument '-gz'*}
+
 cleanupTests
