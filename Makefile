@@ -63,10 +63,13 @@ $(LOOPCHECK_TARGETS): loopcheck/%:
 # Reports on the shipped libraries (outside CI's tests): the round trip of every shipped
 # NLDM file and the parser's speed beside OpenSTA's read_liberty.
 .PHONY: reports roundtrip parser-speed
-reports: roundtrip parser-speed
+# One after the other, so that nothing else runs while the parser is timed.
+reports:
+	@$(MAKE) --no-print-directory -j1 roundtrip
+	@$(MAKE) --no-print-directory -j1 parser-speed
 
 roundtrip:
 	@$(TCLSH) tests/roundtrip.tcl -shipped -report reports/roundtrip.md
 
-parser-speed: roundtrip
+parser-speed:
 	@$(TCLSH) tests/parser_speed.tcl -report reports/parser.md

@@ -86,9 +86,15 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-10
      - The parser cannot meet its speed with a command per token.
      - serious (budget)
-     - The reader rewrites the text into Tcl list syntax; the timing beside OpenSTA is not
-       measured yet.
-     - open: ``brief:parser/speed``
+     - One regular expression checks the whole text against the statement grammar; each
+       cell's body is cut out by Tcl's list parser and kept as text until touched; the library
+       level and touched cells are rewritten by ``regsub`` into Tcl list syntax. No Tcl command
+       runs per token. Read and write of the 22 MB AO library took 1.52 times OpenSTA's
+       ``read_liberty`` at the minimum of five and 1.49 times at the median (within the bound
+       of twice). Parsing every cell's body as well adds 3.1 s, which a command that reads
+       every table pays.
+     - ``make parser-speed`` (report "Parser speed beside OpenSTA"); ``roundtrip-*`` and
+       ``liberty-lazy-*``
    * - DR-11
      - Bulk in the repository.
      - serious (budget)
