@@ -28,6 +28,7 @@ all: $(DEFAULT_TARGETS)
 	@ls -l build/liberty/$(DEFAULT_CORNER)/*.lib
 
 $(DEFAULT_TARGETS): default/%:
+	@mkdir -p build/liberty/$(dir $*)
 	@$(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
 	  -out build/liberty/$*.lib -rundir build/run/$(subst /,_,$*)
 
@@ -48,6 +49,7 @@ REBUILT_TARGETS := $(foreach c,$(REBUILT_CELLS),rebuilt/tt/$(c))
 rebuild: $(REBUILT_TARGETS)
 
 $(REBUILT_TARGETS): rebuilt/%:
+	@mkdir -p build/rebuilt/$(dir $*)
 	@UDLIBTK_CACHE=build/rebuilt/cache $(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) \
 	  -corner $(patsubst %/,%,$(dir $*)) -out build/rebuilt/$*.lib -rundir build/run/rebuilt_$(subst /,_,$*)
 

@@ -89,10 +89,10 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - One regular expression checks the whole text against the statement grammar; each
        cell's body is cut out by Tcl's list parser and kept as text until touched; the library
        level and touched cells are rewritten by ``regsub`` into Tcl list syntax. No Tcl command
-       runs per token. Read and write of the 22 MB AO library took 1.52 times OpenSTA's
-       ``read_liberty`` at the minimum of five and 1.49 times at the median (within the bound
-       of twice). Parsing every cell's body as well adds 3.1 s, which a command that reads
-       every table pays.
+       runs per token. Read and write of the 22 MB AO library took 1.59 times OpenSTA's
+       ``read_liberty`` at the minimum of five and at the median (within the bound of twice).
+       Parsing every cell's body as well, with its tables checked, adds 4.9 s, which a
+       command that reads every table pays.
      - ``make parser-speed`` (report "Parser speed beside OpenSTA"); ``roundtrip-*`` and
        ``liberty-lazy-*``
    * - DR-11
@@ -118,20 +118,31 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-14
      - A damaged cache file is used (an exponent edited, a last line cut).
      - high (errors)
-     - Not built yet.
-     - open: ``brief:cache/integrity``
+     - A cache file ends with the SHA-256 of its body, written last, and is used only whole.
+       Each delay and slew is checked on read to be its printed target time less its
+       trigger time, and a pin capacitance is made from the charges stored beside it. A file
+       that fails is an error naming it and saying that deleting it runs the point again;
+       a damaged cached DC deck names its file too.
+     - ``cache-integrity-undamaged``, ``cache-integrity-exponent``,
+       ``cache-integrity-exponent-restamped``, ``cache-integrity-cut``,
+       ``cache-integrity-rerun``, ``cache-integrity-logic``
    * - DR-15
      - Outputs replace a link, a FIFO or a device; ``-out DIR`` writes into the folder.
      - medium (errors)
-     - Not built yet.
-     - open: ``brief:outputs/path-check``
+     - Every output path is checked before anything runs: a directory, a device, a pipe or a
+       missing folder is an error naming the path (``udlibtk::output_path``).
+     - ``outputs-directory``, ``outputs-fifo``, ``outputs-missing-folder``,
+       ``outputs-device`` (the check alone, on ``/dev/null``)
    * - DR-16
      - A +10% edit of a committed table passes ``make test``; the determinism test writes into
        ``liberty/``.
      - high (errors)
-     - Not built yet. Trace reports an edited entry whose points are cached as differing
-       from its decks (``trace-default-faster-refused``), which covers trace only.
-     - open: ``brief:liberty/body-digest``
+     - Each characterised file's first comment carries the SHA-256 of its body, and
+       ``make test`` fails a committed file whose body no longer matches, naming it. The
+       determinism test characterises into ``build/rebuilt/`` and compares bytes with
+       ``liberty/``.
+     - ``liberty-body-committed``, ``liberty-body-edited``, ``determinism-warm-twice``
+       (which leaves a dirty ``liberty/`` file as it was)
    * - DR-17
      - One factor per table cannot meet 5% or 2 ps at 0.60 V.
      - high (ordinary)
@@ -145,8 +156,11 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-19
      - The output-path rule broke the atomic writer and CI's rebuild.
      - medium (modes)
-     - Not built yet.
-     - open: ``brief:outputs/path-check``
+     - A link is followed to its target; the temporary file is written beside the target and
+       renamed there, so the link stays a link. Make targets under ``build/`` make their own
+       folder.
+     - ``outputs-link``, ``outputs-make-folders``; a clean-clone ``.ci/run``, which empties
+       ``build/rebuilt`` before ``make rebuild``
    * - DR-20
      - Trace cannot name the deck behind a scaled entry, and would show a new deck as the one
        that made an old entry after a change of ngspice or models.
@@ -160,8 +174,9 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-21
      - If every writer stamps a digest, an ``edit`` of a committed file passes ``make test``.
      - low (errors)
-     - Not built yet.
-     - open: ``brief:liberty/body-digest``
+     - The first comment names the writing command; ``make test`` accepts only
+       ``characterise`` and ``scale`` under ``liberty/``.
+     - ``liberty-body-other-writer``, ``liberty-body-no-writer``
    * - TR-1
      - The deck trace prints is the single-point deck whose SHA-256 is the key, while the
        cached value came from the looped deck; a fault in the loop (a side input or window
@@ -209,10 +224,11 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - Merged, subset, edited, gzip'd and scaled libraries lose or falsify the record.
      - medium (modes)
      - A gzip copy traces as the file; an entry whose index or value was edited is refused
-       or reported as differing. The record that must travel with each cell through merge
-       and subset comes with those commands; the body digest with DR-16.
-     - ``trace-gzip-copy``, ``trace-index-changed``, ``trace-default-faster-refused``;
-       open: ``brief:trace/merged``, ``brief:liberty/body-digest``
+       or reported as differing, and a committed file whose body changed fails
+       ``make test`` (DR-16). The record that must travel with each cell through merge and
+       subset comes with those commands.
+     - ``trace-gzip-copy``, ``trace-index-changed``, ``trace-default-faster-refused``,
+       ``liberty-body-edited``; open: ``brief:trace/merged``
    * - TR-6
      - An index pair given as positions traces a valid but wrong entry when counted from the
        other base; ``~B`` or ``(!B)`` fail as a wrong ``when``.

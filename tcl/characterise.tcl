@@ -15,6 +15,7 @@ proc ::udlibtk::characterise::job {cell corner rundir {settings ""}} {
     # The netlist first: an unknown cell is named against the netlist file.
     ::udlibtk::netlist::ports $cell $flavour
     set header [::udlibtk::header::load $flavour $corner]
+    ::udlibtk::header::check_combinational $cell $flavour $corner
     set cell_index [::udlibtk::header::cell_index $cell $flavour $corner]
     set logic [::udlibtk::logic::analyse $cell $flavour $corner [file join $rundir logic]]
     if {$settings eq ""} { set settings [::udlibtk::stimulus::settings] }
@@ -106,7 +107,11 @@ proc ::udlibtk::characterise::point_values {job p} {
     set key [dict get $p key]
     set origin "point [dict get $p pid] (cache [::udlibtk::cache::path point $key])"
     if {![::udlibtk::cache::has point $key]} { error "udlibtk: $origin is not cached" }
-    return [values_of $job $p [::udlibtk::cache::get point $key] $origin]
+    set lines [::udlibtk::cache::get point $key]
+    if {[catch {values_of $job $p $lines $origin} values]} {
+        error "$values; delete the cache file and the point runs again"
+    }
+    return $values
 }
 
 # The Liberty values of a point of a job from its printed lines; origin names them in errors.
@@ -127,8 +132,9 @@ proc ::udlibtk::characterise::cell {cell corner rundir} {
     set cell_group [::udlibtk::timing::cell_group $cell [dict get $job flavour] $header \
         [dict get $job logic] [dict get $job index] $points $values]
     set library [::udlibtk::timing::library $cell $corner $header $cell_group]
-    set stamp [::udlibtk::stamp::text $cell $corner [::udlibtk::deck::inputs $job $points]]
-    return [dict create text [::udlibtk::liberty::write_text $library $stamp] \
+    set body [::udlibtk::liberty::write_text $library]
+    set stamp [::udlibtk::stamp::text $cell $corner [::udlibtk::deck::inputs $job $points] $body]
+    return [dict create text "/* $stamp */\n$body" \
         simulated $simulated points [llength $points] logic [dict get $job logic]]
 }
 

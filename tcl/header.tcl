@@ -122,6 +122,24 @@ proc ::udlibtk::header::cell_file {cell flavour corner} {
     return [lindex $hits 0]
 }
 
+# The method characterises combinational cells with one or two outputs. A sequential or
+# clock-gating cell is refused, by what its shipped Liberty holds, before anything runs.
+proc ::udlibtk::header::check_combinational {cell flavour corner} {
+    set file [cell_file $cell $flavour $corner]
+    set text [cell_text $file $cell]
+    foreach {pattern kind} {
+        {\mclock_gating_integrated_cell\s*:} "a clock-gating cell (clock_gating_integrated_cell"
+        {\m(?:ff|ff_bank)\s*\(} "a sequential cell (an ff group"
+        {\m(?:latch|latch_bank)\s*\(} "a sequential cell (a latch group"
+        {\mstatetable\s*\(} "a sequential cell (a statetable group"
+    } {
+        if {[regexp $pattern $text]} {
+            error "udlibtk: $cell is $kind in [file tail $file]); udlibtk characterises\
+                combinational cells only, with one or two outputs"
+        }
+    }
+}
+
 # The cell group of a shipped file, parsed.
 proc ::udlibtk::header::cell_group {file cell} {
     set body [cell_text $file $cell]

@@ -32,6 +32,7 @@ proc ::udlibtk::cmd::characterise {args} {
     set cell [need characterise $o -cell]
     set corner [need characterise $o -corner]
     set out [need characterise $o -out]
+    ::udlibtk::output_path $out
     ::udlibtk::corners::get $corner
     set rundir [expr {[dict exists $o -rundir] ? [dict get $o -rundir] : [file join $::udlibtk::root build run ${cell}_$corner]}]
     set t0 [clock milliseconds]
@@ -58,7 +59,8 @@ proc ::udlibtk::cmd::positional {cmd argv names} {
 # read FILE: a summary of a Liberty file.
 proc ::udlibtk::cmd::read {args} {
     lassign [positional read $args FILE] path
-    set tree [::udlibtk::liberty::read_lib $path]
+    # Every cell parsed, so that every table is checked against its index
+    set tree [::udlibtk::liberty::expand_all [::udlibtk::liberty::read_lib $path]]
     set cells [lmap c [::udlibtk::liberty::groups $tree cell] {::udlibtk::liberty::names $c}]
     set templates [lmap c [concat [::udlibtk::liberty::groups $tree lu_table_template] [::udlibtk::liberty::groups $tree power_lut_template]] {::udlibtk::liberty::names $c}]
     set units {}
@@ -72,13 +74,17 @@ proc ::udlibtk::cmd::read {args} {
     puts "cells ([llength $cells]): [join $cells { }]"
     puts "templates ([llength $templates]): [join $templates { }]"
     puts "units: [join $units { }]"
+    puts "tables: [llength [::udlibtk::liberty::tables $tree {}]], each checked against its index"
     return [llength $cells]
 }
 
-# write IN OUT: parse and write back.
+# write IN OUT: parse and write back, keeping the comment before the library group.
 proc ::udlibtk::cmd::write {args} {
     lassign [positional write $args {IN OUT}] in out
-    ::udlibtk::liberty::write_lib [::udlibtk::liberty::read_lib $in] $out
+    ::udlibtk::output_path $out
+    set text [::udlibtk::liberty::read_text $in]
+    set tree [::udlibtk::liberty::parse $text $in]
+    ::udlibtk::liberty::write_lib $tree $out [::udlibtk::liberty::banner $text]
     puts "udlibtk write: wrote $out ([file size $out] bytes) from $in"
     return $out
 }

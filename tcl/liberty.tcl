@@ -41,14 +41,18 @@ proc ::udlibtk::liberty::truncated_gzip {path data reason} {
 #
 # One regexp checks the whole text against the statement grammar, so a garbled file never
 # gives a tree, and locate finds the faulty line only then. Each cell's body is then cut out
-# whole, by Tcl's list parser, and kept as text in a node {T cell name body origin} until
-# something touches it; the library level is rewritten at once (rewrite).
+# whole, by Tcl's list parser, and kept as text in a node {T cell name body context} until
+# something touches it, when its tables are checked; the library level is rewritten at
+# once (rewrite).
 proc ::udlibtk::liberty::parse {text {origin "text"}} {
     if {[string trim $text] eq ""} { error "udlibtk: $origin: line 1: empty file, no library group" }
     if {![regexp [grammar] $text]} { error [locate $text $origin] }
     set text [strip_comments $text]
     if {[catch {cell_spans $text} spans]} {
-        return [rewrite $text $origin]
+        set tree [rewrite $text $origin]
+        check_cells $tree $origin
+        check_tables [lindex $tree 3] $text [dict create origin $origin templates [templates $tree]]
+        return $tree
     }
 
     # The library level, each cell's body left empty
@@ -61,20 +65,146 @@ proc ::udlibtk::liberty::parse {text {origin "text"}} {
     }
     append level [string range $text $from end]
     set tree [rewrite $level $origin]
+    check_cells $tree $origin $text $spans
 
-    # Cells, in file order, as text until touched
+    # Cells, in file order, as text until touched; their tables are checked then
+    set context [dict create origin $origin templates [templates $tree]]
     set k 0
     set items {}
     foreach item [lindex $tree 3] {
         if {[lindex $item 0] eq "G" && [lindex $item 1] eq "cell"} {
             lassign [lindex $spans $k] open close
-            set item [list T cell [lindex $item 2] [string range $text $open+1 $close-1] $origin]
+            set item [list T cell [lindex $item 2] [string range $text $open+1 $close-1] $context]
             incr k
         }
         lappend items $item
     }
-    if {$k != [llength $spans]} { return [rewrite $text $origin] }
+    if {$k != [llength $spans]} { error "udlibtk: $origin: the cells cut out do not match the cells read" }
     return [lreplace $tree 3 3 $items]
+}
+
+# No cell twice in one library; the second is named with its line.
+proc ::udlibtk::liberty::check_cells {tree origin {text ""} {spans ""}} {
+    set seen {}
+    set k 0
+    foreach item [lindex $tree 3] {
+        if {[lindex $item 1] ne "cell" || [lindex $item 0] ni {G T}} { continue }
+        set name [string trim [lindex $item 2] \"]
+        if {$name in $seen} {
+            set where ""
+            if {$spans ne ""} {
+                set where " line [expr {[regexp -all \n [string range $text 0 [lindex $spans $k 0]]] + 1}]:"
+            }
+            error "udlibtk: $origin:$where cell $name is in the library twice"
+        }
+        lappend seen $name
+        incr k
+    }
+}
+
+# The index lengths of the library's templates: name -> {index_1 index_2 index_3} counts,
+# -1 where the template has no such index.
+proc ::udlibtk::liberty::templates {tree} {
+    set out [dict create]
+    foreach item [lindex $tree 3] {
+        if {[lindex $item 0] ne "G" || ![string match *template [lindex $item 1]]} { continue }
+        set counts {}
+        foreach index {index_1 index_2 index_3} {
+            set text [complex $item $index ""]
+            lappend counts [expr {$text eq "" ? -1 : [llength [split [string trim $text \"] ,]]}]
+        }
+        dict set out [lindex $item 2] $counts
+    }
+    return $out
+}
+
+# Every values table under the items: entries are numbers, and the rows match the table's
+# index (its own index_1 and index_2, else its template's). The k-th table in file order is
+# the k-th values statement of text, which gives the line of a fault.
+proc ::udlibtk::liberty::check_tables {items text context {path ""}} {
+    set k 0
+    foreach table [tables [list G {} {} $items] $path] {
+        lassign $table here group args_text
+        set fault [table_fault $group $args_text [dict get $context templates]]
+        if {$fault ne ""} {
+            error "udlibtk: [dict get $context origin]: [values_line $text $k $context]: values of $here: $fault"
+        }
+        incr k
+    }
+}
+
+# The tables under a group in file order: {path group values_text} each.
+proc ::udlibtk::liberty::tables {group path} {
+    set items [lindex $group 3]
+    set out {}
+    foreach at [lsort -integer [concat [lsearch -all -exact -index 1 $items values] [lsearch -all -exact -index 0 $items G]]] {
+        set item [lindex $items $at]
+        switch -- [lindex $item 0] {
+            C { lappend out [list $path $group [lindex $item 2]] }
+            G { lappend out {*}[tables $item "$path/[lindex $item 1] ([lindex $item 2])"] }
+        }
+    }
+    return $out
+}
+
+proc ::udlibtk::liberty::table_fault {group args_text templates} {
+    variable table_pattern
+    if {![info exists table_pattern]} {
+        set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+        set row "\"\[ \t\]*${number}(?:\[ \t\]*,\[ \t\]*$number)*\[ \t\]*\""
+        set table_pattern "^${row}(?:, $row)*\$"
+    }
+    set rows [regexp -all -inline {"[^"]*"} $args_text]
+    if {![regexp $table_pattern $args_text]} {
+        foreach row $rows {
+            foreach entry [split [string trim $row \"] ,] {
+                set entry [string trim $entry]
+                if {![string is double -strict $entry]} { return "'$entry' is not a number" }
+            }
+        }
+        return "its rows are not quoted lists of numbers"
+    }
+    set template [lindex $group 2]
+    set counts [expr {[dict exists $templates $template] ? [dict get $templates $template] : {-1 -1 -1}}]
+    set items [lindex $group 3]
+    foreach index {index_1 index_2 index_3} k {0 1 2} {
+        set at [lsearch -exact -index 1 $items $index]
+        if {$at >= 0} { lset counts $k [expr {[regexp -all , [lindex $items $at 2]] + 1}] }
+    }
+    lassign $counts n1 n2 n3
+    if {$n3 >= 0 || $n1 < 0} { return "" }
+    set want_rows [expr {$n2 >= 0 ? $n1 : 1}]
+    set want_length [expr {$n2 >= 0 ? $n2 : $n1}]
+    if {[llength $rows] != $want_rows} {
+        return "[llength $rows] rows where its index gives $want_rows"
+    }
+    set r 0
+    foreach row $rows {
+        incr r
+        set length [expr {[regexp -all , $row] + 1}]
+        if {$length != $want_length} {
+            return "row $r has $length entries where its index gives $want_length"
+        }
+    }
+    return ""
+}
+
+# The line of the k-th values statement of a text: in its file when the origin is a file and
+# the text a cell's body, else in the text.
+proc ::udlibtk::liberty::values_line {text k context} {
+    set at [lindex [regexp -all -indices -inline {\mvalues\s*\(} $text] $k 0]
+    if {$at eq ""} { return "line unknown" }
+    set line [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
+    if {[dict exists $context cell] && [file isfile [dict get $context origin]]} {
+        set file_text [strip_comments [read_text [dict get $context origin]]]
+        set cell [string map {. \\.} [dict get $context cell]]
+        if {[regexp -indices "(?:^|\[;\n\{\}\])\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\\{" $file_text head]} {
+            incr line [regexp -all \n [string range $file_text 0 [lindex $head 1]]]
+        }
+    } elseif {[dict exists $context cell]} {
+        return "line $line of cell [dict get $context cell]"
+    }
+    return "line $line"
 }
 
 # The statement grammar as one regular expression over the whole text: blanks, comments
@@ -100,11 +230,19 @@ proc ::udlibtk::liberty::grammar {} {
     return $grammar
 }
 
-# Comments go whole; a text the grammar took holds only closed ones.
+# Comments go whole, each leaving its line ends so that lines keep their numbers; a text
+# the grammar took holds only closed ones.
 proc ::udlibtk::liberty::strip_comments {text} {
     if {[string first "/*" $text] < 0} { return $text }
-    regsub -all {/\*(?:[^*]|\*+[^*/])*\*+/} $text " " text
-    return $text
+    set out ""
+    set from 0
+    foreach at [regexp -all -indices -inline {/\*(?:[^*]|\*+[^*/])*\*+/} $text] {
+        lassign $at start end
+        append out [string range $text $from $start-1] " " [regsub -all {[^\n]} [string range $text $start $end] ""]
+        set from [expr {$end + 1}]
+    }
+    append out [string range $text $from end]
+    return $out
 }
 
 # Where each cell's body lies: {open close}, the indices of its braces. The text from a
@@ -136,11 +274,13 @@ namespace eval ::udlibtk::liberty { variable expanded; array set expanded {} }
 proc ::udlibtk::liberty::expand {node} {
     if {[lindex $node 0] ne "T"} { return $node }
     variable expanded
-    lassign $node - type names body origin
+    lassign $node - type names body context
     if {![info exists expanded($body)]} {
         if {[array size expanded] >= 64} { array unset expanded }
-        set tree [rewrite "library (x) \{$body\}\n" "$origin, cell $names"]
-        set expanded($body) [lindex $tree 3]
+        set origin [dict get $context origin]
+        set items [lindex [rewrite "library (x) \{$body\}\n" "$origin, cell $names"] 3]
+        check_tables $items $body [dict replace $context cell [string trim $names \"]] "/cell ($names)"
+        set expanded($body) $items
     }
     return [list G $type $names $expanded($body)]
 }
@@ -391,6 +531,12 @@ proc ::udlibtk::liberty::first_difference {tree1 tree2 {path ""}} {
     return ""
 }
 
+# The comment before the library group, without its markers, or "".
+proc ::udlibtk::liberty::banner {text} {
+    if {[regexp {^\s*/\*((?:[^*]|\*+[^*/])*)\*+/} $text -> banner]} { return [string trim $banner] }
+    return ""
+}
+
 proc ::udlibtk::liberty::read_lib {path} {
     return [parse [read_text $path] $path]
 }
@@ -514,8 +660,14 @@ proc ::udlibtk::liberty::write_group {group pad outvar} {
     append out $pad "\}\n"
 }
 
+# A .gz name gets gzip data.
 proc ::udlibtk::liberty::write_lib {tree path {header_comment ""}} {
-    ::udlibtk::write_atomic $path [write_text $tree $header_comment]
+    set text [write_text $tree $header_comment]
+    if {[string match *.gz $path]} {
+        ::udlibtk::write_atomic $path [zlib gzip [encoding convertto utf-8 $text] -level 9] binary
+    } else {
+        ::udlibtk::write_atomic $path $text
+    }
 }
 
 # --- size ------------------------------------------------------------------------------

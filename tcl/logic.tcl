@@ -141,7 +141,12 @@ proc ::udlibtk::logic::analyse {cell flavour corner rundir} {
         ::udlibtk::cache::put logic $key $lines
     }
     set vdd [dict get [::udlibtk::corners::get $corner] vdd_v]
-    set d [read_output $lines $inputs $outputs $vdd "$cell $flavour $corner logic"]
+    set origin "$cell $flavour $corner logic"
+    if {$cached ne ""} { append origin " (cache file [::udlibtk::cache::path logic $key])" }
+    if {[catch {read_output $lines $inputs $outputs $vdd $origin} d]} {
+        if {$cached ne ""} { append d "; delete the cache file and the DC deck runs again" }
+        error $d
+    }
     dict set d arcs [arcs $d]
     return $d
 }

@@ -41,6 +41,21 @@ proc ::udlibtk::measure::printed_line {lines name} {
     return ""
 }
 
+# A delay or slew is its target time less its trigger time, both printed on its line: a
+# value that is not (an edited exponent, a cut line) is an error.
+proc ::udlibtk::measure::check_times {lines name seconds origin} {
+    set line [printed_line $lines $name]
+    if {![regexp {targ=\s*(\S+)\s+trig=\s*(\S+)} $line -> target trigger]
+        || ![string is double -strict $target] || ![string is double -strict $trigger]} {
+        error "udlibtk: $origin: $name has no trigger and target times on its line '$line'"
+    }
+    # Each time is printed to 7 significant digits.
+    if {abs($seconds - ($target - $trigger)) > 2e-6 * (abs($target) + abs($trigger))} {
+        error "udlibtk: $origin: $name = $seconds s is not its target less its trigger time\
+            ($target - $trigger s)"
+    }
+}
+
 # The Liberty values of a point, checked: every measure present, finite and physical, and
 # each output settled at both rails. Returns a dict: output -> {cell_rise cell_fall
 # rise_transition fall_transition} in ps, and cap -> {rise fall} in fF.
@@ -54,7 +69,9 @@ proc ::udlibtk::measure::point_values {lines origin run logic header settings} {
         set first [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         foreach table {cell_rise cell_fall rise_transition fall_transition} {
             set name [::udlibtk::deck::measure_name $table $o]
-            set ps [expr {[value $values $name $origin] * 1e12}]
+            set seconds [value $values $name $origin]
+            check_times $lines $name $seconds $origin
+            set ps [expr {$seconds * 1e12}]
             if {$ps <= 0 || $ps > 1e6} {
                 error "udlibtk: $origin: $name = $ps ps is outside the physical range"
             }

@@ -14,19 +14,44 @@ proc ::udlibtk::require_env {name} {
     return $::env($name)
 }
 
-# Write a file whole or not at all: the text goes to a temporary beside it, then is renamed.
-proc ::udlibtk::write_atomic {path text} {
-    file mkdir [file dirname $path]
-    set tmp $path.tmp[pid]
+# The file an output path names, checked before anything is simulated or written: a link is
+# followed to its target, and a directory, a device, a pipe or a missing folder is an error
+# naming the path.
+proc ::udlibtk::output_path {path} {
+    set target [file normalize $path]
+    for {set hops 0} {![catch {file type $target} type] && $type eq "link" && $hops < 40} {incr hops} {
+        set target [file normalize [file join [file dirname $target] [file readlink $target]]]
+    }
+    if {[file exists $target]} {
+        set type [file type $target]
+        if {$type eq "directory"} { error "udlibtk: output $path is a directory" }
+        if {$type ne "file"} { error "udlibtk: output $path is a $type, not a file" }
+    }
+    set folder [file dirname $target]
+    if {![file isdirectory $folder]} {
+        error "udlibtk: the folder of output $path ($folder) does not exist"
+    }
+    return $target
+}
+
+# Write a file whole or not at all: the text goes to a temporary beside the file (beside a
+# link's target, so that the link stays a link), then is renamed over it.
+proc ::udlibtk::write_atomic {path text {translation lf}} {
+    set target [output_path $path]
+    set tmp $target.tmp[pid]
     set fh [open $tmp w]
-    fconfigure $fh -translation lf -encoding utf-8
+    if {$translation eq "binary"} {
+        fconfigure $fh -translation binary
+    } else {
+        fconfigure $fh -translation lf -encoding utf-8
+    }
     if {[catch {puts -nonewline $fh $text} err]} {
         close $fh
         file delete -force $tmp
         error $err
     }
     close $fh
-    file rename -force $tmp $path
+    file rename -force $tmp $target
 }
 
 proc ::udlibtk::read_file {path} {

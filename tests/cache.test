@@ -73,4 +73,89 @@ test cache-alone-equals-looped {a point simulated alone gives the same values as
     expr {[dict get $looped Y] eq [dict get $alone Y]}
 } -result 1
 
+# --- integrity -----------------------------------------------------------------------
+# One point of BUFx8 R at tt on the committed index, simulated into a cache of its own; its
+# file is then damaged three ways, each of which must fail, never give a value.
+
+proc integrity_setup {} {
+    set d [scratch cache_integrity]
+    set ::integrity_cache [file join $d cache]
+    with_env UDLIBTK_CACHE $::integrity_cache {
+        set job [::udlibtk::characterise::job BUFx8_ASAP7_75t_R tt [file join $d logic]]
+        set p [::udlibtk::characterise::find_point [::udlibtk::characterise::points $job] A_0_0 BUFx8_ASAP7_75t_R]
+        ::udlibtk::characterise::run_points [dict get $job head] [list $p] [file join $d run]
+    }
+    set ::integrity_job $job
+    set ::integrity_point $p
+    set ::integrity_file [file join $::integrity_cache point [string range [dict get $p key] 0 1] [dict get $p key].out]
+    set ::integrity_text [::udlibtk::read_file $::integrity_file]
+}
+
+proc integrity_values {} {
+    with_env UDLIBTK_CACHE $::integrity_cache {
+        return [::udlibtk::characterise::point_values $::integrity_job $::integrity_point]
+    }
+}
+
+# The cell_rise_y line's value with its exponent one decade lower.
+proc edit_exponent {text} {
+    regexp -line {^(cell_rise_y\s+=\s+\S+e-)(\d+)(.*)$} $text line head exponent tail
+    string map [list $line "$head[expr {$exponent + 1}]$tail"] $text
+}
+
+test cache-integrity-undamaged {an undamaged cache file reads, and its delay is its target less its trigger} -setup {
+    integrity_setup
+} -body {
+    set ps [dict get [integrity_values] Y cell_rise]
+    regexp -line {^cell_rise_y\s+=\s+(\S+)\s+targ=\s*(\S+)\s+trig=\s*(\S+)} $::integrity_text -> value target trigger
+    list [expr {$ps > 1 && $ps < 100}] [expr {abs($ps - ($target - $trigger) * 1e12) < 1e-3}]
+} -result {1 1}
+
+test cache-integrity-exponent {a cached delay whose exponent was edited is refused by the file's SHA-256} -setup {
+    integrity_setup
+} -body {
+    ::udlibtk::write_atomic $::integrity_file [edit_exponent $::integrity_text]
+    integrity_values
+} -returnCodes error -match glob -result {*cache file *.out is damaged: its body does not match the SHA-256 it ends with; delete it and the point runs again}
+
+test cache-integrity-exponent-restamped {an edited delay under a fresh SHA-256 is refused by its trigger and target times} -setup {
+    integrity_setup
+} -body {
+    regexp {^(.*\n)sha256 [0-9a-f]{64}\n$} [edit_exponent $::integrity_text] -> body
+    ::udlibtk::write_atomic $::integrity_file "${body}sha256 [::udlibtk::sha256 $body]\n"
+    integrity_values
+} -returnCodes error -match glob -result {*cell_rise_Y = *e-12 s is not its target less its trigger time*delete the cache file and the point runs again}
+
+test cache-integrity-cut {a cache file whose last line was cut is refused} -setup {
+    integrity_setup
+} -body {
+    ::udlibtk::write_atomic $::integrity_file [string range $::integrity_text 0 end-40]
+    integrity_values
+} -returnCodes error -match glob -result {*cache file *.out is damaged: its last line is not the SHA-256 of its body; delete it*}
+
+test cache-integrity-rerun {a cut file deleted runs its point again and gives the committed entry} -setup {
+    integrity_setup
+} -body {
+    ::udlibtk::write_atomic $::integrity_file [string range $::integrity_text 0 end-40]
+    file delete $::integrity_file
+    with_env UDLIBTK_CACHE $::integrity_cache {
+        set simulated [::udlibtk::characterise::run_points [dict get $::integrity_job head] [list $::integrity_point] [file join [scratch cache_integrity_rerun] run]]
+    }
+    set tree [::udlibtk::liberty::read_lib [file join $::root liberty tt BUFx8_ASAP7_75t_R.lib]]
+    set timing [lindex [::udlibtk::liberty::groups [lindex [::udlibtk::liberty::groups [lindex [::udlibtk::liberty::groups $tree cell] 0] pin Y] 0] timing] 0]
+    set committed [lindex [::udlibtk::liberty::rows [::udlibtk::liberty::complex [lindex [::udlibtk::liberty::groups $timing cell_rise] 0] values]] 0 0]
+    list $simulated [expr {[::udlibtk::liberty::num [dict get [integrity_values] Y cell_rise]] eq $committed}]
+} -result {1 1}
+
+test cache-integrity-logic {a damaged cached DC deck is an error naming its cache file} -setup {
+    set d [scratch cache_integrity_logic]
+} -body {
+    with_env UDLIBTK_CACHE [file join $d cache] {
+        ::udlibtk::logic::analyse BUFx8_ASAP7_75t_R R tt [file join $d run]
+        set file [lindex [glob -directory [file join $d cache logic] */*.out] 0]
+        ::udlibtk::write_atomic $file [string range [::udlibtk::read_file $file] 0 end-40]
+        ::udlibtk::logic::analyse BUFx8_ASAP7_75t_R R tt [file join $d run]
+    }
+} -returnCodes error -match glob -result {*cache file *logic*.out is damaged*delete it and the DC deck runs again}
+
 cleanupTests

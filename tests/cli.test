@@ -100,6 +100,18 @@ test cli-write-too-many {write with three words says what it wants} -body {
     udl {} write a b c
 } -match glob -result {1 {udlibtk write: give IN and OUT (3 given)*}}
 
+test cli-sequential-cell {a sequential cell is refused before anything runs, naming the cell and what is characterised} -body {
+    set d [scratch cli_dff]
+    set r [udl {} characterise -cell DFFHQNx1_ASAP7_75t_R -corner tt -out [file join $d x.lib] -rundir [file join $d run]]
+    list {*}$r [file exists [file join $d run]] [file exists [file join $d x.lib]]
+} -match glob -result {1 {udlibtk: DFFHQNx1_ASAP7_75t_R is a sequential cell (an ff group in asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib); udlibtk characterises combinational cells only, with one or two outputs*} 0 0}
+
+test cli-clock-gating-cell {a clock-gating cell is refused before anything runs} -body {
+    set d [scratch cli_icg]
+    set r [udl {} characterise -cell ICGx1_ASAP7_75t_R -corner tt -out [file join $d x.lib] -rundir [file join $d run]]
+    list {*}$r [file exists [file join $d run]]
+} -match glob -result {1 {udlibtk: ICGx1_ASAP7_75t_R is a clock-gating cell (clock_gating_integrated_cell in *); udlibtk characterises combinational cells only*} 0}
+
 # The sta shell: the same procs and keys
 proc sta_run {name body} {
     if {[auto_execok sta] eq ""} { error "sta is not on PATH" }

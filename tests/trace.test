@@ -30,7 +30,7 @@ proc restamped_copy {name file input value} {
     set stamp [::udlibtk::stamp::read $file]
     set inputs [dict replace [dict get $stamp inputs] $input $value]
     regexp {^/\*(.*?)\*/} $text -> comment
-    set new [regsub -all -line {^   deck input.*\n} $comment ""]
+    set new [regsub -all -line {^   deck input \w+: .*\n} $comment ""]
     set lines [lmap l [::udlibtk::stamp::input_lines $inputs] {expr {"   $l"}}]
     set new [string map [list "   deck inputs sha256: [dict get $stamp digest]" \
         "[join $lines \n]\n   deck inputs sha256: [::udlibtk::stamp::digest $inputs]"] $new]

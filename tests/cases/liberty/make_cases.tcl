@@ -27,6 +27,17 @@ case complex_no_paren.lib "the index_2 attribute has no closing parenthesis." \
 case values_missing_quote.lib "a values row has no closing quote." \
     "\"10.1, 12.2, 15.3\", \\" "\"10.1, 12.2, 15.3, \\"
 
+case values_row_count.lib "a values table lacks a row." \
+    "            \"10.1, 12.2, 15.3\", \\\n" ""
+case values_row_length.lib "a values row lacks an entry." \
+    {"9.1, 11.2, 14.3", "10.4} {"9.1, 11.2", "10.4}
+case values_not_number.lib "a values entry is not a number." \
+    {"9.1, 11.2, 14.3"} {"9.1, abc, 14.3"}
+case duplicate_cell.lib "the cell INVx1 is in the library twice." \
+    "  cell (INVx1) \{\n" "  cell (INVx1) \{\n    area : 0.04374;\n  \}\n  cell (INVx1) \{\n"
+case binary.lib "an attribute holds binary data." \
+    "time_unit : \"1ps\";" "time_unit : \x01\x02\xff\x00;"
+
 # The gzip data of good.lib cut after 300 bytes.
 set fh [open truncated.lib.gz wb]
 puts -nonewline $fh [string range [zlib gzip $good -level 9] 0 299]

@@ -16,6 +16,13 @@ envelope, diff reports and the path correlation) are listed as open in `signoff/
 `.ci/run` installs what it uses, checks the tools, prints the open list, rebuilds a sample from a
 cold cache, runs `make test` and sign-off.
 
+udlibtk characterises combinational cells with one or two outputs. A sequential or
+clock-gating cell (one whose shipped Liberty has an `ff`, `latch` or `statetable` group, or
+`clock_gating_integrated_cell`) is refused before anything runs, with an error that names it.
+Every command that writes a file checks its output path first: a directory, a device, a pipe
+or a missing folder is an error naming the path, and a path that is a link writes the link's
+target, so the link stays a link.
+
 Other commands: `bin/udlibtk trace ...` (below), `make characterise` (the committed libraries under `liberty/CORNER/`; the only
 rule that writes them), `make rebuild` (BUFx8 R and XOR2xp5 R at tt from a cold cache, for
 sign-off's `rebuilt` check), `bin/udlibtk read FILE`, `bin/udlibtk write IN OUT`,
@@ -54,7 +61,10 @@ each independent target under that engine. The same commands run in the `sta` sh
   The edges stand 12 estimated output time constants apart and each point is checked to have
   settled within 1% of the rail; the maximum step is 1/80 of that time constant. Each point is
   cached under the SHA-256 of the deck that would simulate it alone and stored as it finishes,
-  so a cut run resumes with only the missing points. One run folder per worker, one ngspice
+  so a cut run resumes with only the missing points. A cache file ends with the SHA-256 of
+  its lines and is used only whole; each delay and slew is checked on read to be its printed
+  target time less its trigger time. A file that fails is an error that names it; deleting it
+  runs the point again. One run folder per worker, one ngspice
   thread a run, `make -j` over cell x corner targets; no wall-clock time-outs. Decks include
   their model file by name and each run folder links it from the kit, so a key does not depend
   on where the kit is installed. Any ngspice error, failed or missing `.measure`, unknown
@@ -81,13 +91,16 @@ each independent target under that engine. The same commands run in the `sta` sh
 - **First comment** (`tcl/stamp.tcl`): the command that remakes the file and its deck inputs,
   one line each (ngspice version, corner, model and OSDI files, netlist, templates, the shipped
   header and index files, step settings, and a digest of every point's cache key), closed by
-  the SHA-256 of those lines.
+  the SHA-256 of those lines; then the command that wrote the file (`written by: udlibtk
+  characterise`) and the SHA-256 of the text after the comment. `make test` fails a committed
+  file whose body no longer matches that digest, or that another command wrote.
 
 ## Reading and writing Liberty
 
-`bin/udlibtk read FILE` prints a library's name, cells, templates and units, and
-`bin/udlibtk write IN OUT` parses a library and writes it back. Both take `.lib` and `.lib.gz`
-and run in the `sta` shell with the same arguments. The reader (`tcl/liberty.tcl`) keeps a
+`bin/udlibtk read FILE` checks a library whole and prints its name, cells, templates, units
+and the count of tables checked. `bin/udlibtk write IN OUT` parses a library and writes it
+back, keeping the comment before the library group, with gzip data when OUT ends in `.gz`.
+Both take `.lib` and `.lib.gz` and run in the `sta` shell with the same arguments. The reader (`tcl/liberty.tcl`) keeps a
 group tree: each group's type, names, simple and complex attributes and subgroups, in file
 order, with duplicate groups and `define` statements kept and every number kept as its text.
 Comments are not kept.
@@ -107,8 +120,12 @@ A read takes three steps, none of which runs a Tcl command per token:
 3. The library level, and each cell when something asks for its groups, is rewritten by a few
    `regsub` passes into Tcl list syntax, which Tcl's own parser turns into the tree.
 
-A cell that nothing touched is written back as its own text; a touched or built cell is
-written from its tree in the compact layout of the committed files. Strings end on their
+When a cell is parsed, each of its tables is checked: every entry a number, and the rows as
+many and as long as the table's index (its own `index_1` and `index_2`, else its template's).
+A fault is an error naming the file, the line and the table. A cell twice in one library is
+an error at the read. A cell that nothing touched is written back as its own text, so `write`
+copies an untouched cell's tables as they stand; a touched or built cell is written from its
+tree in the compact layout of the committed files. Strings end on their
 line (a continuation joins lines) and hold no brace, and a string among a complex
 attribute's arguments holds no `;` or parenthesis. Every shipped ASAP7 NLDM file meets these
 rules.
@@ -217,11 +234,11 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   of them), parsed every cell, wrote it and read it again: all 105 give an identical tree,
   and each tree equals the one its whole text gives when read at once. In `make test` the
   same run over the shipped files (`roundtrip.test`) took 400 s on this machine.
-- **Parser speed**: `make parser-speed` on the same reader, 5 runs each, alternating: read and
-  write of the 22 MB AO RVT TT library took 1.18 s (minimum) and 1.19 s (median) against
-  OpenSTA's `read_liberty` at 0.77 s and 0.79 s, so 1.52 and 1.49 times OpenSTA, within the
-  plan's bound of twice. Parsing every cell's body as well takes a further 3.15 s (minimum)
-  and 3.19 s (median).
+- **Parser speed**: `make parser-speed` on the reader of commit "Review repairs 1: ...", 5
+  runs each, alternating: read and write of the 22 MB AO RVT TT library took 1.20 s
+  (minimum) and 1.22 s (median) against OpenSTA's `read_liberty` at 0.75 s and 0.77 s, so
+  1.59 times OpenSTA at both, within the plan's bound of twice. Parsing every cell's body as
+  well, with its tables checked, takes a further 4.85 s (minimum) and 4.92 s (median).
 - **Reader fuzz** (a score, not a gate): `tclsh tests/reader_fuzz.tcl` (seed 11, 2,000
   one-character edits of the reader's small test library): 994 errors that name a line, 452
   edits that leave the tree as it was, 554 other trees that write and read back the same, and
@@ -245,12 +262,12 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit "trace: the first comment found by its markers;
-  ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, `taskset -c 0,1`, so 2
-  cores): 2 min 52 s wall, last line `143 passed, 0 failed`, `SIGNOFF PASS` with the item
-  counts and kit medians above. Its rebuild step ran 4 ngspice runs (245 grid points; BUFx8 R
-  40 s and XOR2xp5 R 70 s, side by side), its tests 60 runs (40 grid points, most of them
-  trace's `-run`; `trace.test` took 54 s); the budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on a clean clone of commit "liberty.test: the four texts the reader fuzz
+  found, ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, `taskset -c 0,1`,
+  so 2 cores): 10 min 26 s wall, last line `187 passed, 0 failed`, `SIGNOFF PASS`. Its
+  rebuild step ran 4 ngspice runs (245 grid points), its tests 60 runs (40 grid points, most
+  of them trace's `-run`); `roundtrip.test` took 433 s of it and `trace.test` 55 s. The
+  budget is 60 minutes on 2 cores.
 
 ## Layout
 

@@ -13,12 +13,12 @@ reads each table (diff, envelope) pays it.
 
 | step | minimum, s | median, s |
 |---|---:|---:|
-| udlibtk read and inflate | 0.12 | 0.13 |
-| udlibtk parse, cells kept as text | 0.82 | 0.83 |
-| udlibtk write | 0.21 | 0.23 |
-| udlibtk in all | 1.18 | 1.19 |
-| OpenSTA read_liberty | 0.77 | 0.79 |
-| udlibtk, every cell parsed as well (not in the total) | 3.15 | 3.19 |
+| udlibtk read and inflate | 0.11 | 0.12 |
+| udlibtk parse, cells kept as text | 0.87 | 0.87 |
+| udlibtk write | 0.21 | 0.22 |
+| udlibtk in all | 1.20 | 1.22 |
+| OpenSTA read_liberty | 0.75 | 0.77 |
+| udlibtk, every cell parsed as well (not in the total) | 4.85 | 4.92 |
 
-udlibtk takes 1.52 times OpenSTA's time at the minimum and 1.49 times at the median.
+udlibtk takes 1.59 times OpenSTA's time at the minimum and 1.59 times at the median.
 This is within the bound of twice OpenSTA's time.
