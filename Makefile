@@ -23,20 +23,24 @@ CHAR_TARGETS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),char/$(k)/$(c)))
 
 .PHONY: all characterise test $(DEFAULT_TARGETS) $(CHAR_TARGETS)
 
-all: $(DEFAULT_TARGETS)
-	@echo "make: wrote $(words $(DEFAULT_TARGETS)) libraries under build/liberty/$(DEFAULT_CORNER)/:"
-	@ls -l build/liberty/$(DEFAULT_CORNER)/*.lib
+# The files this run writes, and no others: a stale file under build/liberty/ is not listed.
+DEFAULT_OUTPUTS := $(foreach c,$(CELLS),build/liberty/$(DEFAULT_CORNER)/$(c).lib)
 
+all: $(DEFAULT_TARGETS)
+	@echo "make: wrote $(words $(DEFAULT_OUTPUTS)) libraries:"
+	@ls -l $(DEFAULT_OUTPUTS)
+
+# Run folders are the command line's own: build/run/CORNER_CELL.
 $(DEFAULT_TARGETS): default/%:
 	@mkdir -p build/liberty/$(dir $*)
 	@$(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
-	  -out build/liberty/$*.lib -rundir build/run/$(subst /,_,$*)
+	  -out build/liberty/$*.lib
 
 characterise: $(CHAR_TARGETS)
 
 $(CHAR_TARGETS): char/%:
 	@$(RUN) $(TCLSH) bin/udlibtk characterise -cell $(notdir $*) -corner $(patsubst %/,%,$(dir $*)) \
-	  -out liberty/$*.lib -rundir build/run/$(subst /,_,$*)
+	  -out liberty/$*.lib
 
 test:
 	@$(TCLSH) tests/all.tcl

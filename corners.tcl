@@ -1,11 +1,11 @@
 # corners.tcl: the corner table of the architecture's section 1.
-# name  models  vdd_v  temp_c  shipped-file corner tag (empty: no shipped reference)
+# name  models  vdd_v  temp_c  shipped-file corner tag. The scaled corner joins the table with
+# the scale command that makes its library.
 namespace eval ::udlibtk::corners {
     variable table {
         tt      7nm_TT.pm  0.70  25   TT
         ss      7nm_SS.pm  0.63  100  SS
         ff      7nm_FF.pm  0.77  0    FF
-        tt_0p60 7nm_TT.pm  0.60  25   {}
     }
 }
 

@@ -27,7 +27,7 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - The planted threshold fault would be absorbed by a scaling fit with VDD-dependent terms.
      - serious (limits)
      - VDD dependence only from the flavour's I-V fit; not built yet.
-     - open: ``brief:corner/tt_0p60``, ``brief:fault/sl_uses_r_threshold``
+     - open: ``part:corner/tt_0p60``, ``part:fault/sl_uses_r_threshold``
    * - DR-2
      - One shipped header per cell breaks merge (XOR2xp5 and BUFx8 at R ff) and gives OpenSTA
        Warning 1140.
@@ -36,20 +36,20 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        value; files named ``udlibtk_CELL_CORNER``; links resolved.
      - ``header-threshold-refused``, ``header-threshold-refused-other-order``,
        ``header-ff-bufx8-xor2-accepted``, ``header-ff-link-resolved``, ``sta-read-tt``,
-       ``sta-read-ss``, ``sta-read-ff``; the merge part is open: ``brief:commands/merge``
+       ``sta-read-ss``, ``sta-read-ff``; the merge part is open: ``part:commands/merge``
    * - DR-3
      - Subset and the writer drop the driver waveform's template (Warning 1256).
      - serious (limits)
      - The written header keeps every template a kept group uses, library-level ones too.
-     - ``header-values-from-ao``, ``sta-read-*``; subset is open: ``brief:commands/subset``
+     - ``header-values-from-ao``, ``sta-read-*``; subset is open: ``part:commands/subset``
    * - DR-4
      - FAx1 and AOI22xp5 break 50 KB in the kit's layout.
      - serious (budget)
      - 4 significant digits, unindented rows, index lines left out where equal to the
        template's.
      - ``liberty-size-over``, ``liberty-size-committed``, ``liberty-compact-layout``,
-       ``liberty-num-digits``; FAx1 and AOI22xp5 are open: ``brief:cells/FAx1``,
-       ``brief:cells/AOI22xp5``
+       ``liberty-num-digits``; FAx1 and AOI22xp5 are open: ``part:cells/FAx1``,
+       ``part:cells/AOI22xp5``
    * - DR-5
      - Default groups on binate inputs contradict the function.
      - serious (ordinary)
@@ -62,12 +62,12 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - Path correlation compares SPICE in an arbitrary state with STA's slowest.
      - serious (ordinary)
      - Not built yet.
-     - open: ``brief:sta/path-correlation``
+     - open: ``part:sta/path-correlation``
    * - DR-7
      - A listed miss at one corner breaks the checks that span corners.
      - serious (limits)
      - Not built yet.
-     - open: ``brief:sta/mapped-design``, ``brief:envelope``
+     - open: ``part:sta/mapped-design``, ``part:envelope``
    * - DR-8
      - CI silently needs characterisation-sized work.
      - serious (budget)
@@ -75,7 +75,7 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        and XOR2xp5 R at tt from a cold cache for sign-off's ``rebuilt`` check; ``.ci/run``
        prints the ngspice runs of each step.
      - clean-clone ``.ci/run`` (README, Figures: CI); the scaled checks' count is open with
-       ``brief:corner/tt_0p60``
+       ``part:corner/tt_0p60``
    * - DR-9
      - A whole-deck cache loses work.
      - serious (budget)
@@ -105,7 +105,7 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - Scale anchors inside the range extrapolate badly at its low end.
      - high (limits)
      - Not built yet.
-     - open: ``brief:corner/tt_0p60``
+     - open: ``part:corner/tt_0p60``
    * - DR-13
      - Tracing one BUFx8_R ``cell_rise`` entry to its deck took four steps and reading source.
      - high (ordinary)
@@ -147,12 +147,12 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - One factor per table cannot meet 5% or 2 ps at 0.60 V.
      - high (ordinary)
      - Not built yet.
-     - open: ``brief:corner/tt_0p60``, ``brief:study/textbook``
+     - open: ``part:corner/tt_0p60``, ``part:study/textbook``
    * - DR-18
      - Terms fitted on R alone leave SL failing, so the planted fault proves nothing.
      - high (ordinary)
      - Not built yet.
-     - open: ``brief:corner/tt_0p60``, ``brief:fault/sl_uses_r_threshold``
+     - open: ``part:corner/tt_0p60``, ``part:fault/sl_uses_r_threshold``
    * - DR-19
      - The output-path rule broke the atomic writer and CI's rebuild.
      - medium (modes)
@@ -170,7 +170,7 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        scaled part is not built yet.
      - ``trace-ngspice-version-changed``, ``trace-deck-code-changed``,
        ``trace-comment-edited``, ``trace-committed-stamps``; the scaled entry is open:
-       ``brief:trace/scaled``
+       ``part:trace/scaled``
    * - DR-21
      - If every writer stamps a digest, an ``edit`` of a committed file passes ``make test``.
      - low (errors)
@@ -228,7 +228,7 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        ``make test`` (DR-16). The record that must travel with each cell through merge and
        subset comes with those commands.
      - ``trace-gzip-copy``, ``trace-index-changed``, ``trace-default-faster-refused``,
-       ``liberty-body-edited``; open: ``brief:trace/merged``
+       ``liberty-body-edited``; open: ``part:trace/merged``
    * - TR-6
      - An index pair given as positions traces a valid but wrong entry when counted from the
        other base; ``~B`` or ``(!B)`` fail as a wrong ``when``.

@@ -50,7 +50,6 @@ proc ::udlibtk::header::resolve {path} {
 proc ::udlibtk::header::shipped_files {flavour corner} {
     set kit_flavour [::udlibtk::corners::kit_flavour $flavour]
     set tag [dict get [::udlibtk::corners::get $corner] kit_tag]
-    if {$tag eq ""} { error "udlibtk: corner $corner has no shipped reference" }
     set out {}
     foreach f [lsort [glob -nocomplain -directory [kit_dir] asap7sc7p5t_*_${kit_flavour}_${tag}_nldm_*.lib*]] {
         set r [resolve $f]

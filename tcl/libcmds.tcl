@@ -26,6 +26,11 @@ proc ::udlibtk::cmd::need {cmd opts key} {
     return [dict get $opts $key]
 }
 
+# The run folder of a cell and corner when none is given, as make's targets use it too.
+proc ::udlibtk::cmd::default_rundir {cell corner} {
+    return [file join $::udlibtk::root build run ${corner}_$cell]
+}
+
 # characterise -cell FULLNAME -corner CORNER -out FILE [-rundir DIR]
 proc ::udlibtk::cmd::characterise {args} {
     set o [parse_keys characterise $args {-cell -corner -out -rundir} {}]
@@ -34,7 +39,7 @@ proc ::udlibtk::cmd::characterise {args} {
     set out [need characterise $o -out]
     ::udlibtk::output_path $out
     ::udlibtk::corners::get $corner
-    set rundir [expr {[dict exists $o -rundir] ? [dict get $o -rundir] : [file join $::udlibtk::root build run ${cell}_$corner]}]
+    set rundir [expr {[dict exists $o -rundir] ? [dict get $o -rundir] : [default_rundir $cell $corner]}]
     set t0 [clock milliseconds]
     set r [::udlibtk::characterise::cell $cell $corner $rundir]
     ::udlibtk::write_atomic $out [dict get $r text]
@@ -124,12 +129,52 @@ proc ::udlibtk::cmd::pending {args} {
     return $n
 }
 
+# Each command's keys and flags, and what it does.
+namespace eval ::udlibtk::cmd {
+    variable usage {
+        characterise {-cell CELL -corner CORNER -out FILE [-rundir DIR]}
+            "characterise one cell at one corner from its own ngspice runs into FILE"
+        trace {-lib FILE -cell CELL -pin PIN -table TABLE [-related_pin PIN -index_1 VALUE -index_2 VALUE [-when WHEN | -default]] [-run] [-rundir DIR]}
+            "print the deck and .measure line behind one table entry; -run simulates it again"
+        read {FILE}
+            "check a Liberty file whole and print its library, cells, templates and units"
+        write {IN OUT}
+            "parse IN and write it to OUT, keeping its first comment; OUT.gz is gzip data"
+        pending {[FILE]}
+            "print the open list and refuse one on which an accuracy check stands"
+        help {[COMMAND]}
+            "print each command's keys and flags, or one command's"
+    }
+}
+
+proc ::udlibtk::cmd::help {args} {
+    variable usage
+    if {[llength $args] > 1} { error "udlibtk help: give at most one command" }
+    set lines {}
+    foreach {name keys what} $usage {
+        if {[llength $args] == 1 && $name ne [lindex $args 0]} { continue }
+        lappend lines "udlibtk $name $keys" "    $what"
+    }
+    if {[llength $lines] == 0} { error "udlibtk help: unknown command '[lindex $args 0]' (known: [join [dict keys [commands]] {, }])" }
+    puts [join $lines \n]
+    return
+}
+
+proc ::udlibtk::cmd::commands {} {
+    variable usage
+    set out [dict create]
+    foreach {name keys what} $usage { dict set out $name $keys }
+    return $out
+}
+
 proc ::udlibtk::cmd::main {argv} {
     set sub [lindex $argv 0]
-    set known {characterise trace read write pending}
+    set known [dict keys [commands]]
     if {$sub ni $known} {
-        error "udlibtk: unknown command '$sub' (known: [join $known {, }])"
+        error "udlibtk: unknown command '$sub' (known: [join $known {, }]; udlibtk help lists their keys)"
     }
+    # COMMAND -help prints its keys and runs nothing
+    if {$sub ne "help" && "-help" in [lrange $argv 1 end]} { return [help $sub] }
     return [$sub {*}[lrange $argv 1 end]]
 }
 

@@ -112,11 +112,14 @@ proc ::udlibtk::ngspice::deck_line {deck deck_text needle} {
 # Refuse output that shows an error, a failed measure, an unknown warning or a non-finite value.
 proc ::udlibtk::ngspice::check_output {lines deck deck_text} {
     variable known_warning
+    # A failed measure first: ngspice prints an error line before it that names less
+    foreach line $lines {
+        if {[regexp {^\s*(meas\S*\s.*\S)\s+failed!} $line -> what]} {
+            error "udlibtk: measure failed at [deck_line $deck $deck_text $what]: [string trim $line]"
+        }
+    }
     foreach line $lines {
         set l [string trim $line]
-        if {[regexp {^\s*(meas\S*\s.*\S)\s+failed!} $line -> what]} {
-            error "udlibtk: measure failed at [deck_line $deck $deck_text $what]: $l"
-        }
         if {[regexp -nocase {^error|\serror[: ]} $l] || [regexp -nocase {^fatal|aborted|doAnalyses:|singular matrix|timestep too small} $l]} {
             error "udlibtk: ngspice error in $deck: $l"
         }

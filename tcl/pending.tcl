@@ -1,9 +1,9 @@
 # pending.tcl: the open list, signoff/pending. One row a line: a key, then its reason.
-# Sign-off's own rows are NAME:CHECK or NAME:CHECK:ITEM; the project's own rows start with
-# brief: (a part of the mission not built yet) or test: (a failing test kept as a listed
-# miss). An accuracy check never stands on the list (architecture section 4): a row on
-# sign-off's arcs or reference check, or on the project's own scaled-table or path
-# checks, fails, as does a row with no reason or a key that cannot be read.
+# Sign-off's own rows are udlibtk:CHECK or udlibtk:CHECK:ITEM; the project's own rows are
+# part:PART (a part of the mission not built yet), check:CHECK[:ITEM] (one of its own checks)
+# or test:NAME (a failing test kept as a listed miss). An accuracy check never stands on the
+# list: a row on sign-off's arcs or reference check, or on the project's own scaled-table or
+# path checks, fails, as does a row with no reason or a key of no known form.
 
 namespace eval ::udlibtk::pending {
     variable accuracy_keys {
@@ -11,6 +11,12 @@ namespace eval ::udlibtk::pending {
         {^[^:]+:reference(:.*)?$}
         {^check:scaled_tables(:.*)?$}
         {^check:paths(:.*)?$}
+    }
+    variable key_forms {
+        {^part:[A-Za-z0-9_./+-]+$}
+        {^test:[A-Za-z0-9_.-]+$}
+        {^check:[a-z_]+(:\S+)?$}
+        {^udlibtk:[a-z_]+(:\S+)?$}
     }
 }
 
@@ -26,12 +32,20 @@ proc ::udlibtk::pending::read_rows {path} {
         if {![regexp {^([A-Za-z0-9_*.:/+-]+)\s+(\S.*)$} $t -> key reason]} {
             error "udlibtk: $path:$n: a row is a key and its reason: '$t'"
         }
-        if {[string first : $key] < 0} {
-            error "udlibtk: $path:$n: key '$key' has no ':' (NAME:CHECK, brief:PART or test:NAME)"
+        if {![key_form $key]} {
+            error "udlibtk: $path:$n: key '$key' is of no known form (part:PART, test:NAME, check:CHECK\[:ITEM\] or udlibtk:CHECK\[:ITEM\])"
         }
         lappend rows [list $key $reason $n]
     }
     return $rows
+}
+
+proc ::udlibtk::pending::key_form {key} {
+    variable key_forms
+    foreach re $key_forms {
+        if {[regexp $re $key]} { return 1 }
+    }
+    return 0
 }
 
 # Refuse a list on which an accuracy check stands. Returns the number of rows.

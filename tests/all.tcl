@@ -1,9 +1,11 @@
-# all.tcl: runs every tests/*.test file in a tclsh of its own and adds up tcltest's counts.
-# A skipped test counts as failed: nothing may be skipped. A failing test whose name stands
-# in signoff/pending as a row "test:NAME reason" is a listed miss: printed, not counted as
-# failed; a listed test that passes is an error, for its row must then go.
-# The last line is "N passed, N failed".
+# all.tcl: runs every *.test file of a folder (by default its own) in a tclsh of its own and
+# adds up tcltest's counts. A skipped test counts as failed: nothing may be skipped. A failing
+# test whose name stands in signoff/pending as a row "test:NAME reason" is a listed miss:
+# printed, not counted as failed; a listed test that passes is an error, for its row must then
+# go. The last line is "N passed, N failed", tcltest's totals when nothing is listed.
+#   tclsh tests/all.tcl ?FOLDER?
 set here [file dirname [file normalize [info script]]]
+if {$argc > 0} { set here [file normalize [lindex $argv 0]] }
 set root [file dirname $here]
 set listed [dict create]
 set pf [file join $root signoff pending]
@@ -27,7 +29,7 @@ foreach f $files {
     set name [file tail $f]
     set counted 0
     set summary_failed 0
-    set seen_failed 0
+    set failed_names {}
     foreach line [split $out \n] {
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s fl]} {
             incr passed $p
@@ -35,8 +37,9 @@ foreach f $files {
             set summary_failed $fl
             set counted 1
         }
-        if {[regexp {^==== (\S+) .*FAILED} $line -> tname]} {
-            incr seen_failed
+        # tcltest ends each failure's report with this line, once a test
+        if {[regexp {^==== (\S+) FAILED$} $line -> tname] && $tname ni $failed_names} {
+            lappend failed_names $tname
             if {[dict exists $listed $tname]} {
                 lappend misses "$tname: [dict get $listed $tname]"
             } else {
@@ -48,7 +51,7 @@ foreach f $files {
         }
     }
     # A failure tcltest counted but printed in no form read above still fails.
-    if {$summary_failed > $seen_failed} { incr failed [expr {$summary_failed - $seen_failed}] }
+    if {$summary_failed > [llength $failed_names]} { incr failed [expr {$summary_failed - [llength $failed_names]}] }
     foreach tname [dict keys $listed] {
         if {[regexp "==== $tname .*FAILED" $out]} { continue }
         if {[regexp "\\+\\+\\+\\+ $tname PASSED" $out]} {

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc xor_logic {} {
-    set lines [split [::udlibtk::read_file [fixture xor2xp5_R_tt_logic.out]] \n]
+    set lines [split [::udlibtk::read_file [case xor2xp5_R_tt_logic.out]] \n]
     set d [::udlibtk::logic::read_output $lines {A B} {Y} 0.7 fixture]
     dict set d arcs [::udlibtk::logic::arcs $d]
     return $d

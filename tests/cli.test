@@ -112,6 +112,51 @@ test cli-clock-gating-cell {a clock-gating cell is refused before anything runs}
     list {*}$r [file exists [file join $d run]]
 } -match glob -result {1 {udlibtk: ICGx1_ASAP7_75t_R is a clock-gating cell (clock_gating_integrated_cell in *); udlibtk characterises combinational cells only*} 0}
 
+test cli-help {help prints every command with its keys and flags} -body {
+    lassign [udl {} help] rc out
+    list $rc [llength [regexp -all -inline -line {^udlibtk \S+} $out]] \
+        [regexp -line {^udlibtk characterise -cell CELL -corner CORNER -out FILE \[-rundir DIR\]$} $out]
+} -result {0 6 1}
+
+test cli-command-help {COMMAND -help prints that command's keys and runs nothing} -body {
+    set d [scratch cli_help]
+    lassign [udl {} characterise -help -cell BUFx8_ASAP7_75t_R -corner tt -out [file join $d x.lib] -rundir [file join $d run]] rc out
+    list $rc $out [file exists [file join $d run]] [file exists [file join $d x.lib]]
+} -result {0 {udlibtk characterise -cell CELL -corner CORNER -out FILE [-rundir DIR]
+    characterise one cell at one corner from its own ngspice runs into FILE} 0 0}
+
+test cli-help-keys {the keys and flags that help gives are the ones each command takes} -body {
+    set bad {}
+    foreach cmd {characterise trace} {
+        lassign [udl {} $cmd -nokit] rc out
+        regexp {\(keys: ([^;]*); flags: ([^)]*)\)} $out -> keys flags
+        set usage [dict get [::udlibtk::cmd::commands] $cmd]
+        foreach key [concat $keys $flags] {
+            if {[string first $key $usage] < 0} { lappend bad "$cmd $key" }
+        }
+        foreach key [regexp -all -inline -- {-[a-z_0-9]+} $usage] {
+            if {$key ni [concat $keys $flags]} { lappend bad "$cmd $key" }
+        }
+    }
+    set bad
+} -result {}
+
+test cli-scaled-corner-not-offered {the scaled corner is not offered before its library exists} -body {
+    udl {} characterise -cell BUFx8_ASAP7_75t_R -corner tt_0p60 -out [file join [scratch cli_0p60] x.lib]
+} -match glob -result {1 {udlibtk: unknown corner 'tt_0p60' (known: tt, ss, ff)*}}
+
+test cli-make-lists-written {make lists the files its targets write, by name, not a folder's glob} -body {
+    set out [exec make -C $::root -n all 2>@1]
+    set cells [::udlibtk::cells::expand [::udlibtk::cells::read_list [file join $::root cells starter.list]]]
+    set listed [lrange [lsearch -inline -regexp [split $out \n] {^ls -l }] 2 end]
+    list [expr {[lsort $listed] eq [lsort [lmap c $cells {expr {"build/liberty/tt/[lindex $c 2].lib"}}]]}] [regexp {\*\.lib} $out]
+} -result {1 0}
+
+test cli-run-folder-names {make and the command line use one run folder name, build/run/CORNER_CELL} -body {
+    set out [exec make -C $::root -n default/tt/BUFx8_ASAP7_75t_R char/ss/BUFx8_ASAP7_75t_L 2>@1]
+    list [regexp -- {-rundir} $out] [::udlibtk::cmd::default_rundir BUFx8_ASAP7_75t_R tt]
+} -result [list 0 [file join $::root build run tt_BUFx8_ASAP7_75t_R]]
+
 # The sta shell: the same procs and keys
 proc sta_run {name body} {
     if {[auto_execok sta] eq ""} { error "sta is not on PATH" }

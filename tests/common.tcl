@@ -1,5 +1,4 @@
-# common.tcl: sourced by every test file. Loads tcltest and the package; fixtures lie in
-# tests/fixtures. Tests that need the kit or the tools fail when they are missing: a check
+# common.tcl: sourced by every test file. Loads tcltest and the package. Tests that need the kit or the tools fail when they are missing: a check
 # that can't run is never a pass.
 package require tcltest 2
 namespace import ::tcltest::*
@@ -9,7 +8,10 @@ set ::root [file dirname $::test_dir]
 source [file join $::root tcl udlibtk.tcl]
 set ::fixtures [file join $::test_dir fixtures]
 
+# Files taken from elsewhere (tests/fixtures, each with a line in its README), and inputs the
+# project writes itself (tests/cases).
 proc fixture {name} { return [file join $::fixtures $name] }
+proc case {name} { return [file join $::test_dir cases $name] }
 
 # A fresh scratch folder under build/test for one test.
 proc scratch {name} {

@@ -2,11 +2,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc xor_logic {} {
-    set lines [split [::udlibtk::read_file [fixture xor2xp5_R_tt_logic.out]] \n]
+    set lines [split [::udlibtk::read_file [case xor2xp5_R_tt_logic.out]] \n]
     return [::udlibtk::logic::read_output $lines {A B} {Y} 0.7 fixture]
 }
 
-test logic-xor-table {XOR2xp5's truth table from a fixture of its DC runs} -body {
+test logic-xor-table {XOR2xp5's truth table from a case of its DC runs} -body {
     dict get [xor_logic] table Y
 } -result {0 1 1 0}
 
@@ -51,7 +51,7 @@ test logic-level-just-outside {just outside 10% of each rail is an error} -body 
 } -result {1 1}
 
 test logic-drive-sign {a drive current against the output's level is refused} -body {
-    set lines [split [::udlibtk::read_file [fixture xor2xp5_R_tt_logic.out]] \n]
+    set lines [split [::udlibtk::read_file [case xor2xp5_R_tt_logic.out]] \n]
     # Flip the sign of the first drive current (vector 0 drives low, so its current is negative).
     set i [lsearch -regexp $lines {^i\(vforce_y\)}]
     lset lines $i [string map {"= -" "= "} [lindex $lines $i]]
@@ -59,7 +59,7 @@ test logic-drive-sign {a drive current against the output's level is refused} -b
 } -returnCodes error -match glob -result {*drive current*}
 
 test logic-missing-vector {a DC output lacking a vector fails} -body {
-    set lines [split [::udlibtk::read_file [fixture xor2xp5_R_tt_logic.out]] \n]
+    set lines [split [::udlibtk::read_file [case xor2xp5_R_tt_logic.out]] \n]
     set i [lsearch -regexp $lines {^udl vector 3 free}]
     ::udlibtk::logic::read_output [lrange $lines 0 $i-1] {A B} {Y} 0.7 fixture
 } -returnCodes error -match glob -result {*no DC result for vector 3*}

@@ -18,7 +18,7 @@ test netlist-flat-nodes {inlined parasitic nodes are named after their network a
     set lines [::udlibtk::netlist::flatten BUFx8_ASAP7_75t_R R]
     list [llength [lsearch -all -regexp $lines {PM_A_\d+}]] [llength [lsearch -all -regexp $lines { A( |$)}]] \
         [llength [lsearch -all -regexp $lines {\mvss\M}]]
-} -result {[^0]* [^0]* 0} -match regexp
+} -result {^[1-9][0-9]* [1-9][0-9]* 0$} -match regexp
 
 test netlist-flat-same-circuit {a second simulation: flat and nested netlists give the same delay} -setup {
     set d [scratch flat_vs_nested]

@@ -2,7 +2,7 @@
 # non-finite value, an error or an unknown warning fails; nothing gets a default.
 source [file join [file dirname [info script]] common.tcl]
 
-set ::point_lines [split [string trimright [::udlibtk::read_file [fixture bufx8_R_tt_point_A_0_0.out]] \n] \n]
+set ::point_lines [split [string trimright [::udlibtk::read_file [case bufx8_R_tt_point_A_0_0.out]] \n] \n]
 
 # The values of the BUFx8 fixture point (A_0_0 of BUFx8 R at tt, first edge rising).
 proc point_from {lines} {
@@ -64,11 +64,11 @@ test ngspice-point-charge-sign {input charge of the wrong sign fails} -body {
     point_from [replace_line $::point_lines {^pin_charge_rise_a } [list "pin_charge_rise_a   =  5.87620e-16 from=  1e-12 to=  7e-11"]]
 } -returnCodes error -match glob -result {*wrong sign*}
 
-test ngspice-check-failed-measure {a failed measure names the deck and its line} -body {
+test ngspice-check-failed-measure {a failed measure, with the error line ngspice prints before it, is reported as that measure at its deck line} -body {
     set deck "* t\n.control\nmeas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
     ::udlibtk::ngspice::check_output [list {Error: measure  cell_rise_y  trig(TRIG) : out of interval} \
         { meas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}] deck.sp $deck
-} -returnCodes error -match glob -result {*deck.sp*}
+} -returnCodes error -result {udlibtk: measure failed at deck.sp:3: meas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1 failed!}
 
 test ngspice-check-failed-measure-line {the failed measure's line number is given} -body {
     set deck "* t\n.control\nmeas tran cell_rise_y trig v(a) val=0.35 rise=1 targ v(y) val=0.35 rise=1\n.endc\n"
@@ -77,11 +77,15 @@ test ngspice-check-failed-measure-line {the failed measure's line number is give
 
 test ngspice-check-error {any ngspice error line fails} -body {
     ::udlibtk::ngspice::check_output [list "Error: no such vector v(q)"] deck.sp ""
-} -returnCodes error -match glob -result {*ngspice error in deck.sp*}
+} -returnCodes error -result {udlibtk: ngspice error in deck.sp: Error: no such vector v(q)}
 
-test ngspice-check-unknown-warning {a warning other than the kit's model-card ones fails} -body {
+test ngspice-check-singular {a singular matrix, which ngspice prints as a warning, fails as an error} -body {
     ::udlibtk::ngspice::check_output [list "Warning: singular matrix, check node y"] deck.sp ""
-} -returnCodes error -match glob -result {*deck.sp*}
+} -returnCodes error -result {udlibtk: ngspice error in deck.sp: Warning: singular matrix, check node y}
+
+test ngspice-check-unknown-warning {a warning other than the kit's model-card ones fails as a warning} -body {
+    ::udlibtk::ngspice::check_output [list "Warning: vdd: no DC value, transient time 0 value used"] deck.sp ""
+} -returnCodes error -result {udlibtk: ngspice warning in deck.sp: Warning: vdd: no DC value, transient time 0 value used}
 
 test ngspice-check-known-warning {the kit's model-card warnings pass} -body {
     ::udlibtk::ngspice::check_output [lrange $::point_lines 0 20] deck.sp ""

@@ -9,9 +9,25 @@ proc list_of {text} {
     return $f
 }
 
-test pending-committed {the committed open list passes its check} -body {
-    expr {[::udlibtk::pending::check [file join $::root signoff pending]] > 0}
-} -result 1
+test pending-committed {every row of the committed open list is a key of a known form and a reason, and the list passes its check} -body {
+    set path [file join $::root signoff pending]
+    set bad {}
+    foreach row [::udlibtk::pending::read_rows $path] {
+        lassign $row key reason
+        if {![regexp {^(part:[A-Za-z0-9_./+-]+|test:[A-Za-z0-9_.-]+|check:[a-z_]+(:\S+)?|udlibtk:[a-z_]+(:\S+)?)$} $key] || [string trim $reason] eq ""} {
+            lappend bad $key
+        }
+    }
+    list $bad [expr {[::udlibtk::pending::check $path] == [llength [::udlibtk::pending::read_rows $path]]}]
+} -result {{} 1}
+
+test pending-old-key {a row keyed brief: (the form before part:) fails} -body {
+    ::udlibtk::pending::check [list_of "brief:scale not built yet\n"]
+} -returnCodes error -match glob -result {*key 'brief:scale' is of no known form*}
+
+test pending-empty {an empty list passes, with no rows} -body {
+    ::udlibtk::pending::check [list_of "# nothing open\n"]
+} -result 0
 
 test pending-arcs-refused {a row on sign-off's arcs check fails} -body {
     ::udlibtk::pending::check [list_of "udlibtk:arcs:XOR2xp5_ASAP7_75t_R/tt 6% over\n"]
@@ -31,12 +47,12 @@ test pending-present-allowed {a cell left out for a miss stands by name as prese
 } -result 1
 
 test pending-no-reason {a row with no reason fails} -body {
-    ::udlibtk::pending::check [list_of "brief:scale\n"]
+    ::udlibtk::pending::check [list_of "part:scale\n"]
 } -returnCodes error -match glob -result {*a row is a key and its reason*}
 
 test pending-garbled-key {a key without a colon fails} -body {
     ::udlibtk::pending::check [list_of "scale not built\n"]
-} -returnCodes error -match glob -result {*has no ':'*}
+} -returnCodes error -match glob -result {*key 'scale' is of no known form*}
 
 test pending-missing {a missing list fails} -body {
     ::udlibtk::pending::check [file join [scratch pending_missing] pending]

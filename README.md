@@ -23,12 +23,19 @@ Every command that writes a file checks its output path first: a directory, a de
 or a missing folder is an error naming the path, and a path that is a link writes the link's
 target, so the link stays a link.
 
-Other commands: `bin/udlibtk trace ...` (below), `make characterise` (the committed libraries under `liberty/CORNER/`; the only
-rule that writes them), `make rebuild` (BUFx8 R and XOR2xp5 R at tt from a cold cache, for
-sign-off's `rebuilt` check), `bin/udlibtk read FILE`, `bin/udlibtk write IN OUT`,
-`bin/udlibtk pending`. `make characterise RUN=srun` (or any batch engine's prefix) runs
-each independent target under that engine. The same commands run in the `sta` shell after
+Other commands: `bin/udlibtk help` lists every command with its keys and flags, and
+`bin/udlibtk COMMAND -help` prints one. `make characterise` writes the committed libraries
+under `liberty/CORNER/` and is the only rule that writes them. `make rebuild` remakes BUFx8 R
+and XOR2xp5 R at tt from a cold cache, for sign-off's `rebuilt` check. `make` lists the files
+its run wrote, and a cell's run folder is `build/run/CORNER_CELL` whether make or the command
+line runs it. `make characterise RUN=srun` (or any batch engine's prefix) runs each
+independent target under that engine. The same commands run in the `sta` shell after
 `source tcl/udlibtk.tcl`, as `udlibtk characterise -cell ... -corner ... -out ...`.
+
+The open list, `signoff/pending`, holds one row a line: sign-off's own rows
+(`udlibtk:CHECK[:ITEM]`) and the project's, `part:PART` for a part of the mission not built
+yet and `test:NAME` for a failing test kept as a listed miss. `bin/udlibtk pending` prints it
+and fails when an accuracy check stands on it.
 
 ## What it needs
 
