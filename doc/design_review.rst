@@ -46,10 +46,11 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - FAx1 and AOI22xp5 break 50 KB in the kit's layout.
      - serious (budget)
      - 4 significant digits, unindented rows, index lines left out where equal to the
-       template's.
+       template's; AOI22xp5's 16 groups come to at most 43,675 bytes. States whose tables agree
+       within 1% share one group with an OR'd ``when`` only where a file would otherwise pass
+       the limit; no committed file needs it.
      - ``liberty-size-over``, ``liberty-size-committed``, ``liberty-compact-layout``,
-       ``liberty-num-digits``; FAx1 and AOI22xp5 are open: ``part:cells/FAx1``,
-       ``part:cells/AOI22xp5``
+       ``liberty-num-digits``, ``timing-share-*``; FAx1 is open: ``part:cells/FAx1``
    * - DR-5
      - Default groups on binate inputs contradict the function.
      - serious (ordinary)

@@ -129,13 +129,18 @@ proc ::udlibtk::characterise::cell {cell corner rundir} {
     set values [dict create]
     foreach p $points { dict set values [dict get $p pid] [point_values $job $p] }
     set header [dict get $job header]
-    set cell_group [::udlibtk::timing::cell_group $cell [dict get $job flavour] $header \
-        [dict get $job logic] [dict get $job index] $points $values]
-    set library [::udlibtk::timing::library $cell $corner $header $cell_group]
-    set body [::udlibtk::liberty::write_text $library]
-    set stamp [::udlibtk::stamp::text $cell $corner [::udlibtk::deck::inputs $job $points] $body]
-    return [dict create text "/* $stamp */\n$body" \
-        simulated $simulated points [llength $points] logic [dict get $job logic]]
+    set inputs [::udlibtk::deck::inputs $job $points]
+    # States share groups only where the file would otherwise pass the size limit
+    foreach share {0 1} {
+        set cell_group [::udlibtk::timing::cell_group $cell [dict get $job flavour] $header \
+            [dict get $job logic] [dict get $job index] $points $values $share]
+        set library [::udlibtk::timing::library $cell $corner $header $cell_group]
+        set body [::udlibtk::liberty::write_text $library]
+        set text "/* [::udlibtk::stamp::text $cell $corner $inputs $body] */\n$body"
+        if {[string length $text] < $::udlibtk::liberty::MAX_BYTES} { break }
+    }
+    return [dict create text $text simulated $simulated points [llength $points] \
+        logic [dict get $job logic] shared [::udlibtk::timing::shared_whens $cell_group]]
 }
 
 # One point of a job simulated alone in its own run folder, uncached. Returns its printed

@@ -46,6 +46,7 @@ proc ::udlibtk::cmd::characterise {args} {
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     puts "udlibtk characterise: wrote $out ([file size $out] bytes): $cell $corner,\
         [dict get $r points] points, [dict get $r simulated] simulated now, [format %.1f $secs] s"
+    foreach shared [dict get $r shared] { puts "  states share one group, to keep the file under the size limit: $shared" }
     return $out
 }
 

@@ -34,21 +34,26 @@ proc ::udlibtk::logic::deck {cell flavour corner inputs outputs} {
     set vdd [dict get $c vdd_v]
     set n [llength $inputs]
     set srcs {}
-    foreach i $inputs { lappend srcs "Vin_$i $i 0 DC 0" }
+    foreach i $inputs { lappend srcs ".param vin_$i=0" "Vin_$i $i 0 DC {vin_$i}" }
     set forces {}
     foreach o $outputs {
-        lappend forces "Rforce_$o $o force_$o 1e12" "Vforce_$o force_$o 0 DC [::udlibtk::deck::spice_number [expr {$vdd / 2.0}]]"
+        lappend forces ".param rforce_$o=1e12" "Rforce_$o $o force_$o {rforce_$o}" \
+            "Vforce_$o force_$o 0 DC [::udlibtk::deck::spice_number [expr {$vdd / 2.0}]]"
     }
+    # Each operating point from a fresh start (alterparam, reset): one started from the
+    # solution of another vector or of a forced output can fail to converge (FAx1).
     set vec {}
     for {set v 0} {$v < (1 << $n)} {incr v} {
+        set levels {}
         foreach i $inputs bit [bits $v $n] {
-            lappend vec "alter Vin_$i dc = [expr {$bit ? $vdd : 0}]"
+            lappend levels "alterparam vin_$i = [expr {$bit ? $vdd : 0}]"
         }
-        lappend vec "echo udl vector $v free" "op"
+        lappend vec {*}$levels {*}[lmap o $outputs {expr {"alterparam rforce_$o = 1e12"}}] reset \
+            "echo udl vector $v free" "op"
         foreach o $outputs { lappend vec "print v($o)" }
         foreach o $outputs {
-            lappend vec "alter Rforce_$o = 1e-3" "echo udl vector $v force $o" "op" \
-                "print i(Vforce_$o)" "alter Rforce_$o = 1e12"
+            lappend vec {*}[lmap other $outputs {expr {"alterparam rforce_$other = [expr {$other eq $o ? "1e-3" : "1e12"}]"}}] \
+                reset "echo udl vector $v force $o" "op" "print i(Vforce_$o)"
         }
     }
     return [::udlibtk::deck::fill logic.sp [dict create \

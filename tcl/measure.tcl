@@ -72,7 +72,9 @@ proc ::udlibtk::measure::point_values {lines origin run logic header settings} {
             set seconds [value $values $name $origin]
             check_times $lines $name $seconds $origin
             set ps [expr {$seconds * 1e12}]
-            if {$ps <= 0 || $ps > 1e6} {
+            # A delay can be below zero, where a slow input edge lets the output cross its
+            # threshold first; a transition cannot.
+            if {[string match *_transition $table] ? ($ps <= 0 || $ps > 1e6) : (abs($ps) > 1e6)} {
                 error "udlibtk: $origin: $name = $ps ps is outside the physical range"
             }
             if {[string match *_transition $table]} { set ps [expr {$ps / $derate}] }

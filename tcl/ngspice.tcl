@@ -76,8 +76,10 @@ proc ::udlibtk::ngspice::run {deck_text rundir {online ""} {state ""}} {
     fconfigure $fh -buffering line
     set rc [catch {
         while {[gets $fh line] >= 0} {
-            lappend lines $line
-            if {$online ne ""} { set state [{*}$online $state $line] }
+            foreach piece [unglue $line] {
+                lappend lines $piece
+                if {$online ne ""} { set state [{*}$online $state $piece] }
+            }
         }
     } err opts]
     if {$rc} {
@@ -96,6 +98,22 @@ proc ::udlibtk::ngspice::run {deck_text rundir {online ""} {state ""}} {
     }
     check_output $lines $deck $deck_text
     return $lines
+}
+
+# A singular matrix on the first Newton try of an operating point, which dynamic gmin
+# stepping then carries to a solution: the next two lines say so. Anything else stands.
+proc ::udlibtk::ngspice::recovered {lines k} {
+    return [expr {[regexp {^Warning: singular matrix:} [string trim [lindex $lines $k]]]
+        && [string trim [lindex $lines $k+1]] eq "Note: Starting dynamic gmin stepping"
+        && [string trim [lindex $lines $k+2]] eq "Note: Dynamic gmin stepping completed"}]
+}
+
+# ngspice writes its notes and warnings to stderr and the rest to stdout; merged, a note can
+# land at the end of a line whose line end has not come yet ("udl vector 12 force YNote: ...").
+# Such a line is cut back into its two.
+proc ::udlibtk::ngspice::unglue {line} {
+    regsub -all {(\S)((?:Note|Warning|Error): )} $line "\\1\n\\2" line
+    return [split $line \n]
 }
 
 # The deck line that holds a text, for error messages: "deck.sp:LINE".
@@ -118,8 +136,10 @@ proc ::udlibtk::ngspice::check_output {lines deck deck_text} {
             error "udlibtk: measure failed at [deck_line $deck $deck_text $what]: [string trim $line]"
         }
     }
-    foreach line $lines {
-        set l [string trim $line]
+    set count [llength $lines]
+    for {set k 0} {$k < $count} {incr k} {
+        set l [string trim [lindex $lines $k]]
+        if {[recovered $lines $k]} { continue }
         if {[regexp -nocase {^error|\serror[: ]} $l] || [regexp -nocase {^fatal|aborted|doAnalyses:|singular matrix|timestep too small} $l]} {
             error "udlibtk: ngspice error in $deck: $l"
         }

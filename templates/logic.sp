@@ -5,7 +5,9 @@
 .include "@MODELS@"
 @SUBCKT@
 .temp @TEMP@
-.options noinit
+* A 1 GOhm shunt from every node: without it FAx1's operating point with an output forced to
+* VDD/2 does not converge. Its 0.7 nA is 1e-5 of the currents read here.
+.options noinit rshunt=1e9
 Vvdd VDD 0 @VDD@
 Vvss VSS 0 0
 X1 @PORTS@ @CELL@

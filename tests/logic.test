@@ -64,4 +64,25 @@ test logic-missing-vector {a DC output lacking a vector fails} -body {
     ::udlibtk::logic::read_output [lrange $lines 0 $i-1] {A B} {Y} 0.7 fixture
 } -returnCodes error -match glob -result {*no DC result for vector 3*}
 
+# AOI22xp5 and FAx1 R at tt, from cases of their DC runs: every arc's when and sense from
+# the truth table.
+proc case_logic {name inputs outputs} {
+    set lines [split [::udlibtk::read_file [case $name]] \n]
+    return [::udlibtk::logic::read_output $lines $inputs $outputs 0.7 $name]
+}
+
+test logic-aoi22-arcs {AOI22xp5: twelve arcs, each input inverting in the three states where the other pair is false} -body {
+    set d [case_logic aoi22xp5_R_tt_logic.out {A1 A2 B2 B1} {Y}]
+    list [dict get $d table Y] [lmap a [::udlibtk::logic::arcs $d] {
+        list [dict get $a input] [dict get $a when] [dict get $a sense]
+    }]
+} -result {{1 1 1 0 1 1 1 0 1 1 1 0 0 0 0 0} {{A1 {(A2 * !B2 * !B1)} negative_unate} {A1 {(A2 * !B2 * B1)} negative_unate} {A1 {(A2 * B2 * !B1)} negative_unate} {A2 {(A1 * !B2 * !B1)} negative_unate} {A2 {(A1 * !B2 * B1)} negative_unate} {A2 {(A1 * B2 * !B1)} negative_unate} {B2 {(!A1 * !A2 * B1)} negative_unate} {B2 {(!A1 * A2 * B1)} negative_unate} {B2 {(A1 * !A2 * B1)} negative_unate} {B1 {(!A1 * !A2 * B2)} negative_unate} {B1 {(!A1 * A2 * B2)} negative_unate} {B1 {(A1 * !A2 * B2)} negative_unate}}}
+
+test logic-fax1-arcs {FAx1: CON inverts the majority, SN the sum; SN's sense follows the parity of the side inputs} -body {
+    set d [case_logic fax1_R_tt_logic.out {A B CI} {CON SN}]
+    list [dict get $d table CON] [dict get $d table SN] [lmap a [::udlibtk::logic::arcs $d] {
+        list [dict get $a output] [dict get $a input] [dict get $a when] [dict get $a sense]
+    }]
+} -result {{1 1 1 0 1 0 0 0} {1 0 0 1 0 1 1 0} {{CON A {(!B * CI)} negative_unate} {CON A {(B * !CI)} negative_unate} {CON B {(!A * CI)} negative_unate} {CON B {(A * !CI)} negative_unate} {CON CI {(!A * B)} negative_unate} {CON CI {(A * !B)} negative_unate} {SN A {(!B * !CI)} negative_unate} {SN A {(!B * CI)} positive_unate} {SN A {(B * !CI)} positive_unate} {SN A {(B * CI)} negative_unate} {SN B {(!A * !CI)} negative_unate} {SN B {(!A * CI)} positive_unate} {SN B {(A * !CI)} positive_unate} {SN B {(A * CI)} negative_unate} {SN CI {(!A * !B)} negative_unate} {SN CI {(!A * B)} positive_unate} {SN CI {(A * !B)} positive_unate} {SN CI {(A * B)} negative_unate}}}
+
 cleanupTests

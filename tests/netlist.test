@@ -76,9 +76,16 @@ test cells-list-unknown {a cell list with an unknown base name fails, naming the
     ::udlibtk::cells::expand [::udlibtk::cells::read_list [file join $d bad.list]]
 } -returnCodes error -match glob -result {*cell NOPE2xp5_ASAP7_75t_R is not in netlist file */asap7sc7p5t_28_R.sp}
 
-test cells-list-starter {the starter list expands to every flavour and each is in its netlist} -body {
-    lmap c [::udlibtk::cells::expand [::udlibtk::cells::read_list [file join $::root cells starter.list]]] {lindex $c 2}
-} -result {BUFx8_ASAP7_75t_R BUFx8_ASAP7_75t_L BUFx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L XOR2xp5_ASAP7_75t_SL}
+test cells-list-starter {the starter list expands to every flavour and each name is a subcircuit of its flavour's netlist} -body {
+    set names {}
+    set missing {}
+    foreach c [::udlibtk::cells::expand [::udlibtk::cells::read_list [file join $::root cells starter.list]]] {
+        lassign $c base flavour name
+        lappend names $name
+        if {[catch {::udlibtk::netlist::ports $name $flavour} e]} { lappend missing $e }
+    }
+    list $names $missing
+} -result {{AOI22xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_SL XOR2xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L XOR2xp5_ASAP7_75t_SL BUFx8_ASAP7_75t_R BUFx8_ASAP7_75t_L BUFx8_ASAP7_75t_SL NAND2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_L NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L INVx1_ASAP7_75t_SL} {}}
 
 test cells-list-garbled {a line that is not a base name fails} -setup {
     set d [scratch list_garbled]

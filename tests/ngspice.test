@@ -56,8 +56,16 @@ test ngspice-point-settled-just {within 1% of the rail counts as settled} -body 
     dict exists [point_from [replace_line $::point_lines {^level_turn_y } [list "level_turn_y        =  6.931e-01"]]] Y
 } -result 1
 
-test ngspice-point-negative-delay {a negative delay is outside the physical range} -body {
-    point_from [replace_line $::point_lines {^cell_rise_y } [list "cell_rise_y         =  -2.0e-12 targ=  1e-12 trig=  3e-12"]]
+test ngspice-point-negative-delay {a delay below zero, as a slow input edge gives, is kept} -body {
+    format %.3f [dict get [point_from [replace_line $::point_lines {^cell_rise_y } [list "cell_rise_y         =  -2.0e-12 targ=  1e-12 trig=  3e-12"]]] Y cell_rise]
+} -result -2.000
+
+test ngspice-point-negative-transition {a transition below zero is outside the physical range} -body {
+    point_from [replace_line $::point_lines {^rise_transition_y } [list "rise_transition_y   =  -2.0e-12 targ=  1e-12 trig=  3e-12"]]
+} -returnCodes error -match glob -result {*rise_transition_Y = -2.0* ps is outside the physical range*}
+
+test ngspice-point-huge-delay {a delay beyond a microsecond is outside the physical range} -body {
+    point_from [replace_line $::point_lines {^cell_rise_y } [list "cell_rise_y         =  2.0e-6 targ=  2.000003e-6 trig=  3e-12"]]
 } -returnCodes error -match glob -result {*outside the physical range*}
 
 test ngspice-point-charge-sign {input charge of the wrong sign fails} -body {
@@ -78,6 +86,16 @@ test ngspice-check-failed-measure-line {the failed measure's line number is give
 test ngspice-check-error {any ngspice error line fails} -body {
     ::udlibtk::ngspice::check_output [list "Error: no such vector v(q)"] deck.sp ""
 } -returnCodes error -result {udlibtk: ngspice error in deck.sp: Error: no such vector v(q)}
+
+test ngspice-check-singular-recovered {a singular matrix that dynamic gmin stepping then solves is passed} -body {
+    ::udlibtk::ngspice::check_output [list "Warning: singular matrix:  check nodes x1.n_m2_g and vvss#branch" \
+        "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed" "udl vector 1 free"] deck.sp ""
+} -result {}
+
+test ngspice-check-singular-not-recovered {a singular matrix whose gmin stepping fails is an error} -body {
+    ::udlibtk::ngspice::check_output [list "Warning: singular matrix:  check nodes x1.n_m2_g and vvss#branch" \
+        "Note: Starting dynamic gmin stepping" "Warning: Dynamic gmin stepping failed"] deck.sp ""
+} -returnCodes error -result {udlibtk: ngspice error in deck.sp: Warning: singular matrix:  check nodes x1.n_m2_g and vvss#branch}
 
 test ngspice-check-singular {a singular matrix, which ngspice prints as a warning, fails as an error} -body {
     ::udlibtk::ngspice::check_output [list "Warning: singular matrix, check node y"] deck.sp ""

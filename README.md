@@ -3,7 +3,9 @@
 udlibtk is a Tcl Liberty toolkit for sign-off engineers who want to see the SPICE behind every
 table entry before they trust it. It characterises ASAP7 standard cells (R, L and SL flavours,
 BSIM-CMG through `bsimcmg.osdi`) with ngspice and writes one NLDM Liberty library per cell and
-corner that OpenSTA and Yosys read. Every number in a written table comes from the project's
+corner that OpenSTA and Yosys read. The committed libraries hold AOI22xp5, MAJIxp5, OAI21xp5,
+XOR2xp5, BUFx8, NAND2xp5 and INVx1 (`cells/starter.list`) in R, L and SL at tt, ss and ff;
+FAx1, the last starter cell, is open in `signoff/pending`. Every number in a written table comes from the project's
 own ngspice runs, and `udlibtk trace` prints the deck and the `.measure` line behind any entry
 (see "Tracing an entry" below). Later parts (editing, merging, subsetting, scaling, the
 envelope, diff reports and the path correlation) are listed as open in `signoff/pending`.
@@ -214,27 +216,32 @@ writer's own procs.
 
 Each names the run that made it; runs were on this session's machine (8 cores).
 
-- **Sign-off**: `signoff run signoff/udlibtk.toml` (signoff 1.6c), as `.ci/run` runs it on a
-  clean clone of commit "Deck inputs: the header and index sources by the SHA-256 of their
-  files, not of a parsed tree" after its cold `make rebuild`: `SIGNOFF PASS` with rebuilt 2 of
-  2, liberty 66 of 66, logic 18 of 18, arcs 531 of 531 items (each delay and slew table at a
-  grid point and between points within 5% or 2 ps of sign-off's own ngspice), reference 3 of
-  3; `lock` is not applicable in a clone that does not lie beside the shared plan. Sign-off
-  notes that it compares capacitance only roughly; `pincap-second-simulation` (`make test`)
-  sets BUFx8 R's committed 0.8397 / 0.8396 fF beside 0.8383 / 0.8383 fF from a
-  resistor-driven run.
-- **Kit median** (sign-off's `reference`, median error of delays and slews against the kit's
-  tables; plain netlist bound 25%), same run: tt 2.79%, ss 4.23%, ff 1.89%.
-- **Committed file sizes** (bytes, `ls -l liberty/*/*.lib` after `make characterise` on commit
-  "Deck inputs: the header and index sources ..."): BUFx8 8,666 to 8,711; XOR2xp5 20,107 to
-  20,182; all 18 under the 50,000-byte limit. The first comment's deck inputs take about 730
-  bytes of each.
+- **Sign-off**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) in the work tree, after
+  `make rebuild`, on the files of commit "Characterise AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5
+  and INVx1 ...": `SIGNOFF PASS` with lock 2 of 2 (the work tree lies beside the shared plan;
+  in a clone elsewhere `lock` is not applicable), rebuilt 2 of 2, liberty 201 of 201, logic 63
+  of 63, arcs 3,384 of 3,384 items (each delay and slew table at a grid point and between
+  points within 5% or 2 ps of sign-off's own ngspice) and reference 3 of 3. Sign-off notes that
+  it compares capacitance only roughly; `pincap-second-simulation` (`make test`) sets BUFx8 R's
+  committed pin capacitance beside a resistor-driven run.
+- **Kit median** (sign-off's `reference`, the median error of delays and slews against the
+  kit's tables over 26,460 entries a corner; plain netlist bound 25%), same run: tt 2.59%, ss
+  3.82%, ff 1.83%. The cells furthest from the kit are XOR2xp5 R at tt (3.69%), BUFx8 R at ss
+  (6.19%) and OAI21xp5 R at ff (2.3%).
+- **Committed file sizes** (bytes, after `make characterise` on commit "Characterise
+  AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5 and INVx1 ..."): every one of the 63 files under the
+  50,000-byte limit, with no states sharing a group. The first comment takes about 900 bytes
+  of each.
 
-  | corner | BUFx8 R | BUFx8 L | BUFx8 SL | XOR2xp5 R | XOR2xp5 L | XOR2xp5 SL |
-  |---|---|---|---|---|---|---|
-  | tt | 8,666 | 8,681 | 8,691 | 20,132 | 20,133 | 20,172 |
-  | ss | 8,677 | 8,694 | 8,711 | 20,180 | 20,151 | 20,142 |
-  | ff | 8,683 | 8,692 | 8,686 | 20,182 | 20,107 | 20,180 |
+  | cell | timing groups | smallest | largest |
+  |---|---|---|---|
+  | AOI22xp5 | 16 | 43,478 | 43,675 |
+  | MAJIxp5 | 9 | 27,252 | 27,363 |
+  | OAI21xp5 | 8 | 24,990 | 25,117 |
+  | XOR2xp5 | 6 | 20,222 | 20,298 |
+  | NAND2xp5 | 4 | 15,759 | 15,813 |
+  | BUFx8 | 1 | 8,783 | 8,828 |
+  | INVx1 | 1 | 8,496 | 8,541 |
 
 - **Round trip**: `make roundtrip` on commit "Liberty reader: one grammar regexp over the
   whole text, ..." read every shipped NLDM file (105 files; the 106th name is a link to one
@@ -251,14 +258,18 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   edits that leave the tree as it was, 554 other trees that write and read back the same, and
   no other end. With `-seed 23 -trials 1500` on the committed XOR2xp5 R tt file: 660, 171,
   669 and none.
-- **make characterise**, `make -j8` on 8 cores, from an empty `build/` (the run that wrote the
-  committed files' tables with the measure names above): 2 min 55 s wall, 2,205 grid points
-  in 36 ngspice runs (18 logic decks, 18 looped transient decks). Every table came out byte
-  for byte as before the measures were renamed; only the first comments changed. Warm, on
-  commit "Deck inputs: the header and index sources ...": 7.5 s wall, 0 points simulated.
-- **Seconds a point**, from the same cold run's log (up to 8 targets at once): BUFx8 49 points
-  in 36 to 49 s a target, 0.7 to 1.0 s a point; XOR2xp5 196 points in 68 to 85 s, 0.34 to 0.43
-  s a point. The probe took 1.9 s a point for BUFx8 at a fixed 0.2 ps step.
+- **make characterise** of the seven cells, `make -k -j8` on 8 cores, after the logic deck
+  changed (so every point was new): three runs, since the first was stopped to take FAx1 out
+  and the second found two faults of the checks (below). Together they simulated 12,664 of
+  the 13,671 grid points of the 63 files in about 3 min, 7 min 18 s (55 CPU-minutes) and 1 min
+  55 s of wall time; the rest came from the cache. The faults: a delay below zero (AOI22xp5
+  SL tt, -2.34 ps at 320 ps and the smallest load, where the slow input lets the output cross
+  first) was refused as unphysical, and a singular matrix that gmin stepping then solved
+  (MAJIxp5 R ss, DC deck) was refused as an error; both are now taken, with tests.
+- **Seconds a point**, from the first of those runs (8 targets at once): AOI22xp5 R tt 588
+  points in 180 s, 0.31 s a point; MAJIxp5 R tt 294 in 116 s, 0.39 s; OAI21xp5 R tt 245 in 65 s,
+  0.27 s; from the second, NAND2xp5 R tt 98 in 19 s and INVx1 R tt 49 in 7.1 s. The probe took
+  1.9 s a point for BUFx8 at a fixed 0.2 ps step.
 - **Looped against alone**: `make loopcheck` (`make -j6`) on commit "trace: entries by index
   value, ...", whose decks are those of the committed files, simulated each of the 2,205
   cached points alone from the deck whose SHA-256 is its key: every printed measure of every
