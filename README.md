@@ -280,12 +280,14 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit "liberty.test: the four texts the reader fuzz
-  found, ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true, `taskset -c 0,1`,
-  so 2 cores): 10 min 26 s wall, last line `187 passed, 0 failed`, `SIGNOFF PASS`. Its
-  rebuild step ran 4 ngspice runs (245 grid points), its tests 60 runs (40 grid points, most
-  of them trace's `-run`); `roundtrip.test` took 433 s of it and `trace.test` 55 s. The
-  budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on a clean clone of commit "Characterise AOI22xp5, MAJIxp5, OAI21xp5,
+  NAND2xp5 and INVx1 ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true,
+  `taskset -c 0,1`, so 2 cores): 14 min 35 s wall, last line `243 passed, 0 failed`,
+  `SIGNOFF PASS` with rebuilt 2 of 2, liberty 201 of 201, logic 63 of 63, arcs 3,384 of 3,384
+  and reference 3 of 3 (`lock` not applicable, the clone lying away from the shared plan). Its
+  rebuild step ran 4 ngspice runs (245 grid points), its tests 117 runs (46 grid points, most
+  of them DC logic decks and trace's `-run`); `roundtrip.test` took 520 s of it and
+  `trace.test` 143 s. The budget is 60 minutes on 2 cores.
 
 ## Layout
 
