@@ -275,14 +275,16 @@ proc ::udlibtk::liberty::expand {node} {
     if {[lindex $node 0] ne "T"} { return $node }
     variable expanded
     lassign $node - type names body context
-    if {![info exists expanded($body)]} {
+    # The same body under other templates is checked again: the key holds both
+    set key "[dict get $context templates]\n$body"
+    if {![info exists expanded($key)]} {
         if {[array size expanded] >= 64} { array unset expanded }
         set origin [dict get $context origin]
         set items [lindex [rewrite "library (x) \{$body\}\n" "$origin, cell $names"] 3]
         check_tables $items $body [dict replace $context cell [string trim $names \"]] "/cell ($names)"
-        set expanded($body) $items
+        set expanded($key) $items
     }
-    return [list G $type $names $expanded($body)]
+    return [list G $type $names $expanded($key)]
 }
 
 # Every cell of a tree parsed.

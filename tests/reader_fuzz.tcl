@@ -1,7 +1,8 @@
 # reader_fuzz.tcl: a score, not a gate. Each trial deletes, inserts or replaces one
 # character of a library at a random place (fixed seed) and reads the result. Every trial
-# must end as an error that names a line, or as a tree that the writer writes and the
-# reader reads back the same; any other end is counted and shown.
+# must end as an error that names a line, at the read or when its cells are parsed, or as a
+# tree that the writer writes and the reader reads back the same; any other end is counted
+# and shown.
 #   tclsh tests/reader_fuzz.tcl ?-seed N? ?-trials N? ?FILE?
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl udlibtk.tcl]
 
@@ -19,7 +20,7 @@ expr {srand($seed)}
 set good [::udlibtk::read_file $file]
 set base [::udlibtk::liberty::parse $good $file]
 set symbols [split "\{\}();:,\"\\ \nab1" ""]
-array set count {error 0 unchanged 0 changed 0 fault 0}
+array set count {error 0 table 0 unchanged 0 changed 0 fault 0}
 for {set trial 0} {$trial < $trials} {incr trial} {
     set at [expr {int(rand() * [string length $good])}]
     set symbol [lindex $symbols [expr {int(rand() * [llength $symbols])}]]
@@ -38,8 +39,18 @@ for {set trial 0} {$trial < $trials} {incr trial} {
         }
         continue
     }
+    # A table fault is found when its cell is parsed, and must name its line too
+    if {[catch {::udlibtk::liberty::expand_all $tree} expanded]} {
+        if {[regexp {^udlibtk: trial: line \d+ } $expanded]} {
+            incr count(table)
+        } else {
+            incr count(fault)
+            puts "trial $trial: a cell that fails when parsed, with no line: $expanded near '$where'"
+        }
+        continue
+    }
     if {[catch {
-        set again [::udlibtk::liberty::parse [::udlibtk::liberty::write_text [::udlibtk::liberty::expand_all $tree]] rewritten]
+        set again [::udlibtk::liberty::parse [::udlibtk::liberty::write_text $expanded] rewritten]
         set same [::udlibtk::liberty::same $tree $again]
         set unchanged [::udlibtk::liberty::same $tree $base]
     } message]} {
@@ -54,6 +65,7 @@ for {set trial 0} {$trial < $trials} {incr trial} {
         incr count(changed)
     }
 }
-puts "reader_fuzz: [file tail $file], seed $seed, $trials trials: $count(error) errors with a line,\
-    $count(unchanged) the same tree, $count(changed) another tree that reads back, $count(fault) faults"
+puts "reader_fuzz: [file tail $file], seed $seed, $trials trials: $count(error) errors with a line at the read,\
+    $count(table) table faults with a line when the cell is parsed, $count(unchanged) the same tree,\
+    $count(changed) another tree that reads back, $count(fault) faults"
 exit [expr {$count(fault) > 0}]

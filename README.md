@@ -253,13 +253,19 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (minimum) and 1.22 s (median) against OpenSTA's `read_liberty` at 0.75 s and 0.77 s, so
   1.59 times OpenSTA at both, within the plan's bound of twice. Parsing every cell's body as
   well, with its tables checked, takes a further 4.85 s (minimum) and 4.92 s (median).
-- **Reader fuzz** (a score, not a gate): `tclsh tests/reader_fuzz.tcl` (seed 11, 2,000
-  one-character edits of the reader's small test library): 994 errors that name a line, 452
-  edits that leave the tree as it was, 554 other trees that write and read back the same, and
-  no other end. With `-seed 23 -trials 1500` on the committed XOR2xp5 R tt file: 660, 171,
-  669 and none.
-- **make characterise** of the seven cells, `make -k -j8` on 8 cores, after the logic deck
-  changed (so every point was new): three runs, since the first was stopped to take FAx1 out
+- **Reader fuzz** (a score, not a gate): `tclsh tests/reader_fuzz.tcl` on commit "Reader: a
+  cell checked under one library's templates is checked again under another's; ..." (seed 11,
+  2,000 one-character edits of the reader's small test library): 994 errors that name a line
+  at the read, 60 table faults that name a line when the cell is parsed, 452 edits that leave
+  the tree as it was, 494 other trees that write and read back the same, and no other end.
+  With `-seed 23 -trials 1500` on the committed XOR2xp5 R tt file: 646, 185, 193, 476 and
+  none. On the commit before it, the same run found 53 ends of another kind at seed 11; one
+  of them was a fault of the reader, the rest table faults that the old script did not count
+  as such. The fault: a parsed cell was kept under its body text alone, so the same body in a
+  library with another template was not checked again (`liberty-table-other-template`).
+- **make characterise** of the seven cells, `make -k -j8` on 8 cores, for commit "Characterise
+  AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5 and INVx1 ...", after the logic deck changed (so every
+  point was new): three runs, since the first was stopped to take FAx1 out
   and the second found two faults of the checks (below). Together they simulated 12,664 of
   the 13,671 grid points of the 63 files in about 3 min, 7 min 18 s (55 CPU-minutes) and 1 min
   55 s of wall time; the rest came from the cache. The faults: a delay below zero (AOI22xp5
