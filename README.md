@@ -259,9 +259,9 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   at the read, 60 table faults that name a line when the cell is parsed, 452 edits that leave
   the tree as it was, 494 other trees that write and read back the same, and no other end.
   With `-seed 23 -trials 1500` on the committed XOR2xp5 R tt file: 646, 185, 193, 476 and
-  none. On the commit before it, the same run found 53 ends of another kind at seed 11; one
-  of them was a fault of the reader, the rest table faults that the old script did not count
-  as such. The fault: a parsed cell was kept under its body text alone, so the same body in a
+  none. On the commit before it, the same run found 53 ends of another kind at seed 11; two
+  of them (trials 356 and 358) came from one fault of the reader, the rest were table faults
+  that the old script did not count as such. The fault: a parsed cell was kept under its body text alone, so the same body in a
   library with another template was not checked again (`liberty-table-other-template`).
 - **make characterise** of the seven cells, `make -k -j8` on 8 cores, for commit "Characterise
   AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5 and INVx1 ...", after the logic deck changed (so every
