@@ -1,7 +1,11 @@
 # ngspice.tcl: run one deck in its own run folder with one ngspice thread, and read what it
 # printed. Any ngspice error, a failed or missing .measure, a non-finite value or an
 # unknown warning ends the run with an error naming the deck and its line: no default, ever.
-# There is no wall-clock time-out; ngspice's own iteration counts bound each analysis.
+# There is no wall-clock time-out; ngspice's own iteration counts bound each analysis. The
+# run folder's .spiceinit deselects the transient operating point (optran, which ngspice-45
+# turns on by default): an operating point that Newton, gmin stepping and source stepping
+# all fail to find ends the run with an error, instead of a 10 us pseudo-transient that
+# took 53 s for one point of FAx1 (run of 2026-12-23) and whose result no check compares.
 
 namespace eval ::udlibtk::ngspice {
     variable version ""
@@ -28,6 +32,13 @@ proc ::udlibtk::ngspice::osdi_file {} {
     set f [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
     if {![file readable $f]} { error "udlibtk: the BSIM-CMG OSDI model $f is missing" }
     return $f
+}
+
+# The run folder's .spiceinit: the OSDI model, one thread, and optran deselected (its
+# fourth field, the step, is 0; the first three keep the first Newton try, gmin stepping and
+# source stepping on).
+proc ::udlibtk::ngspice::spiceinit {} {
+    return "osdi [osdi_file]\nset num_threads=1\noptran 1 1 1 0 1e-6 0\n"
 }
 
 proc ::udlibtk::ngspice::model_file {corner} {
@@ -59,7 +70,7 @@ proc ::udlibtk::ngspice::run {deck_text rundir {online ""} {state ""}} {
     file mkdir $rundir
     set deck [file join $rundir deck.sp]
     ::udlibtk::write_atomic $deck $deck_text
-    ::udlibtk::write_atomic [file join $rundir .spiceinit] "osdi [osdi_file]\nset num_threads=1\n"
+    ::udlibtk::write_atomic [file join $rundir .spiceinit] [spiceinit]
     link_models $rundir
     set log [file join $rundir deck.log]
     # CI counts the ngspice runs of each step: one line a run, with the points its deck holds.
@@ -130,7 +141,14 @@ proc ::udlibtk::ngspice::deck_line {deck deck_text needle} {
 # Refuse output that shows an error, a failed measure, an unknown warning or a non-finite value.
 proc ::udlibtk::ngspice::check_output {lines deck deck_text} {
     variable known_warning
-    # A failed measure first: ngspice prints an error line before it that names less
+    # An analysis that stopped first: its measures fail after it, for want of data.
+    foreach line $lines {
+        set l [string trim $line]
+        if {[regexp -nocase {operating point could not be simulated|timestep too small} $l]} {
+            error "udlibtk: ngspice error in $deck: $l"
+        }
+    }
+    # Then a failed measure: ngspice prints an error line before it that names less
     foreach line $lines {
         if {[regexp {^\s*(meas\S*\s.*\S)\s+failed!} $line -> what]} {
             error "udlibtk: measure failed at [deck_line $deck $deck_text $what]: [string trim $line]"

@@ -118,6 +118,9 @@ test ngspice-missing-binary {a missing ngspice is an error, not a pass} -body {
         set ::udlibtk::ngspice::version ""
         ::udlibtk::ngspice::version
     }
+} -cleanup {
+    # auto_execok keeps what it found, a miss too: forget it, so later tests look again.
+    array unset ::auto_execs ngspice
 } -returnCodes error -match glob -result {*ngspice is not on PATH*}
 
 # Feed a looped deck's output, line by line, through the run's collector, as a run does.
@@ -157,5 +160,41 @@ test ngspice-loop-measures-stored {a looped point with every measure printed is 
     feed_points $deck $blocks [list "udl point P0 begin" "cell_rise_y = 1.0e-11" "cell_fall_y = 1.1e-11" "udl point P0 end" \
         "udl point P1 begin" "cell_rise_y = 1.2e-11" "cell_fall_y = 1.3e-11" "udl point P1 end"]
 } -result 1
+
+# --- the operating point ------------------------------------------------------------------
+
+# The deck of FAx1 R's first point at tt, its logic read from the committed DC deck output
+# (tests/cases/fax1_R_tt_logic.out) so that no DC deck runs here.
+proc fax1_first_point_deck {} {
+    set cell FAx1_ASAP7_75t_R
+    set header [::udlibtk::header::load R tt]
+    set logic [::udlibtk::logic::read_output [split [::udlibtk::read_file [case fax1_R_tt_logic.out]] \n] \
+        {A B CI} {CON SN} 0.7 fax1_R_tt_logic.out]
+    dict set logic arcs [::udlibtk::logic::arcs $logic]
+    set job [dict create cell $cell flavour R corner tt header $header \
+        index [dict get [::udlibtk::header::cell_index $cell R tt] index] logic $logic \
+        settings [::udlibtk::stimulus::settings] cell_cap_f [::udlibtk::stimulus::cell_cap_f $cell R] \
+        head [::udlibtk::deck::head $cell R tt $header $logic]]
+    set p [lindex [::udlibtk::characterise::points $job] 0]
+    return [list [dict get $p pid] [::udlibtk::deck::with_points [dict get $job head] [list [dict get $p block]]]]
+}
+
+test ngspice-spiceinit-no-optran {the run folder's .spiceinit deselects the transient operating point and keeps the three DC methods} -body {
+    lindex [split [::udlibtk::ngspice::spiceinit] \n] 2
+} -result {optran 1 1 1 0 1e-6 0}
+
+test ngspice-op-not-found {an operating point that no DC method finds ends the run with an error within a second or so, not a pseudo-transient (FAx1 R tt, first point)} -body {
+    lassign [fax1_first_point_deck] pid deck
+    ::udlibtk::ngspice::run $deck [scratch op_not_found]
+} -returnCodes error -match glob -result {*ngspice error in */op_not_found/deck.sp: Error: The operating point could not be simulated successfully.}
+
+test ngspice-timestep-first {a transient that stopped on "timestep too small" is named before the measures that failed after it} -body {
+    # Lines as FAx1 SL tt printed them at point B_A0CI1_3_3 without its shunt (run of 2026-12-23).
+    set lines [list {doAnalyses: TRAN:  Timestep too small; time = 9.30849e-10, timestep = 1.11939e-24: trouble with node "vvss#branch"} \
+        {tran simulation(s) aborted} {cell_fall_con       =  3.631825e-11 targ=  7.417172e-11 trig=  3.785347e-11} \
+        {Error: measure  cell_rise_con  trig(TRIG) : out of interval} \
+        { meas tran cell_rise_con trig v(b) val=0.35 fall=1 td=9.308491e-10 targ v(con) val=0.35 rise=1 td=9.308491e-10 failed!}]
+    ::udlibtk::ngspice::check_output $lines deck.sp "meas tran cell_rise_con trig v(b)"
+} -returnCodes error -result {udlibtk: ngspice error in deck.sp: doAnalyses: TRAN:  Timestep too small; time = 9.30849e-10, timestep = 1.11939e-24: trouble with node "vvss#branch"}
 
 cleanupTests
