@@ -78,6 +78,10 @@ and fails when an accuracy check stands on it.
   their model file by name and each run folder links it from the kit, so a key does not depend
   on where the kit is installed. Any ngspice error, failed or missing `.measure`, unknown
   warning or non-finite value is an error naming the deck (and line); nothing gets a default.
+  Each run folder's `.spiceinit` deselects ngspice's transient operating point (`optran`), so
+  an operating point that Newton, gmin stepping and source stepping do not find ends the run
+  with ngspice's error, in under a second on FAx1, rather than a 10 us pseudo-transient (53 s
+  for one FAx1 point, run of 2026-12-23) whose result nothing checks.
 - **Measures** (`tcl/deck.tcl`, `tcl/measure.tcl`): one table in `tcl/deck.tcl` gives each
   `.measure`, named after the Liberty table it fills and the pin:
 
