@@ -1,0 +1,1 @@
+# merge.tcl: merge libraries, and subset one to named cells.
