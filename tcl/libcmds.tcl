@@ -120,13 +120,17 @@ proc ::udlibtk::cmd::trace {args} {
     return
 }
 
-# pending [FILE]: print the open list and refuse one on which an accuracy check stands.
+# pending [FILE]: print the open list and refuse one on which an accuracy check stands, or
+# that lacks a row for a starter cell's missing file at some corner.
 proc ::udlibtk::cmd::pending {args} {
     if {[llength $args] > 1} { error "udlibtk pending: give at most one file" }
     set path [expr {[llength $args] ? [lindex $args 0] : [file join $::udlibtk::root signoff pending]}]
     set n [::udlibtk::pending::check $path]
+    set missing [::udlibtk::pending::check_present $path [file join $::udlibtk::root cells starter.list] \
+        [file join $::udlibtk::root liberty] [::udlibtk::corners::names]]
     puts "$path: $n rows"
     foreach r [::udlibtk::pending::read_rows $path] { puts "  [lindex $r 0]  [lindex $r 1]" }
+    puts "cells left out of a corner: [llength $missing]"
     return $n
 }
 

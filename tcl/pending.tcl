@@ -63,3 +63,26 @@ proc ::udlibtk::pending::check {path} {
     }
     return [llength $rows]
 }
+
+# Every cell of a list, in each flavour, has its file at every corner, or stands on the open
+# list as udlibtk:liberty:CELL/CORNER/present; a row whose file exists must go. Returns the
+# rows that stand for missing files, as keys.
+proc ::udlibtk::pending::check_present {path cell_list liberty_dir corners} {
+    set keys [lmap r [read_rows $path] {lindex $r 0}]
+    set missing {}
+    foreach c [::udlibtk::cells::expand [::udlibtk::cells::read_list $cell_list]] {
+        set cell [lindex $c 2]
+        foreach corner $corners {
+            set key udlibtk:liberty:$cell/$corner/present
+            set exists [file exists [file join $liberty_dir $corner $cell.lib]]
+            if {!$exists && $key ni $keys} {
+                error "udlibtk: [file join $liberty_dir $corner $cell.lib] is missing and $path has no row $key"
+            }
+            if {$exists && $key in $keys} {
+                error "udlibtk: $path: row $key stands, but [file join $liberty_dir $corner $cell.lib] exists; the row must go"
+            }
+            if {!$exists} { lappend missing $key }
+        }
+    }
+    return $missing
+}

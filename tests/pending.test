@@ -58,4 +58,36 @@ test pending-missing {a missing list fails} -body {
     ::udlibtk::pending::check [file join [scratch pending_missing] pending]
 } -returnCodes error -match glob -result {*is missing*}
 
+# --- a cell left out of a corner ----------------------------------------------------------
+
+# A copy of liberty/ with one file taken out.
+proc liberty_without {name corner cell} {
+    set d [file join [scratch present_$name] liberty]
+    file mkdir $d
+    foreach k {tt ss ff} { file copy [file join $::root liberty $k] [file join $d $k] }
+    file delete [file join $d $corner $cell.lib]
+    return $d
+}
+
+proc present_check {pending_text liberty_dir} {
+    ::udlibtk::pending::check_present [list_of $pending_text] [file join $::root cells starter.list] $liberty_dir {tt ss ff}
+}
+
+test pending-present-committed {every starter cell has its file at every corner, and no present row stands} -body {
+    ::udlibtk::pending::check_present [file join $::root signoff pending] [file join $::root cells starter.list] \
+        [file join $::root liberty] {tt ss ff}
+} -result {}
+
+test pending-present-missing {a cell's file taken out of a corner with no row fails, naming the file and the row it needs} -body {
+    present_check "part:x not built\n" [liberty_without norow ss NAND2xp5_ASAP7_75t_R]
+} -returnCodes error -match glob -result {*/ss/NAND2xp5_ASAP7_75t_R.lib is missing and * has no row udlibtk:liberty:NAND2xp5_ASAP7_75t_R/ss/present}
+
+test pending-present-listed {the same with its row passes and returns the row} -body {
+    present_check "udlibtk:liberty:NAND2xp5_ASAP7_75t_R/ss/present its ss arcs missed\n" [liberty_without row ss NAND2xp5_ASAP7_75t_R]
+} -result {udlibtk:liberty:NAND2xp5_ASAP7_75t_R/ss/present}
+
+test pending-present-stale {a present row for a file that exists fails: the row must go} -body {
+    present_check "udlibtk:liberty:INVx1_ASAP7_75t_L/ff/present stale\n" [file join $::root liberty]
+} -returnCodes error -match glob -result {*row udlibtk:liberty:INVx1_ASAP7_75t_L/ff/present stands, but */ff/INVx1_ASAP7_75t_L.lib exists; the row must go}
+
 cleanupTests
