@@ -79,3 +79,38 @@ roundtrip:
 
 parser-speed:
 	@$(TCLSH) tests/parser_speed.tcl -report reports/parser.md
+
+# The design mapped by Yosys and ABC onto each flavour's merged tt library (from make merge),
+# committed as test inputs; cells missing at some corner go to ABC as -dont_use.
+MAPPED := $(foreach f,$(FLAVOURS),tests/cases/mapped/adder4_$(f).v)
+.PHONY: map
+map: $(MAPPED)
+
+$(MAPPED): tests/cases/mapped/adder4_%.v: build/lib/udlibtk_%_tt.lib designs/adder4.v designs/map.tcl $(wildcard liberty/*/*.lib)
+	@mkdir -p $(dir $@)
+	@$(TCLSH) designs/map.tcl -flavour $* -lib $< -out $@
+
+# report_dcalc on every arc of the mapped design, with each merged tt library and with
+# udlibtk's rewrite of it: the reports must be identical.
+DCALC_TARGETS := $(foreach f,$(FLAVOURS),dcalc-roundtrip/$(f))
+.PHONY: dcalc-roundtrip $(DCALC_TARGETS)
+dcalc-roundtrip: $(DCALC_TARGETS)
+
+$(DCALC_TARGETS): dcalc-roundtrip/%: build/lib/udlibtk_%_tt.lib
+	@UDLIBTK_FLAVOUR=$* sta -no_init -exit sta/roundtrip.tcl
+
+# The committed per-cell libraries of each flavour and corner merged into one library,
+# build/lib/udlibtk_FLAVOUR_CORNER.lib. The committed files are read as they stand: no rule
+# makes them, so nothing here runs characterise.
+MERGED := $(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),build/lib/udlibtk_$(f)_$(k).lib))
+.PHONY: merge
+merge: $(MERGED)
+	@echo "make merge: $(words $(MERGED)) libraries under build/lib:"
+	@ls -l $(MERGED)
+
+define merge_rule
+build/lib/udlibtk_$(1)_$(2).lib: $(wildcard liberty/$(2)/*_ASAP7_75t_$(1).lib) tcl/merge.tcl tcl/liberty.tcl
+	@mkdir -p build/lib
+	@$(TCLSH) bin/udlibtk merge -out $$@ -name udlibtk_$(1)_$(2) $$(filter liberty/%,$$^)
+endef
+$(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),$(eval $(call merge_rule,$(f),$(k)))))

@@ -12,7 +12,10 @@ proc planted_folder {name files} {
 }
 
 proc run_all {folder} {
-    catch {exec [info nameofexecutable] [file join $::root tests all.tcl] $folder 2>@1} out
+    # The inner run takes every test of its folder, whatever this run was asked for
+    with_env UDLIBTK_TESTS {} {
+        catch {exec [info nameofexecutable] [file join $::root tests all.tcl] $folder 2>@1} out
+    }
     return [lindex [lsearch -all -inline -regexp [split $out \n] {^\d+ passed, \d+ failed$}] end]
 }
 

@@ -1,0 +1,21 @@
+// A 4-bit ripple-carry adder: an XOR stage for each sum bit and a majority stage for each carry.
+module adder4 (
+    input  [3:0] a,
+    input  [3:0] b,
+    input        cin,
+    output [3:0] sum,
+    output       cout
+);
+    wire [4:0] carry;
+    assign carry[0] = cin;
+
+    genvar i;
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : bit_slice
+            assign sum[i] = a[i] ^ b[i] ^ carry[i];
+            assign carry[i + 1] = (a[i] & b[i]) | (a[i] & carry[i]) | (b[i] & carry[i]);
+        end
+    endgenerate
+
+    assign cout = carry[4];
+endmodule
