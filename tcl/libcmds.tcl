@@ -15,7 +15,9 @@ proc ::udlibtk::cmd::parse_keys {cmd argv keys flags} {
         } elseif {$a in $flags} {
             dict set out $a 1
         } else {
-            error "udlibtk $cmd: unknown argument '$a' (keys: [join $keys { }]; flags: [join $flags { }])"
+            set takes "keys: [join $keys { }]"
+            if {[llength $flags]} { append takes "; flags: [join $flags { }]" }
+            error "udlibtk $cmd: unknown argument '$a' ($takes)"
         }
     }
     return $out

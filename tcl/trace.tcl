@@ -25,7 +25,12 @@ proc ::udlibtk::trace::entry {opts} {
     if {$table ni [concat $delay_tables $pin_tables]} {
         error "udlibtk trace: unknown -table '$table' (known: [join [concat $delay_tables $pin_tables] {, }])"
     }
-    set stamp [::udlibtk::stamp::read $lib]
+    # A merged or subset library carries each cell's record in its first comment
+    if {[::udlibtk::merge::carries_records $lib]} {
+        set stamp [::udlibtk::merge::record $lib [dict get $opts cell]]
+    } else {
+        set stamp [::udlibtk::stamp::read $lib]
+    }
     set tree [read_lib $lib]
     set cell [dict get $opts cell]
     set cells [lmap c [groups $tree cell] {names $c}]

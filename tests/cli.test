@@ -127,9 +127,10 @@ test cli-command-help {COMMAND -help prints that command's keys and runs nothing
 
 test cli-help-keys {the keys and flags that help gives are the ones each command takes} -body {
     set bad {}
-    foreach cmd {characterise trace} {
+    foreach cmd {characterise trace edit merge subset} {
         lassign [udl {} $cmd -nokit] rc out
-        regexp {\(keys: ([^;]*); flags: ([^)]*)\)} $out -> keys flags
+        set flags {}
+        if {![regexp {\(keys: ([^;)]*)(?:; flags: ([^);]*))?} $out -> keys flags]} { lappend bad "$cmd: $out" }
         set usage [dict get [::udlibtk::cmd::commands] $cmd]
         foreach key [concat $keys $flags] {
             if {[string first $key $usage] < 0} { lappend bad "$cmd $key" }

@@ -76,51 +76,39 @@ proc index_position {index_text value} {
     return -1
 }
 
-# A library text with one table entry multiplied, in the writer's compact layout: under the
-# cell's pin, the first timing group of the related pin whose entry is the one reported.
-# Returns the text, the entry and its new value.
-proc change_entry {text at factor} {
+# One entry of a library's table multiplied by udlibtk edit: the timing group of the arc (the
+# default group where the pin has several) gets its table set again with that entry changed.
+# Returns the old and new entry.
+proc edit_entry {lib at factor out} {
+    set L ::udlibtk::liberty
     dict with at {}
-    set cell_at [string first "cell ($cell) \{" $text]
-    if {$cell_at < 0} { error "cell $cell is not in the library" }
-    set cell_end [string first "\n  cell (" $text [expr {$cell_at + 1}]]
-    if {$cell_end < 0} { set cell_end [string length $text] }
-    set pin_at [string first "pin ($to) \{" $text $cell_at]
-    if {$pin_at < 0 || $pin_at > $cell_end} { error "cell $cell has no pin $to" }
-    set search $pin_at
-    while {[set group_at [string first "related_pin : \"$from\";" $text $search]] >= 0 && $group_at < $cell_end} {
-        set search [expr {$group_at + 1}]
-        set table_at [string first "$table (" $text $group_at]
-        set values_at [string first "values ( \\\n" $text $table_at]
-        if {$table_at < 0 || $values_at < 0 || ![regexp -start $table_at {\(([^)]*)\) \{} $text -> template]} {
-            error "$cell $from -> $to: no $table table after line [regexp -all \n [string range $text 0 $group_at]]"
-        }
-        set head [string range $text $table_at $values_at]
-        foreach index {index_1 index_2} {
-            if {![regexp "$index \\((\"\[^\"\]*\")\\);" $head -> index_text($index)] &&
-                ![regexp "lu_table_template \\($template\\) \\x7b\[^\\x7d\]*?$index \\((\"\[^\"\]*\")\\);" $text -> index_text($index)]} {
-                error "$cell $from -> $to $table: no $index"
-            }
-        }
-        set row [index_position $index_text(index_1) $index_1]
-        set column [index_position $index_text(index_2) $index_2]
-        if {$row < 0 || $column < 0} { error "$cell $from -> $to $table: index values $index_1, $index_2 not found" }
-
-        # The row's line, one a line after 'values ( \'
-        set row_at [expr {$values_at + [string length "values ( \\\n"]}]
-        for {set r 0} {$r < $row} {incr r} { set row_at [expr {[string first \n $text $row_at] + 1}] }
-        set row_end [expr {[string first \n $text $row_at] - 1}]
-        if {![regexp {^"([^"]*)"(.*)$} [string range $text $row_at $row_end] -> row_text tail]} {
-            error "$cell $from -> $to $table: row $row is not one quoted line"
-        }
-        set entries [regexp -all -inline {[^,\s]+} $row_text]
-        set old [lindex $entries $column]
-        if {abs($old - $entry) > 1e-3} { continue }
-        set new [::udlibtk::liberty::num [expr {$old * $factor}]]
-        lset entries $column $new
-        return [list [string replace $text $row_at $row_end "\"[join $entries {, }]\"$tail"] $old $new]
+    set cell_group [lindex [${L}::groups [${L}::read_lib $lib] cell $cell] 0]
+    set groups [lmap g [${L}::groups [lindex [${L}::groups $cell_group pin $to] 0] timing] {
+        expr {[${L}::attr $g related_pin] eq $from ? $g : [continue]}
+    }]
+    set scope {}
+    if {[llength $groups] > 1} {
+        set groups [lmap g $groups { expr {[${L}::attr $g when ""] eq "" ? $g : [continue]} }]
+        set scope -default
     }
-    error "no timing group of $cell $from -> $to holds $table entry $entry at $index_1, $index_2"
+    set table_group [lindex [${L}::groups [lindex $groups 0] $table] 0]
+    set rows [${L}::rows [${L}::complex $table_group values]]
+    # An index left out of the table is its template's
+    set template [lindex [${L}::groups [${L}::read_lib $lib] lu_table_template [${L}::names $table_group]] 0]
+    foreach index {index_1 index_2} {
+        set axis($index) [${L}::complex $table_group $index ""]
+        if {$axis($index) eq ""} { set axis($index) [${L}::complex $template $index] }
+        set axis($index) "\"[join [lindex [${L}::rows $axis($index)] 0] {, }]\""
+    }
+    set row [index_position $axis(index_1) $index_1]
+    set column [index_position $axis(index_2) $index_2]
+    if {$row < 0 || $column < 0} { error "$cell $from -> $to $table: index values $index_1, $index_2 not on its own axes" }
+    set old [lindex $rows $row $column]
+    if {abs($old - $entry) > 1e-3} { error "$cell $from -> $to $table: entry $old at $index_1, $index_2 is not the reported $entry" }
+    set new [${L}::num [expr {$old * $factor}]]
+    lset rows $row $column $new
+    ::udlibtk::cmd::edit -lib $lib -out $out -cells $cell -pin $to -related_pin $from {*}$scope -set $table -value $rows
+    return [list $old $new]
 }
 
 foreach flavour {R L SL} {
@@ -205,22 +193,30 @@ test mapped-dont-use-mapping {with MAJIxp5 R's ss file deleted, the mapping name
         [regexp -line {^abc -liberty \S+ -dont_use MAJIxp5_ASAP7_75t_R$} [::udlibtk::read_file [file join $d work map.ys]]]
 } -result {1 0 1 1}
 
+# A listed miss (signoff/pending, test:mapped-without-nand2): ABC stops on its assertion.
+test mapped-without-nand2 {with NAND2xp5 R's ss file deleted, the design still maps, with no NAND2xp5} -body {
+    need_tool yosys
+    set d [scratch mapped_without_nand2]
+    set liberty [liberty_without $d ss NAND2xp5_ASAP7_75t_R]
+    set out [file join $d adder4_R.v]
+    ::udlibtk::map::map -flavour R -lib [merged_lib R] -out $out -liberty_dir $liberty -work [file join $d work]
+    dict exists [::udlibtk::map::netlist_cells $out] NAND2xp5_ASAP7_75t_R
+} -result 0
+
 test mapped-map-missing-lib {a missing library is named and no netlist is written} -body {
     set d [scratch mapped_missing_lib]
     set out [file join $d adder4_R.v]
     list [catch {::udlibtk::map::map -flavour R -lib [file join $d none.lib] -out $out} err] $err [file exists $out]
 } -match regexp -result {^1 {udlibtk map: -lib \S+none.lib does not exist} 0$}
 
-# Until the edit command lands, the entry is changed by string replacement in the library text.
-test mapped-dcalc-sees-one-entry {report_dcalc differs, at the changed entry's line, when one table entry is doubled} -body {
+test mapped-dcalc-sees-one-entry {report_dcalc differs, at the changed entry's line, when udlibtk edit doubles one table entry} -body {
     set d [scratch mapped_one_entry]
     set lib [merged_lib R]
     lassign [dcalc_roundtrip [list UDLIBTK_FLAVOUR=R UDLIBTK_OUT=[file join $d base]]] rc out
     if {$rc} { error "the round trip failed before the change: $out" }
     set at [first_reported_entry [file join $d base dcalc_first.rpt]]
-    lassign [change_entry [::udlibtk::read_file $lib] $at 2] text old new
     set changed [file join $d changed.lib]
-    ::udlibtk::write_atomic $changed $text
+    lassign [edit_entry $lib $at 2 $changed] old new
     lassign [dcalc_roundtrip [list UDLIBTK_FLAVOUR=R UDLIBTK_AGAINST=$changed UDLIBTK_OUT=[file join $d compare]]] rc out
     set old_printed [string map {. \\.} [format %.4f $old]]
     set new_printed [string map {. \\.} [format %.4f $new]]

@@ -205,7 +205,7 @@ test subset-arguments {an unknown key and a missing -cells are errors naming the
     set d [scratch subset_arguments]
     list [udl subset -lib [committed ff BUFx8_ASAP7_75t_R] -cell BUFx8_ASAP7_75t_R -out [file join $d a.lib]] \
         [udl subset -lib [committed ff BUFx8_ASAP7_75t_R] -out [file join $d a.lib]]
-} -result {{1 {udlibtk subset: unknown argument '-cell' (keys: -lib -cells -out; flags: )}} {1 {udlibtk subset: -cells is required}}}
+} -result {{1 {udlibtk subset: unknown argument '-cell' (keys: -lib -cells -out)}} {1 {udlibtk subset: -cells is required}}}
 
 # --- the record of each cell ------------------------------------------------------------------
 

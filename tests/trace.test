@@ -274,6 +274,33 @@ test trace-gzip-copy {a gzip copy traces as the file itself} -body {
     expr {[dict get $a records] eq [dict get $b records] && [dict get $a table_text] eq [dict get $b table_text]}
 } -result 1
 
+# A merge of the BUFx8 and XOR2xp5 R files at tt, in a scratch folder.
+proc merged_bufx8_xor2 {name} {
+    set out [file join [scratch $name] merged.lib]
+    ::udlibtk::cmd::merge -out $out -name udlibtk_R_tt [committed tt BUFx8_ASAP7_75t_R] [committed tt XOR2xp5_ASAP7_75t_R]
+    return $out
+}
+
+test trace-merged {an entry of a merged library traces to the same records as in its per-cell file} -body {
+    set merged [merged_bufx8_xor2 trace_merged]
+    set a [trace_entry {*}$::bufx8]
+    set b [trace_entry {*}[with_key -lib $merged]]
+    list [dict get $b verdict] [expr {[dict get $a records] eq [dict get $b records] && [dict get $a table_text] eq [dict get $b table_text]}]
+} -result {agrees 1}
+
+test trace-merged-cell-changed {a merged library whose cell group changed after the merge is refused, naming the cell} -body {
+    set merged [merged_bufx8_xor2 trace_merged_changed]
+    set text [::udlibtk::read_file $merged]
+    # The first entry of BUFx8's first cell_rise table doubled
+    set cell_at [string first "cell (BUFx8_ASAP7_75t_R)" $text]
+    set values_at [string first "values (" $text [string first "cell_rise" $text $cell_at]]
+    if {$cell_at < 0 || ![regexp -start $values_at -indices {"([0-9.]+)} $text -> entry]} { error "no cell_rise entry of BUFx8 in $merged" }
+    lassign $entry from to
+    set text [string replace $text $from $to [expr {2 * [string range $text $from $to]}]]
+    ::udlibtk::write_atomic $merged $text
+    trace_entry {*}[with_key -lib $merged]
+} -returnCodes error -match glob -result {*cell BUFx8_ASAP7_75t_R no longer matches the SHA-256 of its record*}
+
 # --- the comparison ---------------------------------------------------------------------
 
 test trace-verdict-digits {a value reproduces an entry only when the writer's formatter gives the entry's text} -body {
