@@ -36,12 +36,15 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        value; files named ``udlibtk_CELL_CORNER``; links resolved.
      - ``header-threshold-refused``, ``header-threshold-refused-other-order``,
        ``header-ff-bufx8-xor2-accepted``, ``header-ff-link-resolved``, ``sta-read-tt``,
-       ``sta-read-ss``, ``sta-read-ff``; the merge part is open: ``part:commands/merge``
+       ``sta-read-ss``, ``sta-read-ff``, ``merge-bufx8-xor2-ff``, ``merge-threshold-refused``,
+       ``merge-unit-refused``, ``merge-template-refused`` (each in both orders),
+       ``merge-conditions-renamed-accepted``, ``make-merge``
    * - DR-3
      - Subset and the writer drop the driver waveform's template (Warning 1256).
      - serious (limits)
      - The written header keeps every template a kept group uses, library-level ones too.
-     - ``header-values-from-ao``, ``sta-read-*``; subset is open: ``part:commands/subset``
+     - ``header-values-from-ao``, ``sta-read-*``, ``subset-ao-cell`` (OpenSTA reads it with
+       no warning and ``waveform_template_name`` is kept), ``subset-drops-unused-template``
    * - DR-4
      - FAx1 and AOI22xp5 break 50 KB in the kit's layout.
      - serious (budget)
@@ -67,14 +70,21 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-7
      - A listed miss at one corner breaks the checks that span corners.
      - serious (limits)
-     - Not built yet.
-     - open: ``part:sta/mapped-design``, ``part:envelope``
+     - The mapping uses only cells with a file at tt, ss and ff and passes the rest to ABC as
+       ``-dont_use``; ``udlibtk pending`` fails a missing file that has no
+       ``udlibtk:liberty:CELL/CORNER/present`` row. With NAND2xp5 left out, ABC stops on an
+       assertion instead of mapping (listed miss). The envelope's part is not built yet.
+     - ``mapped-cells-present``, ``mapped-dont-use-present-set``, ``mapped-dont-use-mapping``,
+       ``pending-present-missing``, ``pending-present-listed``, ``pending-present-stale``;
+       listed miss ``test:mapped-without-nand2``; open: ``part:envelope``. The sign-off verdict
+       of a clone with a file deleted was not run.
    * - DR-8
      - CI silently needs characterisation-sized work.
      - serious (budget)
      - Only ``make characterise`` writes ``liberty/``; ``make rebuild`` characterises BUFx8 R
-       and XOR2xp5 R at tt from a cold cache for sign-off's ``rebuilt`` check; ``.ci/run``
-       prints the ngspice runs of each step.
+       and XOR2xp5 R at tt from a cold cache for sign-off's ``rebuilt`` check; ``make merge``
+       reads the committed files as they stand; ``.ci/run`` prints the ngspice runs of each
+       step.
      - clean-clone ``.ci/run`` (README, Figures: CI); the scaled checks' count is open with
        ``part:corner/tt_0p60``
    * - DR-9
@@ -226,10 +236,12 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - medium (modes)
      - A gzip copy traces as the file; an entry whose index or value was edited is refused
        or reported as differing, and a committed file whose body changed fails
-       ``make test`` (DR-16). The record that must travel with each cell through merge and
-       subset comes with those commands.
+       ``make test`` (DR-16). An edited file says so in its first comment and trace refuses
+       it. A merged or subset library's first comment carries each cell's record with the
+       SHA-256 of the cell's group, which trace checks before it shows the decks.
      - ``trace-gzip-copy``, ``trace-index-changed``, ``trace-default-faster-refused``,
-       ``liberty-body-edited``; open: ``part:trace/merged``
+       ``liberty-body-edited``, ``edit-trace-refuses``, ``merge-record-every-cell``,
+       ``trace-merged``, ``trace-merged-cell-changed``
    * - TR-6
      - An index pair given as positions traces a valid but wrong entry when counted from the
        other base; ``~B`` or ``(!B)`` fail as a wrong ``when``.

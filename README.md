@@ -7,7 +7,9 @@ corner that OpenSTA and Yosys read. The committed libraries hold AOI22xp5, MAJIx
 XOR2xp5, BUFx8, NAND2xp5 and INVx1 (`cells/starter.list`) in R, L and SL at tt, ss and ff;
 FAx1, the last starter cell, is open in `signoff/pending`. Every number in a written table comes from the project's
 own ngspice runs, and `udlibtk trace` prints the deck and the `.measure` line behind any entry
-(see "Tracing an entry" below). Later parts (editing, merging, subsetting, scaling, the
+(see "Tracing an entry" below). `udlibtk edit`, `merge` and `subset` change, join and cut
+libraries, and a small adder mapped by Yosys onto the merged libraries checks that OpenSTA
+times it the same before and after udlibtk rewrites a library. Later parts (scaling, the
 envelope, diff reports and the path correlation) are listed as open in `signoff/pending`.
 
 ## On a fresh machine
@@ -16,7 +18,7 @@ envelope, diff reports and the path correlation) are listed as open in `signoff/
     make test     # the tests; the last line is "N passed, N failed"
 
 `.ci/run` installs what it uses, checks the tools, prints the open list, rebuilds a sample from a
-cold cache, runs `make test` and sign-off.
+cold cache, merges the committed files (`make merge`), runs `make test` and sign-off.
 
 udlibtk characterises combinational cells with one or two outputs. A sequential or
 clock-gating cell (one whose shipped Liberty has an `ff`, `latch` or `statetable` group, or
@@ -37,7 +39,9 @@ independent target under that engine. The same commands run in the `sta` shell a
 The open list, `signoff/pending`, holds one row a line: sign-off's own rows
 (`udlibtk:CHECK[:ITEM]`) and the project's, `part:PART` for a part of the mission not built
 yet and `test:NAME` for a failing test kept as a listed miss. `bin/udlibtk pending` prints it
-and fails when an accuracy check stands on it.
+and fails when an accuracy check stands on it, or when a starter cell's file is missing at a
+corner without the row `udlibtk:liberty:CELL/CORNER/present` that sign-off asks for (a row
+whose file exists fails too).
 
 ## What it needs
 
@@ -148,6 +152,57 @@ again, and compares the trees; it writes the report "Round trip of the shipped N
 libraries" under `reports/`. `make test` runs the same on every shipped file and every file
 under `liberty/`. `make parser-speed` times a read and write of the 22 MB AO library beside
 OpenSTA's `read_liberty` and writes the report "Parser speed beside OpenSTA".
+
+## Editing, merging and subsetting
+
+All three read and write with the reader above, check the output path first, and run in the
+`sta` shell with the same keys.
+
+| command | what it does |
+|---|---|
+| `udlibtk edit -lib IN -out OUT -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN \| -default]] (-set NAME -value VALUE \| -delete NAME \| -multiply NAME -by FACTOR)` | sets, deletes or multiplies an attribute or a table of the named cells, of one pin, or of the timing groups of one arc |
+| `udlibtk merge -out OUT -name LIBRARY IN ...` | joins the cells of several libraries into one |
+| `udlibtk subset -lib IN -cells {CELL ...} -out OUT` | keeps the named cells and the header groups they use |
+
+An edit's scope follows its keys: `-cells` alone reaches cell attributes such as `area`,
+`-pin` a pin's attributes, and `-related_pin` the timing groups of that arc, all of them, the
+one whose `when` is the same condition (`A2 & ~B2 & B1` finds `(A2 * !B2 * B1)`), or with `-default` the
+group with no `when`. NAME is a simple attribute or a table (`cell_rise`, `fall_transition`);
+`-multiply` scales every entry, `-set` on a table takes a Tcl list of rows that must fit its
+index. An unknown cell, pin, related pin, `when` or name is an error that lists what exists.
+For example, `udlibtk edit -lib liberty/tt/AOI22xp5_ASAP7_75t_R.lib -out build/a.lib -cells
+AOI22xp5_ASAP7_75t_R -pin Y -related_pin A1 -when "A2 & !B2 & !B1" -multiply cell_rise -by 1.1`
+adds 10% to one state's table. The edited file's first comment says `written by: udlibtk
+edit`, one line per change, and quotes the comment of the file it came from; trace refuses
+its entries, since they are no longer what the decks gave.
+
+Merge never picks. It compares every library-level attribute by value (units, thresholds,
+`slew_derate_from_library`, `nom_*`, `voltage_map`), operating conditions by their values
+whatever their names, and each template, driver waveform and other library group that two
+inputs name alike; any difference, and a cell in two inputs, is an error naming both files
+and both values, the same item whichever file comes first. Subset keeps the named cells, the
+templates their tables name, the operating conditions that `default_operating_conditions`
+names and the driver waveforms their pins take, with `waveform_template_name`'s template.
+
+`make merge` writes `build/lib/udlibtk_FLAVOUR_CORNER.lib` for R, L and SL at tt, ss and ff
+from the committed files as they stand; no rule remakes a committed file. The first comment
+of a merged or subset library keeps, for each cell, the first comment of the per-cell file it
+came from and the SHA-256 of the cell's group as written, so `udlibtk trace` on a merged
+library shows the same decks as on the per-cell file, and refuses a cell whose group changed
+after the merge.
+
+## The mapped design and the report_dcalc round trip
+
+`designs/adder4.v` is a 4-bit ripple-carry adder with an XOR stage for each sum bit and a
+majority stage for each carry. `make map` maps it with Yosys and ABC onto each flavour's merged
+tt library; only cells with a file at tt, ss and ff are used, the rest go to ABC as
+`-dont_use`, and the netlists are committed under `tests/cases/mapped/` with the command, the
+present cells and the `dont_use` list in their first lines. In the `sta` shell,
+`sta/roundtrip.tcl` (`make dcalc-roundtrip`) reads a merged tt library and the mapped netlist
+with `designs/adder4.sdc` (25 ps input transitions, 3 fF loads, both off the table grid), runs
+`report_dcalc` on every arc of every instance, rewrites the library with `udlibtk write`, and
+runs the same in a fresh `sta`; the two reports must be identical character for character,
+and an OpenSTA warning fails the check.
 
 ## Tracing an entry
 
@@ -303,7 +358,10 @@ Each names the run that made it; runs were on this session's machine (8 cores).
 
     bin/udlibtk       the command line (tclsh)
     tcl/              the package, one part a file: liberty cells netlist logic header cache
-                      ngspice deck stimulus measure timing stamp characterise trace pending libcmds
+                      ngspice deck stimulus measure timing stamp characterise trace pending
+                      edit merge libcmds
+    designs/          the adder, its SDC and the Yosys mapping driver (map.tcl)
+    sta/              scripts for the sta shell: report_dcalc of every arc, and its round trip
     corners.tcl       the corner table
     templates/        SPICE deck templates
     cells/            cell lists
@@ -314,4 +372,4 @@ Each names the run that made it; runs were on this session's machine (8 cores).
                       reader_fuzz.tcl (run outside make test)
     reports/          short reports, each generated, with the command that made it
     doc/              design_review.rst: the design review's rows and what covers them
-    build/            ignored: cache, run folders, rebuilt sample
+    build/            ignored: cache, run folders, rebuilt sample, merged libraries (build/lib)
