@@ -136,6 +136,19 @@ proc ::udlibtk::cmd::pending {args} {
     return $n
 }
 
+# verdict [REPORT]: CI's reading of sign-off's report.json.
+proc ::udlibtk::cmd::verdict {args} {
+    if {[llength $args] > 1} { error "udlibtk verdict: give at most one report" }
+    set path [expr {[llength $args] ? [lindex $args 0] : [file join $::udlibtk::root build signoff udlibtk report.json]}]
+    set v [::udlibtk::pending::verdict $path]
+    if {[dict get $v signed_off]} {
+        puts "udlibtk verdict: SIGNOFF PASS, signed off"
+    } else {
+        puts "udlibtk verdict: SIGNOFF OPEN, not signed off; every open item is a part left out and listed: [join [dict get $v open] {, }]"
+    }
+    return [dict get $v signed_off]
+}
+
 # Each command's keys and flags, and what it does.
 namespace eval ::udlibtk::cmd {
     variable usage {
@@ -155,6 +168,8 @@ namespace eval ::udlibtk::cmd {
             "keep the named cells and exactly the header groups they use"
         pending {[FILE]}
             "print the open list and refuse one on which an accuracy check stands"
+        verdict {[REPORT]}
+            "read sign-off's report.json for CI: PASS, or OPEN where every open item is a listed part left out"
         help {[COMMAND]}
             "print each command's keys and flags, or one command's"
     }

@@ -86,3 +86,49 @@ proc ::udlibtk::pending::check_present {path cell_list liberty_dir corners} {
     }
     return $missing
 }
+
+# CI's reading of sign-off's report.json: SIGNOFF PASS is signed off; SIGNOFF OPEN passes CI,
+# not signed off, only when every item that failed is one that may stand (a cell or corner left
+# out and listed) and carries its open-list reason. Anything else, or a report that cannot be
+# read, is an error. Returns {signed_off 0|1 open {ITEM ...}}.
+proc ::udlibtk::pending::verdict {report_path} {
+    package require json
+    if {![file readable $report_path]} { error "udlibtk verdict: sign-off's report $report_path is missing" }
+    if {[catch {::json::json2dict [::udlibtk::read_file $report_path]} report]} {
+        error "udlibtk verdict: $report_path is not JSON: $report"
+    }
+    foreach key {verdict checks} {
+        if {![dict exists $report $key]} { error "udlibtk verdict: $report_path has no '$key'" }
+    }
+    set verdict [dict get $report verdict]
+    set open {}
+    dict for {check body} [dict get $report checks] {
+        if {![dict exists $body items] || ![string is list [dict get $body items]]} {
+            error "udlibtk verdict: $report_path: check $check has no list of items"
+        }
+        foreach item [dict get $body items] {
+            if {![dict exists $item status] || [dict get $item status] eq "pass"} { continue }
+            set name "$check:[expr {[dict exists $item name] ? [dict get $item name] : {?}}]"
+            set may_stand [expr {[dict exists $item may_stand] && [dict get $item may_stand] eq "true"}]
+            set listed [expr {[dict exists $item pending] && [dict get $item pending] ne ""}]
+            if {!$may_stand} {
+                error "udlibtk verdict: sign-off item $name is [dict get $item status] and may not stand"
+            }
+            if {!$listed} {
+                error "udlibtk verdict: sign-off item $name is [dict get $item status] and has no row on the open list"
+            }
+            lappend open $name
+        }
+    }
+    switch -- $verdict {
+        PASS {
+            if {[llength $open]} { error "udlibtk verdict: $report_path says PASS but lists open items: [join $open {, }]" }
+            return [dict create signed_off 1 open {}]
+        }
+        OPEN {
+            if {![llength $open]} { error "udlibtk verdict: $report_path says OPEN but no item is open" }
+            return [dict create signed_off 0 open $open]
+        }
+        default { error "udlibtk verdict: sign-off's verdict is $verdict" }
+    }
+}

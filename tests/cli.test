@@ -116,7 +116,7 @@ test cli-help {help prints every command with its keys and flags} -body {
     lassign [udl {} help] rc out
     list $rc [llength [regexp -all -inline -line {^udlibtk \S+} $out]] \
         [regexp -line {^udlibtk characterise -cell CELL -corner CORNER -out FILE \[-rundir DIR\]$} $out]
-} -result {0 9 1}
+} -result {0 10 1}
 
 test cli-command-help {COMMAND -help prints that command's keys and runs nothing} -body {
     set d [scratch cli_help]

@@ -73,10 +73,15 @@ proc present_check {pending_text liberty_dir} {
     ::udlibtk::pending::check_present [list_of $pending_text] [file join $::root cells starter.list] $liberty_dir {tt ss ff}
 }
 
-test pending-present-committed {every starter cell has its file at every corner, and no present row stands} -body {
-    ::udlibtk::pending::check_present [file join $::root signoff pending] [file join $::root cells starter.list] \
-        [file join $::root liberty] {tt ss ff}
-} -result {}
+test pending-present-committed {every starter cell has its file at every corner or its present row, and no other present row stands} -body {
+    set path [file join $::root signoff pending]
+    set rows [lmap r [::udlibtk::pending::read_rows $path] {
+        expr {[regexp {^udlibtk:liberty:.*/present$} [lindex $r 0]] ? [lindex $r 0] : [continue]}
+    }]
+    set missing [::udlibtk::pending::check_present $path [file join $::root cells starter.list] \
+        [file join $::root liberty] {tt ss ff}]
+    expr {[lsort $missing] eq [lsort $rows]}
+} -result 1
 
 test pending-present-missing {a cell's file taken out of a corner with no row fails, naming the file and the row it needs} -body {
     present_check "part:x not built\n" [liberty_without norow ss NAND2xp5_ASAP7_75t_R]
@@ -89,5 +94,45 @@ test pending-present-listed {the same with its row passes and returns the row} -
 test pending-present-stale {a present row for a file that exists fails: the row must go} -body {
     present_check "udlibtk:liberty:INVx1_ASAP7_75t_L/ff/present stale\n" [file join $::root liberty]
 } -returnCodes error -match glob -result {*row udlibtk:liberty:INVx1_ASAP7_75t_L/ff/present stands, but */ff/INVx1_ASAP7_75t_L.lib exists; the row must go}
+
+# --- CI's reading of sign-off's verdict ---------------------------------------------------
+
+proc verdict_of {name} { ::udlibtk::pending::verdict [case signoff/$name] }
+
+test verdict-pass {SIGNOFF PASS is signed off} -body {
+    verdict_of pass.json
+} -result {signed_off 1 open {}}
+
+test verdict-open-listed {SIGNOFF OPEN with only a listed cell left out passes CI, not signed off} -body {
+    verdict_of open_listed.json
+} -result {signed_off 0 open liberty:NAND2xp5_ASAP7_75t_R/ss/present}
+
+test verdict-open-not-may-stand {an open item that may not stand fails, whether it comes after or before one that may} -body {
+    list [catch {verdict_of open_not_may_stand_last.json} a] $a [catch {verdict_of open_not_may_stand_first.json} b] $b
+} -result {1 {udlibtk verdict: sign-off item liberty:XOR2xp5_ASAP7_75t_R/tt/sense is fail and may not stand} 1 {udlibtk verdict: sign-off item liberty:XOR2xp5_ASAP7_75t_R/tt/sense is fail and may not stand}}
+
+test verdict-open-unlisted {an item that may stand but has no open-list row fails} -body {
+    verdict_of open_unlisted.json
+} -returnCodes error -result {udlibtk verdict: sign-off item liberty:INVx1_ASAP7_75t_L/ff/present is fail and has no row on the open list}
+
+test verdict-fail {SIGNOFF FAIL fails} -body {
+    verdict_of fail.json
+} -returnCodes error -result {udlibtk verdict: sign-off's verdict is FAIL}
+
+test verdict-partial {SIGNOFF PARTIAL (checks left out) fails} -body {
+    verdict_of partial.json
+} -returnCodes error -result {udlibtk verdict: sign-off's verdict is PARTIAL}
+
+test verdict-pass-with-open {a PASS that lists an open item fails} -body {
+    verdict_of pass_with_open.json
+} -returnCodes error -match glob -result {*says PASS but lists open items: liberty:NAND2xp5_ASAP7_75t_R/ss/present}
+
+test verdict-garbled {a report that is not JSON fails} -body {
+    verdict_of garbled.json
+} -returnCodes error -match glob -result {*garbled.json is not JSON*}
+
+test verdict-missing {a missing report fails} -body {
+    ::udlibtk::pending::verdict [file join [scratch verdict_missing] report.json]
+} -returnCodes error -match glob -result {*sign-off's report */report.json is missing}
 
 cleanupTests
