@@ -41,7 +41,10 @@ The open list, `signoff/pending`, holds one row a line: sign-off's own rows
 yet and `test:NAME` for a failing test kept as a listed miss. `bin/udlibtk pending` prints it
 and fails when an accuracy check stands on it, or when a starter cell's file is missing at a
 corner without the row `udlibtk:liberty:CELL/CORNER/present` that sign-off asks for (a row
-whose file exists fails too).
+whose file exists fails too). CI reads sign-off's `report.json` with `bin/udlibtk verdict`:
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` passes CI, and is printed as not signed off,
+only when every open item is one that sign-off lets stand (a cell or corner left out) and
+has its row on the list.
 
 ## What it needs
 
