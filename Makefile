@@ -81,17 +81,21 @@ parser-speed:
 	@$(TCLSH) tests/parser_speed.tcl -report reports/parser.md
 
 # The design mapped by Yosys and ABC onto each flavour's merged tt library (from make merge),
-# committed as test inputs; cells missing at some corner go to ABC as -dont_use.
-MAPPED := $(foreach f,$(FLAVOURS),tests/cases/mapped/adder4_$(f).v)
-.PHONY: map
-map: $(MAPPED)
+# committed as test inputs; cells missing at some corner go to ABC as -dont_use. make map
+# remaps every time it is asked, whatever the timestamps: a file deleted under liberty/
+# changes the present set but leaves no newer prerequisite.
+MAP_TARGETS := $(foreach f,$(FLAVOURS),map/$(f))
+.PHONY: map $(MAP_TARGETS)
+map: $(MAP_TARGETS)
 
-$(MAPPED): tests/cases/mapped/adder4_%.v: build/lib/udlibtk_%_tt.lib designs/adder4.v designs/map.tcl $(wildcard liberty/*/*.lib)
-	@mkdir -p $(dir $@)
-	@$(TCLSH) designs/map.tcl -flavour $* -lib $< -out $@
+$(MAP_TARGETS): map/%: build/lib/udlibtk_%_tt.lib
+	@mkdir -p tests/cases/mapped
+	@$(TCLSH) designs/map.tcl -flavour $* -lib $< -out tests/cases/mapped/adder4_$*.v
 
-# report_dcalc on every arc of the mapped design, with each merged tt library and with
-# udlibtk's rewrite of it: the reports must be identical.
+# report_dcalc on every arc of the mapped design, at the SDC's conditions and at fixed
+# operating points that reach every row and column of the used cells' tables, and OpenSTA's
+# write_liberty of the whole library; with each merged tt library and with udlibtk's rewrite
+# of it, both outputs must be identical.
 DCALC_TARGETS := $(foreach f,$(FLAVOURS),dcalc-roundtrip/$(f))
 .PHONY: dcalc-roundtrip $(DCALC_TARGETS)
 dcalc-roundtrip: $(DCALC_TARGETS)
@@ -102,15 +106,22 @@ $(DCALC_TARGETS): dcalc-roundtrip/%: build/lib/udlibtk_%_tt.lib
 # The committed per-cell libraries of each flavour and corner merged into one library,
 # build/lib/udlibtk_FLAVOUR_CORNER.lib. The committed files are read as they stand: no rule
 # makes them, so nothing here runs characterise.
-MERGED := $(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),build/lib/udlibtk_$(f)_$(k).lib))
-.PHONY: merge
+LIBERTY_DIR ?= liberty
+MERGED_DIR ?= build/lib
+MERGED := $(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),$(MERGED_DIR)/udlibtk_$(f)_$(k).lib))
+.PHONY: merge FORCE
 merge: $(MERGED)
-	@echo "make merge: $(words $(MERGED)) libraries under build/lib:"
+	@echo "make merge: $(words $(MERGED)) libraries under $(MERGED_DIR):"
 	@ls -l $(MERGED)
 
+# Each library also depends on the list of its inputs, rewritten only when the list changes:
+# a file deleted from the folder leaves no newer prerequisite, but it changes the list.
 define merge_rule
-build/lib/udlibtk_$(1)_$(2).lib: $(wildcard liberty/$(2)/*_ASAP7_75t_$(1).lib) tcl/merge.tcl tcl/liberty.tcl
-	@mkdir -p build/lib
-	@$(TCLSH) bin/udlibtk merge -out $$@ -name udlibtk_$(1)_$(2) $$(filter liberty/%,$$^)
+$(MERGED_DIR)/udlibtk_$(1)_$(2).inputs: FORCE
+	@mkdir -p $(MERGED_DIR)
+	@printf '%s\n' $(3) | cmp -s - $$@ || printf '%s\n' $(3) > $$@
+
+$(MERGED_DIR)/udlibtk_$(1)_$(2).lib: $(MERGED_DIR)/udlibtk_$(1)_$(2).inputs $(3) tcl/merge.tcl tcl/liberty.tcl
+	@$(TCLSH) bin/udlibtk merge -out $$@ -name udlibtk_$(1)_$(2) $(3)
 endef
-$(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),$(eval $(call merge_rule,$(f),$(k)))))
+$(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),$(eval $(call merge_rule,$(f),$(k),$(sort $(wildcard $(LIBERTY_DIR)/$(k)/*_ASAP7_75t_$(f).lib))))))

@@ -1,4 +1,4 @@
-# roundtrip.tcl: report_dcalc with a library and with udlibtk's rewrite of it, compared line by line.
+# roundtrip.tcl: report_dcalc and OpenSTA's write_liberty with a library and with udlibtk's rewrite of it, compared line by line.
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl udlibtk.tcl]
 namespace eval ::udlibtk::dcalc_roundtrip {}
 
@@ -26,23 +26,37 @@ proc ::udlibtk::dcalc_roundtrip::settings {} {
     return [dict merge $s [dict remove $given flavour]]
 }
 
-# One fresh sta process
-proc ::udlibtk::dcalc_roundtrip::run_dcalc {lib netlist top sdc report} {
+# One fresh sta process running a script of sta/ with settings NAME=VALUE; returns its output.
+proc ::udlibtk::dcalc_roundtrip::run_sta {script settings lib} {
     if {[auto_execok sta] eq ""} { error "dcalc round trip: sta is not on PATH" }
-    file delete -force $report
-    set command [list env UDLIBTK_LIB=$lib UDLIBTK_NETLIST=$netlist UDLIBTK_TOP=$top UDLIBTK_SDC=$sdc \
-        UDLIBTK_REPORT=$report sta -no_init -exit [file join $::udlibtk::root sta dcalc.tcl]]
+    set command [list env {*}$settings sta -no_init -exit [file join $::udlibtk::root sta $script]]
     if {[catch {exec {*}$command 2>@1} out]} {
-        error "dcalc round trip: sta failed with $lib: [string trim $out]"
+        error "dcalc round trip: sta failed on $script with $lib: [string trim $out]"
     }
     set warnings [lsearch -all -inline -regexp [split $out \n] {(?i)\mwarning\M}]
     if {[llength $warnings] > 0} {
         error "dcalc round trip: sta warned with $lib: [lindex $warnings 0]"
     }
-    if {![regexp -line {^dcalc: (\d+) arcs of (\d+) instances} $out -> arcs instances] || ![file isfile $report]} {
+    return $out
+}
+
+proc ::udlibtk::dcalc_roundtrip::run_dcalc {lib netlist top sdc report} {
+    file delete -force $report
+    set out [run_sta dcalc.tcl [list UDLIBTK_LIB=$lib UDLIBTK_NETLIST=$netlist UDLIBTK_TOP=$top UDLIBTK_SDC=$sdc \
+        UDLIBTK_REPORT=$report] $lib]
+    if {![regexp -line {^dcalc: (\d+) arcs of (\d+) instances at the SDC's conditions and (\d+) operating points} $out -> arcs instances points]
+        || ![file isfile $report]} {
         error "dcalc round trip: sta wrote no report with $lib: [string trim $out]"
     }
-    return [list $arcs $instances]
+    return [list $arcs $instances $points]
+}
+
+proc ::udlibtk::dcalc_roundtrip::run_write_liberty {lib written} {
+    file delete -force $written
+    set out [run_sta write_liberty.tcl [list UDLIBTK_LIB=$lib UDLIBTK_LIBERTY_OUT=$written] $lib]
+    if {![regexp -line {^write_liberty: \S+ written to } $out] || ![file isfile $written]} {
+        error "dcalc round trip: sta::write_liberty wrote nothing with $lib: [string trim $out]"
+    }
 }
 
 proc ::udlibtk::dcalc_roundtrip::rewrite {lib out} {
@@ -63,6 +77,10 @@ proc ::udlibtk::dcalc_roundtrip::first_difference {report1 report2} {
     return "line [expr {$i + 1}]: $line1 in $report1 against $line2 in $report2"
 }
 
+proc ::udlibtk::dcalc_roundtrip::line_count {path} {
+    return [llength [split [::udlibtk::read_file $path] \n]]
+}
+
 proc ::udlibtk::dcalc_roundtrip::roundtrip {s} {
     set out [dict get $s out]
     file mkdir $out
@@ -73,20 +91,31 @@ proc ::udlibtk::dcalc_roundtrip::roundtrip {s} {
         rewrite $lib $second
     }
 
+    # report_dcalc and write_liberty with each library
     set reports {}
+    set written {}
     foreach library [list $lib $second] name {first second} {
         set report [file join $out dcalc_$name.rpt]
         set counts [run_dcalc $library [dict get $s netlist] [dict get $s top] [dict get $s sdc] $report]
         lappend reports $report
+        set path [file join $out write_liberty_$name.lib]
+        run_write_liberty $library $path
+        lappend written $path
     }
-    lassign $counts arcs instances
+    lassign $counts arcs instances points
 
+    # Comparisons
     set difference [first_difference {*}$reports]
     if {$difference ne ""} {
         error "dcalc round trip: report_dcalc differs between $lib and $second at $difference"
     }
+    set difference [first_difference {*}$written]
+    if {$difference ne ""} {
+        error "dcalc round trip: write_liberty differs between $lib and $second at $difference"
+    }
     puts "dcalc round trip: identical report_dcalc with $lib and $second:\
-        $arcs arcs of $instances instances, [llength [split [::udlibtk::read_file [lindex $reports 0]] \n]] lines"
+        $arcs arcs of $instances instances at the SDC's conditions and $points operating points,\
+        [line_count [lindex $reports 0]] lines; identical write_liberty, [line_count [lindex $written 0]] lines"
 }
 
 ::udlibtk::dcalc_roundtrip::roundtrip [::udlibtk::dcalc_roundtrip::settings]

@@ -160,7 +160,7 @@ namespace eval ::udlibtk::cmd {
             "check a Liberty file whole and print its library, cells, templates and units"
         write {IN OUT}
             "parse IN and write it to OUT, keeping its first comment; OUT.gz is gzip data"
-        edit {-lib FILE -out FILE -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN | -default]] (-set NAME -value VALUE | -delete NAME | -multiply NAME -by FACTOR)}
+        edit {-lib FILE -out FILE -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN | -default]] (-set NAME -value VALUE | -delete {NAME ...} | -multiply NAME -by FACTOR)}
             "set, delete or multiply an attribute or table in named cells, pins and arcs"
         merge {-out FILE -name LIBRARY FILE ...}
             "merge the cells of several libraries into one; refuse, naming both sides, where their headers differ"

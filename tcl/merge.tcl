@@ -7,6 +7,21 @@ namespace eval ::udlibtk::merge {
     variable ranked [concat $::udlibtk::header::agree_attrs {operating_conditions voltage_map normalized_driver_waveform}]
     # Complex attributes that a library holds once per first argument
     variable keyed_by_argument {voltage_map define define_group define_cell_area}
+    # Units in Liberty's spellings, each with its scale in SI; capacitive_load_unit is a
+    # number and ff or pf. OpenSTA reads other spellings without a word or wrongly ("1.0ps"
+    # as 1 s, "1Mohm" as 1 milliohm), so merge reads no other.
+    variable unit_scales {
+        time_unit {1ps 1e-12 10ps 1e-11 100ps 1e-10 1ns 1e-9}
+        voltage_unit {1mV 1e-3 10mV 1e-2 100mV 1e-1 1V 1}
+        current_unit {1uA 1e-6 10uA 1e-5 100uA 1e-4 1mA 1e-3 10mA 1e-2 100mA 1e-1 1A 1}
+        pulling_resistance_unit {1ohm 1 10ohm 10 100ohm 100 1kohm 1e3}
+        leakage_power_unit {1pW 1e-12 10pW 1e-11 100pW 1e-10 1nW 1e-9 10nW 1e-8 100nW 1e-7
+            1uW 1e-6 10uW 1e-5 100uW 1e-4 1mW 1e-3}
+    }
+    variable unit_symbols {
+        time_unit s voltage_unit V current_unit A pulling_resistance_unit ohm
+        leakage_power_unit W capacitive_load_unit F
+    }
 }
 
 namespace eval ::udlibtk::subset {
@@ -52,6 +67,52 @@ proc ::udlibtk::merge::default_waveform {tree} {
         if {[attr $w driver_waveform_name ""] eq ""} { return $w }
     }
     return ""
+}
+
+# --- units -------------------------------------------------------------------------------
+
+# A unit's text without quotes or blanks: "1ps" -> 1ps, (1, ff) -> 1,ff
+proc ::udlibtk::merge::spelling {value} {
+    return [string map {\" "" " " "" \t ""} $value]
+}
+
+# The scale in SI of a unit as Liberty spells it, or "" for any other spelling
+proc ::udlibtk::merge::unit_scale {name value} {
+    variable unit_scales
+    set value [spelling $value]
+    if {$name eq "capacitive_load_unit"} {
+        if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?),(ff|pf)$} $value -> number suffix] || $number <= 0} {
+            return ""
+        }
+        return [expr {$number * ($suffix eq "ff" ? 1e-15 : 1e-12)}]
+    }
+    if {![dict exists $unit_scales $name $value]} { return "" }
+    return [dict get $unit_scales $name $value]
+}
+
+# Every unit of an input in one of Liberty's spellings; another is refused by name
+proc ::udlibtk::merge::check_units {tree label} {
+    variable unit_scales
+    variable unit_symbols
+    foreach item [items $tree] {
+        lassign $item kind name value
+        if {$kind ni {S C} || ![dict exists $unit_symbols $name]} { continue }
+        if {[unit_scale $name $value] ne ""} { continue }
+        if {$name eq "capacitive_load_unit"} {
+            set allowed "a number, then ff or pf, as (1,ff)"
+        } else {
+            set allowed [join [dict keys [dict get $unit_scales $name]] {, }]
+        }
+        error "udlibtk merge: $label: $name '[spelling $value]' is not spelled as Liberty allows\
+            ($allowed); merge reads a unit in no other spelling"
+    }
+}
+
+# Units agree only when spelled alike; other items by value
+proc ::udlibtk::merge::same_fact {key a b} {
+    variable unit_symbols
+    if {[dict exists $unit_symbols $key]} { return [expr {[spelling $a] eq [spelling $b]}] }
+    return [::udlibtk::header::same_value $a $b]
 }
 
 # --- comparing by value ------------------------------------------------------------------
@@ -144,7 +205,7 @@ proc ::udlibtk::merge::differences {facts_a facts_b} {
     foreach key [lsort -unique [concat [dict keys $facts_a] [dict keys $facts_b]]] {
         set a [expr {[dict exists $facts_a $key] ? [dict get $facts_a $key] : "(absent)"}]
         set b [expr {[dict exists $facts_b $key] ? [dict get $facts_b $key] : "(absent)"}]
-        if {"(absent)" in [list $a $b] || ![::udlibtk::header::same_value $a $b]} {
+        if {"(absent)" in [list $a $b] || ![same_fact $key $a $b]} {
             lappend out [list $key $a $b]
         }
     }
@@ -171,9 +232,20 @@ proc ::udlibtk::merge::first_difference {differences} {
     return [lindex $sorted 0]
 }
 
-# A refusal; a long table gives its first differing entry rather than both tables
+# A refusal; a long table gives its first differing entry rather than both tables, and a
+# unit spelled two ways for one scale says so
 proc ::udlibtk::merge::refusal {difference label_b} {
+    variable unit_symbols
     lassign $difference key a b label_a
+    if {[dict exists $unit_symbols $key]} {
+        set scale_a [unit_scale $key $a]
+        set scale_b [unit_scale $key $b]
+        if {$scale_a ne "" && $scale_b ne "" && abs($scale_a - $scale_b) <= 1e-9 * abs($scale_a)} {
+            return "udlibtk merge: $label_a and $label_b differ in $key: '[spelling $a]' in $label_a,\
+                '[spelling $b]' in $label_b; both are [format %g $scale_a] [dict get $unit_symbols $key],\
+                but merge does not pick one spelling"
+        }
+    }
     set a [string trim $a \"]
     set b [string trim $b \"]
     set numbers_a [numbers $a]
@@ -231,6 +303,7 @@ proc ::udlibtk::merge::library {inputs name} {
     foreach input $inputs {
         set label [dict get $input label]
         set tree [dict get $input tree]
+        check_units $tree $label
         if {[incr k] > 1} {
             set found {}
             foreach difference [differences $facts_first [facts $tree $label]] {
@@ -549,9 +622,10 @@ proc ::udlibtk::merge::records_banner {banner} {
 }
 
 # The deck record of one cell of a merged or subset library, checked: the cell's group
-# still matches the SHA-256 of its record, and the deck inputs their own digest. Returns
-# what ::udlibtk::stamp::read returns for a per-cell file (cell corner inputs digest), with
-# the source file.
+# still matches the SHA-256 of its record, the deck inputs their own digest, and the cell
+# its group in the source per-cell file when that file is still there, or else the body its
+# SHA-256. Returns what ::udlibtk::stamp::read returns for a per-cell file (cell corner
+# inputs digest), with the source file and checked: source or digests.
 proc ::udlibtk::merge::record {path cell} {
     set text [read_text $path]
     set banner [banner $text]
@@ -571,6 +645,22 @@ proc ::udlibtk::merge::record {path cell} {
     if {![dict exists $texts $cell]} { error "udlibtk: $path has no cell $cell" }
     if {[::udlibtk::sha256 [dict get $texts $cell]] ne [dict get $record cell_sha256]} {
         error "udlibtk: $path: cell $cell no longer matches the SHA-256 of its record (it was changed after udlibtk wrote it)"
+    }
+
+    # The cell against its source, or the body against its digest
+    if {![regexp -line {^\s*body sha256: ([0-9a-f]{64})$} $banner -> body_digest]} {
+        error "udlibtk: $path: its first comment records no body sha256"
+    }
+    set body_matches [expr {[::udlibtk::sha256 [body_of $text]] eq $body_digest}]
+    set source_path [file join $::udlibtk::root $source]
+    if {[file exists $source_path]} {
+        check_against_source $path $text $cell $source $source_path
+        set checked source
+    } elseif {!$body_matches} {
+        error "udlibtk: $path: its body no longer matches the SHA-256 its first comment records,\
+            and the source of cell $cell, $source, is absent, so the cell cannot be checked"
+    } else {
+        set checked digests
     }
 
     # The per-cell file's first comment, read as stamp::read reads one
@@ -598,7 +688,30 @@ proc ::udlibtk::merge::record {path cell} {
     if {[::udlibtk::stamp::digest $inputs] ne $digest} {
         error "udlibtk: $path: the record of cell $cell lists deck inputs that do not match their recorded sha256"
     }
-    return [dict create cell $cell corner $corner inputs $inputs digest $digest source $source]
+    return [dict create cell $cell corner $corner inputs $inputs digest $digest source $source checked $checked]
+}
+
+# A cell's group in a merged or subset library is its group in the source per-cell file.
+# A changed body elsewhere in the library does not condemn a cell that its source vouches for.
+proc ::udlibtk::merge::check_against_source {path text cell source source_path} {
+    set merged [cell_group [parse $text $path] $cell]
+    set original [cell_group [read_lib $source_path] $cell]
+    if {$original eq ""} {
+        error "udlibtk: $path: the source of cell $cell, $source, no longer holds the cell"
+    }
+    if {![same $merged $original]} {
+        error "udlibtk: $path: cell $cell differs from its group in its source $source\
+            ([::udlibtk::liberty::first_difference $merged $original]); it was changed after udlibtk wrote it,\
+            or the source was characterised again"
+    }
+}
+
+# A cell's group, by its name unquoted, or ""
+proc ::udlibtk::merge::cell_group {tree cell} {
+    foreach group [groups $tree cell] {
+        if {[string trim [names $group] \"] eq $cell} { return $group }
+    }
+    return ""
 }
 
 # --- commands --------------------------------------------------------------------------------

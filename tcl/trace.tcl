@@ -65,6 +65,10 @@ proc ::udlibtk::trace::entry {opts} {
 
     set result [dict create lib $lib cell $cell corner $corner pin $pin table $table \
         logic_cached $logic_cached run [dict get $opts run]]
+    if {[dict exists $stamp checked]} {
+        dict set result checked [dict get $stamp checked]
+        dict set result source [dict get $stamp source]
+    }
     if {$table in $pin_tables} {
         return [dict merge $result [capacitance $opts $job $points $pin_group]]
     }
@@ -350,6 +354,13 @@ proc ::udlibtk::trace::report {result} {
 proc ::udlibtk::trace::report_head {result} {
     set out [list "trace of [dict get $result lib]"]
     lappend out "  deck inputs: as the library's first comment records them"
+    if {[dict exists $result checked]} {
+        if {[dict get $result checked] eq "source"} {
+            lappend out "  cell group: the same as in its source [dict get $result source]"
+        } else {
+            lappend out "  cell group: checked by its digests only; its source per-cell file [dict get $result source] is absent"
+        }
+    }
     if {![dict get $result logic_cached]} {
         lappend out "  the cell's DC logic deck was not cached and was run now: the decks are built from its drive currents"
     }

@@ -133,7 +133,7 @@ set ::arc_scopes {
 }
 set ::given [lmap i {1 2 3 4 5 6 7} {lmap j {1 2 3 4 5 6 7} {expr {$i * 10 + $j}}}]
 
-# The arc tables an operation on rise_transition should leave.
+# The arc tables an operation on rise_transition should leave; a deletion takes cell_rise with it.
 proc expected_arcs {before selected op} {
     set out {}
     foreach {key tables} $before {
@@ -145,7 +145,10 @@ proc expected_arcs {before selected op} {
                         lmap x $row {::udlibtk::liberty::num [expr {$x * 1.1}]}
                     }]
                 }
-                delete { dict unset tables rise_transition }
+                delete {
+                    dict unset tables cell_rise
+                    dict unset tables rise_transition
+                }
             }
         }
         lappend out $key $tables
@@ -155,8 +158,8 @@ proc expected_arcs {before selected op} {
 
 foreach {scope keys selected} $::arc_scopes {
     foreach {op op_keys lines_each} [list set [list -set rise_transition -value $::given] 7 \
-            multiply {-multiply rise_transition -by 1.1} 7 delete {-delete rise_transition} 12] {
-        test edit-arc-$scope-$op "-$op rise_transition with $keys edits [llength $selected] group(s) of pin Y and no other table" -body {
+            multiply {-multiply rise_transition -by 1.1} 7 delete {-delete {cell_rise rise_transition}} 24] {
+        test edit-arc-$scope-$op "[lrange $op_keys 0 1] with $keys edits [llength $selected] group(s) of pin Y and no other table" -body {
             set out [edit_aoi arc_${scope}_$op -pin Y {*}$keys {*}$op_keys]
             set lines [expr {$op eq "delete" ? [removed_lines $::aoi_file $out] : [changed_lines $::aoi_file $out]}]
             list [expr {[arc_tables $out] eq [expected_arcs [arc_tables $::aoi_file] $selected $op]}] \
@@ -206,6 +209,68 @@ test edit-gzip {an output named .gz is gzip data that reads back with the edit} 
 test edit-number-text {a number's text is read as a decimal, never as octal} -body {
     lmap x {010 08 1e-3 .5} {::udlibtk::edit::value_of $x}
 } -result {10.0 8.0 0.001 0.5}
+
+# --- the digits of a product ------------------------------------------------------------
+
+set ::xor XOR2xp5_ASAP7_75t_R
+set ::xor_file [file join $::root liberty tt $::xor.lib]
+
+proc body_text {file} {
+    set text [::udlibtk::liberty::read_text $file]
+    return [string range $text [expr {[string first "*/" $text] + 3}] end]
+}
+
+# The shipped AO21x1 R tt cell alone, its header with it, written from its tree
+proc shipped_ao21 {d} {
+    set L ::udlibtk::liberty
+    set tree [${L}::read_lib [::udlibtk::header::ao_file R tt]]
+    set items [lmap item [lindex $tree 3] {
+        expr {[lindex $item 1] ne "cell" || [string trim [lindex $item 2] "\" "] eq "AO21x1_ASAP7_75t_R" ? $item : [continue]}
+    }]
+    set out [file join $d AO21x1_ASAP7_75t_R.lib]
+    ${L}::write_lib [${L}::expand_all [lreplace $tree 3 3 $items]] $out "AO21x1_ASAP7_75t_R from the shipped AO RVT TT library"
+    return $out
+}
+
+test edit-by-one-committed {-multiply cell_rise -by 1 on a committed file leaves the body byte-identical and names no entry changed} -body {
+    set out [file join [scratch edit_by_one] $::xor.lib]
+    ::udlibtk::cmd::edit -lib $::xor_file -out $out -cells $::xor -pin Y -related_pin A -multiply cell_rise -by 1
+    list [expr {[body_text $out] eq [body_text $::xor_file]}] \
+        [lmap line [lsearch -all -inline [split [first_comment $out] \n] "*edit: *"] {regsub {^.*: cell_rise } $line ""}]
+} -result {1 {{multiplied by 1: 0 of 49 entries changed; all 49 unchanged at the written precision} {multiplied by 1: 0 of 49 entries changed; all 49 unchanged at the written precision} {multiplied by 1: 0 of 49 entries changed; all 49 unchanged at the written precision}}}
+
+# 16.8285 x 1.1 = 18.51135, 60.389 x 1.1 = 66.4279, 196.485 x 1.1 = 216.1335: six digits where
+# the source has six, five where it has five.
+test edit-by-one-shipped {-by 1 on the shipped AO21x1's cell_rise of A1, entries of 5 and 6 digits, leaves the body byte-identical; -by 1.1 keeps their digits} -body {
+    set d [scratch edit_by_one_shipped]
+    set in [shipped_ao21 $d]
+    set keys {-cells AO21x1_ASAP7_75t_R -pin Y -related_pin A1 -multiply cell_rise}
+    ::udlibtk::cmd::edit -lib $in -out [file join $d one.lib] {*}$keys -by 1
+    ::udlibtk::cmd::edit -lib $in -out [file join $d more.lib] {*}$keys -by 1.1
+    set key {A1 {}}
+    list [lindex [dict get [arc_tables $in] $key cell_rise] 0] \
+        [expr {[body_text $in] eq [body_text [file join $d one.lib]]}] \
+        [lindex [dict get [arc_tables [file join $d more.lib]] $key cell_rise] 0]
+} -result {{16.8285 20.1315 26.1334 37.6339 60.389 105.778 196.485} 1 {18.5114 22.1447 28.7467 41.3973 66.428 116.356 216.134}}
+
+# An entry of 4 digits moves at 1.0002 only where the 4th digit does: 9.311 becomes 9.313,
+# 1.234 would stay. The count is checked against the source entries, the names against the line.
+test edit-by-factor-unchanged {-by 1.0002 says how many entries changed and names, by index_1 and index_2, the 20 it left unchanged, in its output and its first comment} -body {
+    set out [file join [scratch edit_unchanged] $::xor.lib]
+    set udlibtk [list [info nameofexecutable] [file join $::root bin udlibtk]]
+    set printed [exec {*}$udlibtk edit -lib $::xor_file -out $out -cells $::xor -pin Y -related_pin A -when !B -multiply cell_rise -by 1.0002 2>@1]
+    set rows [dict get [arc_tables $::xor_file] {A !B} cell_rise]
+    set still 0
+    foreach x [concat {*}$rows] {
+        if {[::udlibtk::liberty::num [expr {$x * 1.0002}]] == $x} { incr still }
+    }
+    set line [lindex [lsearch -all -inline [split $printed \n] "  cell *"] 0]
+    list $still [string trim $line] [expr {"   edit: [string trim $line]" in [split [first_comment $out] \n]}]
+} -result {20 {cell XOR2xp5_ASAP7_75t_R pin Y timing related_pin A when "!B": cell_rise multiplied by 1.0002: 29 of 49 entries changed; 20 unchanged at the written precision, at (index_1, index_2): (5, 0.36) (5, 0.72) (5, 11.52) (5, 23.04) (10, 0.36) (10, 0.72) (10, 11.52) (10, 23.04) (20, 0.36) (20, 11.52) (20, 23.04) (40, 11.52) (40, 23.04) (80, 11.52) (80, 23.04) (160, 11.52) (160, 23.04) (320, 5.76) (320, 11.52) (320, 23.04)} 1}
+
+test edit-attribute-unchanged {-multiply of an attribute that the factor leaves as it was says so} -body {
+    changed_lines $::aoi_file [edit_aoi area_unchanged -multiply area -by 1.00001]
+} -result {} -output {*area multiplied by 1.00001: 0.08748 -> 0.08748, unchanged at the written precision*} -match glob
 
 # --- refusals ---------------------------------------------------------------------------
 
@@ -284,6 +349,67 @@ test edit-unknown-key {an unknown key is named} -body {
     refused unknown_key -delete area -cell $::aoi
 } -result {1 {udlibtk edit: unknown argument '-cell' (keys: -lib -out -cells -pin -related_pin -when -set -value -delete -multiply -by; flags: -default)} 0}
 
+# --- what a reader would warn of ---------------------------------------------------------
+
+test edit-delete-related-pin {deleting related_pin from a timing group is refused, naming it and why; deleting its timing_type is not} -body {
+    list [refused delete_related -pin Y -related_pin A1 -default -delete related_pin] \
+        [lindex [refused delete_timing_type -pin Y -related_pin A1 -default -delete timing_type] 0]
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: related_pin cannot be deleted from a timing group: it names the arc's input, and a reader drops a timing group without it} 0} 0}
+
+test edit-delete-direction {deleting a pin's direction is refused, naming it and why} -body {
+    refused delete_direction -pin A1 -delete direction
+} -result {1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin A1: direction cannot be deleted from a pin group: a reader takes a pin without one as neither input nor output} 0}
+
+test edit-set-direction {a direction that Liberty does not define is refused with the four it does; inout is taken} -body {
+    list [refused set_direction -pin Y -set direction -value inptu] \
+        [lindex [refused set_direction_case -pin Y -set direction -value Output] 1] \
+        [changed_lines $::aoi_file [edit_aoi set_inout -pin Y -set direction -value inout]]
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y: -value 'inptu' is not a Liberty direction (input, output, inout, internal)} 0} {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y: -value 'Output' is not a Liberty direction (input, output, inout, internal)} {{{      direction : output;} {      direction : inout;}}}}
+
+test edit-set-timing-sense {a timing_sense that Liberty does not define is refused with the three it does} -body {
+    refused set_sense -pin Y -related_pin A1 -default -set timing_sense -value unate
+} -result {1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: -value 'unate' is not a Liberty timing_sense (positive_unate, negative_unate, non_unate)} 0}
+
+# retaining_time is OpenSTA's own, not Liberty's
+test edit-set-timing-type {a timing_type that Liberty does not define is refused with the values it does; combinational_rise is taken} -body {
+    list [refused set_type -pin Y -related_pin A1 -default -set timing_type -value comb] \
+        [lindex [refused set_type_sta -pin Y -related_pin A1 -default -set timing_type -value retaining_time] 0] \
+        [lindex [refused set_type_rise -pin Y -related_pin A1 -default -set timing_type -value combinational_rise] 0]
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: -value 'comb' is not a Liberty timing_type (combinational, combinational_rise, combinational_fall, three_state_disable, three_state_disable_rise, three_state_disable_fall, three_state_enable, three_state_enable_rise, three_state_enable_fall, rising_edge, falling_edge, preset, clear, hold_rising, hold_falling, setup_rising, setup_falling, recovery_rising, recovery_falling, skew_rising, skew_falling, removal_rising, removal_falling, min_pulse_width, minimum_period, max_clock_tree_path, min_clock_tree_path, non_seq_setup_rising, non_seq_setup_falling, non_seq_hold_rising, non_seq_hold_falling, nochange_high_high, nochange_high_low, nochange_low_high, nochange_low_low)} 0} 1 0}
+
+# Zero is taken: a pin whose load is too small to measure has capacitance 0.
+test edit-negative-capacitance {-multiply capacitance by -1 is refused, by 0 writes 0, by -1e-9 is refused} -body {
+    list [refused cap_minus_one -pin A1 -multiply capacitance -by -1] \
+        [changed_lines $::aoi_file [edit_aoi cap_zero -pin A1 -multiply capacitance -by 0]] \
+        [refused cap_just_below -pin A1 -multiply capacitance -by -1e-9]
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin A1: capacitance multiplied by -1 gives -0.5044, and capacitance cannot be negative} 0} {{{      capacitance : 0.5044;} {      capacitance : 0;}}} {1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin A1: capacitance multiplied by -1e-9 gives -0.0000000005044, and capacitance cannot be negative} 0}}
+
+test edit-negative-attributes {-set of area or a capacitance to -0.0001 is refused, to 0 is taken} -body {
+    set out {}
+    foreach {scope name} {{} area {-pin A1} rise_capacitance {-pin A1} fall_capacitance {-pin Y} max_capacitance} {
+        lappend out [lindex [refused negative_$name {*}$scope -set $name -value -0.0001] 1] \
+            [lindex [refused zero_$name {*}$scope -set $name -value 0] 0]
+    }
+    set out
+} -result {{udlibtk edit: cell AOI22xp5_ASAP7_75t_R: -value -0.0001 for area is negative, and area cannot be} 0 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin A1: -value -0.0001 for rise_capacitance is negative, and rise_capacitance cannot be} 0 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin A1: -value -0.0001 for fall_capacitance is negative, and fall_capacitance cannot be} 0 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y: -value -0.0001 for max_capacitance is negative, and max_capacitance cannot be} 0}
+
+test edit-negative-transition {a transition table with an entry of -0.0001 is refused, naming it by index_1 and index_2; 0 is taken; -multiply by -1 is refused} -body {
+    list [refused transition_negative -pin Y -related_pin A1 -default -set rise_transition -value [lreplace $::given 0 0 {-0.0001 12 13 14 15 16 17}]] \
+        [lindex [refused transition_zero -pin Y -related_pin A1 -default -set fall_transition -value [lreplace $::given 0 0 {0 12 13 14 15 16 17}]] 0] \
+        [lindex [refused transition_minus_one -pin Y -related_pin A1 -default -multiply fall_transition -by -1] 1]
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: -value for table rise_transition has -0.0001 at (index_1, index_2) (5, 0.36), and rise_transition cannot be negative} 0} 0 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: fall_transition multiplied by -1 has -13.01 at (index_1, index_2) (5, 0.36), and fall_transition cannot be negative}}
+
+test edit-delete-pair {a delay or transition table deleted without the other of its pair is refused, naming the command that deletes both; that command is taken} -body {
+    list [refused pair_transition -pin Y -related_pin A1 -default -delete fall_transition] \
+        [lindex [refused pair_delay -pin Y -related_pin A1 -default -delete cell_rise] 1] \
+        [llength [removed_lines $::aoi_file [edit_aoi pair_both -pin Y -related_pin A1 -default -delete {cell_fall fall_transition}]]]
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: fall_transition cannot be deleted while cell_fall stays, for OpenSTA warns of a timing group that has one without the other; delete both in one command, -delete {cell_fall fall_transition}, as either order of two commands leaves one alone in between} 0} {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: cell_rise cannot be deleted while rise_transition stays, for OpenSTA warns of a timing group that has one without the other; delete both in one command, -delete {cell_rise rise_transition}, as either order of two commands leaves one alone in between} 24}
+
+test edit-delete-list {-delete of an empty list, or of a list with a name the group lacks, is refused and writes nothing} -body {
+    list [refused delete_empty -pin Y -related_pin A1 -default -delete {}] \
+        [refused delete_absent -pin Y -related_pin A1 -default -delete {cell_fall fall_transition ocv_sigma_cell_fall}]
+} -result {{1 {udlibtk edit: -delete names nothing} 0} {1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when has no attribute or table 'ocv_sigma_cell_fall' to delete (attributes: related_pin, timing_sense, timing_type; tables: cell_fall, cell_rise, fall_transition, rise_transition)} 0}}
+
 # --- the first comment, stamp and trace -------------------------------------------------
 
 test edit-first-comment {the first comment says udlibtk edit wrote the file, names the edit, quotes the source's comment and records the body} -body {
@@ -298,7 +424,7 @@ test edit-first-comment {the first comment says udlibtk edit wrote the file, nam
         [expr {[lrange $lines 3 [expr {3 + [llength $source_lines]}]] eq [concat [list "   edited from a library whose first comment was:"] [lmap l $source_lines {expr {"   | $l"}}]]}] \
         [lsearch -all -inline -regexp $lines {^\s*written by: }] \
         [expr {$recorded eq [::udlibtk::sha256 $body]}]
-} -result {1 {{   edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 when "(A2 * !B2 * !B1)": cell_rise multiplied by 1.1 (49 entries)}} 1 {{   written by: udlibtk edit}} 1}
+} -result {1 {{   edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 when "(A2 * !B2 * !B1)": cell_rise multiplied by 1.1: 49 of 49 entries changed}} 1 {{   written by: udlibtk edit}} 1}
 
 test edit-not-committed {make test's check refuses an edited file: udlibtk edit may not write under liberty/} -body {
     ::udlibtk::stamp::check_body [edit_aoi committed -multiply area -by 2]
@@ -327,8 +453,6 @@ test edit-twice {a second edit adds its line after the first's and keeps the fir
 
 # --- OpenSTA and the command line -------------------------------------------------------
 
-# A delay table deleted without its transition, or the reverse, draws OpenSTA's warning
-# "missing fall_transition": the file deletes both of B1's fall tables.
 test edit-sta-reads {OpenSTA reads a file with a table multiplied, set and deleted and attributes edited, with no warning} -body {
     if {[auto_execok sta] eq ""} { error "sta is not on PATH" }
     set d [scratch edit_sta]
@@ -336,9 +460,9 @@ test edit-sta-reads {OpenSTA reads a file with a table multiplied, set and delet
     foreach {k keys} [list \
             1 {-pin Y -related_pin A1 -when {A2 * !B2 * !B1} -multiply cell_rise -by 1.1} \
             2 [list -pin Y -related_pin A2 -default -set rise_transition -value $::given] \
-            3 {-pin Y -related_pin B1 -delete fall_transition} \
-            4 {-pin Y -related_pin B1 -delete cell_fall} \
-            5 {-pin A1 -set capacitance -value 0.6} \
+            3 {-pin Y -related_pin B1 -delete {cell_fall fall_transition}} \
+            4 {-pin A1 -set capacitance -value 0.6} \
+            5 {-pin A2 -multiply capacitance -by 0} \
             6 {-pin Y -related_pin B2 -set timing_sense -value non_unate} \
             7 {-multiply area -by 2}] {
         set out [file join $d edit_$k.lib]
@@ -360,7 +484,7 @@ test edit-cli {bin/udlibtk edit writes the file and prints each edit; a refusal 
     set udlibtk [list [info nameofexecutable] [file join $::root bin udlibtk]]
     set ok [catch {exec {*}$udlibtk edit -lib $::aoi_file -out $out -cells $::aoi -pin Y -related_pin A2 -multiply cell_fall -by 0.9 2>@1} printed]
     set bad [catch {exec {*}$udlibtk edit -lib $::aoi_file -out $out -cells $::aoi -multiply area -by x 2>@1} refusal]
-    list $ok [llength [lsearch -all [split $printed \n] "  cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A2 *: cell_fall multiplied by 0.9 (49 entries)"]] \
+    list $ok [llength [lsearch -all [split $printed \n] "  cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A2 *: cell_fall multiplied by 0.9: 49 of 49 entries changed"]] \
         $bad [lindex [split $refusal \n] 0]
 } -result {0 4 1 {udlibtk edit: -by 'x' is not a finite number}}
 

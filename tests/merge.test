@@ -77,6 +77,85 @@ test merge-unit-refused {a unit changed is refused in both orders, naming both f
     refused_both_orders merge_unit [committed ff BUFx8_ASAP7_75t_R] [merge_case unit_changed.lib]
 } -result {time_unit 1 0 time_unit 1 0}
 
+test merge-unit-spelling-refused {a unit that Liberty does not spell so, time_unit "1.0ps", is refused in both orders, naming the spelling} -body {
+    set d [scratch merge_unit_spelling]
+    set a [committed ff BUFx8_ASAP7_75t_R]
+    set b [merge_case time_unit_spelled.lib]
+    set out {}
+    foreach order [list [list $a $b] [list $b $a]] {
+        lappend out {*}[udl merge -out [file join $d out.lib] -name m {*}$order]
+    }
+    lappend out [file exists [file join $d out.lib]]
+} -result {1 {udlibtk merge: tests/cases/merge/time_unit_spelled.lib: time_unit '1.0ps' is not spelled as Liberty allows (1ps, 10ps, 100ps, 1ns); merge reads a unit in no other spelling} 1 {udlibtk merge: tests/cases/merge/time_unit_spelled.lib: time_unit '1.0ps' is not spelled as Liberty allows (1ps, 10ps, 100ps, 1ns); merge reads a unit in no other spelling} 0}
+
+test merge-unit-same-scale-refused {one scale spelled two ways, (1,ff) and (0.001,pf), is refused in both orders, naming both spellings and the scale} -body {
+    set d [scratch merge_unit_scale]
+    set a [committed ff BUFx8_ASAP7_75t_R]
+    set b [merge_case load_unit_in_pf.lib]
+    set out {}
+    foreach order [list [list $a $b] [list $b $a]] {
+        lappend out {*}[udl merge -out [file join $d out.lib] -name m {*}$order]
+    }
+    lappend out [file exists [file join $d out.lib]]
+} -result {1 {udlibtk merge: liberty/ff/BUFx8_ASAP7_75t_R.lib and tests/cases/merge/load_unit_in_pf.lib differ in capacitive_load_unit: '1,ff' in liberty/ff/BUFx8_ASAP7_75t_R.lib, '0.001,pf' in tests/cases/merge/load_unit_in_pf.lib; both are 1e-15 F, but merge does not pick one spelling} 1 {udlibtk merge: tests/cases/merge/load_unit_in_pf.lib and liberty/ff/BUFx8_ASAP7_75t_R.lib differ in capacitive_load_unit: '0.001,pf' in tests/cases/merge/load_unit_in_pf.lib, '1,ff' in liberty/ff/BUFx8_ASAP7_75t_R.lib; both are 1e-15 F, but merge does not pick one spelling} 0}
+
+# The scale that OpenSTA's report_units prints, in SI: 1ps, 1.0e-11s, 1kohm, 1mv
+proc reported_scale {text base} {
+    if {![regexp -nocase "^(\[0-9.eE+-\]+)(\[fpnumk\]?)$base\$" $text -> number prefix]} {
+        error "report_units printed '$text', not a number of $base"
+    }
+    set prefixes {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    return [expr {$number * [dict get $prefixes [string tolower $prefix]]}]
+}
+
+test merge-unit-spellings-opensta {each unit spelling that merge reads, OpenSTA reads with no warning at the scale merge gives it} -body {
+    if {[auto_execok sta] eq ""} { error "sta is not on PATH" }
+    set d [scratch merge_unit_opensta]
+    set text [::udlibtk::read_file [committed ff INVx1_ASAP7_75t_R]]
+    set reported {time_unit time voltage_unit voltage current_unit current leakage_power_unit power
+        pulling_resistance_unit resistance capacitive_load_unit capacitance}
+    set spellings [dict map {name scales} $::udlibtk::merge::unit_scales {dict keys $scales}]
+    dict set spellings capacitive_load_unit {1,ff 0.001,pf 1,pf 10,ff}
+    set bad {}
+    set count 0
+    dict for {name list} $spellings {
+        if {$name eq "capacitive_load_unit"} {
+            set old "capacitive_load_unit (1,ff);"
+        } else {
+            if {![regexp "\n  ($name : \"\[^\"\]*\";)" $text -> old]} { error "INVx1_ASAP7_75t_R.lib has no $name" }
+        }
+        if {[string first $old $text] < 0} { error "INVx1_ASAP7_75t_R.lib has no '$old'" }
+        foreach spelling $list {
+            set new [expr {$name eq "capacitive_load_unit" ? "$name ($spelling);" : "$name : \"$spelling\";"}]
+            set lib [file join $d "${name}_[string map {, _} $spelling].lib"]
+            ::udlibtk::write_atomic $lib [string map [list $old $new] $text]
+            set script [file join $d read.tcl]
+            ::udlibtk::write_atomic $script "read_liberty $lib\nreport_units\n"
+            set rc [catch {exec sta -no_init -exit $script 2>@1} out]
+            set quantity [dict get $reported $name]
+            if {$rc != 0 || [regexp -nocase {warning|error} $out]
+                || ![regexp -line "^\\s*$quantity (\\S+)\$" $out -> printed]} {
+                lappend bad "$name $spelling: $out"
+                continue
+            }
+            set base [dict get $::udlibtk::merge::unit_symbols $name]
+            set scale [::udlibtk::merge::unit_scale $name $spelling]
+            if {abs([reported_scale $printed $base] - $scale) > 1e-9 * $scale} {
+                lappend bad "$name $spelling: OpenSTA gives $printed, merge $scale $base"
+            }
+            incr count
+        }
+    }
+    list $count $bad
+} -result {33 {}}
+
+test merge-unit-spellings-refused {spellings that Liberty does not allow, though OpenSTA reads most of them, have no scale} -body {
+    lmap {name value} {time_unit {"1.0ps"} time_unit {"1PS"} pulling_resistance_unit {"1Mohm"} voltage_unit {"1v"}
+            current_unit {"1nA"} leakage_power_unit {"1fW"} capacitive_load_unit {1,FF} capacitive_load_unit {1,nf}} {
+        expr {[::udlibtk::merge::unit_scale $name $value] eq "" ? "$name $value" : "$name $value read"}
+    }
+} -result {{time_unit "1.0ps"} {time_unit "1PS"} {pulling_resistance_unit "1Mohm"} {voltage_unit "1v"} {current_unit "1nA"} {leakage_power_unit "1fW"} {capacitive_load_unit 1,FF} {capacitive_load_unit 1,nf}}
+
 test merge-template-refused {a same-named template changed is refused in both orders, naming both files and the same item} -body {
     refused_both_orders merge_template [committed ff BUFx8_ASAP7_75t_R] [merge_case template_changed.lib]
 } -result {{lu_table_template (delay_template_7x7_x1) index_2 (entry 7 of 7)} 1 0 {lu_table_template (delay_template_7x7_x1) index_2 (entry 7 of 7)} 1 0}
@@ -264,6 +343,50 @@ test merge-record-body-changed {a per-cell file changed after characterise wrote
         [dict get $records XOR2xp5_ASAP7_75t_R reason] [catch {::udlibtk::merge::record $out BUFx8_ASAP7_75t_R}]
 } -result {{its body no longer matches the SHA-256 its first comment records} 18 {} 1}
 
+# A merged library with one cell's timing_sense changed and its cell sha256 line made to
+# match; with -body, the body sha256 line too.
+proc fool_record {merged out cell args} {
+    set text [::udlibtk::read_file $merged]
+    set old [dict get [::udlibtk::merge::cell_texts [::udlibtk::merge::body_of $text]] $cell]
+    set new [string map {{timing_sense : positive_unate;} {timing_sense : negative_unate;}} $old]
+    if {$new eq $old} { error "cell $cell of $merged has no positive_unate timing_sense" }
+    set text [string map [list $old $new] $text]
+    set text [string map [list [::udlibtk::sha256 $old] [::udlibtk::sha256 $new]] $text]
+    if {"-body" in $args} {
+        set body [::udlibtk::merge::body_of $text]
+        regexp -line {^\s*body sha256: ([0-9a-f]{64})$} [::udlibtk::liberty::banner $text] -> digest
+        set text [string map [list $digest [::udlibtk::sha256 $body]] $text]
+    }
+    ::udlibtk::write_atomic $out $text
+    return $out
+}
+
+test merge-record-fooled {a cell changed after the merge with its cell sha256 made to match is refused against its source, the body sha256 matched or not} -body {
+    set d [scratch merge_record_fooled]
+    set merged [file join $d m.lib]
+    udl merge -out $merged -name m [committed ff BUFx8_ASAP7_75t_R] [committed ff XOR2xp5_ASAP7_75t_R]
+    set out {}
+    foreach how {{} -body} name {fooled fooled_body} {
+        set fooled [fool_record $merged [file join $d $name.lib] XOR2xp5_ASAP7_75t_R {*}$how]
+        lappend out [catch {::udlibtk::merge::record $fooled XOR2xp5_ASAP7_75t_R} message] $message
+    }
+    lappend out [dict get [::udlibtk::merge::record $merged XOR2xp5_ASAP7_75t_R] checked]
+} -match glob -result {1 {udlibtk: */fooled.lib: cell XOR2xp5_ASAP7_75t_R differs from its group in its source liberty/ff/XOR2xp5_ASAP7_75t_R.lib (*timing_sense negative_unate* against *timing_sense positive_unate*); *} 1 {udlibtk: */fooled_body.lib: cell XOR2xp5_ASAP7_75t_R differs from its group in its source liberty/ff/XOR2xp5_ASAP7_75t_R.lib *} source}
+
+test merge-record-source-absent {a cell whose source file is gone is checked by its digests only, and refused when the body no longer matches} -setup {
+    set d [scratch merge_record_absent]
+    file copy [committed ff XOR2xp5_ASAP7_75t_R] [file join $d XOR2xp5_ASAP7_75t_R.lib]
+} -body {
+    set merged [file join $d m.lib]
+    udl merge -out $merged -name m [committed ff BUFx8_ASAP7_75t_R] [file join $d XOR2xp5_ASAP7_75t_R.lib]
+    file delete [file join $d XOR2xp5_ASAP7_75t_R.lib]
+    set record [::udlibtk::merge::record $merged XOR2xp5_ASAP7_75t_R]
+    set fooled [fool_record $merged [file join $d fooled.lib] XOR2xp5_ASAP7_75t_R]
+    list [dict get $record source] [dict get $record checked] \
+        [dict get [::udlibtk::merge::record $merged BUFx8_ASAP7_75t_R] checked] \
+        [catch {::udlibtk::merge::record $fooled XOR2xp5_ASAP7_75t_R} message] $message
+} -match glob -result {build/test/merge_record_absent/XOR2xp5_ASAP7_75t_R.lib digests source 1 {udlibtk: */fooled.lib: its body no longer matches the SHA-256 its first comment records, and the source of cell XOR2xp5_ASAP7_75t_R, build/test/merge_record_absent/XOR2xp5_ASAP7_75t_R.lib, is absent, so the cell cannot be checked}}
+
 # --- make merge --------------------------------------------------------------------------------
 
 test make-merge {make merge writes the nine flavour and corner libraries, each read by OpenSTA with no warning} -body {
@@ -276,5 +399,23 @@ test make-merge {make merge writes the nine flavour and corner libraries, each r
     list [regexp -line {^mkdir -p build/lib$} $plan] [regexp {characterise} $plan] \
         [lmap f $files {llength [::udlibtk::liberty::groups [::udlibtk::liberty::read_lib $f] cell]}] [lsort -unique $read]
 } -result {1 0 {7 7 7 7 7 7 7 7 7} {{0 1 {}}}}
+
+test make-merge-file-deleted {make merge remakes a library when one of its inputs is deleted, and nothing when its inputs are unchanged} -setup {
+    set d [scratch make_merge_deleted]
+    file mkdir [file join $d liberty ss]
+    foreach f [glob -directory [file join $::root liberty ss] *_ASAP7_75t_R.lib] { file copy $f [file join $d liberty ss] }
+} -body {
+    set keys [list LIBERTY_DIR=[file join $d liberty] MERGED_DIR=[file join $d lib] FLAVOURS=R CORNERS=ss]
+    set lib [file join $d lib udlibtk_R_ss.lib]
+    set out {}
+    foreach step {first again deleted} {
+        if {$step eq "deleted"} { file delete [file join $d liberty ss MAJIxp5_ASAP7_75t_R.lib] }
+        set printed [exec make -C $::root --no-print-directory merge {*}$keys 2>@1]
+        set cells [names_of [::udlibtk::liberty::read_lib $lib] cell]
+        lappend out $step [regexp {udlibtk merge: wrote \S+udlibtk_R_ss.lib} $printed] [llength $cells] \
+            [expr {"MAJIxp5_ASAP7_75t_R" in $cells}]
+    }
+    set out
+} -result {first 1 7 1 again 0 7 1 deleted 1 6 0}
 
 cleanupTests

@@ -285,8 +285,14 @@ test trace-merged {an entry of a merged library traces to the same records as in
     set merged [merged_bufx8_xor2 trace_merged]
     set a [trace_entry {*}$::bufx8]
     set b [trace_entry {*}[with_key -lib $merged]]
-    list [dict get $b verdict] [expr {[dict get $a records] eq [dict get $b records] && [dict get $a table_text] eq [dict get $b table_text]}]
-} -result {agrees 1}
+    # The verdict is the per-cell file's: "agrees" with a cache, "not cached" on a fresh clone
+    list [expr {[dict get $b verdict] eq [dict get $a verdict]}] [expr {[dict get $a records] eq [dict get $b records] && [dict get $a table_text] eq [dict get $b table_text]}]
+} -result {1 1}
+
+test trace-merged-report-says-source {the report of a merged library's entry says its cell group is the same as in its source} -body {
+    set merged [merged_bufx8_xor2 trace_merged_report]
+    lsearch -inline -regexp [split [::udlibtk::trace::report [trace_entry {*}[with_key -lib $merged]]] \n] {cell group}
+} -result {  cell group: the same as in its source liberty/tt/BUFx8_ASAP7_75t_R.lib}
 
 test trace-merged-cell-changed {a merged library whose cell group changed after the merge is refused, naming the cell} -body {
     set merged [merged_bufx8_xor2 trace_merged_changed]

@@ -23,6 +23,10 @@ case threshold_changed.lib "input_threshold_pct_rise 50 made 45." \
     "input_threshold_pct_rise : 50;" "input_threshold_pct_rise : 45;" 1
 case unit_changed.lib "time_unit 1ps made 1ns." \
     {time_unit : "1ps";} {time_unit : "1ns";} 1
+case time_unit_spelled.lib "time_unit 1ps spelled 1.0ps, which Liberty does not allow." \
+    {time_unit : "1ps";} {time_unit : "1.0ps";} 1
+case load_unit_in_pf.lib "capacitive_load_unit (1,ff) spelled (0.001,pf), the same scale." \
+    {capacitive_load_unit (1,ff);} {capacitive_load_unit (0.001,pf);} 1
 case template_changed.lib "the last index_2 entry of lu_table_template delay_template_7x7_x1 made 40 (from 46.08)." \
     {index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");} {index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 40");} 1
 # The default driver waveform is the normalized_driver_waveform with no driver_waveform_name

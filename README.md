@@ -163,7 +163,7 @@ All three read and write with the reader above, check the output path first, and
 
 | command | what it does |
 |---|---|
-| `udlibtk edit -lib IN -out OUT -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN \| -default]] (-set NAME -value VALUE \| -delete NAME \| -multiply NAME -by FACTOR)` | sets, deletes or multiplies an attribute or a table of the named cells, of one pin, or of the timing groups of one arc |
+| `udlibtk edit -lib IN -out OUT -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN \| -default]] (-set NAME -value VALUE \| -delete {NAME ...} \| -multiply NAME -by FACTOR)` | sets, deletes or multiplies an attribute or a table of the named cells, of one pin, or of the timing groups of one arc |
 | `udlibtk merge -out OUT -name LIBRARY IN ...` | joins the cells of several libraries into one |
 | `udlibtk subset -lib IN -cells {CELL ...} -out OUT` | keeps the named cells and the header groups they use |
 
@@ -175,11 +175,21 @@ group with no `when`. NAME is a simple attribute or a table (`cell_rise`, `fall_
 index. An unknown cell, pin, related pin, `when` or name is an error that lists what exists.
 For example, `udlibtk edit -lib liberty/tt/AOI22xp5_ASAP7_75t_R.lib -out build/a.lib -cells
 AOI22xp5_ASAP7_75t_R -pin Y -related_pin A1 -when "A2 & !B2 & !B1" -multiply cell_rise -by 1.1`
-adds 10% to one state's table. The edited file's first comment says `written by: udlibtk
-edit`, one line per change, and quotes the comment of the file it came from; trace refuses
-its entries, since they are no longer what the decks gave.
+adds 10% to one state's table. A product keeps as many significant digits as its entry had,
+and never fewer than four, so `-by 1` changes nothing; the output says how many entries
+changed and names those the factor left unchanged at that precision. Edit refuses what
+OpenSTA would warn about or read wrongly: deleting `related_pin` or a pin's `direction`, a
+value of `direction`, `timing_sense` or `timing_type` that Liberty does not define, a negative
+area, capacitance or transition, and one table of a `cell_rise`/`rise_transition` pair
+without the other (`-delete {cell_fall fall_transition}` deletes both). The edited file's
+first comment says `written by: udlibtk edit`, one line per change, and quotes the comment
+of the file it came from; trace refuses its entries, since they are no longer what the decks
+gave.
 
-Merge never picks. It compares every library-level attribute by value (units, thresholds,
+Merge never picks. Units are read only in Liberty's spellings (`1ps`, `10ps`, `100ps`, `1ns`
+for time; a number and `ff` or `pf` for load) and compared by scale; another spelling, such as
+`1.0ps`, which OpenSTA reads as 1 s with a warning, is refused, and so is one scale spelled two
+ways. It compares every other library-level attribute by value (thresholds,
 `slew_derate_from_library`, `nom_*`, `voltage_map`), operating conditions by their values
 whatever their names, and each template, driver waveform and other library group that two
 inputs name alike; any difference, and a cell in two inputs, is an error naming both files
@@ -191,8 +201,10 @@ names and the driver waveforms their pins take, with `waveform_template_name`'s 
 from the committed files as they stand; no rule remakes a committed file. The first comment
 of a merged or subset library keeps, for each cell, the first comment of the per-cell file it
 came from and the SHA-256 of the cell's group as written, so `udlibtk trace` on a merged
-library shows the same decks as on the per-cell file, and refuses a cell whose group changed
-after the merge.
+library shows the same decks as on the per-cell file. It refuses a cell whose group differs
+from the one in its source file, or, where that file is absent, whose digests no longer
+match, and its report says which of the two checks it made. `make merge` merges a library
+again when the list of its input files changes, so a deleted file leaves its cell out.
 
 ## The mapped design and the report_dcalc round trip
 
@@ -205,7 +217,14 @@ present cells and the `dont_use` list in their first lines. In the `sta` shell,
 with `designs/adder4.sdc` (25 ps input transitions, 3 fF loads, both off the table grid), runs
 `report_dcalc` on every arc of every instance, rewrites the library with `udlibtk write`, and
 runs the same in a fresh `sta`; the two reports must be identical character for character,
-and an OpenSTA warning fails the check.
+and an OpenSTA warning fails the check. Each arc's header line names the `when` of every
+timing group between its pins. After the SDC's own conditions the report is made again at
+seven fixed points, input transition and load set on every pin and net, from {7 ps, 0.5 fF}
+to {400 ps, 32 fF}: one in each index interval and one past the last, so every row and column
+of each table in use is reached (`mapped-dcalc-reaches-every-index`). OpenSTA's own
+`sta::write_liberty` of the two libraries is compared too, which covers the cells the adder
+does not use. A library with its `when` lines deleted, with the last two rows of each table
+swapped, or with the unused cells' entries doubled fails the check (`mapped-dcalc-fault-*` tests).
 
 ## Tracing an entry
 
