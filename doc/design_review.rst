@@ -261,3 +261,94 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        the arithmetic from ngspice's value. The derate's direction is tested on the measure
        code that both the writer and trace call.
      - ``trace-verdict-digits``, ``ngspice-point-derate``
+
+Review of edit, merge, subset and the mapped design
+---------------------------------------------------
+
+Rows MR-1 to MR-8 come from a review of the edit, merge and subset commands, ``make merge``,
+the mapped adder and the report_dcalc round trip, made from the issue and the plan alone
+once they were built, with each failing case shown by a run in a scratch copy. It stopped at
+eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - MR-1
+     - The round trip passed with every ``when`` deleted, with the last two rows of every
+       table swapped, and with every entry of the cells the adder does not use doubled: the
+       reports reached 5 to 80 ps and 5.76 fF at most, printed no ``when``, and covered only
+       the cells in use.
+     - serious
+     - Each arc's header names its ``when`` values; the report is made again at seven fixed
+       points set on every pin and net, one in each index interval and one past the last;
+       OpenSTA's ``sta::write_liberty`` of both libraries is compared.
+     - ``mapped-dcalc-reaches-every-index``, ``mapped-dcalc-fault-no-when``,
+       ``mapped-dcalc-fault-last-rows``, ``mapped-dcalc-fault-unused-cells``
+   * - MR-2
+     - In a copy with MAJIxp5 R's ss file deleted and its row listed, ``pending.test`` and
+       ``mapped.test`` failed, since they took every file to exist; sign-off then gives
+       ``SIGNOFF OPEN``, which CI counted as a failure.
+     - serious
+     - The tests derive their expectations from the cells present at every corner and the
+       rows on the list; ``udlibtk verdict`` passes CI on ``SIGNOFF OPEN`` only when every
+       open item is one sign-off lets stand and is listed, and prints it as not signed off.
+       In the review's copy run (MAJIxp5 R at ss) ``mapped.test`` passed but for its listed
+       miss; the whole of ``.ci/run`` on such a copy is recorded in the README.
+     - ``pending-present-committed``, ``pending-present-listed``, ``verdict-*``,
+       ``mapped-dont-use-mapping``; with NAND2xp5 left out ABC stops: listed miss
+       ``test:mapped-without-nand2``
+   * - MR-3
+     - ``make merge`` kept MAJIxp5 in ``udlibtk_R_ss.lib`` after its file was deleted, since
+       a prerequisite that disappears remakes nothing; ``make map`` rewrote the committed
+       netlists whenever a merged library was newer.
+     - medium
+     - Each merged library depends on a list of its inputs, rewritten only when the list
+       changes; ``make map`` remaps each time it is asked, and only then.
+     - ``make-merge-file-deleted``
+   * - MR-4
+     - ``edit -multiply -by 1`` cut a shipped table's 5 and 6 digit entries to 4 digits, and
+       ``-by 1.0002`` reported 49 entries multiplied while 20 stayed as they were.
+     - medium
+     - A product keeps its entry's digits, four at least; the output counts the entries
+       changed and names those left unchanged.
+     - ``edit-by-one-committed``, ``edit-by-one-shipped``, ``edit-by-factor-unchanged``
+   * - MR-5
+     - Merge took ``time_unit : "1.0ps"`` (OpenSTA: unknown unit suffix, read as 1 s) and
+       refused ``(0.001,pf)`` against ``(1,ff)``.
+     - medium
+     - Units are read only in Liberty's spellings and compared by scale; another spelling is
+       refused, and so is one scale spelled two ways, since merge does not pick.
+     - ``merge-unit-spelling-refused``, ``merge-unit-same-scale-refused``,
+       ``merge-unit-spellings-opensta``, ``merge-unit-spellings-refused``
+   * - MR-6
+     - A merged cell whose ``timing_sense`` was changed, with its ``cell sha256`` line made
+       to match, was accepted and traced as agreeing.
+     - minor
+     - A merged cell is compared with the group in its source file; with the source absent,
+       both digests must match; trace's report says which check it made.
+     - ``merge-record-fooled``, ``merge-record-source-absent``,
+       ``trace-merged-report-says-source``
+   * - MR-7
+     - Edit wrote libraries OpenSTA warns about: ``related_pin`` deleted, ``direction`` set
+       to ``inptu``, a negative capacitance, one table of a delay and transition pair.
+     - minor
+     - Each is refused, naming the attribute and why; ``-delete`` takes a list so a pair
+       goes in one command.
+     - ``edit-delete-related-pin``, ``edit-delete-direction``, ``edit-set-direction``,
+       ``edit-set-timing-sense``, ``edit-set-timing-type``, ``edit-negative-capacitance``,
+       ``edit-negative-transition``, ``edit-delete-pair``
+   * - MR-8
+     - The tests were thinner than the issue's list: the DR-7 case the issue names
+       (NAND2xp5) stands as a listed miss, and no test ran the round trip on a copy with a
+       cell left out.
+     - minor
+     - The NAND2xp5 case stays in as a listed miss; MAJIxp5 is the case that maps, and the
+       copy run is recorded in the README. The round trip on that copy's netlist was not
+       made a test.
+     - ``mapped-dont-use-mapping``; listed miss ``test:mapped-without-nand2``
