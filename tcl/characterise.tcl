@@ -7,8 +7,9 @@
 
 namespace eval ::udlibtk::characterise {}
 
-# The job of a cell at a corner; settings, if given, replace the default step settings.
-proc ::udlibtk::characterise::job {cell corner rundir {settings ""}} {
+# The job of a cell at a corner; settings, if given, replace the default step settings, and
+# vdd_v, if given, replaces the corner's supply (its models and temperature stay).
+proc ::udlibtk::characterise::job {cell corner rundir {settings ""} {vdd_v ""}} {
     if {![regexp {^(.+)_ASAP7_75t_(R|L|SL)$} $cell -> base flavour]} {
         error "udlibtk: '$cell' is not a full ASAP7 cell name (BASE_ASAP7_75t_R, _L or _SL)"
     }
@@ -17,13 +18,14 @@ proc ::udlibtk::characterise::job {cell corner rundir {settings ""}} {
     set header [::udlibtk::header::load $flavour $corner]
     ::udlibtk::header::check_combinational $cell $flavour $corner
     set cell_index [::udlibtk::header::cell_index $cell $flavour $corner]
-    set logic [::udlibtk::logic::analyse $cell $flavour $corner [file join $rundir logic]]
+    set vdd_v [::udlibtk::deck::supply_v $corner $vdd_v]
+    set logic [::udlibtk::logic::analyse $cell $flavour $corner [file join $rundir logic] $vdd_v]
     if {$settings eq ""} { set settings [::udlibtk::stimulus::settings] }
-    return [dict create cell $cell flavour $flavour corner $corner header $header \
+    return [dict create cell $cell flavour $flavour corner $corner vdd_v $vdd_v header $header \
         index [dict get $cell_index index] index_source [dict get $cell_index source] \
         logic $logic settings $settings \
         cell_cap_f [::udlibtk::stimulus::cell_cap_f $cell $flavour] \
-        head [::udlibtk::deck::head $cell $flavour $corner $header $logic]]
+        head [::udlibtk::deck::head $cell $flavour $corner $header $logic $vdd_v]]
 }
 
 # Every point of a job: a list of dicts {pid run i1 i2 slew_ps load_ff block key timing}.

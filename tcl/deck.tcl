@@ -62,6 +62,18 @@ proc ::udlibtk::deck::volts {vdd percent} {
     return [spice_number [expr {$vdd * $percent / 100.0}]]
 }
 
+# The supply of a deck (V, as text): the corner's, or an override. An override equal to the
+# corner's VDD gives the corner's own text, so that its decks and cache keys are the corner's.
+proc ::udlibtk::deck::supply_v {corner vdd_v} {
+    set corner_v [dict get [::udlibtk::corners::get $corner] vdd_v]
+    if {$vdd_v eq ""} { return $corner_v }
+    if {![::udlibtk::ngspice::finite $vdd_v] || $vdd_v <= 0} {
+        error "udlibtk: vdd_v '$vdd_v' is not a supply in volts"
+    }
+    if {abs($vdd_v - $corner_v) <= 1e-9} { return $corner_v }
+    return [spice_number $vdd_v]
+}
+
 # The first 16 hex digits of a SHA-256: enough to tell two inputs apart in a first comment.
 proc ::udlibtk::deck::short_hash {hex} {
     return [string range $hex 0 15]
@@ -97,9 +109,13 @@ proc ::udlibtk::deck::measure_line {quantity pin values} {
 # --- the characterisation deck ----------------------------------------------------------
 
 # The deck head: everything up to the points, the same for every point of a cell and corner.
-proc ::udlibtk::deck::head {cell flavour corner header logic} {
+# vdd_v, if given, replaces the corner's supply; the logic must have been read at that supply.
+proc ::udlibtk::deck::head {cell flavour corner header logic {vdd_v ""}} {
     set c [::udlibtk::corners::get $corner]
-    set vdd [dict get $c vdd_v]
+    set vdd [supply_v $corner $vdd_v]
+    if {abs([dict get $logic vdd_v] - $vdd) > 1e-9} {
+        error "udlibtk: the logic of $cell was read at [dict get $logic vdd_v] V, not at the deck's $vdd V"
+    }
     set rise_volts [lindex [dict get $header waveform_rise] 1]
     set fall_volts [lindex [dict get $header waveform_fall] 1]
     set count [llength $rise_volts]
@@ -202,7 +218,7 @@ proc ::udlibtk::deck::inputs {job points} {
     regexp {ngspice-\S+} [::udlibtk::ngspice::version] version
     dict set out ngspice $version
     set c [::udlibtk::corners::get [dict get $job corner]]
-    dict set out corner "[dict get $c name] [dict get $c vdd_v] V [dict get $c temp_c] C"
+    dict set out corner "[dict get $c name] [dict get $job vdd_v] V [dict get $c temp_c] C"
     dict set out models "[file tail $models] [short_hash [::udlibtk::sha256_file $models]]"
     dict set out osdi "[file tail $osdi] [short_hash [::udlibtk::sha256_file $osdi]]"
     dict set out netlist "[file tail [::udlibtk::netlist::kit_file $flavour]] $cell\

@@ -28,10 +28,10 @@ proc ::udlibtk::logic::pins {cell flavour} {
     return [list $in $out]
 }
 
-# The DC deck for a cell at a flavour and corner.
-proc ::udlibtk::logic::deck {cell flavour corner inputs outputs} {
+# The DC deck for a cell at a flavour and corner; vdd_v, if given, replaces the corner's supply.
+proc ::udlibtk::logic::deck {cell flavour corner inputs outputs {vdd_v ""}} {
     set c [::udlibtk::corners::get $corner]
-    set vdd [dict get $c vdd_v]
+    set vdd [::udlibtk::deck::supply_v $corner $vdd_v]
     set n [llength $inputs]
     set srcs {}
     foreach i $inputs { lappend srcs ".param vin_$i=0" "Vin_$i $i 0 DC {vin_$i}" }
@@ -133,10 +133,11 @@ proc ::udlibtk::logic::cached {cell corner} {
     return [::udlibtk::cache::has logic [cache_key [deck $cell $flavour $corner $inputs $outputs]]]
 }
 
-# Run the DC deck (or take it from the cache) and return the logic dict.
-proc ::udlibtk::logic::analyse {cell flavour corner rundir} {
+# Run the DC deck (or take it from the cache) and return the logic dict; vdd_v, if given,
+# replaces the corner's supply.
+proc ::udlibtk::logic::analyse {cell flavour corner rundir {vdd_v ""}} {
     lassign [pins $cell $flavour] inputs outputs
-    set text [deck $cell $flavour $corner $inputs $outputs]
+    set text [deck $cell $flavour $corner $inputs $outputs $vdd_v]
     set key [cache_key $text]
     set cached [::udlibtk::cache::get logic $key]
     if {$cached ne ""} {
@@ -145,7 +146,7 @@ proc ::udlibtk::logic::analyse {cell flavour corner rundir} {
         set lines [::udlibtk::ngspice::run $text $rundir]
         ::udlibtk::cache::put logic $key $lines
     }
-    set vdd [dict get [::udlibtk::corners::get $corner] vdd_v]
+    set vdd [::udlibtk::deck::supply_v $corner $vdd_v]
     set origin "$cell $flavour $corner logic"
     if {$cached ne ""} { append origin " (cache file [::udlibtk::cache::path logic $key])" }
     if {[catch {read_output $lines $inputs $outputs $vdd $origin} d]} {
