@@ -396,9 +396,12 @@ test make-merge {make merge writes the nine flavour and corner libraries, each r
     foreach f {R L SL} { foreach k {tt ss ff} { lappend files [file join $::root build lib udlibtk_${f}_$k.lib] } }
     set read {}
     foreach f $files { lappend read [sta_read make_merge_sta [list $f]] }
+    # Each library holds the committed files of its flavour and corner, whatever is left out
+    set counts {}
+    foreach f {R L SL} { foreach k {tt ss ff} { lappend counts [llength [glob -directory [file join $::root liberty $k] *_ASAP7_75t_$f.lib]] } }
     list [regexp -line {^mkdir -p build/lib$} $plan] [regexp {characterise} $plan] \
-        [lmap f $files {llength [::udlibtk::liberty::groups [::udlibtk::liberty::read_lib $f] cell]}] [lsort -unique $read]
-} -result {1 0 {7 7 7 7 7 7 7 7 7} {{0 1 {}}}}
+        [expr {[lmap f $files {llength [::udlibtk::liberty::groups [::udlibtk::liberty::read_lib $f] cell]}] eq $counts}] [lsort -unique $read]
+} -result {1 0 1 {{0 1 {}}}}
 
 test make-merge-file-deleted {make merge remakes a library when one of its inputs is deleted, and nothing when its inputs are unchanged} -setup {
     set d [scratch make_merge_deleted]
@@ -407,15 +410,19 @@ test make-merge-file-deleted {make merge remakes a library when one of its input
 } -body {
     set keys [list LIBERTY_DIR=[file join $d liberty] MERGED_DIR=[file join $d lib] FLAVOURS=R CORNERS=ss]
     set lib [file join $d lib udlibtk_R_ss.lib]
+    # The first of the copied files is the one deleted
+    set inputs [lsort [glob -directory [file join $d liberty ss] *.lib]]
+    set gone [file rootname [file tail [lindex $inputs 0]]]
+    set n [llength $inputs]
     set out {}
     foreach step {first again deleted} {
-        if {$step eq "deleted"} { file delete [file join $d liberty ss MAJIxp5_ASAP7_75t_R.lib] }
+        if {$step eq "deleted"} { file delete [lindex $inputs 0] }
         set printed [exec make -C $::root --no-print-directory merge {*}$keys 2>@1]
         set cells [names_of [::udlibtk::liberty::read_lib $lib] cell]
-        lappend out $step [regexp {udlibtk merge: wrote \S+udlibtk_R_ss.lib} $printed] [llength $cells] \
-            [expr {"MAJIxp5_ASAP7_75t_R" in $cells}]
+        lappend out $step [regexp {udlibtk merge: wrote \S+udlibtk_R_ss.lib} $printed] [expr {[llength $cells] - $n}] \
+            [expr {$gone in $cells}]
     }
     set out
-} -result {first 1 7 1 again 0 7 1 deleted 1 6 0}
+} -result {first 1 0 1 again 0 0 1 deleted 1 -1 0}
 
 cleanupTests

@@ -69,8 +69,15 @@ proc liberty_without {name corner cell} {
     return $d
 }
 
+# The check on a list that holds the given rows and the project's own present rows, so that a
+# cell the project has left out stays listed in the copy.
 proc present_check {pending_text liberty_dir} {
-    ::udlibtk::pending::check_present [list_of $pending_text] [file join $::root cells starter.list] $liberty_dir {tt ss ff}
+    set own [lmap r [::udlibtk::pending::read_rows [file join $::root signoff pending]] {
+        expr {[regexp {^udlibtk:liberty:.*/present$} [lindex $r 0]] ? "[lindex $r 0] [lindex $r 1]" : [continue]}
+    }]
+    set missing [::udlibtk::pending::check_present [list_of "$pending_text[join [lmap r $own {string cat $r \n}] {}]"] \
+        [file join $::root cells starter.list] $liberty_dir {tt ss ff}]
+    return [lmap key $missing { expr {[lsearch -glob $own "$key *"] >= 0 ? [continue] : $key} }]
 }
 
 test pending-present-committed {every starter cell has its file at every corner or its present row, and no other present row stands} -body {
