@@ -125,3 +125,24 @@ $(MERGED_DIR)/udlibtk_$(1)_$(2).lib: $(MERGED_DIR)/udlibtk_$(1)_$(2).inputs $(3)
 	@$(TCLSH) bin/udlibtk merge -out $$@ -name udlibtk_$(1)_$(2) $(3)
 endef
 $(foreach f,$(FLAVOURS),$(foreach k,$(CORNERS),$(eval $(call merge_rule,$(f),$(k),$(sort $(wildcard $(LIBERTY_DIR)/$(k)/*_ASAP7_75t_$(f).lib))))))
+
+# The textbook study's direct runs: one looped deck a cell, flavour and supply at tt's models
+# and 25 C, each point cached as characterisation caches it, then fits/study_delays.txt from
+# the cache.
+STUDY_BASES := INVx1 NAND2xp5 BUFx8
+STUDY_SUPPLIES := 0.55 0.60 0.665 0.70 0.735 0.80
+STUDY_TARGETS := $(foreach v,$(STUDY_SUPPLIES),$(foreach b,$(STUDY_BASES),$(foreach f,$(FLAVOURS),study/$(v)/$(b)_ASAP7_75t_$(f))))
+.PHONY: study-runs $(STUDY_TARGETS)
+study-runs: $(STUDY_TARGETS)
+	@mkdir -p fits
+	@$(TCLSH) tcl/study_runs.tcl write -out fits/study_delays.txt
+
+$(STUDY_TARGETS): study/%:
+	@$(RUN) $(TCLSH) tcl/study_runs.tcl run -cell $(notdir $*) -vdd_v $(patsubst %/,%,$(dir $*))
+
+# The device fits of the textbook study: the I-V sweeps of the six devices at each corner,
+# their fits and I_eff, in fits/devices.txt. The file is committed; CI reads it, never this.
+.PHONY: fits
+fits:
+	@mkdir -p fits
+	@echo 'source tcl/udlibtk.tcl; puts "make fits: [::udlibtk::device::write_fits fits/devices.txt] ngspice runs, wrote fits/devices.txt"' | $(TCLSH) /dev/stdin
