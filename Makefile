@@ -146,3 +146,9 @@ $(STUDY_TARGETS): study/%:
 fits:
 	@mkdir -p fits
 	@echo 'source tcl/udlibtk.tcl; puts "make fits: [::udlibtk::device::write_fits fits/devices.txt] ngspice runs, wrote fits/devices.txt"' | $(TCLSH) /dev/stdin
+
+# The textbook study's report, from the committed fits/devices.txt and fits/study_delays.txt:
+# arithmetic only, so it is the same wherever it runs.
+.PHONY: study
+study:
+	@$(TCLSH) bin/udlibtk study

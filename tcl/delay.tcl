@@ -41,6 +41,14 @@ proc ::udlibtk::delay::check_fit {caller fit} {
             number $caller "fit $key" [dict get $fit $key]
         }
     }
+    if {[dict exists $fit theta_per_v]} {
+        set theta [number $caller "fit theta_per_v" [dict get $fit theta_per_v]]
+        if {$theta < 0} { error "udlibtk: delay::$caller: fit theta_per_v $theta is below zero" }
+    }
+    if {[dict exists $fit temp_c]} {
+        set temp_c [number $caller "fit temp_c" [dict get $fit temp_c]]
+        if {$temp_c <= -273.15} { error "udlibtk: delay::$caller: fit temp_c $temp_c is not above absolute zero" }
+    }
 }
 
 # --- delay equation ---------------------------------------------------------------------
@@ -81,35 +89,46 @@ proc ::udlibtk::delay::slew_share {fit vdd_v} {
 
 # --- sensitivities ----------------------------------------------------------------------
 
-# Slopes of Ids at vsb 0: {vgs dI/dVgs vds dI/dVds} (A/V). With v = min(Vds, Vdsat):
-#   overdrive  dVov/dVgs = 1 / (1 + exp(-x)), x = (Vgs - Vt) / (2 n kT/q); dVov/dVds = dibl dVov/dVgs
-#   current    dI/dVov = k v / (1 + v / EcL) in both regions: Vdsat is where the linear-region
-#              current peaks in Vds, so its own move with Vov adds nothing to first order
-#   drain      dI/dVds at fixed Vov = k (Vov - m v - m v^2 / (2 EcL)) / (1 + v / EcL)^2 below
-#              Vdsat, zero above it (the bracket is zero at Vdsat, so the slope is continuous)
+# Saturation voltage at an overdrive, as device::ids takes it
+proc ::udlibtk::delay::vdsat {fit vov_v} {
+    set m [dict get $fit m]
+    return [expr {(2.0 * $vov_v / $m) / (1.0 + sqrt(1.0 + 2.0 * $vov_v / ($m * [dict get $fit ecl_v])))}]
+}
+
+# Slopes of Ids at vsb 0: {vgs dI/dVgs vds dI/dVds} (A/V). With v = min(Vds, Vdsat),
+# s = 2 n kT/q at the fit's temp_c and theta = theta_per_v (0 when the fit has none):
+#   overdrive  dVov/dVgs = 1 / (1 + exp(-x)), x = (Vgs - Vt) / s; dVov/dVds = dibl dVov/dVgs
+#   current    dI/dVov = k / (1 + theta Vov) v / (1 + v / EcL) - theta I / (1 + theta Vov) in
+#              both regions: Vdsat is where the linear-region current peaks in Vds, so its own
+#              move with Vov adds nothing to first order
+#   drain      dI/dVds at fixed Vov = k / (1 + theta Vov) (Vov - m v - m v^2 / (2 EcL))
+#              / (1 + v / EcL)^2 below Vdsat, zero above it (the bracket is zero at Vdsat, so
+#              the slope is continuous)
 # dI/dvt_v is -dI/dVgs, since the threshold enters only through Vgs - Vt.
 proc ::udlibtk::delay::slopes {fit vgs_v vds_v} {
-    set n [dict get $fit n]
     set m [dict get $fit m]
-    set k [dict get $fit k_a_per_v2]
     set ecl [dict get $fit ecl_v]
-    set s [expr {2.0 * $n * $::udlibtk::device::phi_t_v}]
+    set theta 0.0
+    if {[dict exists $fit theta_per_v]} { set theta [dict get $fit theta_per_v] }
+    set s [expr {2.0 * [dict get $fit n] * [::udlibtk::device::phi_t $fit]}]
     set x [expr {($vgs_v - [::udlibtk::device::vt $fit $vds_v 0.0]) / $s}]
     set vov [::udlibtk::device::overdrive $fit $vgs_v $vds_v 0.0]
+    set i [::udlibtk::device::ids $fit $vgs_v $vds_v 0.0]
 
     # overdrive
     set dvov_dvgs [expr {$x > 40 ? 1.0 : exp($x) / (1.0 + exp($x))}]
     set dvov_dvds [expr {[dict get $fit dibl] * $dvov_dvgs}]
 
     # current
-    set vdsat [expr {(2.0 * $vov / $m) / (1.0 + sqrt(1.0 + 2.0 * $vov / ($m * $ecl)))}]
+    set vdsat [vdsat $fit $vov]
     set v [expr {min($vds_v, $vdsat)}]
-    set di_dvov [expr {$k * $v / (1.0 + $v / $ecl)}]
+    set mobility [expr {[dict get $fit k_a_per_v2] / (1.0 + $theta * $vov)}]
+    set di_dvov [expr {$mobility * $v / (1.0 + $v / $ecl) - $theta * $i / (1.0 + $theta * $vov)}]
 
     # drain
     set di_dvds 0.0
     if {$vds_v < $vdsat} {
-        set di_dvds [expr {$k * ($vov - $m * $v - $m * $v * $v / (2.0 * $ecl)) / ((1.0 + $v / $ecl) ** 2)}]
+        set di_dvds [expr {$mobility * ($vov - $m * $v - $m * $v * $v / (2.0 * $ecl)) / ((1.0 + $v / $ecl) ** 2)}]
     }
 
     return [dict create vgs [expr {$di_dvov * $dvov_dvgs}] vds [expr {$di_dvov * $dvov_dvds + $di_dvds}]]

@@ -149,6 +149,16 @@ proc ::udlibtk::cmd::verdict {args} {
     return [dict get $v signed_off]
 }
 
+# study [-out FILE]: the textbook study's report from the committed fits and runs.
+proc ::udlibtk::cmd::study {args} {
+    set o [parse_keys study $args {-out} {}]
+    set out [expr {[dict exists $o -out] ? [dict get $o -out] : $::udlibtk::study::report_path}]
+    ::udlibtk::output_path $out
+    ::udlibtk::study::write_report $out
+    puts "udlibtk study: wrote $out ([file size $out] bytes) from fits/devices.txt and fits/study_delays.txt"
+    return $out
+}
+
 # Each command's keys and flags, and what it does.
 namespace eval ::udlibtk::cmd {
     variable usage {
@@ -168,6 +178,8 @@ namespace eval ::udlibtk::cmd {
             "keep the named cells and exactly the header groups they use"
         pending {[FILE]}
             "print the open list and refuse one on which an accuracy check stands"
+        study {[-out FILE]}
+            "write the textbook study's report (reports/textbook.md) from the committed device fits and study runs"
         verdict {[REPORT]}
             "read sign-off's report.json for CI: PASS, or OPEN where every open item is a listed part left out"
         help {[COMMAND]}

@@ -170,7 +170,10 @@ proc ::udlibtk::study::fit_section {} {
         "One device of each flavour and polarity at the cells' fin count and length, TT and 25 C." \
         "The threshold is the linear extrapolation at the greatest transconductance at Vds = 50 mV" \
         "(Section 3.1.2); the other parameters are least-squares fits of the velocity-saturation" \
-        "form over the swept range, with the residual (RMS relative error) of each." "" \
+        "form over the swept range, with the residual (RMS relative error) of each. The biased" \
+        "sweeps move no threshold: the kit's BSIM-CMG cards give m - 1 of about 3e-7 per volt of" \
+        "source-to-body bias, so the body effect of Section 3.1.4 is absent from these devices, and" \
+        "the NAND2 relation below keeps only its raised source." "" \
         "| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | k (mA/V2) | EcL (V) | residual |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
     foreach polarity {n p} {
@@ -198,20 +201,27 @@ proc ::udlibtk::study::ieff_section {} {
     set out [list "## I_eff against the review probe" "" \
         "I_eff = (I_H + I_L)/2 with I_H = Ids(Vgs = VDD, Vds = VDD/2) and I_L = Ids(Vgs = VDD/2," \
         "Vds = VDD), read from the sweeps (not the fit), in uA per fin, beside the figures of the" \
-        "design review's probe, which used the same definition." "" \
-        "| device | VDD (V) | this study | probe | difference |" "|---|---|---|---|---|"]
+        "design review's probe, which used the same definition. The last column is the fit's own" \
+        "I_eff (what the delay equation uses) against the sweeps'." "" \
+        "| device | VDD (V) | this study | probe | difference | the fit's I_eff |" "|---|---|---|---|---|---|"]
     set worst 0.0
+    set fit_worst 0.0
     foreach polarity {n p} {
         foreach flavour $flavours {
             foreach v {0.55 0.70 0.80} theirs [dict get $probe $polarity $flavour] {
                 set ours [dict get [::udlibtk::device::ieff_of $flavour $polarity $v] i_eff]
                 set d [percent $ours $theirs]
                 set worst [expr {max($worst, abs($d))}]
-                lappend out "| [::udlibtk::device::model_name $flavour $polarity] | $v | [fmt $ours 2] | $theirs | [fmt $d 2]% |"
+                set fit [::udlibtk::device::fit_of $flavour $polarity tt]
+                set fitted [expr {[::udlibtk::delay::ieff $fit $v] * 1e6 / $::udlibtk::device::nfin}]
+                set fit_worst [expr {max($fit_worst, abs([percent $fitted $ours]))}]
+                lappend out "| [::udlibtk::device::model_name $flavour $polarity] | $v | [fmt $ours 2] | $theirs | [fmt $d 2]% | [fmt [percent $fitted $ours] 1]% |"
             }
         }
     }
-    lappend out "" "The largest difference is [fmt $worst 2]%, within the 3% the issue allows without a reason." ""
+    lappend out "" "The largest difference from the probe is [fmt $worst 2]%, within the 3% the study allows" \
+        "without a reason. The fit's I_eff departs from the sweeps' by up to [fmt $fit_worst 1]%, more at" \
+        "higher VDD and more for the pfets; the equation's figures below carry that error." ""
     return $out
 }
 
@@ -242,6 +252,11 @@ proc ::udlibtk::study::relation_rows {data entries} {
                     [value $data INVx1 R A $table 0.700 [lindex $one 0] [lindex $two end]]}]
                 lappend rows [list $flavour "INVx1 $table, $flavour over R at 0.70 V (three thresholds)" \
                     $equation $measured [percent $measured $equation] pct]
+                # The same from R's closed-form d tau / d Vt, to first order in the threshold step
+                set per_v [expr {[::udlibtk::delay::threshold_sensitivity $fit_r 0.70 1e-15] / [::udlibtk::delay::tau $fit_r 0.70 1e-15]}]
+                set linear [expr {1.0 + $per_v * ([dict get $fit vt_v] - [dict get $fit_r vt_v])}]
+                lappend rows [list $flavour "INVx1 $table, $flavour over R, from R's d tau / d Vt to first order" \
+                    $linear $measured [percent $measured $linear] pct]
             }
         }
         # The NAND2 stack: top input against bottom
@@ -262,7 +277,8 @@ proc ::udlibtk::study::relation_section {data entries} {
         "the fit. Its supply sensitivity d ln D / d ln VDD (Section 5.3.3) is taken in closed form" \
         "from the fit and set beside the runs at 0.665 and 0.735 V, centred on 0.70 V. The three" \
         "flavours act as three thresholds at one size and load: the equation gives a flavour's delay" \
-        "over R's as I_eff(R) / I_eff(flavour). The NAND2 of Section 5.3.5 is two series nfets, the" \
+        "over R's as I_eff(R) / I_eff(flavour), and R's closed-form d tau / d Vt (Section 5.3.3) gives" \
+        "it to first order in the threshold step. The NAND2 of Section 5.3.5 is two series nfets, the" \
         "upper one with its source raised and its threshold raised by the body effect; the stack" \
         "current is solved from the fit, and the predicted fall delay with the top input switching" \
         "over the bottom is the inverse ratio of the stack's I_eff. Each row is at the grid point where" \

@@ -74,7 +74,7 @@ proc ::udlibtk::sha256_file {path} {
 }
 
 source [file join $::udlibtk::root corners.tcl]
-foreach part {liberty cells netlist logic header cache ngspice deck stimulus measure timing stamp characterise trace pending edit merge device delay study_runs libcmds} {
+foreach part {liberty cells netlist logic header cache ngspice deck stimulus measure timing stamp characterise trace pending edit merge device delay study_runs study libcmds} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide udlibtk $::udlibtk::version

@@ -1,4 +1,5 @@
-# delay.test: the CV/I delay equation, its sensitivities and the NAND2 stack, on synthetic fits.
+# delay.test: the CV/I delay equation, its sensitivities and the NAND2 stack, on synthetic fits
+# and on the committed fits at tt.
 source [file join [file dirname [info script]] common.tcl]
 
 # Synthetic fits: an nfet whose I_H end is velocity-saturated at both VDDs, and one whose I_H
@@ -7,8 +8,25 @@ set ::fit_saturated {vt_v 0.25 dibl 0.05 m 1.2 n 1.3 k_a_per_v2 2e-4 ecl_v 0.6}
 set ::fit_linear {vt_v 0.22 dibl 0.03 m 1.1 n 1.25 k_a_per_v2 1.5e-4 ecl_v 1.2}
 set ::vdds_v {0.5 0.7}
 
+# The same two with the mobility term and a temperature: kT/q at 100 C and at 0 C
+set ::fit_mobility_saturated [dict merge $::fit_saturated {theta_per_v 1.5 temp_c 100}]
+set ::fit_mobility_linear [dict merge $::fit_linear {theta_per_v 0.8 temp_c 0}]
+
+# committed fits
+set ::committed_vdds_v {0.55 0.70 0.80}
+proc committed_fits {} {
+    set out [dict create]
+    foreach polarity {n p} {
+        foreach flavour {R L SL} {
+            dict set out [::udlibtk::device::model_name $flavour $polarity] [::udlibtk::device::fit_of $flavour $polarity tt]
+        }
+    }
+    return $out
+}
+
 # Central differences at a step of 1e-5 (relative in VDD, absolute in volts of vt_v) agree with
-# the closed forms to about 1e-9 on these fits; 1e-6 leaves room and still catches a wrong term.
+# the closed forms to about 1e-9 on these fits and to 4e-9 on the committed ones; 1e-6 leaves
+# room and still catches a wrong term.
 set ::step 1e-5
 set ::tolerance 1e-6
 
@@ -31,14 +49,45 @@ proc threshold_difference {fit vdd_v c_f} {
     return [expr {($up - $down) / (2.0 * $::step)}]
 }
 
-# Each fit and VDD whose closed form misses its central difference: {fit vdd relative_error}
-proc misses {closed difference args} {
+# Each fit and VDD whose closed form misses its central difference: {fit vdd relative_error}.
+# fits is a dict of name and fit.
+proc misses_over {fits vdds_v closed difference args} {
     set out {}
-    foreach name {fit_saturated fit_linear} {
-        foreach vdd_v $::vdds_v {
-            set exact [{*}$closed [set ::$name] $vdd_v {*}$args]
-            set error [relative_error $exact [{*}$difference [set ::$name] $vdd_v {*}$args]]
+    dict for {name fit} $fits {
+        foreach vdd_v $vdds_v {
+            set exact [{*}$closed $fit $vdd_v {*}$args]
+            set error [relative_error $exact [{*}$difference $fit $vdd_v {*}$args]]
             if {$error > $::tolerance} { lappend out [list $name $vdd_v $error] }
+        }
+    }
+    return $out
+}
+
+proc misses {closed difference args} {
+    set fits [dict create fit_saturated $::fit_saturated fit_linear $::fit_linear]
+    return [misses_over $fits $::vdds_v $closed $difference {*}$args]
+}
+
+proc mobility_misses {closed difference args} {
+    set fits [dict create fit_mobility_saturated $::fit_mobility_saturated fit_mobility_linear $::fit_mobility_linear]
+    return [misses_over $fits $::vdds_v $closed $difference {*}$args]
+}
+
+proc committed_misses {closed difference args} {
+    return [misses_over [committed_fits] $::committed_vdds_v $closed $difference {*}$args]
+}
+
+# Each point {vgs vds} whose slopes of Ids miss central differences: {vgs vds slope relative_error}
+proc slope_misses {fit points} {
+    set h $::step
+    set out {}
+    foreach {vgs_v vds_v} $points {
+        set slope [::udlibtk::delay::slopes $fit $vgs_v $vds_v]
+        set by_vgs [expr {([::udlibtk::device::ids $fit [expr {$vgs_v + $h}] $vds_v] - [::udlibtk::device::ids $fit [expr {$vgs_v - $h}] $vds_v]) / (2.0 * $h)}]
+        set by_vds [expr {([::udlibtk::device::ids $fit $vgs_v [expr {$vds_v + $h}]] - [::udlibtk::device::ids $fit $vgs_v [expr {$vds_v - $h}]]) / (2.0 * $h)}]
+        foreach key {vgs vds} reference [list $by_vgs $by_vds] {
+            set error [relative_error [dict get $slope $key] $reference]
+            if {$error > $::tolerance} { lappend out [list $vgs_v $vds_v $key $error] }
         }
     }
     return $out
@@ -71,6 +120,19 @@ proc planted_threshold_sensitivity {fit vdd_v c_f} {
         set currents [expr {$currents + [::udlibtk::device::ids $fit $vgs_v $vds_v]}]
     }
     return [expr {-$tau_s * $sum / $currents}]
+}
+
+# Planted: supply_sensitivity with the slopes of the earlier form, without the mobility term
+# and with kT/q at 25 C
+proc planted_mobility_supply_sensitivity {fit vdd_v} {
+    set half_v [expr {$vdd_v / 2.0}]
+    lassign [::udlibtk::delay::ends $fit $vdd_v] i_h i_l
+    set earlier [dict remove $fit theta_per_v temp_c]
+    set high [::udlibtk::delay::slopes $earlier $vdd_v $half_v]
+    set low [::udlibtk::delay::slopes $earlier $half_v $vdd_v]
+    set di_h [expr {[dict get $high vgs] + [dict get $high vds] / 2.0}]
+    set di_l [expr {[dict get $low vgs] / 2.0 + [dict get $low vds]}]
+    return [expr {1.0 - $vdd_v * ($di_h + $di_l) / ($i_h + $i_l)}]
 }
 
 # --- delay equation ---------------------------------------------------------------------
@@ -151,6 +213,50 @@ test delay-threshold-planted {a threshold sensitivity that takes the overdrive's
     llength [misses planted_threshold_sensitivity threshold_difference 1e-15]
 } -result 4
 
+test delay-mobility-regions {the fits with the mobility term still put I_H in saturation and in the linear region at 0.7 V} -body {
+    lmap fit [list $::fit_mobility_saturated $::fit_mobility_linear] {
+        set vov [::udlibtk::device::overdrive $fit 0.7 0.35 0.0]
+        expr {0.35 < [::udlibtk::delay::vdsat $fit $vov] ? "linear" : "saturated"}
+    }
+} -result {saturated linear}
+
+test delay-mobility-slopes {with theta_per_v and temp_c set the slopes of Ids match central differences in both regions and below threshold} -body {
+    set points {0.7 0.35 0.7 0.05 0.35 0.7 0.15 0.5 0.5 0.25}
+    concat [slope_misses $::fit_mobility_saturated $points] [slope_misses $::fit_mobility_linear $points]
+} -result {}
+
+test delay-mobility-supply-sensitivity {with theta_per_v and temp_c set, d ln tau / d ln VDD matches central differences} -body {
+    mobility_misses ::udlibtk::delay::supply_sensitivity supply_difference
+} -result {}
+
+test delay-mobility-threshold-sensitivity {with theta_per_v and temp_c set, d tau / d vt_v matches central differences} -body {
+    mobility_misses ::udlibtk::delay::threshold_sensitivity threshold_difference 1e-15
+} -result {}
+
+test delay-committed-slopes {on the six committed tt fits the slopes of Ids match central differences at each edge end of 0.55, 0.70 and 0.80 V} -body {
+    set points {}
+    foreach vdd_v $::committed_vdds_v {
+        lappend points $vdd_v [expr {$vdd_v / 2.0}] [expr {$vdd_v / 2.0}] $vdd_v
+    }
+    set out {}
+    dict for {name fit} [committed_fits] {
+        foreach miss [slope_misses $fit $points] { lappend out [list $name {*}$miss] }
+    }
+    set out
+} -result {}
+
+test delay-committed-supply-sensitivity {on the six committed tt fits d ln tau / d ln VDD matches central differences at 0.55, 0.70 and 0.80 V} -body {
+    committed_misses ::udlibtk::delay::supply_sensitivity supply_difference
+} -result {}
+
+test delay-committed-threshold-sensitivity {on the six committed tt fits d tau / d vt_v matches central differences at 0.55, 0.70 and 0.80 V} -body {
+    committed_misses ::udlibtk::delay::threshold_sensitivity threshold_difference 1e-15
+} -result {}
+
+test delay-mobility-planted {slopes without the mobility term and with kT/q at 25 C miss on every committed tt fit and VDD} -body {
+    llength [committed_misses planted_mobility_supply_sensitivity supply_difference]
+} -result 18
+
 test delay-threshold-sign {a higher threshold slows the edge, and a higher VDD speeds it} -body {
     list [expr {[::udlibtk::delay::threshold_sensitivity $::fit_saturated 0.7 1e-15] > 0}] \
         [expr {[::udlibtk::delay::supply_sensitivity $::fit_saturated 0.7] < 0}]
@@ -219,6 +325,19 @@ test delay-fit-garbled {a fit value that is not a number, a fit that is not a di
         [catch {::udlibtk::delay::tau {vt_v 0.25 dibl} 0.7 1e-15} b] $b \
         [catch {::udlibtk::delay::slew_share [dict replace $::fit_saturated n 0] 0.7} c] $c
 } -result {1 {udlibtk: delay::supply_sensitivity: fit vt_v '0.2x' is not a finite number} 1 {udlibtk: delay::tau: fit 'vt_v 0.25 dibl' is not a dict} 1 {udlibtk: delay::slew_share: fit n 0 is not above zero}}
+
+test delay-fit-extra-keys {a committed fit, with temp_c, theta_per_v, residual_pct and points, is taken} -body {
+    set fit [::udlibtk::device::fit_of R n tt]
+    list [expr {[dict exists $fit residual_pct] && [dict exists $fit points]}] \
+        [expr {[::udlibtk::delay::tau $fit 0.7 1e-15] > 0}]
+} -result {1 1}
+
+test delay-fit-mobility-garbled {a theta_per_v below zero or not a number and a temp_c at absolute zero or not a number are refused} -body {
+    list [catch {::udlibtk::delay::tau [dict replace $::fit_mobility_saturated theta_per_v -0.1] 0.7 1e-15} a] $a \
+        [catch {::udlibtk::delay::supply_sensitivity [dict replace $::fit_mobility_saturated theta_per_v Inf] 0.7} b] $b \
+        [catch {::udlibtk::delay::ieff [dict replace $::fit_mobility_saturated temp_c -273.15] 0.7} c] $c \
+        [catch {::udlibtk::delay::ieff [dict replace $::fit_mobility_saturated temp_c hot] 0.7} d] $d
+} -result {1 {udlibtk: delay::tau: fit theta_per_v -0.1 is below zero} 1 {udlibtk: delay::supply_sensitivity: fit theta_per_v 'Inf' is not a finite number} 1 {udlibtk: delay::ieff: fit temp_c -273.15 is not above absolute zero} 1 {udlibtk: delay::ieff: fit temp_c 'hot' is not a finite number}}
 
 test delay-arguments {a VDD of zero, a load that is not a number and a k of NaN are refused, each by name} -body {
     list [catch {::udlibtk::delay::ieff $::fit_saturated 0} a] $a \
