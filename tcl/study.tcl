@@ -173,9 +173,13 @@ proc ::udlibtk::study::fit_section {} {
         "form over the swept range, with the residual (RMS relative error) of each. The biased" \
         "sweeps move no threshold: the kit's BSIM-CMG cards give m - 1 of about 3e-7 per volt of" \
         "source-to-body bias, so the body effect of Section 3.1.4 is absent from these devices, and" \
-        "the NAND2 relation below keeps only its raised source." "" \
-        "| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | k (mA/V2) | EcL (V) | residual |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "the NAND2 relation below keeps only its raised source. The form is the velocity-saturation" \
+        "current with a mobility-degradation term 1 / (1 + theta Vov), which the fit needed to meet" \
+        "its 10% residual limit; n shapes the smooth turn-on at threshold and is not the subthreshold" \
+        "slope. An EcL of 100 V is the search's bound: the pfets' current shows no velocity" \
+        "saturation that the mobility term does not already take." "" \
+        "| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | theta (1/V) | k (mA/V2) | EcL (V) | residual |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach polarity {n p} {
         foreach flavour $flavours {
             set fit [::udlibtk::device::fit_of $flavour $polarity tt]
@@ -184,6 +188,7 @@ proc ::udlibtk::study::fit_section {} {
                 lappend row [fmt [expr {1000 * [dict get [::udlibtk::device::fit_of $flavour $polarity $corner] vt_v]}] 1]
             }
             lappend row [fmt [expr {1000 * [dict get $fit dibl]}] 1] [fmt [dict get $fit m] 3] [fmt [dict get $fit n] 3] \
+                [fmt [dict get $fit theta_per_v] 3] \
                 [fmt [expr {1000 * [dict get $fit k_a_per_v2]}] 3] [fmt [dict get $fit ecl_v] 2] "[fmt [dict get $fit residual_pct] 2]%"
             lappend out "| [join $row { | }] |"
         }

@@ -23,16 +23,20 @@ The threshold is the linear extrapolation at the greatest transconductance at Vd
 form over the swept range, with the residual (RMS relative error) of each. The biased
 sweeps move no threshold: the kit's BSIM-CMG cards give m - 1 of about 3e-7 per volt of
 source-to-body bias, so the body effect of Section 3.1.4 is absent from these devices, and
-the NAND2 relation below keeps only its raised source.
+the NAND2 relation below keeps only its raised source. The form is the velocity-saturation
+current with a mobility-degradation term 1 / (1 + theta Vov), which the fit needed to meet
+its 10% residual limit; n shapes the smooth turn-on at threshold and is not the subthreshold
+slope. An EcL of 100 V is the search's bound: the pfets' current shows no velocity
+saturation that the mobility term does not already take.
 
-| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | k (mA/V2) | EcL (V) | residual |
-|---|---|---|---|---|---|---|---|---|---|
-| nmos_rvt | 287.1 | 268.8 | 289.4 | 26.4 | 1.000 | 0.677 | 2.144 | 5.44 | 5.20% |
-| nmos_lvt | 220.1 | 201.6 | 222.6 | 26.9 | 1.000 | 0.657 | 2.326 | 3.62 | 5.30% |
-| nmos_slvt | 158.5 | 139.8 | 161.0 | 27.1 | 1.000 | 0.646 | 2.439 | 2.86 | 5.37% |
-| pmos_rvt | 272.8 | 227.1 | 288.8 | 38.3 | 1.000 | 0.801 | 1.162 | 100.00 | 6.04% |
-| pmos_lvt | 213.6 | 167.5 | 229.7 | 38.9 | 1.000 | 0.774 | 1.252 | 100.00 | 6.60% |
-| pmos_slvt | 152.7 | 106.3 | 168.8 | 39.2 | 1.000 | 0.753 | 1.320 | 100.00 | 7.05% |
+| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | theta (1/V) | k (mA/V2) | EcL (V) | residual |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nmos_rvt | 287.1 | 268.8 | 289.4 | 26.4 | 1.000 | 0.677 | 1.621 | 2.144 | 5.44 | 5.20% |
+| nmos_lvt | 220.1 | 201.6 | 222.6 | 26.9 | 1.000 | 0.657 | 1.834 | 2.326 | 3.62 | 5.30% |
+| nmos_slvt | 158.5 | 139.8 | 161.0 | 27.1 | 1.000 | 0.646 | 1.986 | 2.439 | 2.86 | 5.37% |
+| pmos_rvt | 272.8 | 227.1 | 288.8 | 38.3 | 1.000 | 0.801 | 0.595 | 1.162 | 100.00 | 6.04% |
+| pmos_lvt | 213.6 | 167.5 | 229.7 | 38.9 | 1.000 | 0.774 | 0.770 | 1.252 | 100.00 | 6.60% |
+| pmos_slvt | 152.7 | 106.3 | 168.8 | 39.2 | 1.000 | 0.753 | 0.954 | 1.320 | 100.00 | 7.05% |
 
 ## I_eff against the review probe
 
