@@ -352,3 +352,77 @@ eight findings.
        copy run is recorded in the README. The round trip on that copy's netlist was not
        made a test.
      - ``mapped-dont-use-mapping``; listed miss ``test:mapped-without-nand2``
+
+Review of the textbook study
+----------------------------
+
+Rows TS-1 to TS-8 come from a review of the I-V sweeps and fits, the delay equation, the
+study runs and their report, made from the issue and the plan alone once they were built,
+with each failing case shown by a run in a scratch copy (altered model cards included). It
+stopped at eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - TS-1
+     - The fit's residual limit cannot see I_H, the point the equation uses: a curve with 25%
+       added only at the I_H points is accepted at a 1% residual, and the committed fits'
+       I_eff reads up to 17% above the sweeps'.
+     - serious
+     - No new limit was set after seeing results. The report gives every relation on the
+       sweeps' own I_eff beside the fit's, and the fit's I_eff error per device and supply.
+       The case is a test that fails, listed.
+     - listed miss ``test:device-fit-sees-ieff-points``; ``study-report-current``
+   * - TS-2
+     - The closed-form sensitivities were set only beside ngspice delays, so the fit's error
+       was counted as the relation's (nmos R: closed form -1.72, sweeps' I_eff -1.43,
+       delays -1.14).
+     - serious
+     - Each relation has three columns: the fit, the sweeps' I_eff (centred on 0.70 V from
+       sweeps at 0.665 and 0.735 V) and ngspice. A threshold step run (a work-function
+       change of the card) was not made.
+     - ``study-report-current``, ``device-ieff-by-hand-off-list``
+   * - TS-3
+     - The three flavours are not three thresholds: the cards differ in mobility and other
+       parameters too.
+     - medium
+     - The report lists the card parameters that differ, read from the model file, and says
+       that no threshold-only run was made.
+     - ``study-report-current``
+   * - TS-4
+     - The NAND2 fall exponents used the single-nfet equation, not the stack.
+     - medium
+     - They come from the stack's I_eff, a centred difference at 0.665 and 0.735 V.
+     - ``study-report-current``, ``delay-stack-*``
+   * - TS-5
+     - The spread left out entries that move from 26 to 0.1 ps or change sign, and read
+       "can" on nine points.
+     - medium
+     - Two columns count sign changes and left-out entries that move more than 2 ps; "can"
+       reads "not ruled out".
+     - ``study-report-current``, ``study-spread-orders``
+   * - TS-6
+     - A changed deck template, corner temperature or ``.spiceinit`` line left the committed
+       fits and runs in use.
+     - medium
+     - Both files record the SHA-256 of every source their decks come from and the ngspice
+       version, and a reader refuses a mismatch, naming the file.
+     - ``device-fits-stale``, ``device-fits-stale-project``, ``device-fits-ngspice-version``,
+       ``study-source-changed``, ``study-kit-file-changed``, ``study-ngspice-changed``
+   * - TS-7
+     - The report named a commit, with a modified work tree, that cannot make its figures.
+     - minor
+     - Both files name the commit they were made at; they were written again at a clean
+       commit.
+     - README, "The textbook study"
+   * - TS-8
+     - The SS and FF thresholds mix process with temperature.
+     - minor
+     - The columns name their temperature; process-only thresholds at 25 C were not run.
+     - ``study-report-current``

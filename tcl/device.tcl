@@ -1,10 +1,11 @@
 # device.tcl: I-V sweeps of the kit's six devices and the fits of their drain current.
 #
 # One ngspice deck per device and corner sweeps Vgs at Vds = 50 mV (with source-to-body bias)
-# and at Vds = VDD for each VDD of a fixed list. The threshold, the body-effect coefficient,
-# DIBL and I_eff come from the sweeps; a least-squares fit sets the rest of a
-# velocity-saturation drain-current form. Voltages and currents are magnitudes, so one form
-# serves nfets and pfets.
+# and at Vds = VDD for each VDD of a fixed list, and at Vds = VDD/2 and VDD for each VDD of
+# the I_eff list, so that every I_eff point is simulated, not interpolated. The threshold, the
+# body-effect coefficient, DIBL and I_eff come from the sweeps; a least-squares fit sets the
+# rest of a velocity-saturation drain-current form. Voltages and currents are magnitudes, so
+# one form serves nfets and pfets.
 
 namespace eval ::udlibtk::device {
     # kT/q at 25 C
@@ -18,7 +19,7 @@ namespace eval ::udlibtk::device {
     variable vds_lin_v 0.05
     variable vsb_list_v {0 0.1 0.2}
     variable vdd_list_v {0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85}
-    variable ieff_vdd_list_v {0.55 0.70 0.80}
+    variable ieff_vdd_list_v {0.55 0.665 0.70 0.735 0.80}
     variable step_v 0.005
 
     # A fit whose RMS relative error over its points passes this limit is an error, not a
@@ -109,40 +110,70 @@ proc ::udlibtk::device::model_name {flavour polarity} {
 
 # --- the sweeps -------------------------------------------------------------------------
 
-# The sweeps of one deck, in order: each a dict of vds_v, vsb_v and vgs_stop_v.
+# The sweeps of one deck, in order: each a dict of vds_v, vsb_v, vgs_stop_v and vgs_step_v,
+# Vgs stepping from 0. Every I_eff point lies on its sweep's grid, or the plan is an error.
 proc ::udlibtk::device::plan {} {
     variable vds_lin_v
     variable vsb_list_v
     variable vdd_list_v
     variable ieff_vdd_list_v
+    variable step_v
     set vgs_max_v [tcl::mathfunc::max {*}$vdd_list_v]
     set out {}
     foreach vsb $vsb_list_v {
-        lappend out [dict create vds_v $vds_lin_v vsb_v $vsb vgs_stop_v $vgs_max_v]
+        lappend out [dict create vds_v $vds_lin_v vsb_v $vsb vgs_stop_v $vgs_max_v vgs_step_v $step_v]
     }
     foreach vdd $vdd_list_v {
-        lappend out [dict create vds_v $vdd vsb_v 0 vgs_stop_v $vdd]
+        lappend out [dict create vds_v $vdd vsb_v 0 vgs_stop_v $vdd vgs_step_v $step_v]
     }
     # I_H needs Vds = VDD / 2 at Vgs = VDD
     foreach vdd $ieff_vdd_list_v {
-        lappend out [dict create vds_v [expr {$vdd / 2.0}] vsb_v 0 vgs_stop_v $vdd]
+        lappend out [dict create vds_v [expr {$vdd / 2.0}] vsb_v 0 vgs_stop_v $vdd vgs_step_v $step_v]
+    }
+    # I_L needs Vds = VDD at Vgs = VDD / 2; a VDD off the Vds = VDD list gets a sweep of its
+    # own at half the step, which puts VDD / 2 on the grid when VDD is on the step's
+    foreach vdd $ieff_vdd_list_v {
+        if {[lsearch -exact -real $vdd_list_v $vdd] >= 0} { continue }
+        lappend out [dict create vds_v $vdd vsb_v 0 vgs_stop_v $vdd vgs_step_v [expr {$step_v / 2.0}]]
+    }
+
+    # on the grid
+    foreach sweep $out {
+        if {![on_grid [dict get $sweep vgs_stop_v] [dict get $sweep vgs_step_v]]} {
+            error "udlibtk: the sweep at Vds = [dict get $sweep vds_v] V stops at\
+                [dict get $sweep vgs_stop_v] V, off its [dict get $sweep vgs_step_v] V grid"
+        }
+    }
+    foreach vdd $ieff_vdd_list_v {
+        set half [expr {$vdd / 2.0}]
+        foreach {vds vgs} [list $half $vdd $vdd $half] {
+            set step [dict get [find_sweep $out $vds 0] vgs_step_v]
+            if {![on_grid $vgs $step]} {
+                error "udlibtk: I_eff at $vdd V needs Vgs = $vgs V at Vds = $vds V, off that sweep's $step V grid"
+            }
+        }
     }
     return $out
 }
 
-proc ::udlibtk::device::steps {vgs_stop_v} {
-    variable step_v
-    return [expr {int(round($vgs_stop_v / $step_v)) + 1}]
+proc ::udlibtk::device::on_grid {v step} {
+    set k [expr {$v / $step}]
+    return [expr {abs($k - round($k)) < 1e-6}]
+}
+
+# The number of Vgs points of a sweep, 0 and its stop included.
+proc ::udlibtk::device::steps {sweep} {
+    return [expr {int(round([dict get $sweep vgs_stop_v] / [dict get $sweep vgs_step_v])) + 1}]
 }
 
 # The header line of a sweep block, as the deck echoes it and the reader expects it.
 proc ::udlibtk::device::sweep_head {k sweep} {
-    lassign [lmap key {vds_v vsb_v vgs_stop_v} {::udlibtk::deck::spice_number [dict get $sweep $key]}] vds vsb stop
-    return "udl sweep $k vds=$vds vsb=$vsb vgs_stop=$stop begin"
+    lassign [lmap key {vds_v vsb_v vgs_stop_v vgs_step_v} {::udlibtk::deck::spice_number [dict get $sweep $key]}] \
+        vds vsb stop step
+    return "udl sweep $k vds=$vds vsb=$vsb vgs_stop=$stop vgs_step=$step begin"
 }
 
 proc ::udlibtk::device::deck {flavour polarity corner} {
-    variable step_v
     variable nfin
     variable length_m
     set c [::udlibtk::corners::get $corner]
@@ -153,7 +184,7 @@ proc ::udlibtk::device::deck {flavour polarity corner} {
         set vds [::udlibtk::deck::spice_number [expr {$sign * [dict get $sweep vds_v]}]]
         set vb [::udlibtk::deck::spice_number [expr {-$sign * [dict get $sweep vsb_v]}]]
         set stop [::udlibtk::deck::spice_number [expr {$sign * [dict get $sweep vgs_stop_v]}]]
-        set step [::udlibtk::deck::spice_number [expr {$sign * $step_v}]]
+        set step [::udlibtk::deck::spice_number [expr {$sign * [dict get $sweep vgs_step_v]}]]
         lappend lines "echo [sweep_head $k $sweep]" "alter Vd dc=$vds" "alter Vb dc=$vb" \
             "dc Vg 0 $stop $step" "print i(Vd)" "echo udl sweep $k end" "destroy all"
         incr k
@@ -168,7 +199,6 @@ proc ::udlibtk::device::deck {flavour polarity corner} {
 # order, each with vds_v, vsb_v, vgs (V) and ids (A, per device), magnitudes. Anything short
 # of every sweep whole, every row well formed at its Vgs, is an error naming origin.
 proc ::udlibtk::device::read_sweeps {lines polarity origin} {
-    variable step_v
     set sign [expr {$polarity eq "n" ? 1 : -1}]
     set plan [plan]
     set out {}
@@ -194,7 +224,7 @@ proc ::udlibtk::device::read_sweeps {lines polarity origin} {
         }
         if {[regexp {^udl sweep (\d+) end$} $line -> number]} {
             if {$number != $k} { error "udlibtk: $origin: line $lineno: end of sweep $number outside it" }
-            set count [steps [dict get $sweep vgs_stop_v]]
+            set count [steps $sweep]
             if {[llength $ids] != $count} {
                 error "udlibtk: $origin: line $lineno: sweep $k has [llength $ids] rows, expected $count"
             }
@@ -215,7 +245,7 @@ proc ::udlibtk::device::read_sweeps {lines polarity origin} {
         }
         set row [llength $ids]
         if {$index != $row} { error "udlibtk: $origin: line $lineno: row $index of sweep $k, expected row $row" }
-        set expected [expr {$row * $step_v}]
+        set expected [expr {$row * [dict get $sweep vgs_step_v]}]
         if {abs($sign * $v - $expected) > 1e-9} {
             error "udlibtk: $origin: line $lineno: sweep $k row $row is at Vgs = $v, expected [expr {$sign * $expected}]"
         }
@@ -585,7 +615,9 @@ proc ::udlibtk::device::fit {sweeps device temp_c} {
 # the project, the kit's by their path under $PDK_ROOT.
 proc ::udlibtk::device::sources {} {
     set out [dict create]
-    foreach f {templates/iv.sp tcl/device.tcl} { dict set out $f [file join $::udlibtk::root $f] }
+    foreach f {templates/iv.sp tcl/device.tcl tcl/deck.tcl tcl/ngspice.tcl corners.tcl} {
+        dict set out $f [file join $::udlibtk::root $f]
+    }
     foreach corner [::udlibtk::corners::names] {
         set m [::udlibtk::ngspice::model_file $corner]
         dict set out asap7/models/ngspice/[file tail $m] $m
@@ -602,15 +634,28 @@ proc ::udlibtk::device::ieff_keys {} {
     return {vdd_v i_h_ua_per_fin i_l_ua_per_fin i_eff_ua_per_fin fit_i_eff_ua_per_fin}
 }
 
+# The commit of the work tree, marked when tracked files differ from it.
+proc ::udlibtk::device::commit {} {
+    set root $::udlibtk::root
+    if {[catch {exec git -C $root rev-parse HEAD} head] || ![regexp {^[0-9a-f]{40}$} $head]} {
+        error "udlibtk: cannot read the commit of $root: $head"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        error "udlibtk: cannot read the state of the work tree $root: $changes"
+    }
+    return [expr {$changes eq "" ? $head : "$head (work tree modified)"}]
+}
+
 # Sweep and fit every device at every corner, and write the fits file: its header, the
-# SHA-256 of each source, one fit line a device and corner, and I_eff at tt.
+# commit, ngspice's version, the SHA-256 of each source, one fit line a device and corner,
+# and I_eff at tt.
 proc ::udlibtk::device::write_fits {{path ""}} {
     variable fits_file
     variable fits_header
     variable ieff_vdd_list_v
     if {$path eq ""} { set path $fits_file }
     ::udlibtk::output_path $path
-    set lines [list $fits_header "# [::udlibtk::ngspice::version]"]
+    set lines [list $fits_header "# commit: [commit]" "# [::udlibtk::ngspice::version]"]
     dict for {name file} [sources] { lappend lines "sha256 $name [::udlibtk::sha256_file $file]" }
     set ieff_lines {}
     set runs 0
@@ -641,9 +686,10 @@ proc ::udlibtk::device::write_fits {{path ""}} {
 }
 
 # The fits file read whole: a dict with fits (device -> corner -> fit dict) and ieff (device
-# -> VDD -> dict of i_h, i_l, i_eff and the fit's fit_i_eff, in uA per fin). A line out of form fails naming the
-# file and line; a source whose SHA-256 differs from the recorded one fails asking for make
-# fits.
+# -> VDD -> dict of i_h, i_l, i_eff and the fit's fit_i_eff, in uA per fin). A line out of
+# form fails naming the file and line; an ngspice version or a source's SHA-256 that differs
+# from the recorded one fails asking for make fits. The commit line is read for its form only:
+# the fits stay good across commits that leave their sources alone.
 proc ::udlibtk::device::read_fits {path} {
     variable fits_header
     variable ieff_vdd_list_v
@@ -660,7 +706,20 @@ proc ::udlibtk::device::read_fits {path} {
             if {$line ne $fits_header} { error "udlibtk: $where: not a fits file written by make fits" }
             continue
         }
-        if {$lineno == 2 && [regexp {^# \*\* ngspice-} $line]} { continue }
+        if {$lineno == 2} {
+            if {![regexp {^# commit: [0-9a-f]{40}( \(work tree modified\))?$} $line]} {
+                error "udlibtk: $where: expected '# commit: HASH', found '$line'; run make fits"
+            }
+            continue
+        }
+        if {$lineno == 3} {
+            set version [::udlibtk::ngspice::version]
+            if {$line ne "# $version"} {
+                error "udlibtk: $path: the fits were made with '[regsub {^# ?} $line {}]',\
+                    ngspice is now '$version'; run make fits"
+            }
+            continue
+        }
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             sha256 {

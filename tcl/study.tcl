@@ -57,6 +57,37 @@ proc ::udlibtk::study::arcs {} {
         {BUFx8 A {BUFx8 (second stage)}}}
 }
 
+# The parameters of a model card in a model file, as a dict, lower case. Lines after the
+# .model line up to the next .model: "+ name = value" pairs and comments.
+proc ::udlibtk::study::card {path name} {
+    set out [dict create]
+    set inside 0
+    foreach line [split [::udlibtk::read_file $path] \n] {
+        if {[regexp -nocase {^\.model\s+(\S+)} $line -> model]} {
+            set inside [expr {[string tolower $model] eq $name}]
+        }
+        if {!$inside || [string index [string trim $line] 0] eq "*"} { continue }
+        foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $line] {
+            dict set out [string tolower $key] $value
+        }
+    }
+    if {[dict size $out] == 0} { error "udlibtk study: $path has no model card $name" }
+    return $out
+}
+
+# The names of the parameters whose values differ between two cards
+proc ::udlibtk::study::card_differences {path first second} {
+    set a [card $path $first]
+    set b [card $path $second]
+    set out {}
+    foreach key [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        if {![dict exists $a $key] || ![dict exists $b $key] || [dict get $a $key] ne [dict get $b $key]} {
+            lappend out $key
+        }
+    }
+    return $out
+}
+
 # --- measures -----------------------------------------------------------------------------
 
 # d ln D / d ln VDD from the runs at VDD 0.665 and 0.735 V, centred on 0.70 V
@@ -65,6 +96,15 @@ proc ::udlibtk::study::measured_supply {data cell flavour related table index_1 
     set high [value $data $cell $flavour $related $table 0.735 $index_1 $index_2]
     if {$low <= 0 || $high <= 0} { return "" }
     return [expr {log($high / $low) / log(0.735 / 0.665)}]
+}
+
+# d ln D / d ln VDD of D = k C VDD / I_eff from I_eff at 0.665 and 0.735 V, centred on 0.70 V
+proc ::udlibtk::study::secant_supply {ieff_low ieff_high} {
+    return [expr {1.0 - log($ieff_high / $ieff_low) / log(0.735 / 0.665)}]
+}
+
+proc ::udlibtk::study::swept_ieff {flavour polarity vdd_v} {
+    return [dict get [::udlibtk::device::ieff_of $flavour $polarity $vdd_v] i_eff]
 }
 
 proc ::udlibtk::study::percent {a b} {
@@ -93,6 +133,28 @@ proc ::udlibtk::study::ratios {data cell flavour related table axes supplies} {
         }
     }
     return [list $by_v $left_out]
+}
+
+# Entries of a table that change sign across the supplies, and left-out entries (under small_ps
+# at some supply) that move more than 2 ps from their 0.70 V value: {signs moved}
+proc ::udlibtk::study::small_entries {data cell flavour related table axes supplies} {
+    variable small_ps
+    lassign $axes one two
+    set signs 0
+    set moved 0
+    foreach i1 $one {
+        foreach i2 $two {
+            set values [lmap v $supplies {value $data $cell $flavour $related $table $v $i1 $i2}]
+            set low [::tcl::mathfunc::min {*}$values]
+            set high [::tcl::mathfunc::max {*}$values]
+            if {$low < 0 && $high > 0} { incr signs }
+            if {$low < $small_ps} {
+                set base [value $data $cell $flavour $related $table 0.700 $i1 $i2]
+                if {[::tcl::mathfunc::max {*}[lmap d $values {expr {abs($d - $base)}}]] > 2.0} { incr moved }
+            }
+        }
+    }
+    return [list $signs $moved]
 }
 
 # The spread of a list of ratios: greatest over least, less one, in percent
@@ -164,10 +226,16 @@ proc ::udlibtk::study::header_lines {devices_path delays_path} {
         ""]
 }
 
+proc ::udlibtk::study::temp_of {corner} {
+    return [format %g [dict get [::udlibtk::corners::get $corner] temp_c]]
+}
+
 proc ::udlibtk::study::fit_section {} {
     variable flavours
     set out [list "## Device fits" "" \
-        "One device of each flavour and polarity at the cells' fin count and length, TT and 25 C." \
+        "One device of each flavour and polarity at the cells' fin count and length. Each corner's" \
+        "threshold is at that corner's own temperature, so SS and FF mix process with temperature;" \
+        "the other columns are TT's." \
         "The threshold is the linear extrapolation at the greatest transconductance at Vds = 50 mV" \
         "(Section 3.1.2); the other parameters are least-squares fits of the velocity-saturation" \
         "form over the swept range, with the residual (RMS relative error) of each. The biased" \
@@ -178,7 +246,7 @@ proc ::udlibtk::study::fit_section {} {
         "its 10% residual limit; n shapes the smooth turn-on at threshold and is not the subthreshold" \
         "slope. An EcL of 100 V is the search's bound: the pfets' current shows no velocity" \
         "saturation that the mobility term does not already take." "" \
-        "| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | theta (1/V) | k (mA/V2) | EcL (V) | residual |" \
+        "| device | Vt (mV) TT, [temp_of tt] C | Vt SS, [temp_of ss] C | Vt FF, [temp_of ff] C | DIBL (mV/V) | m | n | theta (1/V) | k (mA/V2) | EcL (V) | residual |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach polarity {n p} {
         foreach flavour $flavours {
@@ -230,7 +298,9 @@ proc ::udlibtk::study::ieff_section {} {
     return $out
 }
 
-# The relations beside ngspice, one row each: {flavour relation equation ngspice departure}
+# The relations beside ngspice, one row each: {flavour relation equation swept ngspice kind},
+# where equation is the fitted form's, swept the same relation on the sweeps' own I_eff, and
+# kind says whether departures are differences (exponents) or percent (ratios).
 proc ::udlibtk::study::relation_rows {data entries} {
     variable flavours
     set rows {}
@@ -239,41 +309,58 @@ proc ::udlibtk::study::relation_rows {data entries} {
             lassign $arc cell related label
             lassign [axes $entries $cell] one two
             foreach table {cell_fall cell_rise} {
-                set fit [::udlibtk::device::fit_of $flavour [polarity $table] tt]
-                set equation [::udlibtk::delay::supply_sensitivity $fit 0.70]
+                set polarity [polarity $table]
+                set fit [::udlibtk::device::fit_of $flavour $polarity tt]
                 set measured [measured_supply $data $cell $flavour $related $table [lindex $one 0] [lindex $two end]]
-                lappend rows [list $flavour "d ln D / d ln VDD, $label $table, fast input and large load" \
-                    $equation $measured [expr {$measured eq "" ? "" : $measured - $equation}] abs]
+                if {$cell eq "NAND2xp5" && $table eq "cell_fall"} {
+                    # The stack's own I_eff, the switching input's device as the netlist has it
+                    set switching [expr {$related eq "A" ? "bottom" : "top"}]
+                    set equation [secant_supply [::udlibtk::delay::nand2_ieff $fit 0.665 $switching] \
+                        [::udlibtk::delay::nand2_ieff $fit 0.735 $switching]]
+                    set swept ""
+                    set name "d ln D / d ln VDD, $label $table (the stack's I_eff, centred difference)"
+                } else {
+                    set equation [::udlibtk::delay::supply_sensitivity $fit 0.70]
+                    set swept [secant_supply [swept_ieff $flavour $polarity 0.665] [swept_ieff $flavour $polarity 0.735]]
+                    set name "d ln D / d ln VDD, $label $table"
+                }
+                lappend rows [list $flavour $name $equation $swept $measured abs]
             }
         }
-        # Three thresholds: delay against R's at one load, fast input
+        # Three flavours: delay against R's at one load, fast input
         if {$flavour ne "R"} {
+            lassign [axes $entries INVx1] one two
             foreach table {cell_fall cell_rise} {
-                set fit [::udlibtk::device::fit_of $flavour [polarity $table] tt]
-                set fit_r [::udlibtk::device::fit_of R [polarity $table] tt]
-                set equation [expr {[::udlibtk::delay::ieff $fit_r 0.70] / [::udlibtk::delay::ieff $fit 0.70]}]
-                lassign [axes $entries INVx1] one two
+                set polarity [polarity $table]
+                set fit [::udlibtk::device::fit_of $flavour $polarity tt]
+                set fit_r [::udlibtk::device::fit_of R $polarity tt]
                 set measured [expr {[value $data INVx1 $flavour A $table 0.700 [lindex $one 0] [lindex $two end]] /
                     [value $data INVx1 R A $table 0.700 [lindex $one 0] [lindex $two end]]}]
-                lappend rows [list $flavour "INVx1 $table, $flavour over R at 0.70 V (three thresholds)" \
-                    $equation $measured [percent $measured $equation] pct]
+                set equation [expr {[::udlibtk::delay::ieff $fit_r 0.70] / [::udlibtk::delay::ieff $fit 0.70]}]
+                set swept [expr {[swept_ieff R $polarity 0.70] / [swept_ieff $flavour $polarity 0.70]}]
+                lappend rows [list $flavour "INVx1 $table, $flavour over R at 0.70 V" $equation $swept $measured pct]
                 # The same from R's closed-form d tau / d Vt, to first order in the threshold step
                 set per_v [expr {[::udlibtk::delay::threshold_sensitivity $fit_r 0.70 1e-15] / [::udlibtk::delay::tau $fit_r 0.70 1e-15]}]
                 set linear [expr {1.0 + $per_v * ([dict get $fit vt_v] - [dict get $fit_r vt_v])}]
                 lappend rows [list $flavour "INVx1 $table, $flavour over R, from R's d tau / d Vt to first order" \
-                    $linear $measured [percent $measured $linear] pct]
+                    $linear "" $measured pct]
             }
         }
         # The NAND2 stack: top input against bottom
         set fit [::udlibtk::device::fit_of $flavour n tt]
-        set equation [::udlibtk::delay::nand2_fall_ratio $fit 0.70]
         lassign [axes $entries NAND2xp5] one two
         set measured [expr {[value $data NAND2xp5 $flavour B cell_fall 0.700 [lindex $one 0] [lindex $two end]] /
             [value $data NAND2xp5 $flavour A cell_fall 0.700 [lindex $one 0] [lindex $two end]]}]
-        lappend rows [list $flavour "NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V" $equation $measured \
-            [percent $measured $equation] pct]
+        lappend rows [list $flavour "NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V" \
+            [::udlibtk::delay::nand2_fall_ratio $fit 0.70] "" $measured pct]
     }
     return $rows
+}
+
+proc ::udlibtk::study::departure {measured reference kind} {
+    if {$measured eq "" || $reference eq ""} { return "n/a" }
+    if {$kind eq "pct"} { return "[fmt [percent $measured $reference] 1]%" }
+    return [fmt [expr {$measured - $reference}] 3]
 }
 
 proc ::udlibtk::study::relation_section {data entries} {
@@ -286,15 +373,25 @@ proc ::udlibtk::study::relation_section {data entries} {
         "it to first order in the threshold step. The NAND2 of Section 5.3.5 is two series nfets, the" \
         "upper one with its source raised and its threshold raised by the body effect; the stack" \
         "current is solved from the fit, and the predicted fall delay with the top input switching" \
-        "over the bottom is the inverse ratio of the stack's I_eff. Each row is at the grid point where" \
+        "over the bottom is the inverse ratio of the stack's I_eff; the NAND2's fall exponents come from" \
+        "the stack's I_eff too. Each row is at the grid point where" \
         "the load term dominates (fastest input slew, largest load of the run's 3 x 3 points)." "" \
-        "| flavour | relation | equation | ngspice | departure |" "|---|---|---|---|---|"]
+        "| flavour | relation | equation (fit) | on the sweeps' I_eff | ngspice | ngspice against the equation | ngspice against the sweeps |" \
+        "|---|---|---|---|---|---|---|"]
     foreach row [relation_rows $data $entries] {
-        lassign $row flavour relation equation measured departure kind
-        set d [expr {$departure eq "" ? "n/a" : ($kind eq "pct" ? "[fmt $departure 1]%" : [fmt $departure 3])}]
-        lappend out "| $flavour | $relation | [fmt $equation 3] | [fmt $measured 3] | $d |"
+        lassign $row flavour relation equation swept measured kind
+        lappend out "| $flavour | $relation | [fmt $equation 3] | [fmt $swept 3] | [fmt $measured 3] | [departure $measured $equation $kind] | [departure $measured $swept $kind] |"
     }
-    lappend out "" "A supply sensitivity's departure is the difference of the two exponents; a ratio's is in percent of the equation's." ""
+    set model [::udlibtk::ngspice::model_file tt]
+    lappend out "" \
+        "An exponent's departure is the difference of the two; a ratio's is in percent of the relation's." \
+        "The column on the sweeps' I_eff takes the same relation with I_eff read from the DC sweeps" \
+        "(at 0.665 and 0.735 V for an exponent), so the fit's own error drops out of it; n/a marks" \
+        "a relation the sweeps cannot give (the NAND2 stack, the first-order threshold step)." \
+        "The three flavours are not three thresholds alone: the TT cards of nmos_rvt and nmos_slvt" \
+        "differ in [join [card_differences $model nmos_rvt nmos_slvt] {, }], and those of" \
+        "pmos_rvt and pmos_slvt in [join [card_differences $model pmos_rvt pmos_slvt] {, }]; the" \
+        "flavour rows carry those differences too. No run with the threshold alone changed was made." ""
     return $out
 }
 
@@ -312,9 +409,13 @@ proc ::udlibtk::study::spread_section {data entries} {
         "Vt / V, both from the switching device's fit, and gives the worst relative residual: what" \
         "the two terms leave unexplained. It is a fit on the points it is judged on, so it is a" \
         "measure of the form, not a check of scaling. An entry under $small_ps ps at any supply (a" \
-        "slow input that lets the output cross first) is left out, and counted." "" \
-        "| cell | flavour | table | spread 0.55 V | spread 0.60 V | spread 0.80 V | one factor | two-term residual | left out |" \
-        "|---|---|---|---|---|---|---|---|---|"]
+        "slow input that lets the output cross first) is left out of the spread and counted; the last" \
+        "two columns count the entries whose sign changes between 0.55 and 0.80 V, and the left-out" \
+        "entries that move by more than 2 ps from their 0.70 V value at some supply, which a scale" \
+        "factor cannot follow either. \"Not ruled out\" means only that the nine run points allow one" \
+        "factor; the table's other entries were not run." "" \
+        "| cell | flavour | table | spread 0.55 V | spread 0.60 V | spread 0.80 V | one factor | two-term residual | left out | sign changes | left out, moving past 2 ps |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach arc [arcs] {
         lassign $arc cell related label
         set axes [axes $entries $cell]
@@ -322,10 +423,11 @@ proc ::udlibtk::study::spread_section {data entries} {
             foreach table {cell_rise cell_fall rise_transition fall_transition} {
                 lassign [ratios $data $cell $flavour $related $table $axes {0.550 0.600 0.800}] by_v left_out
                 set spreads [lmap v {0.550 0.600 0.800} {spread [dict get $by_v $v]}]
-                set one_factor [expr {[::tcl::mathfunc::max {*}$spreads] > 100.0 * (1.05 / 0.95 - 1.0) ? "cannot" : "can"}]
+                set one_factor [expr {[::tcl::mathfunc::max {*}$spreads] > 100.0 * (1.05 / 0.95 - 1.0) ? "cannot" : "not ruled out"}]
+                lassign [small_entries $data $cell $flavour $related $table $axes {0.550 0.600 0.700 0.800}] signs moved
                 set fit [::udlibtk::device::fit_of $flavour [polarity $table] tt]
                 set residual [two_term_residual $data $cell $flavour $related $table $axes $fit $supplies]
-                lappend out "| $label | $flavour | $table | [join [lmap s $spreads {format %.1f%% $s}] { | }] | $one_factor | [fmt $residual 1]% | $left_out |"
+                lappend out "| $label | $flavour | $table | [join [lmap s $spreads {format %.1f%% $s}] { | }] | $one_factor | [fmt $residual 1]% | $left_out | $signs | $moved |"
             }
         }
     }

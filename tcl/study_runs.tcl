@@ -174,6 +174,27 @@ proc ::udlibtk::study::commit {} {
     return [expr {$changes eq "" ? $head : "$head (work tree modified)"}]
 }
 
+# The files the study's decks are made from, as its file names them: the project's by their
+# path in the project, the kit's by their path under $PDK_ROOT. A dict name -> path.
+proc ::udlibtk::study::sources {} {
+    variable corner
+    variable flavours
+    set out [dict create]
+    foreach f {templates/char.sp templates/logic.sp corners.tcl tcl/deck.tcl tcl/characterise.tcl
+            tcl/logic.tcl tcl/stimulus.tcl tcl/measure.tcl tcl/ngspice.tcl tcl/netlist.tcl
+            tcl/header.tcl tcl/study_runs.tcl} {
+        dict set out $f [file join $::udlibtk::root $f]
+    }
+    set models [::udlibtk::ngspice::model_file $corner]
+    dict set out asap7/models/ngspice/[file tail $models] $models
+    dict set out asap7/models/osdi/bsimcmg.osdi [::udlibtk::ngspice::osdi_file]
+    foreach flavour $flavours {
+        set netlist [::udlibtk::netlist::kit_file $flavour]
+        dict set out asap7/netlist/[file tail $netlist] $netlist
+    }
+    return $out
+}
+
 proc ::udlibtk::study::runs_line {} {
     variable corner
     variable positions
@@ -227,8 +248,12 @@ proc ::udlibtk::study::delays_text {} {
         }
     }
     set head [list $title "# commit: [commit]" \
-        "# deck inputs sha256: [::udlibtk::sha256 [join $input_lines \n]]" [runs_line] \
-        {*}$stacks $columns]
+        "# deck inputs sha256: [::udlibtk::sha256 [join $input_lines \n]]" \
+        "# ngspice: [::udlibtk::ngspice::version]"]
+    dict for {name file} [sources] {
+        lappend head "# source sha256: $name [::udlibtk::sha256_file $file]"
+    }
+    lappend head [runs_line] {*}$stacks $columns
     return "[join [concat $head $lines [list "# end: [llength $lines] values"]] \n]\n"
 }
 
@@ -245,12 +270,15 @@ proc ::udlibtk::study::write_delays {{path ""}} {
 
 # The study's file, checked whole: a list of dicts {line cell flavour related_pin pin when
 # table vdd_v index_1 index_2 value_ps}. A line out of form, an entry given twice or a file
-# without its end line is an error naming the file and the line.
-proc ::udlibtk::study::load_delays {{path ""}} {
+# without its end line is an error naming the file and the line. An ngspice version or a
+# source other than the runs' is an error naming the first that differs; source_files, a dict
+# name -> path, is [sources] unless given.
+proc ::udlibtk::study::load_delays {{path ""} {source_files ""}} {
     variable title
     variable columns
     variable tables
     if {$path eq ""} { set path [default_path] }
+    if {$source_files eq ""} { set source_files [sources] }
     if {![file readable $path]} {
         error "udlibtk study: $path is missing or unreadable (make study-runs writes it)"
     }
@@ -265,7 +293,12 @@ proc ::udlibtk::study::load_delays {{path ""}} {
         "the title line" [list $title eq] \
         "a commit line" {{^# commit: [0-9a-f]{40}(?: \(work tree modified\))?$} regexp} \
         "a deck inputs sha256 line" {{^# deck inputs sha256: [0-9a-f]{64}$} regexp} \
-        "the runs line" [list [runs_line] eq]]
+        "an ngspice line" {{^# ngspice: \*\* ngspice-} regexp}]
+    dict for {name -} $source_files {
+        lappend head "the source sha256 line of $name" \
+            [list "^# source sha256: [string map {. \\.} $name] \[0-9a-f\]{64}\$" regexp]
+    }
+    lappend head "the runs line" [list [runs_line] eq]
     set k 0
     foreach {what form} $head {
         lassign $form want how
@@ -277,6 +310,22 @@ proc ::udlibtk::study::load_delays {{path ""}} {
             error "udlibtk study: $path: line [expr {$k + 1}]: expected $what, found '$line'"
         }
         incr k
+    }
+
+    # The runs' ngspice and sources against the present ones
+    set recorded [string range [lindex $lines 3] [string length "# ngspice: "] end]
+    set now [::udlibtk::ngspice::version]
+    if {$recorded ne $now} {
+        error "udlibtk study: $path: the runs were made with '$recorded', ngspice is now '$now';\
+            run make study-runs"
+    }
+    foreach {name file} $source_files line [lrange $lines 4 [expr {3 + [dict size $source_files]}]] {
+        set recorded [lindex $line end]
+        set now [::udlibtk::sha256_file $file]
+        if {$recorded ne $now} {
+            error "udlibtk study: $path: $name has changed since the runs were made\
+                (sha256 $recorded, now $now); run make study-runs"
+        }
     }
     while {$k < [llength $lines] && [regexp {^# nfet stack: \S+ (?:R|L|SL)(?: \w+ (?:top|bottom|middle))+$} [lindex $lines $k]]} {
         incr k

@@ -1,7 +1,8 @@
 * udlibtk I-V deck: @MODEL@, @NFIN@ fins, L = @LENGTH@ m, at @CORNER@ (@TEMP@ C)
 * Made from templates/iv.sp by tcl/device.tcl. Each sweep sets Vds and the source-to-body
-* bias, steps Vgs from 0 and prints the drain current. The source is grounded; a pfet's gate,
-* drain and body sources take the opposite sign, so its sweeps read as magnitudes too.
+* bias, steps Vgs from 0 by its own step and prints the drain current. The source is
+* grounded; a pfet's gate, drain and body sources take the opposite sign, so its sweeps read
+* as magnitudes too.
 * The model file is included by name; the run folder links it from the kit.
 .include "@MODELS@"
 .temp @TEMP@

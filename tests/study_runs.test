@@ -17,6 +17,12 @@ proc replace_line {n new text} {
     return [join [lreplace $lines $n-1 $n-1 $new] \n]
 }
 
+# The number of the study's file's first line that starts with a prefix.
+proc line_of {prefix} {
+    set lines [split [::udlibtk::read_file [study_file]] \n]
+    return [expr {[lsearch -glob $lines "$prefix*"] + 1}]
+}
+
 # --- the supply override ------------------------------------------------------------
 
 test study-override-corner-supply {an override of 0.70 V, as 0.70 or 0.7, gives tt's own deck head, points and DC deck} -body {
@@ -82,9 +88,10 @@ test study-tt-mismatch-named {a 0.70 V value changed in its fourth digit fails n
 } -result {1 1}
 
 test study-garbled-line {a garbled value line fails naming the file and the line} -body {
-    set path [edited_copy study_garbled {replace_line 20 "INVx1 R A Y default cell_rise 0.550 5 0.72 1.2.3"}]
+    set path [edited_copy study_garbled [list replace_line [expr {[line_of "# columns: "] + 5}] \
+        "INVx1 R A Y default cell_rise 0.550 5 0.72 1.2.3"]]
     ::udlibtk::study::load_delays $path
-} -returnCodes error -match glob -result {udlibtk study: */study_garbled/study_delays.txt: line 20: not a value line: 'INVx1 R A Y default cell_rise 0.550 5 0.72 1.2.3'}
+} -returnCodes error -match glob -result "udlibtk study: */study_garbled/study_delays.txt: line [expr {[line_of "# columns: "] + 5}]: not a value line: 'INVx1 R A Y default cell_rise 0.550 5 0.72 1.2.3'"
 
 test study-truncated-inside-line {a file cut inside a line fails naming the file and the line} -body {
     set path [edited_copy study_cut_inside {apply {{text} { string range $text 0 [expr {[string length $text] / 2}] }}}]
@@ -103,6 +110,55 @@ test study-head-garbled {a head line out of form fails naming the file and the l
     set path [edited_copy study_head {replace_line 3 "# deck inputs sha256: 12ab"}]
     ::udlibtk::study::load_delays $path
 } -returnCodes error -match glob -result {udlibtk study: */study_head/study_delays.txt: line 3: expected a deck inputs sha256 line, found '# deck inputs sha256: 12ab'}
+
+# --- the runs' sources -------------------------------------------------------------
+
+test study-sources-recorded {the study's file records ngspice's version and the hash of every source its decks are made from, each as it is now} -body {
+    set text [::udlibtk::read_file [study_file]]
+    set recorded [dict create]
+    foreach {- name hash} [regexp -all -line -inline {^# source sha256: (\S+) ([0-9a-f]{64})$} $text] {
+        dict set recorded $name $hash
+    }
+    set now [dict map {name file} [::udlibtk::study::sources] { ::udlibtk::sha256_file $file }]
+    list [dict keys $recorded] [expr {$recorded eq $now}] \
+        [regexp -line "^# ngspice: [string map {* \\*} [::udlibtk::ngspice::version]]\$" $text] \
+        [llength [::udlibtk::study::load_delays]]
+} -result {{templates/char.sp templates/logic.sp corners.tcl tcl/deck.tcl tcl/characterise.tcl tcl/logic.tcl tcl/stimulus.tcl tcl/measure.tcl tcl/ngspice.tcl tcl/netlist.tcl tcl/header.tcl tcl/study_runs.tcl asap7/models/ngspice/7nm_TT.pm asap7/models/osdi/bsimcmg.osdi asap7/netlist/asap7sc7p5t_28_R.sp asap7/netlist/asap7sc7p5t_28_L.sp asap7/netlist/asap7sc7p5t_28_SL.sp} 1 1 2592}
+
+test study-source-changed {a template changed since the runs fails naming it and asking for make study-runs} -body {
+    set sources [::udlibtk::study::sources]
+    set template [file join [scratch study_template] char.sp]
+    ::udlibtk::write_atomic $template "[::udlibtk::read_file [dict get $sources templates/char.sp]].options noinit reltol=1e-2\n"
+    dict set sources templates/char.sp $template
+    ::udlibtk::study::load_delays "" $sources
+} -returnCodes error -match glob -result {udlibtk study: */fits/study_delays.txt: templates/char.sp has changed since the runs were made (sha256 *, now *); run make study-runs}
+
+test study-source-first-named {of two sources that differ from the recorded hashes, the first in the head is named} -body {
+    set path [edited_copy study_hashes {apply {{text} {
+        foreach name {tcl/ngspice.tcl corners.tcl} {
+            regsub -line "^(# source sha256: [string map {. \\.} $name]) \[0-9a-f\]{64}\$" $text "\\1 [string repeat 0 64]" text
+        }
+        return $text
+    }}}]
+    ::udlibtk::study::load_delays $path
+} -returnCodes error -match glob -result "udlibtk study: */study_hashes/study_delays.txt: corners.tcl has changed since the runs were made (sha256 [string repeat 0 64], now *); run make study-runs"
+
+test study-kit-file-changed {a kit netlist recorded with another hash fails naming it by its path under the kit} -body {
+    set n [line_of "# source sha256: asap7/netlist/asap7sc7p5t_28_SL.sp "]
+    set path [edited_copy study_kit [list replace_line $n "# source sha256: asap7/netlist/asap7sc7p5t_28_SL.sp [string repeat f 64]"]]
+    ::udlibtk::study::load_delays $path
+} -returnCodes error -match glob -result {udlibtk study: */study_kit/study_delays.txt: asap7/netlist/asap7sc7p5t_28_SL.sp has changed since the runs were made (sha256 ffff*, now *); run make study-runs}
+
+test study-ngspice-changed {runs made with another ngspice fail naming both versions} -body {
+    set path [edited_copy study_ngspice [list replace_line 4 "# ngspice: ** ngspice-44 : Circuit level simulation program"]]
+    ::udlibtk::study::load_delays $path
+} -returnCodes error -match glob -result {udlibtk study: */study_ngspice/study_delays.txt: the runs were made with '** ngspice-44 : Circuit level simulation program', ngspice is now '** ngspice-45 *'; run make study-runs}
+
+test study-source-line-missing {a head without one source's line fails naming the line where it should stand} -body {
+    set path [edited_copy study_no_source [list replace_line [line_of "# source sha256: tcl/header.tcl "] \
+        "# source sha256: tcl/other.tcl [string repeat 0 64]"]]
+    ::udlibtk::study::load_delays $path
+} -returnCodes error -match glob -result "udlibtk study: */study_no_source/study_delays.txt: line [line_of {# source sha256: tcl/header.tcl }]: expected the source sha256 line of tcl/header.tcl, found '# source sha256: tcl/other.tcl 0000*'"
 
 test study-file-missing {a missing file is an error naming it} -body {
     ::udlibtk::study::load_delays [file join [scratch study_missing] study_delays.txt]

@@ -237,8 +237,8 @@ its own make target; only the last runs in CI, and it simulates nothing.
 
 | target | what it runs | what it writes |
 |---|---|---|
-| `make fits` | 18 ngspice DC decks: one device of each of the six models (nfin 3, L 20 nm, as INVx1's) at TT, SS and FF; Ids(Vgs) at Vds 50 mV with three source-to-body biases, at Vds = VDD from 0.50 to 0.85 V, and at Vds = VDD/2 | `fits/devices.txt`: threshold, DIBL, body effect and the drain-current fit of each device, with the SHA-256 of every input |
-| `make study-runs` | INVx1, NAND2xp5 (both inputs) and BUFx8 in each flavour at TT and 25 C at 0.55, 0.60, 0.665, 0.70, 0.735 and 0.80 V, at the 3 x 3 grid points 1, 4 and 7 of each axis | `fits/study_delays.txt`: every delay and transition of those points |
+| `make fits` | 18 ngspice DC decks: one device of each of the six models (nfin 3, L 20 nm, as INVx1's) at TT, SS and FF; Ids(Vgs) at Vds 50 mV with three source-to-body biases, at Vds = VDD from 0.50 to 0.85 V, and at Vds = VDD/2 and VDD for I_eff at 0.55, 0.665, 0.70, 0.735 and 0.80 V | `fits/devices.txt`: threshold, DIBL, body effect and the drain-current fit of each device, and the sweeps' own I_eff, with the ngspice version and the SHA-256 of every input; reading it fails on a mismatch |
+| `make study-runs` | INVx1, NAND2xp5 (both inputs) and BUFx8 in each flavour at TT and 25 C at 0.55, 0.60, 0.665, 0.70, 0.735 and 0.80 V, at the 3 x 3 grid points 1, 4 and 7 of each axis | `fits/study_delays.txt`: every delay and transition of those points, with the ngspice version and the SHA-256 of every source of the decks; reading it fails naming a source that has changed since |
 | `make study` (`udlibtk study`) | arithmetic on the two files | `reports/textbook.md` |
 
 The threshold is the linear extrapolation at the greatest transconductance (Section 3.1.2).
@@ -257,8 +257,12 @@ What the report found, from the runs above:
   supply. The fit's own I_eff departs from the sweeps' by up to 17% (pmos_rvt at 0.80 V), so
   the equation's figures carry that error.
 - The kit's models have no body effect: m - 1 is about 3e-7 per volt of source-to-body bias.
-- The equation's supply sensitivity d ln D / d ln VDD at 0.70 V (nmos R -1.72, SL -0.89) is
-  stronger than ngspice's at the load-dominated point (INVx1 R cell_fall -1.14, SL -0.37).
+- The equation's supply sensitivity d ln D / d ln VDD at 0.70 V is stronger than ngspice's
+  at the load-dominated point: for INVx1 R cell_fall, -1.71 from the fit, -1.43 from the
+  sweeps' own I_eff and -1.14 from the delays; for SL, -0.89, -0.73 and -0.37. About half of
+  the gap is the fit's error, the rest the CV/I relation's.
+- The fit's residual limit does not see I_H and I_L, the points the equation samples; that
+  case stands as a listed miss (`test:device-fit-sees-ieff-points`).
 - One factor per table cannot meet 5% for most tables of INVx1, NAND2xp5 and BUFx8 at 0.55
   and 0.60 V (the spread of D(V)/D(0.70) passes 10.5%), which is why scaling must work entry
   by entry.

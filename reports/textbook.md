@@ -6,8 +6,8 @@ Made by `make study` from two committed files, with no simulation:
 
 | file | made by | SHA-256 |
 |---|---|---|
-| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | ee198d3d893dee48 |
-| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 94a44737882d55e780551365c4098f33153a4821 (work tree modified)) | c241cb3fc7450513 |
+| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | e4864e62dfb66b6d |
+| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 820a8bd171e6f6e0f0687c9643f0021a7ac69a0e (work tree modified)) | ec8b75853b2edb4b |
 
 The textbook is *Fundamentals of Modern VLSI Devices* (Taur and Ning, second edition). The
 project's copy ends at the start of Section 3.2.2, so the relations of Section 5.3 (Sensitivity
@@ -17,7 +17,9 @@ taken from the book.
 
 ## Device fits
 
-One device of each flavour and polarity at the cells' fin count and length, TT and 25 C.
+One device of each flavour and polarity at the cells' fin count and length. Each corner's
+threshold is at that corner's own temperature, so SS and FF mix process with temperature;
+the other columns are TT's.
 The threshold is the linear extrapolation at the greatest transconductance at Vds = 50 mV
 (Section 3.1.2); the other parameters are least-squares fits of the velocity-saturation
 form over the swept range, with the residual (RMS relative error) of each. The biased
@@ -29,14 +31,14 @@ its 10% residual limit; n shapes the smooth turn-on at threshold and is not the 
 slope. An EcL of 100 V is the search's bound: the pfets' current shows no velocity
 saturation that the mobility term does not already take.
 
-| device | Vt (mV) TT | Vt SS | Vt FF | DIBL (mV/V) | m | n | theta (1/V) | k (mA/V2) | EcL (V) | residual |
+| device | Vt (mV) TT, 25 C | Vt SS, 100 C | Vt FF, 0 C | DIBL (mV/V) | m | n | theta (1/V) | k (mA/V2) | EcL (V) | residual |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nmos_rvt | 287.1 | 268.8 | 289.4 | 26.4 | 1.000 | 0.677 | 1.621 | 2.144 | 5.44 | 5.20% |
-| nmos_lvt | 220.1 | 201.6 | 222.6 | 26.9 | 1.000 | 0.657 | 1.834 | 2.326 | 3.62 | 5.30% |
-| nmos_slvt | 158.5 | 139.8 | 161.0 | 27.1 | 1.000 | 0.646 | 1.986 | 2.439 | 2.86 | 5.37% |
-| pmos_rvt | 272.8 | 227.1 | 288.8 | 38.3 | 1.000 | 0.801 | 0.595 | 1.162 | 100.00 | 6.04% |
-| pmos_lvt | 213.6 | 167.5 | 229.7 | 38.9 | 1.000 | 0.774 | 0.770 | 1.252 | 100.00 | 6.60% |
-| pmos_slvt | 152.7 | 106.3 | 168.8 | 39.2 | 1.000 | 0.753 | 0.954 | 1.320 | 100.00 | 7.05% |
+| nmos_rvt | 287.1 | 268.8 | 289.4 | 26.4 | 1.000 | 0.680 | 1.654 | 2.160 | 5.19 | 5.13% |
+| nmos_lvt | 220.1 | 201.6 | 222.6 | 26.9 | 1.000 | 0.659 | 1.883 | 2.345 | 3.57 | 5.21% |
+| nmos_slvt | 158.5 | 139.8 | 161.0 | 27.1 | 1.000 | 0.650 | 2.041 | 2.457 | 2.89 | 5.30% |
+| pmos_rvt | 272.8 | 227.1 | 288.8 | 38.3 | 1.000 | 0.804 | 0.641 | 1.169 | 100.00 | 5.95% |
+| pmos_lvt | 213.6 | 167.5 | 229.7 | 38.9 | 1.000 | 0.778 | 0.819 | 1.260 | 100.00 | 6.50% |
+| pmos_slvt | 152.7 | 106.3 | 168.8 | 39.2 | 1.000 | 0.758 | 1.000 | 1.327 | 100.00 | 6.91% |
 
 ## I_eff against the review probe
 
@@ -47,27 +49,27 @@ I_eff (what the delay equation uses) against the sweeps'.
 
 | device | VDD (V) | this study | probe | difference | the fit's I_eff |
 |---|---|---|---|---|---|
-| nmos_rvt | 0.55 | 8.66 | 8.66 | -0.01% | 1.1% |
-| nmos_rvt | 0.70 | 16.98 | 16.98 | -0.01% | 8.1% |
-| nmos_rvt | 0.80 | 22.99 | 22.99 | -0.01% | 12.7% |
-| nmos_lvt | 0.55 | 12.66 | 12.66 | -0.01% | 3.8% |
-| nmos_lvt | 0.70 | 22.16 | 22.16 | 0.02% | 7.1% |
-| nmos_lvt | 0.80 | 28.67 | 28.67 | -0.01% | 10.3% |
-| nmos_slvt | 0.55 | 17.06 | 17.06 | -0.02% | 3.0% |
-| nmos_slvt | 0.70 | 27.20 | 27.20 | -0.01% | 5.5% |
-| nmos_slvt | 0.80 | 33.74 | 33.74 | -0.00% | 8.5% |
-| pmos_rvt | 0.55 | 6.54 | 6.54 | -0.04% | 6.7% |
-| pmos_rvt | 0.70 | 13.62 | 13.62 | -0.00% | 12.0% |
-| pmos_rvt | 0.80 | 18.93 | 18.93 | -0.02% | 17.3% |
-| pmos_lvt | 0.55 | 9.49 | 9.49 | -0.03% | 7.7% |
-| pmos_lvt | 0.70 | 17.61 | 17.61 | -0.01% | 11.2% |
-| pmos_lvt | 0.80 | 23.50 | 23.50 | -0.02% | 15.2% |
-| pmos_slvt | 0.55 | 12.98 | 12.98 | 0.01% | 6.1% |
-| pmos_slvt | 0.70 | 21.97 | 21.98 | -0.02% | 8.6% |
-| pmos_slvt | 0.80 | 28.27 | 28.27 | -0.00% | 11.8% |
+| nmos_rvt | 0.55 | 8.66 | 8.66 | -0.01% | 1.0% |
+| nmos_rvt | 0.70 | 16.98 | 16.98 | -0.01% | 7.7% |
+| nmos_rvt | 0.80 | 22.99 | 22.99 | -0.01% | 12.1% |
+| nmos_lvt | 0.55 | 12.66 | 12.66 | -0.01% | 3.5% |
+| nmos_lvt | 0.70 | 22.16 | 22.16 | 0.02% | 6.6% |
+| nmos_lvt | 0.80 | 28.67 | 28.67 | -0.01% | 9.7% |
+| nmos_slvt | 0.55 | 17.06 | 17.06 | -0.02% | 2.7% |
+| nmos_slvt | 0.70 | 27.20 | 27.20 | -0.01% | 5.0% |
+| nmos_slvt | 0.80 | 33.74 | 33.74 | -0.00% | 7.9% |
+| pmos_rvt | 0.55 | 6.54 | 6.54 | -0.04% | 6.2% |
+| pmos_rvt | 0.70 | 13.62 | 13.62 | -0.00% | 11.0% |
+| pmos_rvt | 0.80 | 18.93 | 18.93 | -0.02% | 16.0% |
+| pmos_lvt | 0.55 | 9.49 | 9.49 | -0.03% | 7.0% |
+| pmos_lvt | 0.70 | 17.61 | 17.61 | -0.01% | 10.1% |
+| pmos_lvt | 0.80 | 23.50 | 23.50 | -0.02% | 13.8% |
+| pmos_slvt | 0.55 | 12.98 | 12.98 | 0.01% | 5.4% |
+| pmos_slvt | 0.70 | 21.97 | 21.98 | -0.02% | 7.5% |
+| pmos_slvt | 0.80 | 28.27 | 28.27 | -0.00% | 10.5% |
 
 The largest difference from the probe is 0.04%, within the 3% the study allows
-without a reason. The fit's I_eff departs from the sweeps' by up to 17.3%, more at
+without a reason. The fit's I_eff departs from the sweeps' by up to 16.0%, more at
 higher VDD and more for the pfets; the equation's figures below carry that error.
 
 ## The relations beside ngspice
@@ -80,48 +82,56 @@ over R's as I_eff(R) / I_eff(flavour), and R's closed-form d tau / d Vt (Section
 it to first order in the threshold step. The NAND2 of Section 5.3.5 is two series nfets, the
 upper one with its source raised and its threshold raised by the body effect; the stack
 current is solved from the fit, and the predicted fall delay with the top input switching
-over the bottom is the inverse ratio of the stack's I_eff. Each row is at the grid point where
+over the bottom is the inverse ratio of the stack's I_eff; the NAND2's fall exponents come from
+the stack's I_eff too. Each row is at the grid point where
 the load term dominates (fastest input slew, largest load of the run's 3 x 3 points).
 
-| flavour | relation | equation | ngspice | departure |
-|---|---|---|---|---|
-| R | d ln D / d ln VDD, INVx1 cell_fall, fast input and large load | -1.719 | -1.138 | 0.581 |
-| R | d ln D / d ln VDD, INVx1 cell_rise, fast input and large load | -1.936 | -1.391 | 0.545 |
-| R | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall, fast input and large load | -1.719 | -1.470 | 0.249 |
-| R | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise, fast input and large load | -1.936 | -1.387 | 0.549 |
-| R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall, fast input and large load | -1.719 | -1.467 | 0.253 |
-| R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise, fast input and large load | -1.936 | -1.387 | 0.549 |
-| R | d ln D / d ln VDD, BUFx8 (second stage) cell_fall, fast input and large load | -1.719 | -1.178 | 0.542 |
-| R | d ln D / d ln VDD, BUFx8 (second stage) cell_rise, fast input and large load | -1.936 | -1.337 | 0.598 |
-| R | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.002 | 1.000 | -0.3% |
-| L | d ln D / d ln VDD, INVx1 cell_fall, fast input and large load | -1.247 | -0.676 | 0.571 |
-| L | d ln D / d ln VDD, INVx1 cell_rise, fast input and large load | -1.512 | -0.924 | 0.588 |
-| L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall, fast input and large load | -1.247 | -0.976 | 0.271 |
-| L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise, fast input and large load | -1.512 | -0.923 | 0.589 |
-| L | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall, fast input and large load | -1.247 | -0.971 | 0.276 |
-| L | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise, fast input and large load | -1.512 | -0.923 | 0.59 |
-| L | d ln D / d ln VDD, BUFx8 (second stage) cell_fall, fast input and large load | -1.247 | -0.724 | 0.523 |
-| L | d ln D / d ln VDD, BUFx8 (second stage) cell_rise, fast input and large load | -1.512 | -0.890 | 0.622 |
-| L | INVx1 cell_fall, L over R at 0.70 V (three thresholds) | 0.773 | 0.833 | 7.8% |
-| L | INVx1 cell_fall, L over R, from R's d tau / d Vt to first order | 0.725 | 0.833 | 15.0% |
-| L | INVx1 cell_rise, L over R at 0.70 V (three thresholds) | 0.779 | 0.827 | 6.1% |
-| L | INVx1 cell_rise, L over R, from R's d tau / d Vt to first order | 0.750 | 0.827 | 10.3% |
-| L | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.040 | 1.001 | -3.8% |
-| SL | d ln D / d ln VDD, INVx1 cell_fall, fast input and large load | -0.893 | -0.371 | 0.522 |
-| SL | d ln D / d ln VDD, INVx1 cell_rise, fast input and large load | -1.159 | -0.577 | 0.582 |
-| SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall, fast input and large load | -0.893 | -0.656 | 0.237 |
-| SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise, fast input and large load | -1.159 | -0.577 | 0.581 |
-| SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall, fast input and large load | -0.893 | -0.651 | 0.242 |
-| SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise, fast input and large load | -1.159 | -0.576 | 0.582 |
-| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_fall, fast input and large load | -0.893 | -0.426 | 0.467 |
-| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_rise, fast input and large load | -1.159 | -0.570 | 0.589 |
-| SL | INVx1 cell_fall, SL over R at 0.70 V (three thresholds) | 0.639 | 0.740 | 15.7% |
-| SL | INVx1 cell_fall, SL over R, from R's d tau / d Vt to first order | 0.471 | 0.740 | 56.9% |
-| SL | INVx1 cell_rise, SL over R at 0.70 V (three thresholds) | 0.639 | 0.724 | 13.2% |
-| SL | INVx1 cell_rise, SL over R, from R's d tau / d Vt to first order | 0.493 | 0.724 | 46.7% |
-| SL | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.082 | 1.002 | -7.4% |
+| flavour | relation | equation (fit) | on the sweeps' I_eff | ngspice | ngspice against the equation | ngspice against the sweeps |
+|---|---|---|---|---|---|---|
+| R | d ln D / d ln VDD, INVx1 cell_fall | -1.710 | -1.434 | -1.138 | 0.572 | 0.296 |
+| R | d ln D / d ln VDD, INVx1 cell_rise | -1.918 | -1.653 | -1.391 | 0.527 | 0.262 |
+| R | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.989 | n/a | -1.470 | 0.518 | n/a |
+| R | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.918 | -1.653 | -1.387 | 0.531 | 0.266 |
+| R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -1.887 | n/a | -1.467 | 0.420 | n/a |
+| R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.918 | -1.653 | -1.387 | 0.531 | 0.266 |
+| R | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -1.710 | -1.434 | -1.178 | 0.533 | 0.257 |
+| R | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.918 | -1.653 | -1.337 | 0.581 | 0.316 |
+| R | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.002 | n/a | 1.000 | -0.3% | n/a |
+| L | d ln D / d ln VDD, INVx1 cell_fall | -1.238 | -1.073 | -0.676 | 0.562 | 0.397 |
+| L | d ln D / d ln VDD, INVx1 cell_rise | -1.497 | -1.299 | -0.924 | 0.573 | 0.375 |
+| L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.509 | n/a | -0.976 | 0.532 | n/a |
+| L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.497 | -1.299 | -0.923 | 0.574 | 0.376 |
+| L | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -1.353 | n/a | -0.971 | 0.382 | n/a |
+| L | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.497 | -1.299 | -0.923 | 0.574 | 0.376 |
+| L | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -1.238 | -1.073 | -0.724 | 0.515 | 0.349 |
+| L | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.497 | -1.299 | -0.890 | 0.607 | 0.409 |
+| L | INVx1 cell_fall, L over R at 0.70 V | 0.774 | 0.766 | 0.833 | 7.7% | 8.8% |
+| L | INVx1 cell_fall, L over R, from R's d tau / d Vt to first order | 0.725 | n/a | 0.833 | 14.9% | n/a |
+| L | INVx1 cell_rise, L over R at 0.70 V | 0.780 | 0.774 | 0.827 | 6.0% | 6.9% |
+| L | INVx1 cell_rise, L over R, from R's d tau / d Vt to first order | 0.751 | n/a | 0.827 | 10.1% | n/a |
+| L | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.040 | n/a | 1.001 | -3.8% | n/a |
+| SL | d ln D / d ln VDD, INVx1 cell_fall | -0.886 | -0.731 | -0.371 | 0.515 | 0.360 |
+| SL | d ln D / d ln VDD, INVx1 cell_rise | -1.147 | -0.992 | -0.577 | 0.570 | 0.415 |
+| SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.091 | n/a | -0.656 | 0.435 | n/a |
+| SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.147 | -0.992 | -0.577 | 0.569 | 0.415 |
+| SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -0.976 | n/a | -0.651 | 0.325 | n/a |
+| SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.147 | -0.992 | -0.576 | 0.571 | 0.416 |
+| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -0.886 | -0.731 | -0.426 | 0.460 | 0.305 |
+| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.147 | -0.992 | -0.570 | 0.577 | 0.423 |
+| SL | INVx1 cell_fall, SL over R at 0.70 V | 0.641 | 0.624 | 0.740 | 15.5% | 18.5% |
+| SL | INVx1 cell_fall, SL over R, from R's d tau / d Vt to first order | 0.472 | n/a | 0.740 | 56.7% | n/a |
+| SL | INVx1 cell_rise, SL over R at 0.70 V | 0.640 | 0.620 | 0.724 | 13.1% | 16.8% |
+| SL | INVx1 cell_rise, SL over R, from R's d tau / d Vt to first order | 0.496 | n/a | 0.724 | 46.0% | n/a |
+| SL | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.083 | n/a | 1.002 | -7.5% | n/a |
 
-A supply sensitivity's departure is the difference of the two exponents; a ratio's is in percent of the equation's.
+An exponent's departure is the difference of the two; a ratio's is in percent of the relation's.
+The column on the sweeps' I_eff takes the same relation with I_eff read from the DC sweeps
+(at 0.665 and 0.735 V for an exponent), so the fit's own error drops out of it; n/a marks
+a relation the sweeps cannot give (the NAND2 stack, the first-order threshold step).
+The three flavours are not three thresholds alone: the TT cards of nmos_rvt and nmos_slvt
+differ in deltavsat, dvt1, eta0, phig, u0, and those of
+pmos_rvt and pmos_slvt in deltavsat, dvt1, eta0, phig, toxg, u0; the
+flavour rows carry those differences too. No run with the threshold alone changed was made.
 
 ## What scaling must capture
 
@@ -133,56 +143,60 @@ D(V) = a L(V) + b H(V), where L is the load term V / I_eff(V) and H the input-sl
 Vt / V, both from the switching device's fit, and gives the worst relative residual: what
 the two terms leave unexplained. It is a fit on the points it is judged on, so it is a
 measure of the form, not a check of scaling. An entry under 2.0 ps at any supply (a
-slow input that lets the output cross first) is left out, and counted.
+slow input that lets the output cross first) is left out of the spread and counted; the last
+two columns count the entries whose sign changes between 0.55 and 0.80 V, and the left-out
+entries that move by more than 2 ps from their 0.70 V value at some supply, which a scale
+factor cannot follow either. "Not ruled out" means only that the nine run points allow one
+factor; the table's other entries were not run.
 
-| cell | flavour | table | spread 0.55 V | spread 0.60 V | spread 0.80 V | one factor | two-term residual | left out |
-|---|---|---|---|---|---|---|---|---|
-| INVx1 | R | cell_rise | 35.1% | 22.0% | 11.2% | cannot | 4.1% | 0 |
-| INVx1 | R | cell_fall | 57.9% | 37.2% | 36.9% | cannot | 8.9% | 0 |
-| INVx1 | R | rise_transition | 31.4% | 15.7% | 3.9% | cannot | 4.6% | 0 |
-| INVx1 | R | fall_transition | 25.1% | 12.2% | 3.2% | cannot | 5.5% | 0 |
-| INVx1 | L | cell_rise | 12.2% | 7.7% | 7.3% | cannot | 4.6% | 0 |
-| INVx1 | L | cell_fall | 71.8% | 44.0% | 43.7% | cannot | 21.7% | 0 |
-| INVx1 | L | rise_transition | 12.1% | 9.7% | 15.9% | cannot | 11.5% | 0 |
-| INVx1 | L | fall_transition | 13.4% | 10.2% | 13.0% | cannot | 14.1% | 0 |
-| INVx1 | SL | cell_rise | 6.4% | 3.7% | 5.1% | can | 13.0% | 0 |
-| INVx1 | SL | cell_fall | 99.4% | 59.2% | 54.8% | cannot | 26.2% | 0 |
-| INVx1 | SL | rise_transition | 37.2% | 24.2% | 24.7% | cannot | 37.7% | 0 |
-| INVx1 | SL | fall_transition | 26.7% | 17.3% | 17.4% | cannot | 10.9% | 0 |
-| NAND2xp5 A (bottom nfet) | R | cell_rise | 26.6% | 16.4% | 9.5% | cannot | 4.0% | 0 |
-| NAND2xp5 A (bottom nfet) | R | cell_fall | 71.6% | 48.2% | 59.9% | cannot | 18.4% | 0 |
-| NAND2xp5 A (bottom nfet) | R | rise_transition | 34.0% | 16.9% | 5.8% | cannot | 4.8% | 0 |
-| NAND2xp5 A (bottom nfet) | R | fall_transition | 23.8% | 13.2% | 11.1% | cannot | 6.3% | 0 |
-| NAND2xp5 A (bottom nfet) | L | cell_rise | 9.3% | 6.9% | 8.3% | can | 6.1% | 0 |
-| NAND2xp5 A (bottom nfet) | L | cell_fall | 38.1% | 24.8% | 26.8% | cannot | 15.3% | 1 |
-| NAND2xp5 A (bottom nfet) | L | rise_transition | 17.4% | 13.7% | 22.3% | cannot | 14.0% | 0 |
-| NAND2xp5 A (bottom nfet) | L | fall_transition | 23.8% | 15.8% | 18.5% | cannot | 15.3% | 0 |
-| NAND2xp5 A (bottom nfet) | SL | cell_rise | 13.7% | 8.9% | 7.0% | cannot | 20.8% | 0 |
-| NAND2xp5 A (bottom nfet) | SL | cell_fall | 53.3% | 33.9% | 37.1% | cannot | 12.7% | 1 |
-| NAND2xp5 A (bottom nfet) | SL | rise_transition | 48.6% | 30.9% | 29.1% | cannot | 41.6% | 0 |
-| NAND2xp5 A (bottom nfet) | SL | fall_transition | 40.4% | 26.6% | 30.7% | cannot | 12.1% | 0 |
-| NAND2xp5 B (top nfet) | R | cell_rise | 32.7% | 19.6% | 10.1% | cannot | 4.0% | 0 |
-| NAND2xp5 B (top nfet) | R | cell_fall | 56.2% | 36.1% | 31.5% | cannot | 7.6% | 0 |
-| NAND2xp5 B (top nfet) | R | rise_transition | 32.6% | 16.0% | 3.9% | cannot | 4.3% | 0 |
-| NAND2xp5 B (top nfet) | R | fall_transition | 25.9% | 13.0% | 8.0% | cannot | 6.2% | 0 |
-| NAND2xp5 B (top nfet) | L | cell_rise | 11.1% | 6.6% | 6.8% | cannot | 4.6% | 0 |
-| NAND2xp5 B (top nfet) | L | cell_fall | 66.6% | 40.0% | 33.7% | cannot | 18.7% | 0 |
-| NAND2xp5 B (top nfet) | L | rise_transition | 16.1% | 12.6% | 19.0% | cannot | 12.6% | 0 |
-| NAND2xp5 B (top nfet) | L | fall_transition | 20.8% | 14.7% | 16.8% | cannot | 14.5% | 0 |
-| NAND2xp5 B (top nfet) | SL | cell_rise | 5.0% | 3.6% | 6.9% | can | 13.0% | 0 |
-| NAND2xp5 B (top nfet) | SL | cell_fall | 89.6% | 51.7% | 35.6% | cannot | 25.1% | 0 |
-| NAND2xp5 B (top nfet) | SL | rise_transition | 43.3% | 27.8% | 27.1% | cannot | 39.8% | 0 |
-| NAND2xp5 B (top nfet) | SL | fall_transition | 34.1% | 21.9% | 23.8% | cannot | 11.4% | 0 |
-| BUFx8 (second stage) | R | cell_rise | 21.1% | 14.8% | 15.4% | cannot | 4.0% | 0 |
-| BUFx8 (second stage) | R | cell_fall | 13.8% | 11.6% | 13.4% | cannot | 3.8% | 0 |
-| BUFx8 (second stage) | R | rise_transition | 16.9% | 7.7% | 4.0% | cannot | 4.9% | 0 |
-| BUFx8 (second stage) | R | fall_transition | 19.3% | 8.7% | 4.4% | cannot | 5.8% | 0 |
-| BUFx8 (second stage) | L | cell_rise | 21.8% | 13.8% | 10.9% | cannot | 4.5% | 0 |
-| BUFx8 (second stage) | L | cell_fall | 14.5% | 9.1% | 6.9% | cannot | 5.5% | 0 |
-| BUFx8 (second stage) | L | rise_transition | 7.0% | 4.1% | 7.0% | can | 7.5% | 0 |
-| BUFx8 (second stage) | L | fall_transition | 7.7% | 5.4% | 4.4% | can | 8.5% | 0 |
-| BUFx8 (second stage) | SL | cell_rise | 15.1% | 9.1% | 6.7% | cannot | 15.0% | 0 |
-| BUFx8 (second stage) | SL | cell_fall | 7.3% | 5.0% | 5.3% | can | 2.7% | 0 |
-| BUFx8 (second stage) | SL | rise_transition | 18.7% | 13.1% | 14.9% | cannot | 29.3% | 0 |
-| BUFx8 (second stage) | SL | fall_transition | 13.4% | 9.8% | 12.2% | cannot | 6.4% | 0 |
+| cell | flavour | table | spread 0.55 V | spread 0.60 V | spread 0.80 V | one factor | two-term residual | left out | sign changes | left out, moving past 2 ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| INVx1 | R | cell_rise | 35.1% | 22.0% | 11.2% | cannot | 4.0% | 0 | 0 | 0 |
+| INVx1 | R | cell_fall | 57.9% | 37.2% | 36.9% | cannot | 9.0% | 0 | 0 | 0 |
+| INVx1 | R | rise_transition | 31.4% | 15.7% | 3.9% | cannot | 4.6% | 0 | 0 | 0 |
+| INVx1 | R | fall_transition | 25.1% | 12.2% | 3.2% | cannot | 5.5% | 0 | 0 | 0 |
+| INVx1 | L | cell_rise | 12.2% | 7.7% | 7.3% | cannot | 4.6% | 0 | 0 | 0 |
+| INVx1 | L | cell_fall | 71.8% | 44.0% | 43.7% | cannot | 22.7% | 0 | 0 | 0 |
+| INVx1 | L | rise_transition | 12.1% | 9.7% | 15.9% | cannot | 11.6% | 0 | 0 | 0 |
+| INVx1 | L | fall_transition | 13.4% | 10.2% | 13.0% | cannot | 14.3% | 0 | 0 | 0 |
+| INVx1 | SL | cell_rise | 6.4% | 3.7% | 5.1% | not ruled out | 12.0% | 0 | 0 | 0 |
+| INVx1 | SL | cell_fall | 99.4% | 59.2% | 54.8% | cannot | 26.5% | 0 | 0 | 0 |
+| INVx1 | SL | rise_transition | 37.2% | 24.2% | 24.7% | cannot | 35.3% | 0 | 0 | 0 |
+| INVx1 | SL | fall_transition | 26.7% | 17.3% | 17.4% | cannot | 10.1% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | R | cell_rise | 26.6% | 16.4% | 9.5% | cannot | 4.0% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | R | cell_fall | 71.6% | 48.2% | 59.9% | cannot | 18.6% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | R | rise_transition | 34.0% | 16.9% | 5.8% | cannot | 4.8% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | R | fall_transition | 23.8% | 13.2% | 11.1% | cannot | 6.3% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | L | cell_rise | 9.3% | 6.9% | 8.3% | not ruled out | 6.1% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | L | cell_fall | 38.1% | 24.8% | 26.8% | cannot | 15.9% | 1 | 0 | 1 |
+| NAND2xp5 A (bottom nfet) | L | rise_transition | 17.4% | 13.7% | 22.3% | cannot | 14.2% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | L | fall_transition | 23.8% | 15.8% | 18.5% | cannot | 15.6% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | SL | cell_rise | 13.7% | 8.9% | 7.0% | cannot | 19.8% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | SL | cell_fall | 53.3% | 33.9% | 37.1% | cannot | 12.8% | 1 | 1 | 1 |
+| NAND2xp5 A (bottom nfet) | SL | rise_transition | 48.6% | 30.9% | 29.1% | cannot | 40.4% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | SL | fall_transition | 40.4% | 26.6% | 30.7% | cannot | 11.0% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | R | cell_rise | 32.7% | 19.6% | 10.1% | cannot | 4.0% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | R | cell_fall | 56.2% | 36.1% | 31.5% | cannot | 7.7% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | R | rise_transition | 32.6% | 16.0% | 3.9% | cannot | 4.3% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | R | fall_transition | 25.9% | 13.0% | 8.0% | cannot | 6.2% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | L | cell_rise | 11.1% | 6.6% | 6.8% | cannot | 4.6% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | L | cell_fall | 66.6% | 40.0% | 33.7% | cannot | 19.7% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | L | rise_transition | 16.1% | 12.6% | 19.0% | cannot | 12.7% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | L | fall_transition | 20.8% | 14.7% | 16.8% | cannot | 14.8% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | SL | cell_rise | 5.0% | 3.6% | 6.9% | not ruled out | 12.0% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | SL | cell_fall | 89.6% | 51.7% | 35.6% | cannot | 25.5% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | SL | rise_transition | 43.3% | 27.8% | 27.1% | cannot | 37.3% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | SL | fall_transition | 34.1% | 21.9% | 23.8% | cannot | 10.5% | 0 | 0 | 0 |
+| BUFx8 (second stage) | R | cell_rise | 21.1% | 14.8% | 15.4% | cannot | 4.0% | 0 | 0 | 0 |
+| BUFx8 (second stage) | R | cell_fall | 13.8% | 11.6% | 13.4% | cannot | 3.8% | 0 | 0 | 0 |
+| BUFx8 (second stage) | R | rise_transition | 16.9% | 7.7% | 4.0% | cannot | 4.9% | 0 | 0 | 0 |
+| BUFx8 (second stage) | R | fall_transition | 19.3% | 8.7% | 4.4% | cannot | 5.8% | 0 | 0 | 0 |
+| BUFx8 (second stage) | L | cell_rise | 21.8% | 13.8% | 10.9% | cannot | 4.5% | 0 | 0 | 0 |
+| BUFx8 (second stage) | L | cell_fall | 14.5% | 9.1% | 6.9% | cannot | 5.6% | 0 | 0 | 0 |
+| BUFx8 (second stage) | L | rise_transition | 7.0% | 4.1% | 7.0% | not ruled out | 7.6% | 0 | 0 | 0 |
+| BUFx8 (second stage) | L | fall_transition | 7.7% | 5.4% | 4.4% | not ruled out | 8.6% | 0 | 0 | 0 |
+| BUFx8 (second stage) | SL | cell_rise | 15.1% | 9.1% | 6.7% | cannot | 14.1% | 0 | 0 | 0 |
+| BUFx8 (second stage) | SL | cell_fall | 7.3% | 5.0% | 5.3% | not ruled out | 2.5% | 0 | 0 | 0 |
+| BUFx8 (second stage) | SL | rise_transition | 18.7% | 13.1% | 14.9% | cannot | 27.4% | 0 | 0 | 0 |
+| BUFx8 (second stage) | SL | fall_transition | 13.4% | 9.8% | 12.2% | cannot | 5.9% | 0 | 0 | 0 |
 
