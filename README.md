@@ -408,14 +408,24 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit "Characterise AOI22xp5, MAJIxp5, OAI21xp5,
-  NAND2xp5 and INVx1 ..." (`d=$(mktemp -d); git clone -q . $d/p`, empty HOME, CI=true,
-  `taskset -c 0,1`, so 2 cores): 14 min 35 s wall, last line `243 passed, 0 failed`,
-  `SIGNOFF PASS` with rebuilt 2 of 2, liberty 201 of 201, logic 63 of 63, arcs 3,384 of 3,384
-  and reference 3 of 3 (`lock` not applicable, the clone lying away from the shared plan). Its
-  rebuild step ran 4 ngspice runs (245 grid points), its tests 117 runs (46 grid points, most
-  of them DC logic decks and trace's `-run`); `roundtrip.test` took 520 s of it and
-  `trace.test` 143 s. The budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on a clean clone of commit "reports/textbook.md from the fits and study
+  runs of the last two commits (make study)" (`d=$(mktemp -d); git clone -q . $d/p`, empty
+  HOME, CI=true, `taskset -c 2,3`, so 2 cores, with two other CI runs on other cores of the
+  machine): 15 min 10 s wall, last line `453 passed, 0 failed`, with the two listed misses
+  printed, and `SIGNOFF PASS`. Its rebuild step ran 4 ngspice runs (245 grid points), its
+  tests 119 runs (47 grid points). The budget is 60 minutes on 2 cores.
+- **A cell left out of a corner** (review rows DR-7 and MR-2): the same commit in a copy with
+  `liberty/ss/MAJIxp5_ASAP7_75t_R.lib` deleted, its `present` row added and `make map` run
+  again (the R adder then maps onto 24 cells with no MAJIxp5): `.ci/run` on cores 4 and 5,
+  15 min 4 s, `453 passed, 0 failed`; `udlibtk pending` printed the row, and sign-off gave
+  `SIGNOFF OPEN`, which CI printed as not signed off and passed.
+- **Merge and round trip**: `make merge` writes the nine libraries (about 124 KB each, 7
+  cells) in about 0.25 s. The round trip of each flavour (report_dcalc over 39 arcs of 19
+  instances at the SDC and seven fixed points, 48,754 lines, and `sta::write_liberty`) takes
+  about 0.45 s.
+- **The study's runs**: `make fits` ran 18 ngspice decks in about 9 s; `make study-runs`
+  simulated 540 of its 648 points in 130 s on 4 cores, the rest coming from the committed tt
+  runs' cache.
 
 ## Layout
 
