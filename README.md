@@ -424,8 +424,8 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   instances at the SDC and seven fixed points, 48,754 lines, and `sta::write_liberty`) takes
   about 0.45 s.
 - **The study's runs**: `make fits` ran 18 ngspice decks in about 9 s; `make study-runs`
-  simulated 540 of its 648 points in 130 s on 4 cores, the rest coming from the committed tt
-  runs' cache.
+  simulated 531 of its 648 points in 130 s on 4 cores (9 came from an earlier trial run and
+  108 from the committed tt runs' cache).
 
 ## Layout
 
