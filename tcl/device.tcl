@@ -634,18 +634,6 @@ proc ::udlibtk::device::ieff_keys {} {
     return {vdd_v i_h_ua_per_fin i_l_ua_per_fin i_eff_ua_per_fin fit_i_eff_ua_per_fin}
 }
 
-# The commit of the work tree, marked when tracked files differ from it.
-proc ::udlibtk::device::commit {} {
-    set root $::udlibtk::root
-    if {[catch {exec git -C $root rev-parse HEAD} head] || ![regexp {^[0-9a-f]{40}$} $head]} {
-        error "udlibtk: cannot read the commit of $root: $head"
-    }
-    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
-        error "udlibtk: cannot read the state of the work tree $root: $changes"
-    }
-    return [expr {$changes eq "" ? $head : "$head (work tree modified)"}]
-}
-
 # Sweep and fit every device at every corner, and write the fits file: its header, the
 # commit, ngspice's version, the SHA-256 of each source, one fit line a device and corner,
 # and I_eff at tt.
@@ -655,7 +643,7 @@ proc ::udlibtk::device::write_fits {{path ""}} {
     variable ieff_vdd_list_v
     if {$path eq ""} { set path $fits_file }
     ::udlibtk::output_path $path
-    set lines [list $fits_header "# commit: [commit]" "# [::udlibtk::ngspice::version]"]
+    set lines [list $fits_header "# commit: [::udlibtk::commit]" "# [::udlibtk::ngspice::version]"]
     dict for {name file} [sources] { lappend lines "sha256 $name [::udlibtk::sha256_file $file]" }
     set ieff_lines {}
     set runs 0

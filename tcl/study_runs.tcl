@@ -162,18 +162,6 @@ proc ::udlibtk::study::net_root {parent net} {
     return $net
 }
 
-# The commit of the work tree, marked when tracked files differ from it.
-proc ::udlibtk::study::commit {} {
-    set root $::udlibtk::root
-    if {[catch {exec git -C $root rev-parse HEAD} head] || ![regexp {^[0-9a-f]{40}$} $head]} {
-        error "udlibtk study: cannot read the commit of $root: $head"
-    }
-    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
-        error "udlibtk study: cannot read the state of the work tree $root: $changes"
-    }
-    return [expr {$changes eq "" ? $head : "$head (work tree modified)"}]
-}
-
 # The files the study's decks are made from, as its file names them: the project's by their
 # path in the project, the kit's by their path under $PDK_ROOT. A dict name -> path.
 proc ::udlibtk::study::sources {} {
@@ -247,7 +235,7 @@ proc ::udlibtk::study::delays_text {} {
             dict for {key table_lines} $by_table { lappend lines {*}$table_lines }
         }
     }
-    set head [list $title "# commit: [commit]" \
+    set head [list $title "# commit: [::udlibtk::commit]" \
         "# deck inputs sha256: [::udlibtk::sha256 [join $input_lines \n]]" \
         "# ngspice: [::udlibtk::ngspice::version]"]
     dict for {name file} [sources] {

@@ -73,6 +73,19 @@ proc ::udlibtk::sha256_file {path} {
     return [lindex [exec sha256sum $path] 0]
 }
 
+# The commit of the work tree, marked when tracked files differ from it: what a generated
+# file names as the source of its figures.
+proc ::udlibtk::commit {} {
+    set root $::udlibtk::root
+    if {[catch {exec git -C $root rev-parse HEAD} head] || ![regexp {^[0-9a-f]{40}$} $head]} {
+        error "udlibtk: cannot read the commit of $root: $head"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        error "udlibtk: cannot read the state of the work tree $root: $changes"
+    }
+    return [expr {$changes eq "" ? $head : "$head (work tree modified)"}]
+}
+
 source [file join $::udlibtk::root corners.tcl]
 foreach part {liberty cells netlist logic header cache ngspice deck stimulus measure timing stamp characterise trace pending edit merge device delay study_runs study libcmds} {
     source [file join [file dirname [info script]] $part.tcl]
