@@ -6,8 +6,8 @@ Made by `make study` from two committed files, with no simulation:
 
 | file | made by | SHA-256 |
 |---|---|---|
-| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | 4b5922ceacf28e06 |
-| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 99e59a87f4477e4635867ff73658364e95860d2d) | 58319721fda7032a |
+| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | 9f81ef177ccc7e76 |
+| `fits/study_delays.txt` | `make study-runs` (ngspice transients, d3cc3ad8c41d53a363194899893c83e33261b66c) | 255da771e481cc33 |
 
 The textbook is *Fundamentals of Modern VLSI Devices* (Taur and Ning, second edition). The
 project's copy ends at the start of Section 3.2.2, so the relations of Section 5.3 (Sensitivity
