@@ -416,7 +416,7 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   63 of 63, arcs 3,384 of 3,384 and reference 3 of 3. Its rebuild step ran 4 ngspice runs
   (245 grid points), its tests 119 runs (47 grid points). The budget is 60 minutes on 2 cores.
 - **A cell left out of a corner** (review rows DR-7 and MR-2): commit 3d4695a, whose tests
-  and sources are those of b1784eb but for one shared proc, in a copy with
+  and sources are those of b1784eb but for one shared proc and the heads of the two fit files, in a copy with
   `liberty/ss/MAJIxp5_ASAP7_75t_R.lib` deleted, its `present` row added and `make map` run
   again (the R adder then maps onto 24 cells with no MAJIxp5): `.ci/run` on cores 4 and 5,
   15 min 4 s, `453 passed, 0 failed`; `udlibtk pending` printed the row, and sign-off gave
