@@ -671,23 +671,7 @@ proc ::udlibtk::merge::record {path cell} {
     if {![regexp {characterise -cell (\S+) -corner (\S+)\)} $comment -> stamped corner] || $stamped ne $cell} {
         error "udlibtk: $path: the record of cell $cell names no characterise command for it"
     }
-    set inputs [dict create]
-    set digest ""
-    foreach line [dict get $record lines] {
-        set line [string trim $line]
-        if {[regexp {^deck input (\w+): (.*)$} $line -> name value]} {
-            if {[dict exists $inputs $name]} { error "udlibtk: $path: the record of cell $cell lists deck input $name twice" }
-            dict set inputs $name $value
-            continue
-        }
-        regexp {^deck inputs sha256: ([0-9a-f]{64})$} $line -> digest
-    }
-    if {[dict size $inputs] == 0 || $digest eq ""} {
-        error "udlibtk: $path: the record of cell $cell lists no deck inputs"
-    }
-    if {[::udlibtk::stamp::digest $inputs] ne $digest} {
-        error "udlibtk: $path: the record of cell $cell lists deck inputs that do not match their recorded sha256"
-    }
+    lassign [::udlibtk::stamp::deck_inputs [dict get $record lines] "$path: the record of cell $cell"] inputs digest
     return [dict create cell $cell corner $corner inputs $inputs digest $digest source $source checked $checked]
 }
 

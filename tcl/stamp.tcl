@@ -75,24 +75,31 @@ proc ::udlibtk::stamp::read {path} {
     if {![regexp {characterise -cell (\S+) -corner (\S+)\)} $comment -> cell corner]} {
         error "udlibtk: $path: its first comment names no characterise command"
     }
+    lassign [deck_inputs [split $comment \n] "$path: its first comment"] inputs digest
+    return [dict create cell $cell corner $corner inputs $inputs digest $digest]
+}
+
+# The deck inputs of a stamp's lines and their recorded digest, checked: {inputs digest}.
+# where names the lines in errors.
+proc ::udlibtk::stamp::deck_inputs {lines where} {
     set inputs [dict create]
     set digest ""
-    foreach line [split $comment \n] {
+    foreach line $lines {
         set line [string trim $line]
         if {[regexp {^deck input (\w+): (.*)$} $line -> name value]} {
-            if {[dict exists $inputs $name]} { error "udlibtk: $path: its first comment lists deck input $name twice" }
+            if {[dict exists $inputs $name]} { error "udlibtk: $where lists deck input $name twice" }
             dict set inputs $name $value
             continue
         }
         regexp {^deck inputs sha256: ([0-9a-f]{64})$} $line -> digest
     }
     if {[dict size $inputs] == 0 || $digest eq ""} {
-        error "udlibtk: $path: its first comment records no deck inputs; characterise it again to trace its entries"
+        error "udlibtk: $where records no deck inputs; characterise it again to trace its entries"
     }
     if {[digest $inputs] ne $digest} {
-        error "udlibtk: $path: its first comment's deck inputs do not match their recorded sha256 (the comment was changed)"
+        error "udlibtk: $where lists deck inputs that do not match their recorded sha256 (the comment was changed)"
     }
-    return [dict create cell $cell corner $corner inputs $inputs digest $digest]
+    return [list $inputs $digest]
 }
 
 # Refuse a library whose recorded deck inputs differ from the present ones, naming each
