@@ -152,3 +152,25 @@ fits:
 .PHONY: study
 study:
 	@$(TCLSH) bin/udlibtk study
+
+# The worst-case envelope of each flavour's merged corner libraries (from make merge):
+# build/lib/udlibtk_FLAVOUR_envelope.lib, on the ss grid, each entry the greatest of ss, tt and ff.
+ENVELOPE_CORNERS := ss tt ff
+ENVELOPES := $(foreach f,$(FLAVOURS),$(MERGED_DIR)/udlibtk_$(f)_envelope.lib)
+.PHONY: envelope envelope-check
+envelope: $(ENVELOPES)
+
+$(MERGED_DIR)/udlibtk_%_envelope.lib: $(foreach k,$(ENVELOPE_CORNERS),$(MERGED_DIR)/udlibtk_%_$(k).lib) tcl/envelope.tcl tcl/merge.tcl tcl/liberty.tcl
+	@$(TCLSH) bin/udlibtk envelope -out $@ -name udlibtk_$*_envelope $(foreach k,$(ENVELOPE_CORNERS),$(MERGED_DIR)/udlibtk_$*_$(k).lib)
+
+# The envelope's path check: on each flavour's mapped adder, the envelope's arrival on each
+# path of a fixed list is not less than each corner's.
+envelope-check: $(ENVELOPES)
+	@UDLIBTK_FLAVOURS="$(FLAVOURS)" sta -no_init -exit sta/envelope.tcl
+
+# The per-arc diff report (reports/diff.md) against the kit's shipped tables and against
+# sign-off's fresh ngspice (build/signoff/udlibtk/report.json), and its PNG histograms
+# under build/diff/.
+.PHONY: diff
+diff:
+	@$(TCLSH) tcl/report.tcl report -out reports/diff.md -png build/diff

@@ -176,6 +176,10 @@ namespace eval ::udlibtk::cmd {
             "merge the cells of several libraries into one; refuse, naming both sides, where their headers differ"
         subset {-lib FILE -cells {CELL ...} -out FILE}
             "keep the named cells and exactly the header groups they use"
+        envelope {-out FILE -name LIBRARY SLOW_FILE FILE ...}
+            "the worst-case envelope of corner libraries: each entry the greatest delay or slew of the corners, on the first file's grid"
+        diff {A B [-out FILE]}
+            "per arc and table, the entry-by-entry difference of two libraries, with the median, the worst entry and a histogram"
         pending {[FILE]}
             "print the open list and refuse one on which an accuracy check stands"
         study {[-out FILE]}

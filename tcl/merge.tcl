@@ -91,7 +91,7 @@ proc ::udlibtk::merge::unit_scale {name value} {
 }
 
 # Every unit of an input in one of Liberty's spellings; another is refused by name
-proc ::udlibtk::merge::check_units {tree label} {
+proc ::udlibtk::merge::check_units {tree label {cmd merge}} {
     variable unit_scales
     variable unit_symbols
     foreach item [items $tree] {
@@ -103,8 +103,8 @@ proc ::udlibtk::merge::check_units {tree label} {
         } else {
             set allowed [join [dict keys [dict get $unit_scales $name]] {, }]
         }
-        error "udlibtk merge: $label: $name '[spelling $value]' is not spelled as Liberty allows\
-            ($allowed); merge reads a unit in no other spelling"
+        error "udlibtk $cmd: $label: $name '[spelling $value]' is not spelled as Liberty allows\
+            ($allowed); $cmd reads a unit in no other spelling"
     }
 }
 
@@ -233,17 +233,17 @@ proc ::udlibtk::merge::first_difference {differences} {
 }
 
 # A refusal; a long table gives its first differing entry rather than both tables, and a
-# unit spelled two ways for one scale says so
-proc ::udlibtk::merge::refusal {difference label_b} {
+# unit spelled two ways for one scale says so. cmd is the refusing command.
+proc ::udlibtk::merge::refusal {difference label_b {cmd merge}} {
     variable unit_symbols
     lassign $difference key a b label_a
     if {[dict exists $unit_symbols $key]} {
         set scale_a [unit_scale $key $a]
         set scale_b [unit_scale $key $b]
         if {$scale_a ne "" && $scale_b ne "" && abs($scale_a - $scale_b) <= 1e-9 * abs($scale_a)} {
-            return "udlibtk merge: $label_a and $label_b differ in $key: '[spelling $a]' in $label_a,\
+            return "udlibtk $cmd: $label_a and $label_b differ in $key: '[spelling $a]' in $label_a,\
                 '[spelling $b]' in $label_b; both are [format %g $scale_a] [dict get $unit_symbols $key],\
-                but merge does not pick one spelling"
+                but $cmd does not pick one spelling"
         }
     }
     set a [string trim $a \"]
@@ -263,8 +263,8 @@ proc ::udlibtk::merge::refusal {difference label_b} {
             }
         }
     }
-    return "udlibtk merge: $label_a and $label_b differ in $key: '$a' in $label_a, '$b' in $label_b;\
-        merge does not pick one"
+    return "udlibtk $cmd: $label_a and $label_b differ in $key: '$a' in $label_a, '$b' in $label_b;\
+        $cmd does not pick one"
 }
 
 # --- merging -----------------------------------------------------------------------------
