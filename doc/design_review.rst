@@ -426,3 +426,80 @@ stopped at eight findings.
      - minor
      - The columns name their temperature; process-only thresholds at 25 C were not run.
      - ``study-report-current``
+
+Review of the envelope and the diff report
+------------------------------------------
+
+Rows EV-1 to EV-10 come from a review of the envelope, its path check, its planted fault and
+the diff report, made from the issue and the plan alone while they were built, with each
+failing case shown by a probe on the committed libraries, the kit's tables and OpenSTA in a
+scratch folder. It stopped at ten findings. The envelope's cases are under
+``tests/cases/envelope/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - EV-1
+     - The plan does not say how the envelope takes pin capacitance. At all 48 input pins
+       ss < tt < ff (MAJIxp5 SL pin C: 0.9581, 1.049 and 1.19 fF), and an envelope that keeps
+       ss's capacitance times the R adder's ``cout`` fall at 206.353 ps against 227.125 ps
+       with the greatest.
+     - serious
+     - Each ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` is the greatest of
+       the corners and ``max_capacitance`` the least; the header says so and the counts name
+       the corner each came from (ff, for all 16 pins a flavour).
+     - ``envelope-capacitance`` (both orders), ``envelope-make``
+   * - EV-2
+     - Keeping the greater entry does not bound a path where a delay falls as the input slew
+       rises (440 entries of 112 committed tables; AOI22xp5 SL ff B1 ``cell_fall`` -1.022 ps
+       at 160 ps and -10.8 ps at 320 ps). An INVx1 into AOI22xp5 B1 (SL tt, 39.5 fF on the
+       inverter): with a second corner whose inverter ``rise_transition`` is halved, so that no
+       entry of it is greater, that corner arrives at 124.798 ps and an envelope of greater
+       entries at 118.761 ps.
+     - serious
+     - After the greater entry of the corners, each entry is the greatest at its point or any
+       point of no greater ``index_1`` and ``index_2``, so no table of the envelope falls with
+       either index; the same case then arrives at 127.196 ps. The counts give the entries so
+       raised (R: 89 ``rise_transition`` and 57 ``fall_transition``).
+     - ``envelope-falls-path`` (``tests/cases/envelope/falls_SL.v``),
+       ``envelope-falls-with-slew``
+   * - EV-3
+     - On the committed libraries no tt or ff entry is greater than ss's, so an envelope that
+       returned ss unchanged would pass ``make envelope`` and the path check.
+     - serious
+     - A test makes a corner above ss on the carry path (tt with every MAJIxp5 R delay times
+       1.6, through ``udlibtk edit``): the envelope takes entries from it and its arrivals are
+       met. The planted fault, which keeps the lesser value, turns the envelope into ff and
+       fails the check by up to 146.4 ps.
+     - ``envelope-other-corner-wins``, ``envelope-fault-keeps-faster``, sign-off fault
+       ``envelope_keeps_faster``
+   * - EV-4
+     - Several libraries read into one ``sta`` session with no corners time every path with
+       the last one read, while ``get_lib_cells`` names the first, and print no warning.
+     - serious
+     - One fresh ``sta`` process a library (``sta/arrivals.tcl``); any warning fails the
+       check.
+     - ``envelope-path-check-R``, ``-L``, ``-SL`` (the four columns differ on every path)
+   * - EV-5
+     - Read at the first corner's grid points only, the envelope can lie below a corner on a
+       finer grid between two of those points (19.33 ps against 25 ps in the test's case).
+     - minor
+     - None yet: every committed and every shipped file has one grid at all corners, so the
+       case does not arise in ``make envelope``. A grid of every corner's points would close
+       it. The case stands as a listed miss.
+     - open: ``test:envelope-bounds-finer-grid``
+   * - EV-6
+     - The corners' headers differ in operating conditions, ``voltage_map``, ``nom_*`` and the
+       voltage groups, so an envelope that refused as merge refuses would refuse every input.
+     - minor
+     - Only units, thresholds, slew derate and driver waveforms are compared, by value as
+       merge compares them; the header is the first corner's, and its first comment names
+       every corner with its operating conditions and SHA-256.
+     - ``envelope-threshold-refused`` (both orders), ``envelope-unit-refused``,
+       ``envelope-make``, ``envelope-path-check-*`` (OpenSTA reads it with no warning)

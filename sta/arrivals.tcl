@@ -29,7 +29,9 @@ proc ::udlibtk::arrivals::main {} {
     read_verilog $netlist
     link_design [setting UDLIBTK_TOP]
     read_sdc $sdc
-    foreach path $::udlibtk::envelope::check_paths {
+    set paths $::udlibtk::envelope::check_paths
+    if {[info exists ::env(UDLIBTK_PATHS)] && $::env(UDLIBTK_PATHS) ne ""} { set paths $::env(UDLIBTK_PATHS) }
+    foreach path $paths {
         lassign $path from to edge
         lassign [path $from $to $edge] arrival_ps pins
         puts "arrival $from $to $edge [format %.6f $arrival_ps] through [join $pins { }]"

@@ -3,15 +3,16 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 namespace eval ::udlibtk::envelope_check {}
 
 # Settings from the environment: UDLIBTK_FLAVOURS (default R L SL), UDLIBTK_LIB_DIR (the merged
-# and envelope libraries, default build/lib), UDLIBTK_NETLIST_DIR (the mapped netlists) and
-# UDLIBTK_OUT (the report folder).
+# and envelope libraries, default build/lib), UDLIBTK_NETLIST_DIR (the mapped netlists, TOP_FLAVOUR.v),
+# UDLIBTK_SDC, UDLIBTK_TOP, UDLIBTK_OUT (the report folder) and UDLIBTK_PATHS (a list of
+# {from to edge}, by default the check's fixed list).
 proc ::udlibtk::envelope_check::settings {} {
     set root $::udlibtk::root
     set s [dict create flavours {R L SL} lib_dir [file join $root build lib] \
         netlist_dir [file join $root tests cases mapped] sdc [file join $root designs adder4.sdc] \
-        top adder4 out [file join $root build envelope]]
+        top adder4 out [file join $root build envelope] paths $::udlibtk::envelope::check_paths]
     foreach {key name} {flavours UDLIBTK_FLAVOURS lib_dir UDLIBTK_LIB_DIR netlist_dir UDLIBTK_NETLIST_DIR
-                        sdc UDLIBTK_SDC out UDLIBTK_OUT} {
+                        sdc UDLIBTK_SDC top UDLIBTK_TOP out UDLIBTK_OUT paths UDLIBTK_PATHS} {
         if {[info exists ::env($name)] && $::env($name) ne ""} { dict set s $key $::env($name) }
     }
     return $s
@@ -40,7 +41,8 @@ proc ::udlibtk::envelope_check::arrivals {s flavour lib} {
     if {[auto_execok sta] eq ""} { error "envelope check: sta is not on PATH" }
     set netlist [file join [dict get $s netlist_dir] [dict get $s top]_$flavour.v]
     set command [list env UDLIBTK_LIB=$lib UDLIBTK_NETLIST=$netlist UDLIBTK_SDC=[dict get $s sdc] \
-        UDLIBTK_TOP=[dict get $s top] sta -no_init -exit [file join $::udlibtk::root sta arrivals.tcl]]
+        UDLIBTK_TOP=[dict get $s top] UDLIBTK_PATHS=[dict get $s paths] \
+        sta -no_init -exit [file join $::udlibtk::root sta arrivals.tcl]]
     if {[catch {exec {*}$command 2>@1} out]} {
         error "envelope check: sta failed with $lib: [string trim $out]"
     }
@@ -52,7 +54,7 @@ proc ::udlibtk::envelope_check::arrivals {s flavour lib} {
             dict set found "$from $to $edge" [list $ps $pins]
         }
     }
-    foreach path $::udlibtk::envelope::check_paths {
+    foreach path [dict get $s paths] {
         if {![dict exists $found $path]} {
             error "envelope check: sta printed no arrival for [::udlibtk::envelope::path_text $path] with $lib"
         }
@@ -67,12 +69,12 @@ proc ::udlibtk::envelope_check::flavour {s flavour} {
     dict for {name lib} $libraries { dict set timed $name [arrivals $s $flavour $lib] }
     set ps [dict map {name found} $timed { dict map {path value} $found { lindex $value 0 } }]
     set corners [dict remove $ps envelope]
-    set short [::udlibtk::envelope::shortfalls [dict get $ps envelope] $corners]
+    set short [::udlibtk::envelope::shortfalls [dict get $ps envelope] $corners [dict get $s paths]]
 
     set lines [list "Envelope path check of [dict get $s top]_$flavour.v with [dict get $libraries envelope]" \
         "arrival in ps, latest over the paths of each start, end and edge; margin = envelope less the latest corner" \
         [format "%-28s %10s %s %10s" path envelope [join [lmap c [dict keys $corners] {format %10s $c}] " "] margin]]
-    foreach path $::udlibtk::envelope::check_paths {
+    foreach path [dict get $s paths] {
         set values [lmap c [dict keys $corners] {dict get $corners $c $path}]
         set margin [expr {[dict get $ps envelope $path] - [tcl::mathfunc::max {*}$values]}]
         lappend lines [format "%-28s %10.3f %s %10.3f" [::udlibtk::envelope::path_text $path] \
@@ -90,7 +92,7 @@ proc ::udlibtk::envelope_check::main {} {
     foreach flavour [dict get $s flavours] {
         lassign [flavour $s $flavour] short report
         if {[llength $short] == 0} {
-            puts "envelope check $flavour: [llength $::udlibtk::envelope::check_paths] paths, no corner arrives later than the envelope ($report)"
+            puts "envelope check $flavour: [llength [dict get $s paths]] paths, no corner arrives later than the envelope ($report)"
             continue
         }
         foreach miss $short {

@@ -267,6 +267,11 @@ proc ::udlibtk::envelope::input_pins {cell_group} {
     return $out
 }
 
+proc ::udlibtk::envelope::arc_text {timing} {
+    set when [attr $timing when ""]
+    return "related to [attr $timing related_pin {}] [expr {$when eq {} ? {with no when} : "when $when"}]"
+}
+
 # A pin's timing groups by related pin and when: key -> group
 proc ::udlibtk::envelope::timing_groups {pin_group inputs where} {
     set out [dict create]
@@ -336,7 +341,7 @@ proc ::udlibtk::envelope::pin {pins sources cell inputs counts_var} {
     foreach timings $others label [lrange $labels 1 end] {
         dict for {key timing} $timings {
             if {![dict exists $base_timing $key]} {
-                error "udlibtk envelope: $where has a timing group related to [lindex $key 0] with when '[attr $timing when {}]' in $label but not in [lindex $labels 0]"
+                error "udlibtk envelope: $where has a timing group [arc_text $timing] in $label but not in [lindex $labels 0]"
             }
         }
     }
@@ -374,12 +379,11 @@ proc ::udlibtk::envelope::pin {pins sources cell inputs counts_var} {
             set groups [list $item]
             foreach timings $others label [lrange $labels 1 end] {
                 if {![dict exists $timings $key]} {
-                    error "udlibtk envelope: $where has a timing group related to [lindex $key 0] with when '[attr $item when {}]' in [lindex $labels 0] but not in $label"
+                    error "udlibtk envelope: $where has a timing group [arc_text $item] in [lindex $labels 0] but not in $label"
                 }
                 lappend groups [dict get $timings $key]
             }
-            lappend items [timing $groups $sources "$where, timing related to [lindex $key 0]\
-                [expr {[attr $item when {}] eq {} ? {with no when} : "when [attr $item when]"}]" counts]
+            lappend items [timing $groups $sources "$where, timing [arc_text $item]" counts]
         } elseif {$kind eq "G"} {
             error "udlibtk envelope: [lindex $labels 0]: $where holds a $name group; envelope takes timing groups only"
         } else {

@@ -25,6 +25,10 @@ proc ::udlibtk::trace::entry {opts} {
     if {$table ni [concat $delay_tables $pin_tables]} {
         error "udlibtk trace: unknown -table '$table' (known: [join [concat $delay_tables $pin_tables] {, }])"
     }
+    # An envelope's entry is traced in the corner library it came from
+    if {[::udlibtk::envelope::written_by_envelope $lib]} {
+        return [envelope_entry $opts]
+    }
     # A merged or subset library carries each cell's record in its first comment
     if {[::udlibtk::merge::carries_records $lib]} {
         set stamp [::udlibtk::merge::record $lib [dict get $opts cell]]
@@ -73,6 +77,125 @@ proc ::udlibtk::trace::entry {opts} {
         return [dict merge $result [capacitance $opts $job $points $pin_group]]
     }
     return [dict merge $result [delay $opts $job $points $tree $pin_group]]
+}
+
+# --- an envelope's entry -------------------------------------------------------------------
+
+# The corner and grid point an envelope's entry came from, found as the envelope finds it from
+# its inputs as they stand (each checked against the SHA-256 its first comment records), then
+# that corner's entry traced. Returns the corner's trace with the key envelope added.
+proc ::udlibtk::trace::envelope_entry {opts} {
+    variable pin_tables
+    set lib [dict get $opts lib]
+    set text [read_text $lib]
+    set banner [banner $text]
+    if {![regexp -line {^\s*body sha256: ([0-9a-f]{64})$} $banner -> recorded]
+        || [::udlibtk::sha256 [::udlibtk::merge::body_of $text]] ne $recorded} {
+        error "udlibtk trace: $lib: its body no longer matches the SHA-256 its first comment records (it was changed after udlibtk envelope wrote it)"
+    }
+    set corners {}
+    foreach input [::udlibtk::envelope::recorded_inputs $lib] {
+        lassign $input corner label digest
+        set path [expr {[file pathtype $label] eq "absolute" ? $label : [file join $::udlibtk::root $label]}]
+        if {![file isfile $path]} { error "udlibtk trace: $lib: corner $corner's library $label does not exist" }
+        if {[::udlibtk::sha256_file $path] ne $digest} {
+            error "udlibtk trace: $lib: corner $corner's library $label has changed since the envelope was made from it"
+        }
+        lappend corners [list $corner $path [read_lib $path]]
+    }
+
+    set tree [read_lib $lib]
+    set cell [dict get $opts cell]
+    set table [dict get $opts table]
+    set pin [dict get $opts pin]
+    set groups {}
+    foreach item [concat [list [list envelope $lib $tree]] $corners] {
+        lassign $item corner path corner_tree
+        set cell_group [::udlibtk::merge::cell_group $corner_tree $cell]
+        if {$cell_group eq ""} { error "udlibtk trace: $path has no cell '$cell'" }
+        set pin_group [lindex [groups $cell_group pin $pin] 0]
+        if {$pin_group eq ""} { error "udlibtk trace: cell $cell has no pin '$pin' in $path" }
+        lappend groups [list $corner $path $corner_tree $cell_group $pin_group]
+    }
+    set found [dict create lib $lib corners [lmap c $corners {lrange $c 0 1}] table $table]
+
+    # A pin capacitance: the greatest of the corners
+    if {$table in $pin_tables} {
+        set values [lmap g [lrange $groups 1 end] {attr [lindex $g 4] $table}]
+        set from [lsearch -exact -real $values [tcl::mathfunc::max {*}$values]]
+        lassign [lindex $corners $from] corner path
+        dict set found corner $corner
+        dict set found values $values
+        dict set found written [attr [lindex $groups 0 4] $table]
+        set inner [entry [dict replace $opts lib $path]]
+        dict set inner envelope $found
+        return $inner
+    }
+
+    # A timing table: the envelope's rule over the corners' tables of the same arc
+    foreach key {related_pin index_1 index_2} {
+        if {![dict exists $opts $key]} { error "udlibtk trace: -$key is required for table $table" }
+    }
+    set when [expr {[dict exists $opts when] ? [dict get $opts when] : ""}]
+    set default [expr {[dict exists $opts default] && [dict get $opts default]}]
+    set inputs [::udlibtk::envelope::input_pins [lindex $groups 0 3]]
+    set tables {}
+    foreach g $groups {
+        lassign $g corner path corner_tree cell_group pin_group
+        set timing [timing_group $pin_group [dict get $opts related_pin] $when $default $inputs]
+        set table_group [lindex [groups $timing $table] 0]
+        if {$table_group eq ""} { error "udlibtk trace: $path: the timing group has no $table table" }
+        lappend tables [list $corner_tree $table_group "$path: cell $cell pin $pin, $table"]
+    }
+    lassign [lindex $tables 0] - envelope_table
+    set axis_1 [table_index $tree $envelope_table index_1]
+    set axis_2 [table_index $tree $envelope_table index_2]
+    set i1 [position $axis_1 [dict get $opts index_1] index_1 input_net_transition]
+    set i2 [position $axis_2 [dict get $opts index_2] index_2 total_output_net_capacitance]
+    set written [lindex [rows [complex $envelope_table values]] $i1 $i2]
+    lassign [::udlibtk::envelope::greatest_table [lrange $tables 1 end]] rows origins
+    set rebuilt [lindex $rows $i1 $i2]
+    if {$rebuilt ne $written} {
+        error "udlibtk trace: $lib: $table at index_1 [lindex $axis_1 $i1], index_2 [lindex $axis_2 $i2] holds $written, but its corners give $rebuilt"
+    }
+    lassign [lindex $origins [expr {$i1 * [llength $axis_2] + $i2}]] from j1 j2
+    lassign [lindex $corners $from] corner path
+    set corner_data [::udlibtk::envelope::table_data {*}[lindex $tables $from+1]]
+    if {![::udlibtk::envelope::same_axis [lindex $corner_data 0] $axis_1] || ![::udlibtk::envelope::same_axis [lindex $corner_data 1] $axis_2]} {
+        error "udlibtk trace: $lib: $table at index_1 [lindex $axis_1 $i1], index_2 [lindex $axis_2 $i2] ($written) was read\
+            from corner $corner ($path) by interpolation between its grid points, which are not the envelope's;\
+            trace that library's entries around index_1 [lindex $axis_1 $j1], index_2 [lindex $axis_2 $j2]"
+    }
+    dict set found corner $corner
+    dict set found point [list [lindex $axis_1 $i1] [lindex $axis_2 $i2]]
+    dict set found from_point [list [lindex $axis_1 $j1] [lindex $axis_2 $j2]]
+    dict set found values [lmap t [lrange $tables 1 end] {lindex [rows [complex [lindex $t 1] values]] $i1 $i2}]
+    dict set found written $written
+    set inner [entry [dict replace $opts lib $path index_1 [lindex $axis_1 $j1] index_2 [lindex $axis_2 $j2]]]
+    dict set inner envelope $found
+    return $inner
+}
+
+proc ::udlibtk::trace::report_envelope {found} {
+    set corners [dict get $found corners]
+    set out [list "trace of [dict get $found lib], an envelope of corners [join [lmap c $corners {lindex $c 0}] {, }];\
+        each corner's library as the SHA-256 in its first comment records it"]
+    set values [lmap c $corners v [dict get $found values] {expr {"[lindex $c 0] $v"}}]
+    set table [dict get $found table]
+    if {[dict exists $found point]} {
+        lassign [dict get $found point] x y
+        lassign [dict get $found from_point] fx fy
+        lappend out "  $table at index_1 $x, index_2 $y holds [dict get $found written]; the corners there: [join $values {, }]"
+        if {[list $fx $fy] eq [list $x $y]} {
+            lappend out "  it is corner [dict get $found corner]'s entry at that point, the greatest; traced below in its library"
+        } else {
+            lappend out "  it is corner [dict get $found corner]'s entry at index_1 $fx, index_2 $fy, the greatest at a point of no greater index (the table falls towards this point); traced below in its library"
+        }
+    } else {
+        lappend out "  $table holds [dict get $found written]; the corners: [join $values {, }]"
+        lappend out "  it is corner [dict get $found corner]'s, the greatest; traced below in its library"
+    }
+    return [join $out \n]
 }
 
 # --- finding the entry ------------------------------------------------------------------
@@ -352,7 +475,9 @@ proc ::udlibtk::trace::report {result} {
 }
 
 proc ::udlibtk::trace::report_head {result} {
-    set out [list "trace of [dict get $result lib]"]
+    set out {}
+    if {[dict exists $result envelope]} { set out [split [report_envelope [dict get $result envelope]] \n] }
+    lappend out "trace of [dict get $result lib]"
     lappend out "  deck inputs: as the library's first comment records them"
     if {[dict exists $result checked]} {
         if {[dict get $result checked] eq "source"} {
