@@ -171,6 +171,8 @@ envelope-check: $(ENVELOPES)
 # The per-arc diff report (reports/diff.md) against the kit's shipped tables and against
 # sign-off's fresh ngspice (build/signoff/udlibtk/report.json), and its PNG histograms
 # under build/diff/.
+DIFF_OUT ?= reports/diff.md
 .PHONY: diff
 diff:
-	@$(TCLSH) tcl/report.tcl report -out reports/diff.md -png build/diff
+	@mkdir -p build/diff
+	@$(TCLSH) tcl/report.tcl report -out $(DIFF_OUT) -png build/diff

@@ -503,3 +503,49 @@ scratch folder. It stopped at ten findings. The envelope's cases are under
        every corner with its operating conditions and SHA-256.
      - ``envelope-threshold-refused`` (both orders), ``envelope-unit-refused``,
        ``envelope-make``, ``envelope-path-check-*`` (OpenSTA reads it with no warning)
+   * - EV-7
+     - Matching our timing groups to the kit's by the text of ``when`` would list a third of the
+       diff's tables as present on one side only: 360 match only with their literals
+       reordered, and 208 have no kit group of that ``when`` (NAND2xp5 and OAI21xp5 states
+       where the kit has a default group alone; XOR2xp5 defaults where it has states alone).
+     - serious
+     - ``when`` is matched by its Boolean function. Against the kit, as sign-off's reference
+       pairs them, our default group meets the entrywise greatest of the kit's states and the
+       kit's default group stands in for a state it lacks; the report names each stand-in.
+       All 26,460 entries a corner then equal one of sign-off's reference rows.
+     - ``report-diff-when-function``, ``report-diff-one-side``, ``report-kit-tt-signoff``;
+       CI's ``diff`` step
+   * - EV-8
+     - A median of three entries cannot check sign-off's median: a draw of three falls outside
+       half to twice the full median in 21.4% of draws.
+     - minor
+     - The tt median of all 26,460 entries must equal sign-off's figure within 1e-9
+       percentage points; the two middle entries are worked by hand, and a third entry on a
+       negative kit delay checks the sign. With rise and fall swapped the median is 21.32%,
+       twice it 5.19% and half it 1.30%, each far outside. CI's ``diff`` step holds every
+       corner to the same bound against that run's figures.
+     - ``report-kit-tt-signoff``, ``report-kit-tt-by-hand``, ``report-kit-tt-swapped``,
+       ``report-agreement-median``
+   * - EV-9
+     - The relative error runs away where a kit entry is near zero or below it: AOI22xp5 SL tt
+       B1 ``cell_fall`` at (320 ps, 0.72 fF), ours 4.731 ps against the kit's 0.02534 ps, is
+       +18,567%; dividing by the signed kit value gives NAND2xp5 SL ss -6,339% where ours is
+       the slower.
+     - minor
+     - The error is divided by the magnitude, so it keeps its sign; an entry against 0 is
+       counted apart and listed; entries under 1 ps are counted in the report; the histograms
+       have bins below -20% and from 20%; beside each worst relative error the report gives the
+       largest difference in ps. The worst entry is still ranked by relative error, as the
+       issue asks, and the report says why it is so large.
+     - ``report-diff-against-zero``, ``report-histogram-edges``,
+       ``report-kit-tt-by-hand``
+   * - EV-10
+     - Sign-off's ``ngspice_ps`` holds two values for 720 of the 3,240 items, the least and
+       the greatest over a default group's side states. Against the first the median error is
+       6.18% and the worst 221.9% (XOR2xp5 SL ff slew B-Y fall: table 26.38 ps, ngspice 8.196
+       to 26.41 ps); against the greatest 0.26% and 4.05%.
+     - serious
+     - The greatest value is taken, since our default entry is the greatest of its states; the
+       report says so and gives the median against the least beside it (6.62% on the 360 grid
+       items whose values differ).
+     - ``report-signoff-items``

@@ -116,7 +116,7 @@ test cli-help {help prints every command with its keys and flags} -body {
     lassign [udl {} help] rc out
     list $rc [llength [regexp -all -inline -line {^udlibtk \S+} $out]] \
         [regexp -line {^udlibtk characterise -cell CELL -corner CORNER -out FILE \[-rundir DIR\]$} $out]
-} -result {0 11 1}
+} -result {0 13 1}
 
 test cli-command-help {COMMAND -help prints that command's keys and runs nothing} -body {
     set d [scratch cli_help]
@@ -127,7 +127,7 @@ test cli-command-help {COMMAND -help prints that command's keys and runs nothing
 
 test cli-help-keys {the keys and flags that help gives are the ones each command takes} -body {
     set bad {}
-    foreach cmd {characterise trace edit merge subset study} {
+    foreach cmd {characterise trace edit merge subset study envelope} {
         lassign [udl {} $cmd -nokit] rc out
         set flags {}
         if {![regexp {\(keys: ([^;)]*)(?:; flags: ([^);]*))?} $out -> keys flags]} { lappend bad "$cmd: $out" }

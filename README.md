@@ -9,8 +9,11 @@ FAx1, the last starter cell, is open in `signoff/pending`. Every number in a wri
 own ngspice runs, and `udlibtk trace` prints the deck and the `.measure` line behind any entry
 (see "Tracing an entry" below). `udlibtk edit`, `merge` and `subset` change, join and cut
 libraries, and a small adder mapped by Yosys onto the merged libraries checks that OpenSTA
-times it the same before and after udlibtk rewrites a library. Later parts (scaling, the
-envelope, diff reports and the path correlation) are listed as open in `signoff/pending`.
+times it the same before and after udlibtk rewrites a library. `udlibtk envelope` makes the
+worst-case envelope of the corners, and a path check on the adder shows that no corner arrives
+later than it. `udlibtk diff` and `make diff` report the per-arc differences against the
+kit's tables and against sign-off's fresh ngspice runs, with histograms. Later parts (scaling and the path correlation) are listed as open in
+`signoff/pending`.
 The textbook study (`make study`) recomputes the delay equation that scaling will use on the
 kit's own devices.
 
@@ -20,7 +23,9 @@ kit's own devices.
     make test     # the tests; the last line is "N passed, N failed"
 
 `.ci/run` installs what it uses, checks the tools, prints the open list, rebuilds a sample from a
-cold cache, merges the committed files (`make merge`), runs `make test` and sign-off.
+cold cache, merges the committed files (`make merge`), runs `make test` and sign-off, and
+makes the diff report from that sign-off run. `UDLIBTK_TESTS="envelope report" make test`
+runs only the named test files.
 
 udlibtk characterises combinational cells with one or two outputs. A sequential or
 clock-gating cell (one whose shipped Liberty has an `ff`, `latch` or `statetable` group, or
@@ -228,6 +233,101 @@ of each table in use is reached (`mapped-dcalc-reaches-every-index`). OpenSTA's 
 does not use. A library with its `when` lines deleted, with the last two rows of each table
 swapped, or with the unused cells' entries doubled fails the check (`mapped-dcalc-fault-*` tests).
 
+## The worst-case envelope
+
+`udlibtk envelope -out FILE -name LIBRARY SLOW FILE ...` merges corner libraries of one
+flavour entry by entry into one library that no corner is slower than. The first file named
+(the slow corner) gives the header, the cells and every table's grid. For each delay and slew
+table of each arc (matched by `related_pin` and by the logic of its `when`), an entry is the
+greatest that any corner gives at that grid point, then the greatest at that point or at any
+point of smaller `index_1` or `index_2`. The second step matters because some delays fall as
+the input slew rises (AOI22xp5 SL ff, B1 with `A1 & !A2 & B2`: `cell_fall` -1.022 ps at
+160 ps and -10.8 ps at 320 ps). A corner whose driver gives the smaller slew would then
+arrive later than an envelope that propagates the greatest slew; the test
+`envelope-falls-path` times such a case. Each pin's `capacitance`, `rise_capacitance` and
+`fall_capacitance` is the greatest of the corners (ff's, at every pin of the committed files),
+and `max_capacitance` the least.
+
+A corner on another grid is read at the first corner's points by bilinear interpolation,
+with the result rounded up at the fourth digit; a point outside its range is refused, never
+extrapolated. Units, thresholds, slew derate and driver waveforms must agree in value, or the
+refusal names both files and both values, as merge's does; operating conditions may differ,
+since they are what the corners differ in. A cell absent at any corner is left out and
+listed. The envelope is no physical corner: sign-off does not simulate it. Its first comment
+names each corner with its file, operating conditions and SHA-256, the cells left out, and
+how many entries of each table kind came from each corner.
+
+`make envelope` writes `build/lib/udlibtk_FLAVOUR_envelope.lib` from the merged ss, tt and ff
+libraries of `make merge` and prints those counts. On the committed files every delay and
+slew entry comes from ss and every pin capacitance from ff; in R, 89 `rise_transition` and 57
+`fall_transition` entries are raised from a smaller index.
+
+`make envelope-check` (`sta/envelope.tcl` in the `sta` shell) is the envelope's path check:
+on each flavour's mapped adder with `designs/adder4.sdc`, a fresh `sta` per library
+(`sta/arrivals.tcl`) times a fixed list of 20 paths, each the latest arrival from an input to
+an output on a given edge there, with the envelope and with each corner it names. It fails,
+naming the path and corner, where any corner arrives later than the envelope, and on any
+OpenSTA warning or a corner file changed since the envelope was made. `make test` runs it on
+every flavour (`envelope-path-check-*`). The planted fault
+`tests/faults/envelope_keeps_faster.patch` keeps the lesser of two corner values; the check
+then fails by up to 146 ps (`envelope-fault-keeps-faster`, and sign-off's `faults` check,
+which plants it in a copy).
+
+`udlibtk trace` on an envelope finds the corner and grid point an entry came from, by the
+envelope's own rule over its corner libraries as they stand (each checked against the
+SHA-256 the envelope recorded), and then traces that corner's entry to its deck:
+
+    bin/udlibtk trace -lib build/lib/udlibtk_R_envelope.lib -cell XOR2xp5_ASAP7_75t_R -pin Y \
+        -related_pin B -default -table cell_rise -index_1 40 -index_2 0.36
+
+prints, before the ss entry's trace:
+
+    trace of build/lib/udlibtk_R_envelope.lib, an envelope of corners ss, tt, ff; each corner's library as the SHA-256 in its first comment records it
+      cell_rise at index_1 40, index_2 0.36 holds 40.02; the corners there: ss 40.02, tt 28.58, ff 20.83
+      it is corner ss's entry at that point, the greatest; traced below in its library
+
+An entry read from a corner on another grid is not traced to one deck; trace names the
+corner and the grid points around it. Between the first corner's grid points the envelope can
+lie below a corner whose grid is finer; no committed file has such a grid, and the case stands
+as the listed miss `test:envelope-bounds-finer-grid`.
+
+## Diffs of libraries and the diff report
+
+`udlibtk diff A B [-out FILE]` sets library B against library A per cell, arc (output pin,
+`related_pin`, and `when` matched by its Boolean function, or the group with no `when`) and
+table, entry by entry: the difference in ps (B - A) and the relative error (B - A) / |A| in
+percent. Per table and over all, it gives the median of the absolute relative error, the
+worst entry with its place (cell, arc, table and index pair) and a text histogram in fixed
+bins. A cell, arc or table on one side only is listed, and so is a table on other index
+values; an entry against 0 in A has no relative error and is counted apart. Both libraries
+must be in 1ps and (1,ff).
+
+`make diff` writes `reports/diff.md` (committed) and its PNG histograms under `build/diff/`
+(not committed), one a corner and table kind, with gnuplot. It reads the committed libraries,
+the kit's shipped tables and sign-off's `build/signoff/udlibtk/report.json`, so it runs after
+`signoff run signoff/udlibtk.toml`; it simulates nothing and takes about a minute, most of it
+reading the kit's files. The report has two parts:
+
+- **Against the kit**, at each corner: the median of |ours - kit| / |kit| over the 26,460
+  delay and slew entries of the 21 cells, per table kind and per cell, with histograms. Our
+  default group holds the greatest of its side states, so it is set against the greatest of
+  the kit's states of that arc, and the kit's default group stands in for a state the kit does
+  not have: sign-off's `reference` pairs them the same way. The report's median equals
+  sign-off's `kit_median_error_CORNER_plain_pct` to within 1e-14 percentage points at every
+  corner, and every entry equals one of sign-off's per-entry rows; `make diff` fails when
+  either does not hold (`report-agreement-*`). The test `report-kit-tt-signoff` holds the tt
+  median to sign-off's figure of a named run (`tests/fixtures/signoff_kit_medians.txt`), and
+  `report-kit-tt-by-hand` works its two middle entries by hand.
+- **Against fresh ngspice**: sign-off's arcs items, each a table value (`table_ps`) at a grid
+  point or between points and its own ngspice run (`ngspice_ps`). For a default group
+  sign-off gives the least and the greatest over the side states; the greatest is taken,
+  since our entry is the greatest of its states. Every `table_ps` is checked to be our
+  entry, or its bilinear interpolation between points.
+
+CI runs `make diff` into `build/diff/` after sign-off and fails when its text, less the last
+section (which names the commit and the report.json's SHA-256), differs from the committed
+`reports/diff.md`.
+
 ## The textbook study
 
 The scale command (not built yet) is to be driven by the delay equation of *Fundamentals of
@@ -434,10 +534,11 @@ Each names the run that made it; runs were on this session's machine (8 cores).
     bin/udlibtk       the command line (tclsh)
     tcl/              the package, one part a file: liberty cells netlist logic header cache
                       ngspice deck stimulus measure timing stamp characterise trace pending
-                      edit merge device delay study_runs study libcmds
+                      edit merge envelope report device delay study_runs study libcmds
     fits/             committed fits and study runs (generated by make fits and make study-runs)
     designs/          the adder, its SDC and the Yosys mapping driver (map.tcl)
-    sta/              scripts for the sta shell: report_dcalc of every arc, and its round trip
+    sta/              scripts for the sta shell: report_dcalc of every arc and its round trip,
+                      the envelope's path check (envelope.tcl, arrivals.tcl)
     corners.tcl       the corner table
     templates/        SPICE deck templates (char.sp, logic.sp, iv.sp)
     cells/            cell lists
