@@ -731,7 +731,7 @@ below -20.0            0
 
 ## What was run and read
 
-`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit c519c82223e911a20a122a67fb01fb0c79880f8e (work tree modified). It simulates nothing: it reads the 63 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict PASS, SHA-256 ca7f28b0e5a73db14ffc2a8c6ea73860691520a07c83014e850c0afb353cdd14). The fresh ngspice values are those of that sign-off run.
+`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 01b894bc528e04330187aca3751ee0cadb3293ac. It simulates nothing: it reads the 63 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict PASS, SHA-256 ca7f28b0e5a73db14ffc2a8c6ea73860691520a07c83014e850c0afb353cdd14). The fresh ngspice values are those of that sign-off run.
 
 The same run plotted the histograms with gnuplot, one PNG per corner and table kind, under `build/diff/` (not committed): tt_cell_rise.png, tt_cell_fall.png, tt_rise_transition.png, tt_fall_transition.png, ss_cell_rise.png, ss_cell_fall.png, ss_rise_transition.png, ss_fall_transition.png, ff_cell_rise.png, ff_cell_fall.png, ff_rise_transition.png, ff_fall_transition.png.
 
