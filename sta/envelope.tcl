@@ -24,15 +24,7 @@ proc ::udlibtk::envelope_check::libraries {s flavour} {
     set envelope [file join $lib_dir udlibtk_${flavour}_envelope.lib]
     if {![file isfile $envelope]} { error "envelope check: $envelope does not exist (make envelope writes it)" }
     set out [list envelope $envelope]
-    foreach recorded [::udlibtk::envelope::recorded_inputs $envelope] {
-        lassign $recorded corner label digest
-        set path [expr {[file pathtype $label] eq "absolute" ? $label : [file join $::udlibtk::root $label]}]
-        if {![file isfile $path]} { error "envelope check: $path, corner $corner of $envelope, does not exist" }
-        if {[::udlibtk::sha256_file $path] ne $digest} {
-            error "envelope check: $path has changed since $envelope was made from it (make envelope makes it again)"
-        }
-        lappend out $corner $path
-    }
+    foreach corner_file [::udlibtk::envelope::corner_files $envelope] { lappend out {*}$corner_file }
     return $out
 }
 

@@ -13,16 +13,9 @@ namespace eval ::udlibtk::envelope {
     variable least_pin_attributes {max_capacitance}
     # Pin attributes that must agree between corners, by text
     variable same_pin_attributes {direction function}
-    # Library attributes that give the tables their meaning: units, thresholds, slew derate
-    variable agree_attributes {
-        time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
-        capacitive_load_unit
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library
-    }
+    # Library attributes that give the tables their meaning: the header's, less the nominal
+    # process, voltage and temperature that the corners differ in
+    variable agree_attributes [lsearch -all -inline -not -glob $::udlibtk::header::agree_attrs nom_*]
     # The path check's fixed list, on the mapped adder: {from to edge}, edge the transition at
     # the endpoint. The carry chain end to end, each sum from a far and a near input.
     variable check_paths {
@@ -555,6 +548,22 @@ proc ::udlibtk::envelope::recorded_inputs {path} {
     return $out
 }
 
+# The corner libraries an envelope names, each checked to be as its SHA-256 records it:
+# {corner path} each
+proc ::udlibtk::envelope::corner_files {envelope} {
+    set out {}
+    foreach recorded [recorded_inputs $envelope] {
+        lassign $recorded corner label digest
+        set path [expr {[file pathtype $label] eq "absolute" ? $label : [file join $::udlibtk::root $label]}]
+        if {![file isfile $path]} { error "udlibtk: $envelope: corner $corner's library $path does not exist" }
+        if {[::udlibtk::sha256_file $path] ne $digest} {
+            error "udlibtk: $envelope: corner $corner's library $path has changed since the envelope was made from it (make envelope makes it again)"
+        }
+        lappend out [list $corner $path]
+    }
+    return $out
+}
+
 proc ::udlibtk::envelope::written_by_envelope {path} {
     return [regexp -line {^\s*written by: udlibtk envelope$} [banner [read_text $path]]]
 }
@@ -564,10 +573,7 @@ proc ::udlibtk::cmd::envelope {args} {
     lassign [::udlibtk::merge::arguments envelope $args {-out -name}] o files
     set out [need envelope $o -out]
     ::udlibtk::output_path $out
-    set name [need envelope $o -name]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} {
-        error "udlibtk envelope: -name '$name' is not a library name (a letter or '_', then letters, digits, '_' or '.')"
-    }
+    set name [::udlibtk::merge::library_name envelope [need envelope $o -name]]
     if {[llength $files] < 2} { error "udlibtk envelope: give two or more corner libraries after the keys, the slow corner first" }
     foreach f $files { ::udlibtk::merge::check_input envelope input $f }
 

@@ -719,6 +719,14 @@ proc ::udlibtk::merge::arguments {cmd argv keys} {
     return [list $opts $files]
 }
 
+# A -name that Liberty takes as a library's name
+proc ::udlibtk::merge::library_name {cmd name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} {
+        error "udlibtk $cmd: -name '$name' is not a library name (a letter or '_', then letters, digits, '_' or '.')"
+    }
+    return $name
+}
+
 proc ::udlibtk::merge::check_input {cmd key path} {
     if {![file exists $path]} { error "udlibtk $cmd: $key $path does not exist" }
     if {![file isfile $path]} { error "udlibtk $cmd: $key $path is not a file" }
@@ -729,10 +737,7 @@ proc ::udlibtk::cmd::merge {args} {
     lassign [::udlibtk::merge::arguments merge $args {-out -name}] o files
     set out [need merge $o -out]
     ::udlibtk::output_path $out
-    set name [need merge $o -name]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} {
-        error "udlibtk merge: -name '$name' is not a library name (a letter or '_', then letters, digits, '_' or '.')"
-    }
+    set name [::udlibtk::merge::library_name merge [need merge $o -name]]
     if {[llength $files] == 0} { error "udlibtk merge: give the input FILEs after the keys" }
     foreach f $files { ::udlibtk::merge::check_input merge input $f }
 

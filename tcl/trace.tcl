@@ -94,13 +94,8 @@ proc ::udlibtk::trace::envelope_entry {opts} {
         error "udlibtk trace: $lib: its body no longer matches the SHA-256 its first comment records (it was changed after udlibtk envelope wrote it)"
     }
     set corners {}
-    foreach input [::udlibtk::envelope::recorded_inputs $lib] {
-        lassign $input corner label digest
-        set path [expr {[file pathtype $label] eq "absolute" ? $label : [file join $::udlibtk::root $label]}]
-        if {![file isfile $path]} { error "udlibtk trace: $lib: corner $corner's library $label does not exist" }
-        if {[::udlibtk::sha256_file $path] ne $digest} {
-            error "udlibtk trace: $lib: corner $corner's library $label has changed since the envelope was made from it"
-        }
+    foreach corner_file [::udlibtk::envelope::corner_files $lib] {
+        lassign $corner_file corner path
         lappend corners [list $corner $path [read_lib $path]]
     }
 

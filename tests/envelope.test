@@ -408,7 +408,7 @@ test envelope-check-changed-input {an input changed since the envelope was made 
     udl envelope -out [file join $d udlibtk_R_envelope.lib] -name e $a $b
     set fh [open $b a]; puts $fh " "; close $fh
     lassign [envelope_check [list UDLIBTK_FLAVOURS=R UDLIBTK_LIB_DIR=$d UDLIBTK_OUT=$d]] rc out
-    list $rc [regexp {envelope check: \S+/b.lib has changed since \S+ was made from it} $out]
+    list $rc [regexp {corner ff's library \S+/b.lib has changed since the envelope was made from it} $out]
 } -result {1 1}
 
 test envelope-check-missing-envelope {a missing envelope library fails, naming it} -body {
