@@ -528,6 +528,24 @@ Each names the run that made it; runs were on this session's machine (8 cores).
 - **The study's runs**: `make fits` ran 18 ngspice decks in about 9 s; `make study-runs`
   simulated 531 of its 648 points in 130 s on 4 cores (9 came from an earlier trial run and
   108 from the committed tt runs' cache).
+- **The envelope** (`make envelope` and `make envelope-check` at commit ce0915e, on the merged
+  files of the committed libraries): the three envelopes in 1.2 s, the path check of 20 paths
+  in each flavour (12 `sta` runs) in 1.0 s. Every delay and slew entry comes from ss and every
+  pin capacitance from ff; the entries raised from a smaller index are, in R, L and SL, 89, 49
+  and 37 of `rise_transition`, 57, 37 and 16 of `fall_transition`, and 0, 0 and 52 of
+  `cell_fall`. The envelope's margin over the latest corner runs from 0 ps (a[2] to sum[2],
+  one stage with no pin load after it) to 23.05 ps (R, cin to sum[3] fall), all of it from
+  ff's greater pin capacitance. With the planted fault the envelope falls short of ss and of
+  tt on all 60 paths (120 shortfalls), by up to 146.4 ps.
+- **Sign-off with the fault**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) in the work
+  tree at commit c519c82, after `make rebuild`: `SIGNOFF PASS`, with faults 1 of 1
+  (`envelope_keeps_faster`: the command exited with 2 and printed "the envelope is faster
+  than a corner", 8 s), and the arcs and reference figures as above.
+- **The diff report**: `make diff` at commit 01b894b, from that sign-off run, in 46 s on one
+  core: the kit medians 2.592519%, 3.815566% and 1.829780% at tt, ss and ff, equal to
+  sign-off's to 4.4e-15 percentage points; against fresh ngspice the medians at grid points
+  are 0.157% (delay) and 0.229% (slew) at tt, and between points 0.683% and 0.425%
+  (`reports/diff.md` gives every corner).
 
 ## Layout
 
