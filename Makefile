@@ -14,6 +14,10 @@ MAKEFLAGS += -j$(NPROC)
 # independent and cached by content, so nothing else changes (architecture section 3.4).
 RUN ?=
 
+# Corners are checked before any folder is made: a wrong name stops make here.
+KNOWN_CORNERS := $(shell echo 'source corners.tcl; puts [::udlibtk::corners::names]' | $(TCLSH))
+$(foreach k,$(sort $(DEFAULT_CORNER) $(CORNERS)),$(if $(filter $(k),$(KNOWN_CORNERS)),,$(error unknown corner '$(k)' (known: $(KNOWN_CORNERS)); nothing was made)))
+
 BASES := $(shell sed -e 's/\#.*//' $(CELL_LIST) | tr -s ' \t' '\n' | grep -v '^$$')
 CELLS := $(foreach b,$(BASES),$(foreach f,$(FLAVOURS),$(b)_ASAP7_75t_$(f)))
 
@@ -27,8 +31,8 @@ CHAR_TARGETS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),char/$(k)/$(c)))
 DEFAULT_OUTPUTS := $(foreach c,$(CELLS),build/liberty/$(DEFAULT_CORNER)/$(c).lib)
 
 all: $(DEFAULT_TARGETS)
-	@echo "make: wrote $(words $(DEFAULT_OUTPUTS)) libraries:"
-	@ls -l $(DEFAULT_OUTPUTS)
+	@echo "make: wrote $(words $(DEFAULT_OUTPUTS)) libraries under build/liberty/$(DEFAULT_CORNER)/: $(notdir $(DEFAULT_OUTPUTS))"
+	@echo "make: cells open in signoff/pending, not characterised: $$(sed -n 's|^part:cells/\([^ ]*\) .*|\1|p' signoff/pending | tr '\n' ' ')"
 
 # Run folders are the command line's own: build/run/CORNER_CELL.
 $(DEFAULT_TARGETS): default/%:

@@ -549,3 +549,35 @@ scratch folder. It stopped at ten findings. The envelope's cases are under
        report says so and gives the median against the least beside it (6.62% on the 360 grid
        items whose values differ).
      - ``report-signoff-items``
+
+The new user's trial
+--------------------
+
+Row NU-1 comes from a trial of the project as a new user would make it, on a clean clone of
+``ab7e976`` with two cores: the README's two commands, then each command with a wrong name, a
+wrong path and a shell quoting mistake. Its other findings were repairs without a design
+change; each has a test named in the closing record of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - NU-1
+     - ``udlibtk edit ... -out F`` with ``F`` its own input was accepted by ``edit``,
+       ``write``, ``subset`` and ``merge``, and overwrote a committed file under
+       ``liberty/``.
+     - serious
+     - Every command that writes a Liberty file or report checks its output against each of
+       its inputs before anything is read: the file the output reaches, links followed and the
+       path spelled any way, and a hard link by its device and inode, is refused when it is an
+       input. Only ``characterise`` and ``scale`` write under ``liberty/``; ``edit``,
+       ``write``, ``subset``, ``merge``, ``envelope``, ``diff`` and ``study`` refuse it,
+       naming the path.
+     - ``outputs-input-same-path``, ``outputs-input-link``, ``outputs-input-spelling``,
+       ``outputs-input-hard-link``, ``outputs-committed-spelling``,
+       ``outputs-liberty-folder``, ``report-diff-command-out``, ``report-diff-out-liberty``

@@ -59,19 +59,25 @@ proc ::udlibtk::characterise::points {job} {
 
 # Run the points not yet cached in one looped deck; each point is stored as it finishes.
 # Returns the number of points simulated.
-proc ::udlibtk::characterise::run_points {head points rundir} {
+proc ::udlibtk::characterise::run_points {head points rundir {label ""}} {
     set todo [dict create]
     foreach p $points {
         if {![::udlibtk::cache::has point [dict get $p key]]} {
             dict set todo [dict get $p pid] [dict create key [dict get $p key] block [dict get $p block]]
         }
     }
+    if {$label ne ""} {
+        puts stderr "udlibtk characterise: $label: [llength $points] points, [expr {[llength $points] - [dict size $todo]}]\
+            from the cache, [dict size $todo] to simulate"
+    }
     if {[dict size $todo] == 0} { return 0 }
     set deck_text [::udlibtk::deck::with_points $head [lmap {pid p} $todo {dict get $p block}]]
     set deck_path [file join [file normalize $rundir] deck.sp]
-    set context [dict create todo $todo deck_path $deck_path deck_text $deck_text]
+    # A progress line at each tenth of the points, by count
+    set every [expr {max(1, ([dict size $todo] + 9) / 10)}]
+    set context [dict create todo $todo deck_path $deck_path deck_text $deck_text label $label every $every]
     ::udlibtk::ngspice::run $deck_text $rundir [list ::udlibtk::characterise::collect $context] \
-        [dict create current "" lines {}]
+        [dict create current "" lines {} done 0]
     dict for {pid p} $todo {
         if {![::udlibtk::cache::has point [dict get $p key]]} {
             error "udlibtk: point $pid printed no result in $deck_path"
@@ -81,11 +87,11 @@ proc ::udlibtk::characterise::run_points {head points rundir} {
 }
 
 # One output line of a looped deck: gathers a point's lines and stores them, checked, when
-# its end marker arrives. state is {current lines}; returns the next state.
+# its end marker arrives. state is {current lines done}; returns the next state.
 proc ::udlibtk::characterise::collect {context state line} {
     set current [dict get $state current]
     if {[regexp {^udl point (\S+) begin$} [string trim $line] -> pid]} {
-        return [dict create current $pid lines {}]
+        return [dict replace $state current $pid lines {}]
     }
     if {$current eq ""} { return $state }
     if {[regexp {^udl point (\S+) end$} [string trim $line] -> pid]} {
@@ -97,7 +103,12 @@ proc ::udlibtk::characterise::collect {context state line} {
         ::udlibtk::ngspice::check_output $lines $deck_path $deck_text
         ::udlibtk::measure::check_printed $pid [dict get $p block] $lines $deck_path $deck_text
         ::udlibtk::cache::put point [dict get $p key] $lines
-        return [dict create current "" lines {}]
+        set done [expr {[dict get $state done] + 1}]
+        set total [dict size [dict get $context todo]]
+        if {[dict get $context label] ne "" && ($done % [dict get $context every] == 0 || $done == $total)} {
+            puts stderr "udlibtk characterise: [dict get $context label]: $done of $total points simulated"
+        }
+        return [dict replace $state current "" lines {} done $done]
     }
     dict lappend state lines $line
     return $state
@@ -127,7 +138,7 @@ proc ::udlibtk::characterise::values_of {job p lines origin} {
 proc ::udlibtk::characterise::cell {cell corner rundir} {
     set job [job $cell $corner $rundir]
     set points [points $job]
-    set simulated [run_points [dict get $job head] $points [file join $rundir tran]]
+    set simulated [run_points [dict get $job head] $points [file join $rundir tran] "$cell $corner"]
     set values [dict create]
     foreach p $points { dict set values [dict get $p pid] [point_values $job $p] }
     set header [dict get $job header]

@@ -150,6 +150,7 @@ proc ::udlibtk::edit::template_axes {tree} {
 
 proc ::udlibtk::edit::edit_cell {cell_group scope operation context} {
     set cell [bare [names $cell_group]]
+    dict set context cell_pins [lmap p [groups $cell_group pin] {bare [names $p]}]
     if {![dict exists $scope pin]} {
         return [edit_group $cell_group $operation "cell $cell" $context]
     }
@@ -358,6 +359,13 @@ proc ::udlibtk::edit::set_attribute {item operation label context} {
     }
     if {[is_number $value] && [negative_fault $name $value]} {
         error "udlibtk edit: $label: -value $value for $name is negative, and $name cannot be"
+    }
+    if {$name eq "related_pin" && [dict exists $context cell_pins]} {
+        foreach pin $value {
+            if {$pin ni [dict get $context cell_pins]} {
+                error "udlibtk edit: $label: -value '$value' names pin $pin, which the cell lacks (pins: [join [dict get $context cell_pins] {, }])"
+            }
+        }
     }
     if {$quoted || ![regexp {^[^\s;{}"\\()]+$} $value]} { set value "\"$value\"" }
     return [list [list S $name $value] "$label: $name set to $value (was $old)"]
@@ -573,8 +581,8 @@ proc ::udlibtk::edit::write {tree path source_banner changes} {
 proc ::udlibtk::cmd::edit {args} {
     set keys [parse_keys edit $args {-lib -out -cells -pin -related_pin -when -set -value -delete -multiply -by} {-default}]
     set out [need edit $keys -out]
-    ::udlibtk::output_path $out
     set lib [need edit $keys -lib]
+    ::udlibtk::output_for edit $out [list -lib $lib]
     set cells [need edit $keys -cells]
     set operation [::udlibtk::edit::operation $keys]
     set scope [::udlibtk::edit::scope $keys]

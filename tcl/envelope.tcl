@@ -572,9 +572,9 @@ proc ::udlibtk::envelope::written_by_envelope {path} {
 proc ::udlibtk::cmd::envelope {args} {
     lassign [::udlibtk::merge::arguments envelope $args {-out -name}] o files
     set out [need envelope $o -out]
-    ::udlibtk::output_path $out
     set name [::udlibtk::merge::library_name envelope [need envelope $o -name]]
     if {[llength $files] < 2} { error "udlibtk envelope: give two or more corner libraries after the keys, the slow corner first" }
+    ::udlibtk::output_for envelope $out [concat {*}[lmap f $files {list input $f}]]
     foreach f $files { ::udlibtk::merge::check_input envelope input $f }
 
     set inputs [lmap f $files {::udlibtk::envelope::input $f}]

@@ -17,10 +17,21 @@ proc ::udlibtk::cmd::parse_keys {cmd argv keys flags} {
         } else {
             set takes "keys: [join $keys { }]"
             if {[llength $flags]} { append takes "; flags: [join $flags { }]" }
-            error "udlibtk $cmd: unknown argument '$a' ($takes)"
+            error "udlibtk $cmd: unknown argument '$a' ($takes)[brace_hint $a]"
+        }
+    }
+    dict for {key value} $out {
+        if {[catch {llength $value}] || [string index $value 0] eq "\{" && [string index $value end] ne "\}"} {
+            error "udlibtk $cmd: $key '$value' has an unmatched brace[brace_hint $value]"
         }
     }
     return $out
+}
+
+# A word with a brace at either end comes from Tcl list syntax typed in a shell, which splits it
+proc ::udlibtk::cmd::brace_hint {word} {
+    if {![regexp {^\{|\}$} $word]} { return "" }
+    return "; from the shell a list takes quotes, not braces: -cells \"AOI22xp5_ASAP7_75t_R INVx1_ASAP7_75t_R\""
 }
 
 proc ::udlibtk::cmd::need {cmd opts key} {
@@ -46,8 +57,10 @@ proc ::udlibtk::cmd::characterise {args} {
     set r [::udlibtk::characterise::cell $cell $corner $rundir]
     ::udlibtk::write_atomic $out [dict get $r text]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    puts "udlibtk characterise: wrote $out ([file size $out] bytes): $cell $corner,\
-        [dict get $r points] points, [dict get $r simulated] simulated now, [format %.1f $secs] s"
+    set points [dict get $r points]
+    set simulated [dict get $r simulated]
+    puts stderr "udlibtk characterise: $cell $corner: done, $points points, $simulated simulated now,\
+        [expr {$points - $simulated}] from the cache, [format %.1f $secs] s; wrote $out ([file size $out] bytes)"
     foreach shared [dict get $r shared] { puts "  states share one group, to keep the file under the size limit: $shared" }
     return $out
 }
@@ -83,13 +96,66 @@ proc ::udlibtk::cmd::read {args} {
     puts "templates ([llength $templates]): [join $templates { }]"
     puts "units: [join $units { }]"
     puts "tables: [llength [::udlibtk::liberty::tables $tree {}]], each checked against its index"
+    foreach line [read_header $tree] { puts $line }
+    foreach cell [::udlibtk::liberty::groups $tree cell] {
+        foreach line [read_cell $cell] { puts $line }
+    }
     return [llength $cells]
+}
+
+# The header's operating conditions, nominal values and thresholds
+proc ::udlibtk::cmd::read_header {tree} {
+    set lines {}
+    set name [::udlibtk::liberty::attr $tree default_operating_conditions ""]
+    foreach conditions [::udlibtk::liberty::groups $tree operating_conditions] {
+        set mark [expr {[::udlibtk::liberty::names $conditions] eq $name ? " (default)" : ""}]
+        lappend lines "operating_conditions [::udlibtk::liberty::names $conditions]$mark: process\
+            [::udlibtk::liberty::attr $conditions process ?], voltage [::udlibtk::liberty::attr $conditions voltage ?] V,\
+            temperature [::udlibtk::liberty::attr $conditions temperature ?] C"
+    }
+    set nominal {}
+    foreach key {nom_process nom_voltage nom_temperature} {
+        set value [::udlibtk::liberty::attr $tree $key ""]
+        if {$value ne ""} { lappend nominal "$key=$value" }
+    }
+    if {[llength $nominal]} { lappend lines "nominal: [join $nominal { }]" }
+    set thresholds {}
+    foreach key [lsearch -all -inline -glob $::udlibtk::header::agree_attrs *_pct_*] {
+        set value [::udlibtk::liberty::attr $tree $key ""]
+        if {$value ne ""} { lappend thresholds "[string map {_threshold_pct {}} $key]=$value%" }
+    }
+    lappend thresholds "slew_derate_from_library=[::udlibtk::liberty::attr $tree slew_derate_from_library {(absent)}]"
+    lappend lines "thresholds: [join $thresholds { }]"
+    return $lines
+}
+
+# One row a cell: its area, each pin with its direction and capacitance, and its timing
+# groups and tables
+proc ::udlibtk::cmd::read_cell {cell} {
+    set pins {}
+    set timings 0
+    set tables 0
+    foreach pin [::udlibtk::liberty::groups $cell pin] {
+        set direction [::udlibtk::liberty::attr $pin direction ?]
+        set text "[::udlibtk::liberty::names $pin] $direction"
+        set capacitance [::udlibtk::liberty::attr $pin capacitance ""]
+        if {$capacitance ne ""} { append text " $capacitance" }
+        lappend pins $text
+        foreach timing [::udlibtk::liberty::groups $pin timing] {
+            incr timings
+            foreach item [::udlibtk::liberty::items $timing] {
+                if {[lindex $item 0] eq "G"} { incr tables }
+            }
+        }
+    }
+    return [list "cell [::udlibtk::liberty::names $cell]: area [::udlibtk::liberty::attr $cell area ?];\
+        pins [join $pins {, }]; $timings timing groups, $tables tables"]
 }
 
 # write IN OUT: parse and write back, keeping the comment before the library group.
 proc ::udlibtk::cmd::write {args} {
     lassign [positional write $args {IN OUT}] in out
-    ::udlibtk::output_path $out
+    ::udlibtk::output_for write $out [list IN $in]
     set text [::udlibtk::liberty::read_text $in]
     set tree [::udlibtk::liberty::parse $text $in]
     ::udlibtk::liberty::write_lib $tree $out [::udlibtk::liberty::banner $text]
@@ -153,7 +219,8 @@ proc ::udlibtk::cmd::verdict {args} {
 proc ::udlibtk::cmd::study {args} {
     set o [parse_keys study $args {-out} {}]
     set out [expr {[dict exists $o -out] ? [dict get $o -out] : $::udlibtk::study::report_path}]
-    ::udlibtk::output_path $out
+    set root $::udlibtk::root
+    ::udlibtk::output_for study $out [list fits [file join $root fits devices.txt] study_runs [file join $root fits study_delays.txt]]
     ::udlibtk::study::write_report $out
     puts "udlibtk study: wrote $out ([file size $out] bytes) from fits/devices.txt and fits/study_delays.txt"
     return $out
@@ -170,11 +237,11 @@ namespace eval ::udlibtk::cmd {
             "check a Liberty file whole and print its library, cells, templates and units"
         write {IN OUT}
             "parse IN and write it to OUT, keeping its first comment; OUT.gz is gzip data"
-        edit {-lib FILE -out FILE -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN | -default]] (-set NAME -value VALUE | -delete {NAME ...} | -multiply NAME -by FACTOR)}
+        edit {-lib FILE -out FILE -cells "CELL ..." [-pin PIN] [-related_pin PIN [-when WHEN | -default]] (-set NAME -value VALUE | -delete "NAME ..." | -multiply NAME -by FACTOR)}
             "set, delete or multiply an attribute or table in named cells, pins and arcs"
         merge {-out FILE -name LIBRARY FILE ...}
             "merge the cells of several libraries into one; refuse, naming both sides, where their headers differ"
-        subset {-lib FILE -cells {CELL ...} -out FILE}
+        subset {-lib FILE -cells "CELL ..." -out FILE}
             "keep the named cells and exactly the header groups they use"
         envelope {-out FILE -name LIBRARY SLOW_FILE FILE ...}
             "the worst-case envelope of corner libraries: each entry the greatest delay or slew of the corners, on the first file's grid"
@@ -191,15 +258,43 @@ namespace eval ::udlibtk::cmd {
     }
 }
 
+# A shell example of each command that takes one
+namespace eval ::udlibtk::cmd {
+    variable examples {
+        characterise {bin/udlibtk characterise -cell INVx1_ASAP7_75t_R -corner tt -out build/INVx1_R_tt.lib}
+        trace {bin/udlibtk trace -lib liberty/tt/XOR2xp5_ASAP7_75t_R.lib -cell XOR2xp5_ASAP7_75t_R -pin Y -related_pin B -default -table cell_rise -index_1 40 -index_2 0.36}
+        read {bin/udlibtk read liberty/tt/INVx1_ASAP7_75t_R.lib}
+        write {bin/udlibtk write liberty/tt/INVx1_ASAP7_75t_R.lib build/INVx1.lib.gz}
+        edit {bin/udlibtk edit -lib liberty/tt/AOI22xp5_ASAP7_75t_R.lib -out build/aoi.lib -cells AOI22xp5_ASAP7_75t_R -pin Y -related_pin A1 -when "A2 & !B2 & !B1" -multiply cell_rise -by 1.1}
+        merge {bin/udlibtk merge -out build/r_tt.lib -name r_tt liberty/tt/INVx1_ASAP7_75t_R.lib liberty/tt/BUFx8_ASAP7_75t_R.lib}
+        subset {bin/udlibtk subset -lib build/lib/udlibtk_R_tt.lib -cells "INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R" -out build/two.lib}
+        envelope {bin/udlibtk envelope -out build/r_envelope.lib -name r_envelope build/lib/udlibtk_R_ss.lib build/lib/udlibtk_R_tt.lib build/lib/udlibtk_R_ff.lib}
+        diff {bin/udlibtk diff liberty/tt/INVx1_ASAP7_75t_R.lib liberty/ss/INVx1_ASAP7_75t_R.lib}
+    }
+}
+
+# One line a command: what udlibtk alone prints
+proc ::udlibtk::cmd::usage_lines {} {
+    variable usage
+    set lines [list "usage: udlibtk COMMAND KEYS ...; udlibtk help COMMAND says more"]
+    foreach {name keys what} $usage { lappend lines "  udlibtk $name $keys" }
+    return $lines
+}
+
 proc ::udlibtk::cmd::help {args} {
     variable usage
+    variable examples
     if {[llength $args] > 1} { error "udlibtk help: give at most one command" }
     set lines {}
     foreach {name keys what} $usage {
         if {[llength $args] == 1 && $name ne [lindex $args 0]} { continue }
         lappend lines "udlibtk $name $keys" "    $what"
+        if {[dict exists $examples $name]} { lappend lines "    from the shell: [dict get $examples $name]" }
     }
     if {[llength $lines] == 0} { error "udlibtk help: unknown command '[lindex $args 0]' (known: [join [dict keys [commands]] {, }])" }
+    if {[llength $args] == 0} {
+        lappend lines "A key's list from the shell is one quoted word: -cells \"CELL CELL\"."
+    }
     puts [join $lines \n]
     return
 }

@@ -10,10 +10,16 @@ namespace eval ::udlibtk::liberty {}
 # Text of a .lib or .lib.gz file. A truncated .gz names the last line it gave.
 proc ::udlibtk::liberty::read_text {path} {
     if {![file exists $path]} { error "udlibtk: Liberty file $path does not exist" }
+    if {[file isdirectory $path]} { error "udlibtk: $path is a directory, not a Liberty file" }
+    if {![file readable $path]} { error "udlibtk: Liberty file $path cannot be read (permission)" }
+    set given $path
     set path [file normalize $path]
     set fh [open $path rb]
     set data [read $fh]
     close $fh
+    if {[string match *.gz $path] && [string range $data 0 1] ne "\x1f\x8b"} {
+        error "udlibtk: $given is not gzip data, which a name ending in .gz needs (its first bytes are not gzip's 1f 8b)"
+    }
     if {[string match *.gz $path] && [catch {zlib gunzip $data} text]} {
         error [truncated_gzip $path $data $text]
     } elseif {![string match *.gz $path]} {

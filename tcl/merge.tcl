@@ -372,6 +372,7 @@ proc ::udlibtk::merge::library {inputs name} {
 # The named cells of a tree and exactly the templates, driver waveforms and operating
 # conditions that the kept groups use; every other library item is kept as it stands.
 proc ::udlibtk::subset::library {tree cells label} {
+    ::udlibtk::merge::check_units $tree $label subset
     set all [::udlibtk::merge::cell_names $tree]
     set missing [lmap c $cells {expr {$c in $all ? [continue] : $c}}]
     if {[llength $missing] > 0} {
@@ -736,9 +737,9 @@ proc ::udlibtk::merge::check_input {cmd key path} {
 proc ::udlibtk::cmd::merge {args} {
     lassign [::udlibtk::merge::arguments merge $args {-out -name}] o files
     set out [need merge $o -out]
-    ::udlibtk::output_path $out
     set name [::udlibtk::merge::library_name merge [need merge $o -name]]
     if {[llength $files] == 0} { error "udlibtk merge: give the input FILEs after the keys" }
+    ::udlibtk::output_for merge $out [concat {*}[lmap f $files {list input $f}]]
     foreach f $files { ::udlibtk::merge::check_input merge input $f }
 
     set inputs [lmap f $files {::udlibtk::merge::input $f}]
@@ -760,8 +761,8 @@ proc ::udlibtk::cmd::merge {args} {
 proc ::udlibtk::cmd::subset {args} {
     set o [parse_keys subset $args {-lib -cells -out} {}]
     set out [need subset $o -out]
-    ::udlibtk::output_path $out
     set lib [need subset $o -lib]
+    ::udlibtk::output_for subset $out [list -lib $lib]
     ::udlibtk::merge::check_input subset -lib $lib
     set cells [need subset $o -cells]
     if {[catch {llength $cells} count] || $count == 0} {

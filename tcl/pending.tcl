@@ -97,8 +97,8 @@ proc ::udlibtk::pending::verdict {report_path} {
     if {[catch {::json::json2dict [::udlibtk::read_file $report_path]} report]} {
         error "udlibtk verdict: $report_path is not JSON: $report"
     }
-    foreach key {verdict checks} {
-        if {![dict exists $report $key]} { error "udlibtk verdict: $report_path has no '$key'" }
+    if {[catch {dict size $report}] || ![dict exists $report verdict] || ![dict exists $report checks]} {
+        error "udlibtk verdict: $report_path is not a sign-off report.json (it has no 'verdict' and 'checks'; signoff run signoff/udlibtk.toml writes build/signoff/udlibtk/report.json)"
     }
     set verdict [dict get $report verdict]
     set open {}

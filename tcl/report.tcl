@@ -62,17 +62,7 @@ proc ::udlibtk::report::check_units {tree what} {
 # The output checked before any input is read: a file in an existing folder, none of the
 # inputs, not under liberty/
 proc ::udlibtk::report::check_output {path inputs} {
-    set target [::udlibtk::output_path $path]
-    foreach {key input} $inputs {
-        if {[file exists $input] && [::udlibtk::header::resolve $input] eq $target} {
-            error "udlibtk diff: -out $path is input $key"
-        }
-    }
-    set committed [file normalize [file join $::udlibtk::root liberty]]
-    if {[string first $committed/ $target] == 0} {
-        error "udlibtk diff: -out $path is under liberty/, where only characterise and scale write"
-    }
-    return $target
+    return [::udlibtk::output_for diff $path $inputs]
 }
 
 # The cells of a tree by name, each parsed; a table fault names the argument

@@ -18,18 +18,58 @@ proc ::udlibtk::require_env {name} {
 # followed to its target, and a directory, a device, a pipe or a missing folder is an error
 # naming the path.
 proc ::udlibtk::output_path {path} {
-    set target [file normalize $path]
-    for {set hops 0} {![catch {file type $target} type] && $type eq "link" && $hops < 40} {incr hops} {
-        set target [file normalize [file join [file dirname $target] [file readlink $target]]]
-    }
+    set target [resolved $path]
     if {[file exists $target]} {
         set type [file type $target]
         if {$type eq "directory"} { error "udlibtk: output $path is a directory" }
-        if {$type ne "file"} { error "udlibtk: output $path is a $type, not a file" }
+        if {$type ne "file"} {
+            set kind [dict get {characterSpecial "a character device" blockSpecial "a block device"
+                fifo "a pipe (fifo)" socket "a socket"} $type]
+            error "udlibtk: output $path is $kind, not a file"
+        }
     }
     set folder [file dirname $target]
     if {![file isdirectory $folder]} {
         error "udlibtk: the folder of output $path ($folder) does not exist"
+    }
+    return $target
+}
+
+# A path with every link on it followed: the file that reading or writing it reaches
+proc ::udlibtk::resolved {path} {
+    set target [file normalize $path]
+    for {set hops 0} {![catch {file type $target} type] && $type eq "link" && $hops < 40} {incr hops} {
+        set target [file normalize [file join [file dirname $target] [file readlink $target]]]
+    }
+    return $target
+}
+
+# The commands that may write under liberty/, the committed libraries
+namespace eval ::udlibtk { variable LIBERTY_WRITERS {characterise scale} }
+
+# An output checked against the command's inputs before anything is read: the file it
+# reaches, links followed and the path spelled any way, is none of theirs (nor the same file
+# under another name), and it lies under liberty/ only for characterise and scale. inputs is
+# a list of {key path}. Returns the output's target, as output_path does.
+proc ::udlibtk::output_for {cmd out inputs} {
+    variable LIBERTY_WRITERS
+    set target [output_path $out]
+    set reaches [expr {[file normalize $out] eq $target ? "" : " (it reaches $target)"}]
+    foreach {key input} $inputs {
+        set source [resolved $input]
+        set same [expr {$source eq $target}]
+        if {!$same && [file exists $source] && [file exists $target]} {
+            file stat $source a
+            file stat $target b
+            set same [expr {$a(dev) == $b(dev) && $a(ino) == $b(ino)}]
+        }
+        if {$same} {
+            error "udlibtk $cmd: the output $out is the input $key $input$reaches; write to another file"
+        }
+    }
+    set committed [file normalize [file join $::udlibtk::root liberty]]
+    if {$cmd ni $LIBERTY_WRITERS && [string first $committed/ $target] == 0} {
+        error "udlibtk $cmd: the output $out lies under liberty/$reaches, where only [join $LIBERTY_WRITERS { and }] write; write it elsewhere, such as build/"
     }
     return $target
 }

@@ -123,7 +123,8 @@ test cli-command-help {COMMAND -help prints that command's keys and runs nothing
     lassign [udl {} characterise -help -cell BUFx8_ASAP7_75t_R -corner tt -out [file join $d x.lib] -rundir [file join $d run]] rc out
     list $rc $out [file exists [file join $d run]] [file exists [file join $d x.lib]]
 } -result {0 {udlibtk characterise -cell CELL -corner CORNER -out FILE [-rundir DIR]
-    characterise one cell at one corner from its own ngspice runs into FILE} 0 0}
+    characterise one cell at one corner from its own ngspice runs into FILE
+    from the shell: bin/udlibtk characterise -cell INVx1_ASAP7_75t_R -corner tt -out build/INVx1_R_tt.lib} 0 0}
 
 test cli-help-keys {the keys and flags that help gives are the ones each command takes} -body {
     set bad {}
@@ -146,12 +147,12 @@ test cli-scaled-corner-not-offered {the scaled corner is not offered before its 
     udl {} characterise -cell BUFx8_ASAP7_75t_R -corner tt_0p60 -out [file join [scratch cli_0p60] x.lib]
 } -match glob -result {1 {udlibtk: unknown corner 'tt_0p60' (known: tt, ss, ff)*}}
 
-test cli-make-lists-written {make lists the files its targets write, by name, not a folder's glob} -body {
+test cli-make-lists-written {make ends with the files its targets write, by name, not a folder's glob} -body {
     set out [exec make -C $::root -n all 2>@1]
     set cells [::udlibtk::cells::expand [::udlibtk::cells::read_list [file join $::root cells starter.list]]]
-    set listed [lrange [lsearch -inline -regexp [split $out \n] {^ls -l }] 2 end]
-    list [expr {[lsort $listed] eq [lsort [lmap c $cells {expr {"build/liberty/tt/[lindex $c 2].lib"}}]]}] [regexp {\*\.lib} $out]
-} -result {1 0}
+    regexp -line {^echo "make: wrote (\d+) libraries under build/liberty/tt/: (.*)"$} $out -> count listed
+    list [expr {[lsort $listed] eq [lsort [lmap c $cells {expr {"[lindex $c 2].lib"}}]]}] [expr {$count == [llength $cells]}] [regexp {\*\.lib} $out]
+} -result {1 1 0}
 
 test cli-run-folder-names {make and the command line use one run folder name, build/run/CORNER_CELL} -body {
     set out [exec make -C $::root -n default/tt/BUFx8_ASAP7_75t_R char/ss/BUFx8_ASAP7_75t_L 2>@1]
@@ -185,5 +186,62 @@ test cli-sta-write {the sta shell's write gives the bytes tclsh gives} -body {
 test cli-sta-bad-argument {a bad argument in the sta shell is an error naming it} -body {
     sta_run cli_sta_bad {if {[catch {udlibtk write -gz a b} e]} { puts "error: $e" }}
 } -match glob -result {*error: udlibtk write: unknown argument '-gz'*}
+
+test cli-no-command {udlibtk alone prints one line a command and exits with 2} -body {
+    set rc [catch {exec [info nameofexecutable] [file join $::root bin udlibtk]} out options]
+    set status [lindex [dict get $options -errorcode] 2]
+    list $rc $status [string match "usage: udlibtk COMMAND*" $out] \
+        [llength [regexp -all -inline -line {^  udlibtk \S+} $out]]
+} -result {1 2 1 13}
+
+test cli-shell-list {a quoted list from the shell is taken; Tcl braces split by the shell are refused with the quoting to use} -body {
+    set d [scratch cli_shell_list]
+    set lib [file join $::root liberty tt INVx1_ASAP7_75t_R.lib]
+    set quoted [exec bash -c "[info nameofexecutable] [file join $::root bin udlibtk] subset -lib $lib -cells \"INVx1_ASAP7_75t_R\" -out $d/q.lib"]
+    set rc [catch {exec bash -c "[info nameofexecutable] [file join $::root bin udlibtk] subset -lib $lib -cells {INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R} -out $d/b.lib 2>&1"} braced]
+    list [file exists $d/q.lib] $rc [regexp {unknown argument 'BUFx8_ASAP7_75t_R\}' .*; from the shell a list takes quotes, not braces: -cells "} $braced] \
+        [file exists $d/b.lib]
+} -result {1 1 1 0}
+
+test cli-unmatched-brace {a key's value with an unmatched brace is refused, saying how to quote} -body {
+    set open [format %c 123]
+    lassign [udl {} subset -lib x.lib -cells ${open}INVx1_ASAP7_75t_R -out [file join [scratch cli_brace] o.lib]] rc out
+    list $rc [string match "udlibtk subset: -cells '${open}INVx1_ASAP7_75t_R' has an unmatched brace; from the shell a list takes quotes*" $out]
+} -result {1 1}
+
+test cli-help-shell-examples {help gives a shell example for each command that takes keys, with quotes for lists} -body {
+    lassign [udl {} help] rc out
+    list $rc [llength [regexp -all -inline -line {^    from the shell: bin/udlibtk \S+} $out]] [regexp {\{CELL} $out] \
+        [regexp {from the shell: bin/udlibtk subset .* -cells "INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R"} $out]
+} -result {0 9 0 1}
+
+test cli-nokit-corner-nothing-made {an unknown corner makes no folder, from make or from the command line} -body {
+    set rc_make [catch {exec make -C $::root --no-print-directory DEFAULT_CORNER=nokit 2>@1} make_out]
+    set d [scratch cli_nokit_made]
+    lassign [udl {} characterise -cell BUFx8_ASAP7_75t_R -corner nokit -out [file join $d x.lib]] rc out
+    list $rc_make [regexp {unknown corner 'nokit' \(known: tt ss ff\); nothing was made} $make_out] \
+        [file exists [file join $::root build liberty nokit]] $rc \
+        [file exists [file join $::root build run nokit_BUFx8_ASAP7_75t_R]] [glob -nocomplain -directory $d *]
+} -result {1 1 0 1 0 {}}
+
+test cli-read-details {read prints the operating conditions, thresholds, and a row a cell with its pins and timing groups} -body {
+    lassign [udl {} read [file join $::root liberty tt AOI22xp5_ASAP7_75t_R.lib]] rc out
+    list $rc [regexp -line {^operating_conditions PVT_0P7V_25C \(default\): process 1, voltage 0.7 V, temperature 25 C$} $out] \
+        [regexp -line {^thresholds: input_rise=50% .* slew_upper_fall=90% slew_derate_from_library=1$} $out] \
+        [regexp -line {^cell AOI22xp5_ASAP7_75t_R: area 0.08748; pins A1 input 0.5044, A2 input 0.5379, B2 input 0.5745, B1 input 0.5413, Y output; 16 timing groups, 64 tables$} $out]
+} -result {0 1 1 1}
+
+test cli-progress-lines {characterise prints on stderr what it will simulate, each tenth done, and a closing line with the cache's share, cold and then warm} -body {
+    set d [scratch cli_progress]
+    set out {}
+    foreach run {cold warm} {
+        set rc [catch {exec env UDLIBTK_CACHE=[file join $d cache] [info nameofexecutable] [file join $::root bin udlibtk] \
+            characterise -cell INVx1_ASAP7_75t_R -corner tt -out [file join $d inv.lib] -rundir [file join $d run] 2>@1} text]
+        lappend out $rc [regexp -line {^udlibtk characterise: INVx1_ASAP7_75t_R tt: 49 points, (\d+) from the cache, (\d+) to simulate$} $text -> cached todo] \
+            $cached $todo [llength [regexp -all -inline -line {^udlibtk characterise: INVx1_ASAP7_75t_R tt: \d+ of 49 points simulated$} $text]] \
+            [regexp -line {^udlibtk characterise: INVx1_ASAP7_75t_R tt: done, 49 points, \d+ simulated now, \d+ from the cache, [0-9.]+ s; wrote \S+/inv.lib \(\d+ bytes\)$} $text]
+    }
+    set out
+} -result {0 1 0 49 10 1 0 1 49 0 0 1}
 
 cleanupTests

@@ -506,4 +506,10 @@ test edit-sta-shell {udlibtk edit in the sta shell writes the bytes tclsh writes
     expr {[::udlibtk::read_file [file join $d tcl.lib]] eq [::udlibtk::read_file [file join $d sta.lib]]}
 } -result 1
 
+test edit-related-pin-unknown {-set related_pin to a pin the cell lacks is refused, naming the cell's pins; one it has is taken} -body {
+    set bad [refused related_unknown -pin Y -related_pin A1 -when "A2 & !B2 & !B1" -set related_pin -value Q]
+    set out [edit_aoi related_known -pin Y -related_pin A1 -when "A2 & !B2 & !B1" -set related_pin -value A2]
+    list {*}$bad [file exists $out]
+} -result {1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 when "(A2 * !B2 * !B1)": -value 'Q' names pin Q, which the cell lacks (pins: A1, A2, B2, B1, Y)} 0 1}
+
 cleanupTests

@@ -41,6 +41,23 @@ test header-same-value {values agree as numbers; names and units as text} -body 
         [::udlibtk::header::same_value 0.77 0.7700001]
 } -result {1 1 0 0 0}
 
+test header-same-value-spelling {1.0ps and 1ps are one value in one unit, in both orders; 1ps and 1ns are not} -body {
+    list [::udlibtk::header::same_value {"1.0ps"} {"1ps"}] [::udlibtk::header::same_value {"1ps"} {"1.0ps"}] \
+        [::udlibtk::header::same_value {"1ps"} {"1ns"}] [::udlibtk::header::same_value {"1ns"} {"1ps"}]
+} -result {1 1 0 0}
+
+test header-unit-refused {headers with time_unit 1ps and 1ns are refused in both orders, naming both files} -body {
+    set ps [::udlibtk::liberty::parse [::udlibtk::read_file [case merge/threshold_changed.lib]] ps.lib]
+    set ns [::udlibtk::liberty::parse [::udlibtk::read_file [case merge/unit_changed.lib]] ns.lib]
+    # threshold_changed differs in a threshold too; the unit comes first in the compared facts
+    set out {}
+    foreach {a fa b fb} [list $ps ps.lib $ns ns.lib $ns ns.lib $ps ps.lib] {
+        catch {::udlibtk::header::check_agree $a $fa $b $fb} message
+        lappend out [regexp {^udlibtk: shipped headers disagree on time_unit: '1(p|n)s' in (ps|ns).lib, '1(p|n)s' in (ps|ns).lib$} $message]
+    }
+    set out
+} -result {1 1}
+
 test header-no-flow-home {an unset FLOW_HOME is an error naming it} -body {
     with_env FLOW_HOME {} { ::udlibtk::header::load R tt }
 } -returnCodes error -match glob -result {*$FLOW_HOME is not set*}

@@ -425,4 +425,13 @@ test make-merge-file-deleted {make merge remakes a library when one of its input
     set out
 } -result {first 1 0 1 again 0 0 1 deleted 1 -1 0}
 
+test subset-unit-not-liberty {subset refuses a unit that Liberty does not define, naming the attribute} -body {
+    set out {}
+    foreach name {time_unit_pss.lib load_unit_ff2.lib} {
+        lassign [udl subset -lib [merge_case $name] -cells INVx1_ASAP7_75t_R -out [file join [scratch subset_unit] out.lib]] rc message
+        lappend out $rc [lrange [regexp -inline {^udlibtk subset: \S+: (\S+) '([^']*)' is not spelled as Liberty allows} $message] 1 2]
+    }
+    lappend out [file exists [file join $::root build test subset_unit out.lib]]
+} -result {1 {time_unit 1pss} 1 {capacitive_load_unit 1,fF2} 0}
+
 cleanupTests

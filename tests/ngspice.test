@@ -127,8 +127,8 @@ test ngspice-missing-binary {a missing ngspice is an error, not a pass} -body {
 proc feed_points {deck_text blocks lines} {
     set todo [dict create]
     dict for {pid block} $blocks { dict set todo $pid [dict create key k_$pid block $block] }
-    set context [dict create todo $todo deck_path deck.sp deck_text $deck_text]
-    set state [dict create current "" lines {}]
+    set context [dict create todo $todo deck_path deck.sp deck_text $deck_text label "" every 1]
+    set state [dict create current "" lines {} done 0]
     with_env UDLIBTK_CACHE [scratch feed_cache] {
         foreach l $lines { set state [::udlibtk::characterise::collect $context $state $l] }
         set stored [file exists [::udlibtk::cache::path point k_P1]]

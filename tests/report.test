@@ -87,7 +87,7 @@ test report-diff-command-out {diff -out writes the text and names the file; an o
     set text [::udlibtk::read_file $out]
     set refused [catch {::udlibtk::cmd::diff [report_case a.lib] [report_case b.lib] -out [report_case b.lib]} message]
     list [string match "udlibtk diff: B against A*median 0.5500 %*20.0 and above         1  ######\n" $text] $refused $message
-} -output "*udlibtk diff: wrote *diff.txt*27 entries*\n" -match glob -result {1 1 {udlibtk diff: -out */report/b.lib is input B}}
+} -output "*udlibtk diff: wrote *diff.txt*27 entries*\n" -match glob -result {1 1 {udlibtk diff: the output */report/b.lib is the input B */report/b.lib; write to another file}}
 
 test report-diff-missing-file {a missing input fails, naming the argument and the path} -body {
     ::udlibtk::cmd::diff [report_case a.lib] [report_case nothing.lib]
@@ -107,7 +107,7 @@ test report-diff-units {a library in other units than 1ps and (1,ff) is refused,
 
 test report-diff-out-liberty {diff does not write under liberty/} -body {
     ::udlibtk::cmd::diff [report_case a.lib] [report_case b.lib] -out [file join $::root liberty tt diff.txt]
-} -returnCodes error -match glob -result {udlibtk diff: -out */liberty/tt/diff.txt is under liberty/, where only characterise and scale write}
+} -returnCodes error -match glob -result {udlibtk diff: the output */liberty/tt/diff.txt lies under liberty/, where only characterise and scale write; write it elsewhere, such as build/}
 
 test report-diff-arguments {a stray key or a third file is an error naming it} -body {
     list [catch {::udlibtk::cmd::diff [report_case a.lib] [report_case b.lib] -output x} m1] $m1 \

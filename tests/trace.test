@@ -376,4 +376,20 @@ test trace-sta-bad-key {a bad key in the sta shell is an error naming it} -setup
     exec sta -no_init -exit $script 2>@1
 } -match glob -result {*error: udlibtk trace: unknown argument '-index'*}
 
+# The README's trace example, run as the README gives it but without -run: its cache keys and
+# .measure lines must be the ones the README shows, so that the example cannot drift.
+test readme-trace-example {the README's trace command prints the cache keys and .measure lines the README shows} -body {
+    set readme [::udlibtk::read_file [file join $::root README.md]]
+    set section [string range $readme [string first "## Tracing an entry" $readme] end]
+    regexp {\n    bin/udlibtk trace ([^\n]*)\\\n\s+([^\n]*)\n} $section -> first second
+    set words [lsearch -all -inline -not -exact [concat $first $second] -run]
+    # An empty cache, as on a fresh clone
+    set cache [file join [scratch readme_trace] cache]
+    set rc [catch {exec env UDLIBTK_CACHE=$cache [info nameofexecutable] [file join $::root bin udlibtk] trace {*}$words 2>@1} out]
+    set pattern {(?:side state \S+: point \S+, cache key [0-9a-f]{64}|\.measure at deck line \d+: [^\n]*)}
+    set shown [lmap line [regexp -all -inline $pattern $section] {string trim $line}]
+    set printed [lmap line [regexp -all -inline $pattern $out] {string trim $line}]
+    list $rc [llength $shown] [expr {$shown eq $printed}] [regexp {the table holds 28.58} $out]
+} -result {0 4 1 1}
+
 cleanupTests

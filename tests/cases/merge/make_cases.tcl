@@ -35,3 +35,7 @@ case waveform_removed.lib "the normalized_driver_waveform with no driver_wavefor
     $default_waveform "" 1
 case conditions_renamed.lib "operating_conditions PVT_0P77V_0C renamed ff_0p77v_0c, its values kept." \
     PVT_0P77V_0C ff_0p77v_0c 2
+case time_unit_pss.lib "time_unit 1ps made 1pss, a unit Liberty does not define." \
+    {time_unit : "1ps";} {time_unit : "1pss";} 1
+case load_unit_ff2.lib "capacitive_load_unit (1,ff) made (1,fF2), a unit Liberty does not define." \
+    {capacitive_load_unit (1,ff);} {capacitive_load_unit (1,fF2);} 1

@@ -384,8 +384,18 @@ decks do not reproduce is an error. The same command runs in the `sta` shell aft
     bin/udlibtk trace -lib liberty/tt/XOR2xp5_ASAP7_75t_R.lib -cell XOR2xp5_ASAP7_75t_R -pin Y \
         -related_pin B -default -table cell_rise -index_1 40 -index_2 0.36 -run
 
-Its output on this machine, with the 312-line deck cut to its head and the point's block
-(`...` marks each cut) and paths shown from the work tree:
+Nothing but the kit and the committed file must exist for trace to print the decks, their
+cache keys and `.measure` lines: it builds the decks again and, when the cell's DC logic deck
+is not cached, runs it first (a second or so). What ngspice printed for the entry is shown
+only once the points are in `build/cache`, which `make` fills for the tt cells (or `make
+characterise`, or this cell's `bin/udlibtk characterise` into `build/`); `-run` simulates the
+entry's points again whatever the cache holds. The output below comes from a run at commit
+1d607de on this machine, after `bin/udlibtk characterise -cell XOR2xp5_ASAP7_75t_R -corner tt
+-out build/liberty/tt/XOR2xp5_ASAP7_75t_R.lib` (196 points from cold, 97 s; its file equals the
+committed one byte for byte). The 312-line deck is cut to its head and the point's block
+(`...` marks each cut), and paths are shown from the work tree. The test `readme-trace-example`
+runs the command above without `-run` and requires the cache keys, `.measure` lines and
+verdict printed here.
 
     ---- deck of point B_A0_3_0 (its SHA-256 is the cache key) ----
     * udlibtk characterisation deck: XOR2xp5_ASAP7_75t_R at tt (0.70 V, 25 C)
@@ -399,8 +409,8 @@ Its output on this machine, with the 312-line deck cut to its head and the point
     alterparam cl=3.6e-16
     ...
     reset
-    tran 2.88979984513e-13 6.67121169956e-10 0 2.88979984513e-13
-    meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.77959969027e-12 targ v(Y) val=0.35 rise=1 td=5.77959969027e-12
+    tran 2.89064205066e-13 6.67284557828e-10 0 2.89064205066e-13
+    meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.78128410132e-12 targ v(Y) val=0.35 rise=1 td=5.78128410132e-12
     ...
     echo udl point B_A0_3_0 end
     destroy all
@@ -412,20 +422,20 @@ Its output on this machine, with the 312-line deck cut to its head and the point
       cell XOR2xp5_ASAP7_75t_R at tt; pin Y, related_pin B, the timing group with no when (non_unate)
       cell_rise at index_1 (input_net_transition) 40 ps, point 4 of 7; index_2 (total_output_net_capacitance) 0.36 fF, point 1 of 7
       a group with no when takes each entry from the greatest of its side states:
-      side state !A: point B_A0_3_0, cache key ed4435c7b6c1d56b24437010094f5e9f18be6bb123658df2ebfef39f610d1219
-        .measure at deck line 300: meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.77959969027e-12 targ v(Y) val=0.35 rise=1 td=5.77959969027e-12
-        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430669e-11 trig=  2.572288e-11
+      side state !A: point B_A0_3_0, cache key 8de27a99c3cbb841cff9a494d8cf475fbbc00753234f647a279cb4285982d2e8
+        .measure at deck line 300: meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.78128410132e-12 targ v(Y) val=0.35 rise=1 td=5.78128410132e-12
+        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430837e-11 trig=  2.572457e-11
         (targ - trig) x 1e12 = 28.5838 ps
-      side state A: point B_A1_3_0, cache key b507d3e6caea395ed23e74168f169324f0d6f44940b16e1681dd9c647afea8b5
-        .measure at deck line 302: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36450384823e-10 targ v(Y) val=0.35 rise=1 td=3.36450384823e-10
-        ngspice printed: cell_rise_y         =  1.812565e-11 targ=  3.745193e-10 trig=  3.563937e-10
-        (targ - trig) x 1e12 = 18.12565 ps
+      side state A: point B_A1_3_0, cache key 36d42c5fc324811a372a8f2cad6818ffa80d32f6c1fa6f450c20b6bc6adfde83
+        .measure at deck line 302: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36528621172e-10 targ v(Y) val=0.35 rise=1 td=3.36528621172e-10
+        ngspice printed: cell_rise_y         =  1.812566e-11 targ=  3.745976e-10 trig=  3.564719e-10
+        (targ - trig) x 1e12 = 18.12566 ps
       greatest: side state !A
       written to 4 digits: 28.58; the table holds 28.58: agrees
-      run again in build/run/trace/run_B_A0_3_0_7536 (side state !A):
-        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430669e-11 trig=  2.572288e-11
-      run again in build/run/trace/run_B_A1_3_0_7536 (side state A):
-        ngspice printed: cell_rise_y         =  1.812565e-11 targ=  3.745193e-10 trig=  3.563937e-10
+      run again in build/run/trace/run_B_A0_3_0_14953 (side state !A):
+        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430837e-11 trig=  2.572457e-11
+      run again in build/run/trace/run_B_A1_3_0_14953 (side state A):
+        ngspice printed: cell_rise_y         =  1.812566e-11 targ=  3.745976e-10 trig=  3.564719e-10
       greatest when run again: side state !A
       fresh value 28.5838 ps, written 28.58; the table holds 28.58: agrees
 
