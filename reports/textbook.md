@@ -7,7 +7,7 @@ Made by `make study` from two committed files, with no simulation:
 | file | made by | SHA-256 |
 |---|---|---|
 | `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | 9f81ef177ccc7e76 |
-| `fits/study_delays.txt` | `make study-runs` (ngspice transients, d3cc3ad8c41d53a363194899893c83e33261b66c) | 255da771e481cc33 |
+| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 5b7b67947b5a00d58d3f89ad6669b1642e5dfffb) | 5e8517367c08b6cc |
 
 The textbook is *Fundamentals of Modern VLSI Devices* (Taur and Ning, second edition). The
 project's copy ends at the start of Section 3.2.2, so the relations of Section 5.3 (Sensitivity
