@@ -22,6 +22,24 @@ kit's own devices.
     make          # the starter cells (cells/starter.list) at tt, into build/liberty/tt/; prints what it wrote
     make test     # the tests; the last line is "N passed, N failed"
 
+`make` runs one target a cell, flavour and corner, `-j` the machine's core count (`nproc`),
+and each target one ngspice at a time. Each target prints on stderr the points it will
+simulate and how many are in the cache, a line at each tenth of its points, and a closing
+line with the points simulated and taken from the cache, its time and the file it wrote; make
+ends with the files written and the cells open in `signoff/pending`. Measured at commit
+35666d0, each run with a cache of its own (`UDLIBTK_CACHE`), every one of the 21 files equal
+byte for byte to the committed tt file:
+
+| cores | cache | wall time | CPU time |
+|---|---|---|---|
+| 8 (`make`, -j8) | cold, 4,557 points | 4 min 59 s | 36.8 min |
+| 8 | warm, every point cached | 13 s | 1.3 min |
+| 2 (`taskset -c 6,7 make`, -j2, with `make test` on four other cores) | cold | 17 min 52 s | 34.8 min |
+| 2 | warm | 47 s | 1.3 min |
+
+A warm run simulates no point; its time goes to building each cell's decks and keys again,
+reading the cache and writing the files.
+
 `.ci/run` installs what it uses, checks the tools, prints the open list, rebuilds a sample from a
 cold cache, merges the committed files (`make merge`), runs `make test` and sign-off, and
 makes the diff report from that sign-off run. `UDLIBTK_TESTS="envelope report" make test`
@@ -32,13 +50,20 @@ clock-gating cell (one whose shipped Liberty has an `ff`, `latch` or `statetable
 `clock_gating_integrated_cell`) is refused before anything runs, with an error that names it.
 Every command that writes a file checks its output path first: a directory, a device, a pipe
 or a missing folder is an error naming the path, and a path that is a link writes the link's
-target, so the link stays a link.
+target, so the link stays a link. An output that reaches one of the command's inputs (the same
+path spelled another way, a link or a hard link to it) is refused before anything is read, and
+only `characterise` (and the scale command, when it lands) may write under `liberty/`. An
+unknown corner stops `make` before any folder is made.
 
-Other commands: `bin/udlibtk help` lists every command with its keys and flags, and
-`bin/udlibtk COMMAND -help` prints one. `make characterise` writes the committed libraries
+Other commands: `bin/udlibtk` alone prints one line a command and exits with 2, `bin/udlibtk
+help` lists every command with its keys, flags and a shell example, and `bin/udlibtk COMMAND
+-help` prints one. From the shell, a key that takes a list takes it as one quoted word:
+
+    bin/udlibtk subset -lib build/lib/udlibtk_R_tt.lib -cells "INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R" -out build/two.lib
+
+Tcl's braces, `-cells {A B}`, are split by the shell, and the error says how to quote. `make characterise` writes the committed libraries
 under `liberty/CORNER/` and is the only rule that writes them. `make rebuild` remakes BUFx8 R
-and XOR2xp5 R at tt from a cold cache, for sign-off's `rebuilt` check. `make` lists the files
-its run wrote, and a cell's run folder is `build/run/CORNER_CELL` whether make or the command
+and XOR2xp5 R at tt from a cold cache, for sign-off's `rebuilt` check. A cell's run folder is `build/run/CORNER_CELL` whether make or the command
 line runs it. `make characterise RUN=srun` (or any batch engine's prefix) runs each
 independent target under that engine. The same commands run in the `sta` shell after
 `source tcl/udlibtk.tcl`, as `udlibtk characterise -cell ... -corner ... -out ...`.
@@ -125,7 +150,17 @@ has its row on the list.
 ## Reading and writing Liberty
 
 `bin/udlibtk read FILE` checks a library whole and prints its name, cells, templates, units
-and the count of tables checked. `bin/udlibtk write IN OUT` parses a library and writes it
+and the count of tables checked, then its operating conditions, nominal values and thresholds,
+and one row a cell with its area, its pins (direction and capacitance) and its timing groups
+and tables:
+
+    operating_conditions PVT_0P7V_25C (default): process 1, voltage 0.7 V, temperature 25 C
+    nominal: nom_process=1 nom_voltage=0.7 nom_temperature=25
+    thresholds: input_rise=50% input_fall=50% output_rise=50% output_fall=50% slew_lower_rise=10% slew_lower_fall=10% slew_upper_rise=90% slew_upper_fall=90% slew_derate_from_library=1
+    cell AOI22xp5_ASAP7_75t_R: area 0.08748; pins A1 input 0.5044, A2 input 0.5379, B2 input 0.5745, B1 input 0.5413, Y output; 16 timing groups, 64 tables
+
+A directory, a `.gz` name that holds no gzip data, and a report.json that is not sign-off's
+are each named as such. `bin/udlibtk write IN OUT` parses a library and writes it
 back, keeping the comment before the library group, with gzip data when OUT ends in `.gz`.
 Both take `.lib` and `.lib.gz` and run in the `sta` shell with the same arguments. The reader (`tcl/liberty.tcl`) keeps a
 group tree: each group's type, names, simple and complex attributes and subgroups, in file
@@ -170,9 +205,9 @@ All three read and write with the reader above, check the output path first, and
 
 | command | what it does |
 |---|---|
-| `udlibtk edit -lib IN -out OUT -cells {CELL ...} [-pin PIN] [-related_pin PIN [-when WHEN \| -default]] (-set NAME -value VALUE \| -delete {NAME ...} \| -multiply NAME -by FACTOR)` | sets, deletes or multiplies an attribute or a table of the named cells, of one pin, or of the timing groups of one arc |
+| `udlibtk edit -lib IN -out OUT -cells "CELL ..." [-pin PIN] [-related_pin PIN [-when WHEN \| -default]] (-set NAME -value VALUE \| -delete "NAME ..." \| -multiply NAME -by FACTOR)` | sets, deletes or multiplies an attribute or a table of the named cells, of one pin, or of the timing groups of one arc |
 | `udlibtk merge -out OUT -name LIBRARY IN ...` | joins the cells of several libraries into one |
-| `udlibtk subset -lib IN -cells {CELL ...} -out OUT` | keeps the named cells and the header groups they use |
+| `udlibtk subset -lib IN -cells "CELL ..." -out OUT` | keeps the named cells and the header groups they use |
 
 An edit's scope follows its keys: `-cells` alone reaches cell attributes such as `area`,
 `-pin` a pin's attributes, and `-related_pin` the timing groups of that arc, all of them, the
@@ -187,7 +222,7 @@ and never fewer than four, so `-by 1` changes nothing; the output says how many 
 changed and names those the factor left unchanged at that precision. Edit refuses what
 OpenSTA would warn about or read wrongly: deleting `related_pin` or a pin's `direction`, a
 value of `direction`, `timing_sense` or `timing_type` that Liberty does not define, a negative
-area, capacitance or transition, and one table of a `cell_rise`/`rise_transition` pair
+area, capacitance or transition, a `related_pin` that names a pin the cell lacks, and one table of a `cell_rise`/`rise_transition` pair
 without the other (`-delete {cell_fall fall_transition}` deletes both). The edited file's
 first comment says `written by: udlibtk edit`, one line per change, and quotes the comment
 of the file it came from; trace refuses its entries, since they are no longer what the decks
@@ -202,7 +237,9 @@ whatever their names, and each template, driver waveform and other library group
 inputs name alike; any difference, and a cell in two inputs, is an error naming both files
 and both values, the same item whichever file comes first. Subset keeps the named cells, the
 templates their tables name, the operating conditions that `default_operating_conditions`
-names and the driver waveforms their pins take, with `waveform_template_name`'s template.
+names and the driver waveforms their pins take, with `waveform_template_name`'s template;
+like merge, it reads units only in Liberty's spellings, so `1pss` or `(1,fF2)` is an error
+naming the attribute.
 
 `make merge` writes `build/lib/udlibtk_FLAVOUR_CORNER.lib` for R, L and SL at tt, ss and ff
 from the committed files as they stand; no rule remakes a committed file. The first comment
