@@ -72,7 +72,7 @@ $(LOOPCHECK_TARGETS): loopcheck/%:
 
 # Reports on the shipped libraries (outside CI's tests): the round trip of every shipped
 # NLDM file and the parser's speed beside OpenSTA's read_liberty.
-.PHONY: reports roundtrip parser-speed
+.PHONY: reports roundtrip parser-speed start-report
 # One after the other, so that nothing else runs while the parser is timed.
 reports:
 	@$(MAKE) --no-print-directory -j1 roundtrip
@@ -83,6 +83,11 @@ roundtrip:
 
 parser-speed:
 	@$(TCLSH) tests/parser_speed.tcl -report reports/parser.md
+
+# How entries depend on a run's start: MAJIxp5 and XOR2xp5 R tt from the operating point and
+# from each history, and FAx1's two histories (reads the committed FAx1 files' cache).
+start-report:
+	@$(TCLSH) tests/start_spread.tcl -report reports/start.md
 
 # The design mapped by Yosys and ABC onto each flavour's merged tt library (from make merge),
 # committed as test inputs; cells missing at some corner go to ABC as -dont_use. make map

@@ -1,8 +1,8 @@
 Design review: the rows and what covers them
 ============================================
 
-This is the project's record of the design review of the udlibtk plan. Rows DR-1 to DR-21
-are the review's own; each gives the failing case, its severity, the fix taken into this tree
+This is the project's record of the design review of the udlibtk plan. Rows DR-1 to DR-21,
+and DR-24, DR-25 and DR-28 of its third round, are the review's own; each gives the failing case, its severity, the fix taken into this tree
 or the reason for none, and the test or run that covers it, or ``open`` with the row of
 ``signoff/pending`` that keeps it. Rows TR-1 to TR-7 come from a review of the trace command
 and its parts, made while they were built. It was made from the issue and the plan alone,
@@ -11,7 +11,7 @@ findings. Test names are tcltest names under ``tests/``; ``make test`` runs them
 ``.ci/run`` runs ``make test`` and sign-off.
 
 Severities of DR-1 to DR-11 are the first round's (each reviewer stopped at five serious
-faults). DR-17 to DR-21 carry the severities the review gives them. The review gives none
+faults). DR-17 to DR-21, DR-24, DR-25 and DR-28 carry the severities the review gives them. The review gives none
 for DR-12 to DR-16; those below are assessed here from the failing case.
 
 .. list-table::
@@ -48,12 +48,11 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-4
      - FAx1 and AOI22xp5 break 50 KB in the kit's layout.
      - serious (budget)
-     - 4 significant digits, unindented rows, index lines left out where equal to the
-       template's; AOI22xp5's 16 groups come to at most 43,675 bytes. States whose tables agree
-       within 1% share one group with an OR'd ``when`` only where a file would otherwise pass
-       the limit; no committed file needs it.
+     - 4 significant digits, unindented rows without blanks after the commas, index lines
+       left out where equal to the template's; a file still over the limit leaves out its
+       default groups (row DR-24).
      - ``liberty-size-over``, ``liberty-size-committed``, ``liberty-compact-layout``,
-       ``liberty-num-digits``, ``timing-share-*``; FAx1 is open: ``part:cells/FAx1``
+       ``liberty-num-digits``, ``layout-*``
    * - DR-5
      - Default groups on binate inputs contradict the function.
      - serious (ordinary)
@@ -188,6 +187,55 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - The first comment names the writing command; ``make test`` accepts only
        ``characterise`` and ``scale`` under ``liberty/``.
      - ``liberty-body-other-writer``, ``liberty-body-no-writer``
+   * - DR-24
+     - A timing group of the AOI22xp5 R tt file is 2,003 bytes and the rest of the file 7,367,
+       so FAx1's 24 groups come to about 55 KB, 62 KB with power; sharing groups whose states
+       agree within 1% never applies (the closest pair differs by 10.8%).
+     - high (budgets)
+     - ``values`` rows are written without a blank after each comma, and a file still over
+       the limit is written without its default groups, since every state keeps its own
+       ``when`` group and OpenSTA times the slowest of them. Sharing groups is gone. Every
+       FAx1 file leaves out its six defaults; @@SIZES@@
+     - ``layout-mockup-with-power`` (each committed FAx1 and AOI22xp5 file with the groups
+       power will add: a ``power_lut_template``, an ``internal_power`` group per input and
+       output, a ``leakage_power`` group per input vector), ``layout-fax1-no-default``,
+       ``layout-rows-without-blanks``, ``timing-defaults-unused``, ``liberty-size-committed``
+   * - DR-25
+     - The start is not neutral: MAJIxp5 R tt, B rising with A = 1 and C = 0, 5 ps, 0.72 fF,
+       is 11.91 ps from the operating point and 11.26 ps 275 ps after C fell, because
+       ``N_9_1`` floats at that vector. FAx1 floats a net at every vector and ngspice finds no
+       operating point at 001, 010 and 011 (A B CI) in R at tt.
+     - high (modes)
+     - A run starts from the operating point of its first vector where ngspice finds it
+       (every run of the seven other cells, so their decks are as before). Otherwise each
+       vector one input change away whose operating point is found gives a history: a short
+       transient of that change, at the run's smallest slew and load, read when a point's
+       second edge would start. Every node of the cell gets ``.ic`` at those levels (``.ic``
+       on the floating nets alone left the operating point unfound at 001 in R tt, even at
+       the levels the history gave), the start is a comment and the ``.ic`` lines in the
+       deck head, so it is in the cache key and ``trace`` prints it, and each history's entry
+       is run and the greater written. @@STARTS@@
+       Sign-off's own FAx1 decks: @@SIGNOFF@@
+     - ``start-fax1-runs``, ``start-other-cells-op``, ``start-history-head``,
+       ``start-history-point``, ``start-slower-both-orders``, ``switchlevel-*``;
+       ``reports/start.md`` (``make start-report``) gives the spreads
+   * - DR-28
+     - ``reset`` removes every breakpoint, so a ``stop after N`` set once does not bound the
+       next point's transient, and one left from an earlier point cuts the next at its own
+       count.
+     - medium (limits)
+     - After each point's ``reset``, ``delete all`` and ``stop after N``, N twice the points
+       the maximum step alone gives (5,450 points of the committed cells and the study took
+       at most 1.083 times that). A transient cut there is an error naming the deck, the
+       point and its limit, read before the measures that fail after it. The limit caught
+       what it is for: with the undamped trapezoidal rule FAx1 R tt point
+       ``B_A0CI1_from101_0_1`` crawled at steps of about 1e-15 s, and the run stopped there
+       with that error. The decks now use the damped rule (``xmu=0.4``) and a current tolerance of
+       100 pA (``abstol=1e-10``), with which it and the three other FAx1 points that stalled
+       or stopped under other settings finish within 1.1 times the points of the maximum step
+       alone.
+     - ``ngspice-limit-lines``, ``ngspice-limit-in-block``, ``ngspice-limit-shrinking-step``,
+       ``ngspice-limit-first-smaller``, ``ngspice-limit-one-short``
    * - TR-1
      - The deck trace prints is the single-point deck whose SHA-256 is the key, while the
        cached value came from the looped deck; a fault in the loop (a side input or window

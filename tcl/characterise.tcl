@@ -21,15 +21,23 @@ proc ::udlibtk::characterise::job {cell corner rundir {settings ""} {vdd_v ""}} 
     set vdd_v [::udlibtk::deck::supply_v $corner $vdd_v]
     set logic [::udlibtk::logic::analyse $cell $flavour $corner [file join $rundir logic] $vdd_v]
     if {$settings eq ""} { set settings [::udlibtk::stimulus::settings] }
-    return [dict create cell $cell flavour $flavour corner $corner vdd_v $vdd_v header $header \
+    set job [dict create cell $cell flavour $flavour corner $corner vdd_v $vdd_v header $header \
         index [dict get $cell_index index] index_source [dict get $cell_index source] \
         logic $logic settings $settings \
         cell_cap_f [::udlibtk::stimulus::cell_cap_f $cell $flavour] \
         head [::udlibtk::deck::head $cell $flavour $corner $header $logic $vdd_v]]
+    dict set job starts [::udlibtk::start::starts $job [file join $rundir start]]
+    return $job
 }
 
-# Every point of a job: a list of dicts {pid run i1 i2 slew_ps load_ff block key timing}.
-# A point's key is the SHA-256 of the deck that simulates it alone.
+# The deck head of a point: the job's, with its start.
+proc ::udlibtk::characterise::head_of {job p} {
+    return [::udlibtk::start::head $job [dict get $p start]]
+}
+
+# Every point of a job: a list of dicts {pid run start i1 i2 slew_ps load_ff block key timing}.
+# A point's key is the SHA-256 of the deck that simulates it alone, its start included. A
+# run with histories has a point of each at every grid point: RUN_fromVECTOR_I1_I2.
 proc ::udlibtk::characterise::points {job} {
     set header [dict get $job header]
     set logic [dict get $job logic]
@@ -38,23 +46,60 @@ proc ::udlibtk::characterise::points {job} {
         # Every output of a run shares one grid: the first output's index.
         set o [lindex [dict keys [dict get $run outputs]] 0]
         lassign [dict get $job index $o] index_1 index_2
-        set i1 0
-        foreach slew_ps $index_1 {
-            set i2 0
-            foreach load_ff $index_2 {
-                set pid "[dict get $run id]_${i1}_${i2}"
-                set timing [::udlibtk::stimulus::point_timing [dict get $job settings] $header $logic $run \
-                    $slew_ps $load_ff [dict get $job cell_cap_f]]
-                set block [::udlibtk::deck::point_block $pid $header $logic $run $load_ff $timing]
-                set alone [::udlibtk::deck::with_points [dict get $job head] [list $block]]
-                lappend out [dict create pid $pid run $run i1 $i1 i2 $i2 slew_ps $slew_ps load_ff $load_ff \
-                    block $block key [::udlibtk::sha256 $alone] timing $timing]
-                incr i2
+        foreach start [dict get $job starts [dict get $run id]] {
+            set head [::udlibtk::start::head $job $start]
+            set tag [expr {[dict get $start name] eq "op" ? "" : "_[dict get $start name]"}]
+            set i1 0
+            foreach slew_ps $index_1 {
+                set i2 0
+                foreach load_ff $index_2 {
+                    set pid "[dict get $run id]${tag}_${i1}_${i2}"
+                    set timing [::udlibtk::stimulus::point_timing [dict get $job settings] $header $logic $run \
+                        $slew_ps $load_ff [dict get $job cell_cap_f]]
+                    set block [::udlibtk::deck::point_block $pid $header $logic $run $load_ff $timing]
+                    set alone [::udlibtk::deck::with_points $head [list $block]]
+                    lappend out [dict create pid $pid run $run start $start i1 $i1 i2 $i2 slew_ps $slew_ps \
+                        load_ff $load_ff block $block key [::udlibtk::sha256 $alone] timing $timing]
+                    incr i2
+                }
+                incr i1
             }
-            incr i1
         }
     }
     return $out
+}
+
+# The points of a run at one grid point, one a start.
+proc ::udlibtk::characterise::at_grid {points run_id i1 i2} {
+    return [lmap p $points {expr {[dict get $p run id] eq $run_id && [dict get $p i1] == $i1 && [dict get $p i2] == $i2 ? $p : [continue]}}]
+}
+
+# Where a run has several starts, each grid point takes the slower of them: every delay,
+# slew and input charge the greatest. Returns {points values}: the first start's points,
+# with the values so taken.
+proc ::udlibtk::characterise::slower_start {points values} {
+    set firsts {}
+    set merged [dict create]
+    set seen [dict create]
+    foreach p $points {
+        set at [list [dict get $p run id] [dict get $p i1] [dict get $p i2]]
+        set v [dict get $values [dict get $p pid]]
+        if {![dict exists $seen $at]} {
+            dict set seen $at [dict get $p pid]
+            lappend firsts $p
+            dict set merged [dict get $p pid] $v
+            continue
+        }
+        set pid [dict get $seen $at]
+        set m [dict get $merged $pid]
+        dict for {what quantities} $v {
+            dict for {name x} $quantities {
+                if {$x > [dict get $m $what $name]} { dict set m $what $name $x }
+            }
+        }
+        dict set merged $pid $m
+    }
+    return [list $firsts $merged]
 }
 
 # Run the points not yet cached in one looped deck; each point is stored as it finishes.
@@ -100,7 +145,7 @@ proc ::udlibtk::characterise::collect {context state line} {
         set deck_path [dict get $context deck_path]
         set deck_text [dict get $context deck_text]
         set p [dict get $context todo $pid]
-        ::udlibtk::ngspice::check_output $lines $deck_path $deck_text
+        ::udlibtk::ngspice::check_output $lines $deck_path $deck_text $pid
         ::udlibtk::measure::check_printed $pid [dict get $p block] $lines $deck_path $deck_text
         ::udlibtk::cache::put point [dict get $p key] $lines
         set done [expr {[dict get $state done] + 1}]
@@ -138,28 +183,41 @@ proc ::udlibtk::characterise::values_of {job p lines origin} {
 proc ::udlibtk::characterise::cell {cell corner rundir} {
     set job [job $cell $corner $rundir]
     set points [points $job]
-    set simulated [run_points [dict get $job head] $points [file join $rundir tran] "$cell $corner"]
+    # One looped deck a start: a history's .ic lines are in its head
+    set simulated 0
+    set names {}
+    foreach p $points {
+        if {[dict get $p start name] ni $names} { lappend names [dict get $p start name] }
+    }
+    foreach name $names {
+        set of_start [lmap p $points {expr {[dict get $p start name] eq $name ? $p : [continue]}}]
+        set folder [expr {$name eq "op" ? "tran" : "tran_$name"}]
+        set label [expr {$name eq "op" ? "$cell $corner" : "$cell $corner $name"}]
+        incr simulated [run_points [head_of $job [lindex $of_start 0]] $of_start [file join $rundir $folder] $label]
+    }
     set values [dict create]
     foreach p $points { dict set values [dict get $p pid] [point_values $job $p] }
+    set all_points $points
+    lassign [slower_start $points $values] points values
     set header [dict get $job header]
     set inputs [::udlibtk::deck::inputs $job $points]
-    # States share groups only where the file would otherwise pass the size limit
-    foreach share {0 1} {
+    # Default groups are left out only where the file would otherwise pass the size limit
+    foreach defaults {1 0} {
         set cell_group [::udlibtk::timing::cell_group $cell [dict get $job flavour] $header \
-            [dict get $job logic] [dict get $job index] $points $values $share]
+            [dict get $job logic] [dict get $job index] $points $values $defaults]
         set library [::udlibtk::timing::library $cell $corner $header $cell_group]
         set body [::udlibtk::liberty::write_text $library]
         set text "/* [::udlibtk::stamp::text $cell $corner $inputs $body] */\n$body"
         if {[string length $text] < $::udlibtk::liberty::MAX_BYTES} { break }
     }
-    return [dict create text $text simulated $simulated points [llength $points] \
-        logic [dict get $job logic] shared [::udlibtk::timing::shared_whens $cell_group]]
+    return [dict create text $text simulated $simulated points [llength $all_points] \
+        logic [dict get $job logic] no_default [::udlibtk::timing::missing_defaults $cell_group]]
 }
 
 # One point of a job simulated alone in its own run folder, uncached. Returns its printed
 # lines between the point's markers.
 proc ::udlibtk::characterise::simulate_alone {job p rundir} {
-    set deck [::udlibtk::deck::with_points [dict get $job head] [list [dict get $p block]]]
+    set deck [::udlibtk::deck::with_points [head_of $job $p] [list [dict get $p block]]]
     set lines [::udlibtk::ngspice::run $deck $rundir]
     set body {}
     set inside 0

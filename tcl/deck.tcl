@@ -109,7 +109,13 @@ proc ::udlibtk::deck::measure_line {quantity pin values} {
 # --- the characterisation deck ----------------------------------------------------------
 
 # The deck head: everything up to the points, the same for every point of a cell and corner.
-# vdd_v, if given, replaces the corner's supply; the logic must have been read at that supply.
+# The trapezoidal rule damped (xmu 0.4, against its 0.5) and a current tolerance of 100 pA
+# (abstol, against 1 pA): FAx1's floating stack nodes, held by leakage currents of about a
+# picoampere, made undamped trapezoidal steps shrink to about 1e-15 s (R tt
+# B_A0CI1_from101_0_1), Gear stop on "timestep too small" (SL tt A_B0CI1_1_1), and damped
+# steps alone crawl at about 1e-16 s (R tt B_A0CI0_0_2) or stop (L tt A_B1CI0_1_6), runs of
+# 2026-12-23. With both, each of these finished within 1.1 times the points of the maximum
+# step alone, and the measures they share with a finished run moved by at most 1e-6.
 proc ::udlibtk::deck::head {cell flavour corner header logic {vdd_v ""}} {
     set c [::udlibtk::corners::get $corner]
     set vdd [supply_v $corner $vdd_v]
@@ -144,7 +150,7 @@ proc ::udlibtk::deck::head {cell flavour corner header logic {vdd_v ""}} {
         MODELS [file tail $models] MODELSHA [::udlibtk::sha256_file $models] \
         OSDISHA [::udlibtk::sha256_file [::udlibtk::ngspice::osdi_file]] \
         NETSHA [::udlibtk::sha256 $subckt] NGSPICE [::udlibtk::ngspice::version] \
-        SUBCKT $subckt OPTIONS "" \
+        SUBCKT $subckt OPTIONS "xmu=0.4 abstol=1e-10" \
         INPARAMS [join $inparams " "] TPARAMS [join $tparams " "] \
         PORTS [join [::udlibtk::netlist::ports $cell $flavour] " "] \
         LOADS [join $loads \n] SOURCES [join $sources \n] POINTS "*udl:points"]]
@@ -174,8 +180,11 @@ proc ::udlibtk::deck::point_block {pid header logic run load_ff timing} {
     foreach k [indices [llength [dict get $timing fall_ps]]] {
         lappend lines "alterparam tf$k=[spice_number [expr {[dict get $timing tf0] + [lindex [dict get $timing fall_ps] $k] * 1e-12}]]"
     }
+    # reset removes every breakpoint, so the count limit is set again after it; delete all
+    # first, so that no limit of an earlier point stands
     set tmax [spice_number [dict get $timing tmax]]
-    lappend lines "reset" "tran $tmax [spice_number [dict get $timing tstop]] 0 $tmax"
+    lappend lines "reset" "delete all" "stop after [dict get $timing limit]" \
+        "tran $tmax [spice_number [dict get $timing tstop]] 0 $tmax"
     set tr0 [spice_number [dict get $timing tr0]]
     set tf0 [spice_number [dict get $timing tf0]]
     # The last level is read one step before the end: ngspice's last time point may fall

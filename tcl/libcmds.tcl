@@ -61,7 +61,7 @@ proc ::udlibtk::cmd::characterise {args} {
     set simulated [dict get $r simulated]
     puts stderr "udlibtk characterise: $cell $corner: done, $points points, $simulated simulated now,\
         [expr {$points - $simulated}] from the cache, [format %.1f $secs] s; wrote $out ([file size $out] bytes)"
-    foreach shared [dict get $r shared] { puts "  states share one group, to keep the file under the size limit: $shared" }
+    foreach pin [dict get $r no_default] { puts "  no default group, to keep the file under the size limit: $pin" }
     return $out
 }
 

@@ -83,7 +83,7 @@ proc ::udlibtk::ngspice::run {deck_text rundir {online ""} {state ""}} {
     set lines {}
     # ngspice reads .spiceinit from its working folder: it starts in the run folder (env -C),
     # while this process keeps its own, so relative paths of the caller stay right.
-    set fh [open [list | env -C $rundir ngspice -b deck.sp 2>@1] r]
+    set fh [open [list | env -C $rundir stdbuf -oL ngspice -b deck.sp 2>@1] r]
     fconfigure $fh -buffering line
     set rc [catch {
         while {[gets $fh line] >= 0} {
@@ -139,11 +139,20 @@ proc ::udlibtk::ngspice::deck_line {deck deck_text needle} {
 }
 
 # Refuse output that shows an error, a failed measure, an unknown warning or a non-finite value.
-proc ::udlibtk::ngspice::check_output {lines deck deck_text} {
+# point, if given, names the point that the lines belong to.
+proc ::udlibtk::ngspice::check_output {lines deck deck_text {point ""}} {
     variable known_warning
-    # An analysis that stopped first: its measures fail after it, for want of data.
+    # An analysis that stopped first: its measures fail after it, for want of data. A
+    # transient cut at its count limit prints this and the control block goes on, so the
+    # measures after it can still print values of a cut vector.
     foreach line $lines {
         set l [string trim $line]
+        regexp {^udl point (\S+) begin$} $l -> point
+        if {[regexp {simulation interrupted|condition met: stop} $l]} {
+            set where [expr {$point eq "" ? "" : " at point $point"}]
+            error "udlibtk: the transient$where in $deck reached its count limit\
+                ([string trim [lindex [regexp -inline -line {^stop after \d+} [point_text $deck_text $point]] 0]]): $l"
+        }
         if {[regexp -nocase {operating point could not be simulated|timestep too small} $l]} {
             error "udlibtk: ngspice error in $deck: $l"
         }
@@ -168,6 +177,15 @@ proc ::udlibtk::ngspice::check_output {lines deck deck_text} {
             error "udlibtk: non-finite value $name = $value at [deck_line $deck $deck_text $name]"
         }
     }
+}
+
+# The control lines of one point of a looped deck, or the whole deck for no point.
+proc ::udlibtk::ngspice::point_text {deck_text point} {
+    if {$point eq ""} { return $deck_text }
+    set begin [string first "echo udl point $point begin" $deck_text]
+    set end [string first "echo udl point $point end" $deck_text]
+    if {$begin < 0 || $end < $begin} { return $deck_text }
+    return [string range $deck_text $begin $end]
 }
 
 proc ::udlibtk::ngspice::finite {value} {

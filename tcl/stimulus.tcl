@@ -9,8 +9,10 @@ namespace eval ::udlibtk::stimulus {
     # the settle check still refuses a point that has not settled. n_step: 40 moved a fall
     # slew of XOR2xp5 by 0.28% against 80, and 80 moved it 0.04% against 160. settle_frac:
     # settled means within this share of VDD of the rail. n_lead: time before the first
-    # edge, in maximum steps.
-    variable defaults {n_tau 12 n_step 80 settle_frac 0.01 n_lead 20}
+    # edge, in maximum steps. n_limit: a transient stops after this multiple of the points
+    # that the maximum step alone gives; 5,450 points of the committed cells and the study
+    # took at most 1.083 times that many (logs of 2026-12-23).
+    variable defaults {n_tau 12 n_step 80 settle_frac 0.01 n_lead 20 n_limit 2}
 }
 
 proc ::udlibtk::stimulus::settings {} {
@@ -74,7 +76,7 @@ proc ::udlibtk::stimulus::tau_s {logic run load_f cell_cap_f} {
 }
 
 # The timing of one point, times in s: the waveform rows (ps), the time constant, the
-# maximum step, the two edges' start times and the stop time. The input's waveform corners
+# maximum step, the two edges' start times, the stop time and the count limit of its points. The input's waveform corners
 # are breakpoints, so a fast input edge is resolved whatever the step; an output faster than
 # its input (a slow slew into a small load) needs the step of its own time constant.
 proc ::udlibtk::stimulus::point_timing {settings header logic run slew_ps load_ff cell_cap_f} {
@@ -87,5 +89,7 @@ proc ::udlibtk::stimulus::point_timing {settings header logic run slew_ps load_f
     set tr0 [expr {[dict get $settings n_lead] * $tmax}]
     set tf0 [expr {$tr0 + $wave_rise_s + [dict get $settings n_tau] * $tau}]
     set tstop [expr {$tf0 + $wave_fall_s + [dict get $settings n_tau] * $tau}]
-    return [dict create rise_ps $rise fall_ps $fall tau $tau tmax $tmax tr0 $tr0 tf0 $tf0 tstop $tstop]
+    set limit [expr {int(ceil([dict get $settings n_limit] * $tstop / $tmax))}]
+    return [dict create rise_ps $rise fall_ps $fall tau $tau tmax $tmax tr0 $tr0 tf0 $tf0 tstop $tstop \
+        limit $limit]
 }

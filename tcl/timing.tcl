@@ -59,8 +59,9 @@ proc ::udlibtk::timing::table_group {name header index_1 index_2 rows} {
     if {![same_index $index_2 [dict get $header delay_index_2]]} {
         lappend items [complex_attribute index_2 [quoted_list $index_2]]
     }
+    # Rows without blanks after the commas: FAx1 with power must fit in 50 KB
     set strings {}
-    foreach r $rows { lappend strings [quoted_list [lmap x $r {num $x}]] }
+    foreach r $rows { lappend strings "\"[join [lmap x $r {num $x}] ,]\"" }
     lappend items [complex_attribute values [join $strings ", "]]
     return [group $name [dict get $header delay_template] $items]
 }
@@ -103,8 +104,10 @@ proc ::udlibtk::timing::pin_capacitance {input runs points values} {
     return [list [tcl::mathfunc::max {*}$rise] [tcl::mathfunc::max {*}$fall]]
 }
 
-# The cell group from the logic, the points and their values.
-proc ::udlibtk::timing::cell_group {cell flavour header logic index points values {share 0}} {
+# The cell group from the logic, the points and their values. With defaults 0 the inputs'
+# default groups are left out: each state has its own when group, and OpenSTA times the
+# slowest of them.
+proc ::udlibtk::timing::cell_group {cell flavour header logic index points values {defaults 1}} {
     variable tables
     set inputs [dict get $logic inputs]
     set runs [::udlibtk::logic::runs $logic]
@@ -146,14 +149,13 @@ proc ::udlibtk::timing::cell_group {cell flavour header logic index points value
                 lappend states [dict create sense [dict get $a sense] when [dict get $a when] \
                     sdf_cond [dict get $a sdf_cond] tables $t]
             }
-            if {$share} { set states [shared_states $states] }
             foreach st $states {
                 lappend pin_items [timing_group $i [dict get $st sense] [dict get $st when] \
                     [dict get $st sdf_cond] [dict get $st tables] $header $index_1 $index_2]
             }
             if {[llength $state_tables] == 0} { continue }
             # With conditional groups, one default per input: the slowest state per output edge.
-            if {[lsearch -exact $whens ""] < 0} {
+            if {$defaults && [lsearch -exact $whens ""] < 0} {
                 set default [dict create]
                 foreach name $tables {
                     dict set default $name [table_max [lmap t $state_tables {dict get $t $name}]]
@@ -166,71 +168,21 @@ proc ::udlibtk::timing::cell_group {cell flavour header logic index points value
     return [group cell $cell $items]
 }
 
-# States of one arc whose four tables agree entry by entry within 1%, and whose sense is the
-# same, share one group: its when ORs theirs and each entry is their greatest. Used only to
-# bring a file under the size limit; the states keep their order of first appearance.
-namespace eval ::udlibtk::timing { variable SHARE_TOLERANCE 0.01 }
-
-proc ::udlibtk::timing::shared_states {states} {
-    variable tables
-    set groups {}
-    foreach st $states {
-        set placed 0
-        for {set g 0} {$g < [llength $groups]} {incr g} {
-            set members [lindex $groups $g]
-            if {[dict get [lindex $members 0] sense] ne [dict get $st sense]} { continue }
-            set agree 1
-            foreach m $members {
-                foreach name $tables {
-                    if {![tables_agree [dict get $m tables $name] [dict get $st tables $name]]} { set agree 0; break }
-                }
-                if {!$agree} { break }
-            }
-            if {$agree} {
-                lset groups $g [concat $members [list $st]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} { lappend groups [list $st] }
-    }
-    set out {}
-    foreach members $groups {
-        if {[llength $members] == 1} { lappend out [lindex $members 0]; continue }
-        set shared [dict create sense [dict get [lindex $members 0] sense] \
-            when [join [lmap m $members {expr {"([dict get $m when])"}}] " + "] \
-            sdf_cond [join [lmap m $members {expr {"([dict get $m sdf_cond])"}}] " || "]]
-        foreach name $tables {
-            dict set shared tables $name [table_max [lmap m $members {dict get $m tables $name}]]
-        }
-        lappend out $shared
-    }
-    return $out
-}
-
-# The groups of a cell that states share: "PIN from RELATED when WHEN" each.
-proc ::udlibtk::timing::shared_whens {cell_group} {
+# Pins whose inputs have conditional groups but no default: "OUTPUT from INPUT" each.
+proc ::udlibtk::timing::missing_defaults {cell_group} {
     set out {}
     foreach pin [groups $cell_group pin] {
+        set related [dict create]
         foreach timing [groups $pin timing] {
-            set when [attr $timing when ""]
-            if {[string first ") + (" $when] >= 0} {
-                lappend out "[names $pin] from [attr $timing related_pin] when $when"
-            }
+            set r [attr $timing related_pin]
+            if {![dict exists $related $r]} { dict set related $r 0 }
+            if {[attr $timing when ""] eq ""} { dict set related $r 1 }
+        }
+        dict for {r has} $related {
+            if {!$has} { lappend out "[names $pin] from [string trim $r \"]" }
         }
     }
     return $out
-}
-
-# Two tables of one shape agree when entries differ by at most the tolerance of the smaller.
-proc ::udlibtk::timing::tables_agree {a b} {
-    variable SHARE_TOLERANCE
-    foreach row_a $a row_b $b {
-        foreach x $row_a y $row_b {
-            if {abs($x - $y) > $SHARE_TOLERANCE * min(abs($x), abs($y))} { return 0 }
-        }
-    }
-    return 1
 }
 
 proc ::udlibtk::timing::median {xs} {

@@ -4,8 +4,8 @@
 # with it, and the library's first comment must list the same deck inputs; otherwise the
 # deck shown would not be the one that made the entry. The entry is then rebuilt from the
 # cached output of every point that feeds it, with the writer's own procs, and set beside
-# the table. Nothing is simulated but the cell's DC logic deck when it is not cached, and,
-# with -run, the entry's points again in fresh run folders.
+# the table. Nothing is simulated but the cell's DC logic deck and its start decks when
+# they are not cached, and, with -run, the entry's points again in fresh run folders.
 
 namespace eval ::udlibtk::trace {
     namespace path ::udlibtk::liberty
@@ -275,7 +275,7 @@ proc ::udlibtk::trace::position {axis value key variable} {
 # What a point's deck and cache give for one quantity at one pin: the deck, its key, the
 # .measure line and its line number, and when cached the printed line and the values.
 proc ::udlibtk::trace::point_record {job p quantity pin} {
-    set deck [::udlibtk::deck::with_points [dict get $job head] [list [dict get $p block]]]
+    set deck [::udlibtk::deck::with_points [::udlibtk::characterise::head_of $job $p] [list [dict get $p block]]]
     set key [dict get $p key]
     if {[::udlibtk::sha256 $deck] ne $key} { error "udlibtk trace: point [dict get $p pid]: its deck does not hash to its key" }
     set name [::udlibtk::deck::measure_name $quantity $pin]
@@ -343,10 +343,15 @@ proc ::udlibtk::trace::delay {opts job points tree pin_group} {
         if {[dict get $a output] ne $pin || [dict get $a input] ne $related} { continue }
         if {$group_when ne "" && [when_function [dict get $a when] $inputs] ne [when_function $group_when $inputs]} { continue }
         set id "$related[::udlibtk::logic::state_tag [dict get $a state]]"
-        set p [::udlibtk::characterise::find_point $points "${id}_${i1}_${i2}" [dict get $job cell]]
-        set record [point_record $job $p $table $pin]
-        if {[dict get $record cached]} { dict set record value_ps [dict get $record values $pin $table] }
-        lappend records $record
+        # One point a start: the operating point, or each history where it has none
+        set at [::udlibtk::characterise::at_grid $points $id $i1 $i2]
+        if {[llength $at] == 0} { error "udlibtk trace: [dict get $job cell] has no point ${id}_${i1}_${i2}" }
+        foreach p $at {
+            set record [point_record $job $p $table $pin]
+            dict set record start [dict get $p start name]
+            if {[dict get $record cached]} { dict set record value_ps [dict get $record values $pin $table] }
+            lappend records $record
+        }
     }
     if {[llength $records] == 0} { error "udlibtk trace: the cell's logic has no arc $related -> $pin for this group" }
     set result [dict create related_pin $related when $group_when timing_sense [attr $group timing_sense ""] \
@@ -413,7 +418,8 @@ proc ::udlibtk::trace::capacitance {opts job points pin_group} {
     }
     set result [dict create table_text $table_text records $records]
     if {[dict size $values] == [llength $feeding]} {
-        dict set result rebuilt [rebuild_capacitance $pin $runs $feeding $values $table]
+        lassign [::udlibtk::characterise::slower_start $feeding $values] firsts slower
+        dict set result rebuilt [rebuild_capacitance $pin $runs $firsts $slower $table]
         dict set result verdict [verdict [dict get $result rebuilt value] $table_text]
     } else {
         dict set result verdict "not cached"
@@ -423,7 +429,8 @@ proc ::udlibtk::trace::capacitance {opts job points pin_group} {
         foreach p $feeding {
             dict set fresh [dict get $p pid] [dict get [rerun $job $p [dict get $opts rundir]] values]
         }
-        set rebuilt [rebuild_capacitance $pin $runs $feeding $fresh $table]
+        lassign [::udlibtk::characterise::slower_start $feeding $fresh] firsts slower
+        set rebuilt [rebuild_capacitance $pin $runs $firsts $slower $table]
         set cached [expr {[dict exists $result rebuilt] ? [dict get $result rebuilt value] : ""}]
         dict set result rerun [dict create points [dict size $fresh] rebuilt $rebuilt \
             verdict [verdict [dict get $rebuilt value] $table_text $cached]]
@@ -452,6 +459,11 @@ proc ::udlibtk::trace::rebuild_capacitance {pin runs points values table} {
 }
 
 # --- the report ---------------------------------------------------------------------------
+
+proc ::udlibtk::trace::start_text {start} {
+    if {$start eq "op"} { return "started from the operating point" }
+    return "started from the history $start (its .ic lines are in the deck)"
+}
 
 proc ::udlibtk::trace::state_text {when} {
     return [expr {$when eq "" ? "none" : $when}]
@@ -509,10 +521,10 @@ proc ::udlibtk::trace::report_delay {result} {
     set derate [dict get $result slew_derate]
     set arithmetic [expr {[string match *_transition $table] ? "(targ - trig) x 1e12 / slew_derate $derate" : "(targ - trig) x 1e12"}]
     if {[llength $records] > 1} {
-        lappend out "  a group with no when takes each entry from the greatest of its side states:"
+        lappend out "  the entry is the greatest of its side states, and of a state's starts where it has several:"
     }
     foreach r $records {
-        lappend out "  side state [state_text [dict get $r when]]: point [dict get $r pid], cache key [dict get $r key]"
+        lappend out "  side state [state_text [dict get $r when]]: point [dict get $r pid], [start_text [dict get $r start]], cache key [dict get $r key]"
         lappend out "    .measure at deck line [dict get $r measure_line_number]: [dict get $r measure_line]"
         if {[dict get $r cached]} {
             lappend out "    ngspice printed: [dict get $r printed]"
@@ -523,7 +535,7 @@ proc ::udlibtk::trace::report_delay {result} {
     }
     if {[dict exists $result slowest]} {
         if {[llength $records] > 1} {
-            lappend out "  greatest: side state [join [lmap k [dict get $result slowest] {state_text [dict get [lindex $records $k] when]}] { and }]"
+            lappend out "  greatest: [join [lmap k [dict get $result slowest] {expr {"side state [state_text [dict get [lindex $records $k] when]] ([dict get [lindex $records $k] pid])"}}] { and }]"
         }
         lappend out "  written to 4 digits: [num [dict get $result value_ps]]; the table holds [dict get $result table_text]: [dict get $result verdict]"
     } else {

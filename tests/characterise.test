@@ -163,42 +163,26 @@ foreach {cell pid} {BUFx8_ASAP7_75t_R A_6_0 XOR2xp5_ASAP7_75t_R A_B0_0_0} {
     } -result 1
 }
 
-# --- states sharing one group (only to keep a file under the size limit) ----------------
+# --- default groups (left out only to keep a file under the size limit) ------------------
 
-# A state whose four tables are one 1x2 table scaled by f.
-proc share_state {when sense f} {
-    set tables [dict create]
-    foreach name {cell_rise rise_transition cell_fall fall_transition} {
-        dict set tables $name [list [list [expr {10.0 * $f}] [expr {20.0 * $f}]]]
-    }
-    return [dict create sense $sense when $when sdf_cond [string map {! ~} $when] tables $tables]
-}
-
-test timing-share-within {states whose tables agree within 1% share one group: when ORed, each entry the greater} -body {
-    set out [::udlibtk::timing::shared_states [list [share_state !B negative_unate 1.0] [share_state B negative_unate 1.0099]]]
-    list [llength $out] [dict get [lindex $out 0] when] [dict get [lindex $out 0] sdf_cond] [dict get [lindex $out 0] tables cell_rise]
-} -result {1 {(!B) + (B)} {(~B) || (B)} {{10.099 20.198}}}
-
-test timing-share-within-other-order {the greater is kept whichever state comes first} -body {
-    set out [::udlibtk::timing::shared_states [list [share_state B negative_unate 1.0099] [share_state !B negative_unate 1.0]]]
-    list [dict get [lindex $out 0] when] [dict get [lindex $out 0] tables fall_transition]
-} -result {{(B) + (!B)} {{10.099 20.198}}}
-
-test timing-share-past {states 1.01% apart keep their own groups} -body {
-    llength [::udlibtk::timing::shared_states [list [share_state !B negative_unate 1.0] [share_state B negative_unate 1.0101]]]
-} -result 2
-
-test timing-share-sense {states of different senses keep their own groups} -body {
-    llength [::udlibtk::timing::shared_states [list [share_state !B positive_unate 1.0] [share_state B negative_unate 1.0]]]
-} -result 2
-
-test timing-share-unused {no committed file needed states to share a group} -body {
-    set shared {}
-    foreach f [glob -directory [file join $::root liberty] */*.lib] {
+test timing-defaults-unused {every committed file but FAx1's has a default group for each input of each output} -body {
+    set missing {}
+    foreach f [lsort [glob -directory [file join $::root liberty] */*.lib]] {
+        if {[string match *FAx1_* $f]} { continue }
         set cell [lindex [::udlibtk::liberty::groups [::udlibtk::liberty::read_lib $f] cell] 0]
-        lappend shared {*}[::udlibtk::timing::shared_whens $cell]
+        lappend missing {*}[::udlibtk::timing::missing_defaults $cell]
     }
-    set shared
+    set missing
 } -result {}
+
+test timing-missing-defaults {a pin whose input has only when groups is named; one with a default is not} -body {
+    set l [::udlibtk::liberty::parse {library (x) { cell (c) { pin (Y) {
+        timing () { related_pin : "A"; when : "B"; }
+        timing () { related_pin : "A"; when : "!B"; }
+        timing () { related_pin : "B"; when : "A"; }
+        timing () { related_pin : "B"; }
+    } } }} test]
+    ::udlibtk::timing::missing_defaults [lindex [::udlibtk::liberty::groups $l cell] 0]
+} -result {{Y from A}}
 
 cleanupTests

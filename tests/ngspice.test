@@ -175,6 +175,11 @@ proc fax1_first_point_deck {} {
         index [dict get [::udlibtk::header::cell_index $cell R tt] index] logic $logic \
         settings [::udlibtk::stimulus::settings] cell_cap_f [::udlibtk::stimulus::cell_cap_f $cell R] \
         head [::udlibtk::deck::head $cell R tt $header $logic]]
+    # Every run from the operating point, as the decks started before histories
+    dict set job starts [dict create]
+    foreach run [::udlibtk::logic::runs $logic] {
+        dict set job starts [dict get $run id] [list [dict create name op from "" text "" ic ""]]
+    }
     set p [lindex [::udlibtk::characterise::points $job] 0]
     return [list [dict get $p pid] [::udlibtk::deck::with_points [dict get $job head] [list [dict get $p block]]]]
 }
@@ -183,8 +188,10 @@ test ngspice-spiceinit-no-optran {the run folder's .spiceinit deselects the tran
     lindex [split [::udlibtk::ngspice::spiceinit] \n] 2
 } -result {optran 1 1 1 0 1e-6 0}
 
-test ngspice-op-not-found {an operating point that no DC method finds ends the run with an error within a second or so, not a pseudo-transient (FAx1 R tt, first point)} -body {
+test ngspice-op-not-found {an operating point that no DC method finds ends the run with an error within a second or so, not a pseudo-transient (FAx1 R tt, first point, at ngspice's default tolerances)} -body {
     lassign [fax1_first_point_deck] pid deck
+    # With the decks' abstol of 100 pA this operating point is found; at the default 1 pA it is not
+    if {![regsub -line {^\.options noinit .*$} $deck ".options noinit" deck]} { error "no .options line" }
     ::udlibtk::ngspice::run $deck [scratch op_not_found]
 } -returnCodes error -match glob -result {*ngspice error in */op_not_found/deck.sp: Error: The operating point could not be simulated successfully.}
 
@@ -196,5 +203,89 @@ test ngspice-timestep-first {a transient that stopped on "timestep too small" is
         { meas tran cell_rise_con trig v(b) val=0.35 fall=1 td=9.308491e-10 targ v(con) val=0.35 rise=1 td=9.308491e-10 failed!}]
     ::udlibtk::ngspice::check_output $lines deck.sp "meas tran cell_rise_con trig v(b)"
 } -returnCodes error -result {udlibtk: ngspice error in deck.sp: doAnalyses: TRAN:  Timestep too small; time = 9.30849e-10, timestep = 1.11939e-24: trouble with node "vvss#branch"}
+
+# --- the count limit of a transient -------------------------------------------------------
+
+# Lines as INVx1 R tt printed them at point A_0_0 with its limit set to 20 (run of
+# 2026-12-23): the control block goes on after the cut, and the charge measure still prints.
+test ngspice-limit-lines {a transient cut at its count limit fails naming the point and its limit, even where a measure printed a value after the cut} -body {
+    set deck "echo udl point A_0_0 begin\nreset\ndelete all\nstop after 20\ntran 1e-13 1e-10 0 1e-13\necho udl point A_0_0 end"
+    set lines [list "udl point A_0_0 begin" {1 : condition met: stop  after 20} {doAnalyses: pause requested} \
+        {tran simulation interrupted} {pin_charge_rise_a   =  0.00000e+00 from=  nan to=  9.73546e-13} "udl point A_0_0 end"]
+    ::udlibtk::ngspice::check_output $lines deck.sp $deck
+} -returnCodes error -result {udlibtk: the transient at point A_0_0 in deck.sp reached its count limit (stop after 20): 1 : condition met: stop  after 20}
+
+# The job of INVx1 R at tt and its points, for the runs below.
+proc inv_job {} {
+    set rundir [scratch limit_job]
+    set job [::udlibtk::characterise::job INVx1_ASAP7_75t_R tt $rundir]
+    return [list $job [::udlibtk::characterise::points $job]]
+}
+
+proc inv_block {points pid} {
+    return [dict get [::udlibtk::characterise::find_point $points $pid INVx1_ASAP7_75t_R] block]
+}
+
+# A block with its count limit replaced.
+proc with_limit {block n} {
+    if {![regsub -line {^stop after \d+$} $block "stop after $n" block]} { error "no stop line" }
+    return $block
+}
+
+# The data rows of each point of a run's output, in order.
+proc data_rows {lines} {
+    set out {}
+    foreach l $lines {
+        if {[regexp {No\. of Data Rows : (\d+)} $l -> n]} { lappend out $n }
+    }
+    return $out
+}
+
+test ngspice-limit-in-block {after the point's reset come delete all, then stop after twice the points of the maximum step alone, then the transient} -body {
+    lassign [inv_job] job points
+    set p [lindex $points 0]
+    set block [dict get $p block]
+    set lines [split $block \n]
+    set k [lsearch -exact $lines reset]
+    set timing [dict get $p timing]
+    list [lrange $lines $k+1 $k+2] [regexp {^tran } [lindex $lines $k+3]] \
+        [expr {[dict get $timing limit] == int(ceil(2 * [dict get $timing tstop] / [dict get $timing tmax]))}]
+} -match glob -result {{{delete all} {stop after *}} 1 1}
+
+test ngspice-limit-shrinking-step {a two-point looped deck whose second point's step shrinks ends with the count-limit error naming the second point} -body {
+    lassign [inv_job] job points
+    set first [inv_block $points A_0_0]
+    set second [inv_block $points A_0_1]
+    # The second point's maximum step a tenth of the one its limit was set for
+    regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $second line tmax tstop
+    set small [::udlibtk::deck::spice_number [expr {$tmax / 10.0}]]
+    set second [string map [list $line "tran $small $tstop 0 $small"] $second]
+    ::udlibtk::ngspice::run [::udlibtk::deck::with_points [dict get $job head] [list $first $second]] [scratch limit_shrink]
+} -returnCodes error -match glob -result {udlibtk: the transient at point A_0_1 in */limit_shrink/deck.sp reached its count limit (stop after *): *condition met: stop*}
+
+test ngspice-limit-first-smaller {a first point's limit, smaller than the points the second takes, does not cut the second} -body {
+    lassign [inv_job] job points
+    set first [inv_block $points A_0_0]
+    set second [inv_block $points A_6_0]
+    set d [scratch limit_first]
+    set rows [data_rows [::udlibtk::ngspice::run [::udlibtk::deck::with_points [dict get $job head] [list $first]] $d]]
+    # The least limit that passes: ngspice counts the operating point as well
+    set first [with_limit $first [expr {[lindex $rows 0] + 1}]]
+    set both [data_rows [::udlibtk::ngspice::run [::udlibtk::deck::with_points [dict get $job head] [list $first $second]] $d]]
+    list [llength $both] [expr {[lindex $both 1] > 2 * [lindex $rows 0]}]
+} -result {2 1}
+
+test ngspice-limit-one-short {a limit one short of the least that passes fails; the least (the data rows and the operating point) and the template's limit pass} -body {
+    lassign [inv_job] job points
+    set block [inv_block $points A_0_1]
+    set d [scratch limit_short]
+    set rows [lindex [data_rows [::udlibtk::ngspice::run [::udlibtk::deck::with_points [dict get $job head] [list $block]] $d]] 0]
+    set least [expr {$rows + 1}]
+    set passed [data_rows [::udlibtk::ngspice::run [::udlibtk::deck::with_points [dict get $job head] [list [with_limit $block $least]]] $d]]
+    set short [catch {::udlibtk::ngspice::run [::udlibtk::deck::with_points [dict get $job head] [list [with_limit $block [expr {$least - 1}]]]] $d} err]
+    regexp -line {^stop after (\d+)$} $block -> template
+    list [expr {$passed == $rows}] $short [string match "*point A_0_1*reached its count limit (stop after $rows)*" $err] \
+        [expr {$template > $least}]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -3,9 +3,9 @@
 udlibtk is a Tcl Liberty toolkit for sign-off engineers who want to see the SPICE behind every
 table entry before they trust it. It characterises ASAP7 standard cells (R, L and SL flavours,
 BSIM-CMG through `bsimcmg.osdi`) with ngspice and writes one NLDM Liberty library per cell and
-corner that OpenSTA and Yosys read. The committed libraries hold AOI22xp5, MAJIxp5, OAI21xp5,
-XOR2xp5, BUFx8, NAND2xp5 and INVx1 (`cells/starter.list`) in R, L and SL at tt, ss and ff;
-FAx1, the last starter cell, is open in `signoff/pending`. Every number in a written table comes from the project's
+corner that OpenSTA and Yosys read. The committed libraries hold FAx1, AOI22xp5, MAJIxp5,
+OAI21xp5, XOR2xp5, BUFx8, NAND2xp5 and INVx1 (`cells/starter.list`) in R, L and SL at tt, ss
+and ff. Every number in a written table comes from the project's
 own ngspice runs, and `udlibtk trace` prints the deck and the `.measure` line behind any entry
 (see "Tracing an entry" below). `udlibtk edit`, `merge` and `subset` change, join and cut
 libraries, and a small adder mapped by Yosys onto the merged libraries checks that OpenSTA
@@ -121,6 +121,25 @@ has its row on the list.
   an operating point that Newton, gmin stepping and source stepping do not find ends the run
   with ngspice's error, in under a second on FAx1, rather than a 10 us pseudo-transient (53 s
   for one FAx1 point, run of 2026-12-23) whose result nothing checks.
+- **Count limit**: after each point's `reset` come `delete all` and `stop after N`, N twice
+  the points the maximum step alone gives (the committed cells and the study took at most
+  1.083 times that). `reset` removes every breakpoint, so the limit is set again for each
+  point. A transient cut there is an error naming the deck, the point and its limit.
+- **Integration**: the decks use the trapezoidal rule damped (`xmu=0.4`) and a current
+  tolerance of 100 pA (`abstol=1e-10`). FAx1's inner stack nodes are held only by leakage
+  currents of about a picoampere; with ngspice's defaults, or with Gear, some of its
+  transients crawled at steps of 1e-15 s or stopped on "timestep too small".
+- **Starts** (`tcl/start.tcl`, `tcl/switchlevel.tcl`): a run starts from the operating point
+  of its first vector (the switching input low, the side inputs at their state) where ngspice
+  finds it and a transient of 20 maximum steps goes on from it. Every run of the seven other
+  cells does. Where not, as for some of FAx1's runs, each vector one input change away whose
+  start holds gives a history: a short transient of that change at the run's smallest slew
+  and load, read 12 time constants after the edge. Its levels go on every node of the cell
+  as `.ic` lines in the deck head, after a comment that names the history, so the start is in
+  the cache key and `trace` prints it. A run with several histories is run from each, and
+  each entry and input charge is the greater of them (the slower start).
+  `make start-report` writes `reports/start.md`: the spread between the two kinds of start on
+  MAJIxp5 and XOR2xp5 R at tt, and between FAx1's histories.
 - **Measures** (`tcl/deck.tcl`, `tcl/measure.tcl`): one table in `tcl/deck.tcl` gives each
   `.measure`, named after the Liberty table it fills and the pin:
 
@@ -138,8 +157,11 @@ has its row on the list.
   `capacitance`, `rise_capacitance`, `fall_capacitance` by charge over swing (the median over
   slews at the smallest load, the greatest over states; `capacitance` the greater of rise and
   fall); `area` from the kit's LEF; `max_capacitance` the last load index; `pg_pin` groups.
-  Values to 4 significant digits, `values` rows unindented, index lines left out where equal to
-  the template's; the same runs give the same bytes.
+  Values to 4 significant digits, `values` rows unindented and without blanks after the
+  commas, index lines left out where equal to the template's; the same runs give the same
+  bytes. A file that would still pass 50,000 bytes is written without its default groups:
+  every state keeps its own `when` group, and OpenSTA times the slowest of those that the
+  side inputs allow. FAx1's files are written so (18 `when` groups, no default).
 - **First comment** (`tcl/stamp.tcl`): the command that remakes the file and its deck inputs,
   one line each (ngspice version, corner, model and OSDI files, netlist, templates, the shipped
   header and index files, step settings, and a digest of every point's cache key), closed by
