@@ -6,8 +6,8 @@ Made by `make study` from two committed files, with no simulation:
 
 | file | made by | SHA-256 |
 |---|---|---|
-| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | 9f81ef177ccc7e76 |
-| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 5b7b67947b5a00d58d3f89ad6669b1642e5dfffb) | 5e8517367c08b6cc |
+| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | 8309df142b98e2d8 |
+| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 431fadc6c11f4c2885d07461e0cc496afd8e24af) | 0352220abedebe11 |
 
 The textbook is *Fundamentals of Modern VLSI Devices* (Taur and Ning, second edition). The
 project's copy ends at the start of Section 3.2.2, so the relations of Section 5.3 (Sensitivity
@@ -92,19 +92,19 @@ the load term dominates (fastest input slew, largest load of the run's 3 x 3 poi
 | R | d ln D / d ln VDD, INVx1 cell_rise | -1.918 | -1.653 | -1.391 | 0.527 | 0.262 |
 | R | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.989 | n/a | -1.470 | 0.518 | n/a |
 | R | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.918 | -1.653 | -1.387 | 0.531 | 0.266 |
-| R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -1.887 | n/a | -1.467 | 0.420 | n/a |
+| R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -1.887 | n/a | -1.466 | 0.420 | n/a |
 | R | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.918 | -1.653 | -1.387 | 0.531 | 0.266 |
-| R | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -1.710 | -1.434 | -1.178 | 0.533 | 0.257 |
-| R | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.918 | -1.653 | -1.337 | 0.581 | 0.316 |
+| R | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -1.710 | -1.434 | -1.179 | 0.532 | 0.256 |
+| R | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.918 | -1.653 | -1.338 | 0.580 | 0.315 |
 | R | NAND2xp5 cell_fall, top (B) over bottom (A) at 0.70 V | 1.002 | n/a | 1.000 | -0.3% | n/a |
 | L | d ln D / d ln VDD, INVx1 cell_fall | -1.238 | -1.073 | -0.676 | 0.562 | 0.397 |
-| L | d ln D / d ln VDD, INVx1 cell_rise | -1.497 | -1.299 | -0.924 | 0.573 | 0.375 |
-| L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.509 | n/a | -0.976 | 0.532 | n/a |
+| L | d ln D / d ln VDD, INVx1 cell_rise | -1.497 | -1.299 | -0.925 | 0.573 | 0.375 |
+| L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.509 | n/a | -0.976 | 0.533 | n/a |
 | L | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.497 | -1.299 | -0.923 | 0.574 | 0.376 |
 | L | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -1.353 | n/a | -0.971 | 0.382 | n/a |
 | L | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.497 | -1.299 | -0.923 | 0.574 | 0.376 |
-| L | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -1.238 | -1.073 | -0.724 | 0.515 | 0.349 |
-| L | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.497 | -1.299 | -0.890 | 0.607 | 0.409 |
+| L | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -1.238 | -1.073 | -0.725 | 0.514 | 0.348 |
+| L | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.497 | -1.299 | -0.891 | 0.606 | 0.408 |
 | L | INVx1 cell_fall, L over R at 0.70 V | 0.774 | 0.766 | 0.833 | 7.7% | 8.8% |
 | L | INVx1 cell_fall, L over R, from R's d tau / d Vt to first order | 0.725 | n/a | 0.833 | 14.9% | n/a |
 | L | INVx1 cell_rise, L over R at 0.70 V | 0.780 | 0.774 | 0.827 | 6.0% | 6.9% |
@@ -113,11 +113,11 @@ the load term dominates (fastest input slew, largest load of the run's 3 x 3 poi
 | SL | d ln D / d ln VDD, INVx1 cell_fall | -0.886 | -0.731 | -0.371 | 0.515 | 0.360 |
 | SL | d ln D / d ln VDD, INVx1 cell_rise | -1.147 | -0.992 | -0.577 | 0.570 | 0.415 |
 | SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_fall (the stack's I_eff, centred difference) | -1.091 | n/a | -0.656 | 0.435 | n/a |
-| SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.147 | -0.992 | -0.577 | 0.569 | 0.415 |
+| SL | d ln D / d ln VDD, NAND2xp5 A (bottom nfet) cell_rise | -1.147 | -0.992 | -0.578 | 0.569 | 0.414 |
 | SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_fall (the stack's I_eff, centred difference) | -0.976 | n/a | -0.651 | 0.325 | n/a |
-| SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.147 | -0.992 | -0.576 | 0.571 | 0.416 |
-| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -0.886 | -0.731 | -0.426 | 0.460 | 0.305 |
-| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.147 | -0.992 | -0.570 | 0.577 | 0.423 |
+| SL | d ln D / d ln VDD, NAND2xp5 B (top nfet) cell_rise | -1.147 | -0.992 | -0.576 | 0.570 | 0.416 |
+| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_fall | -0.886 | -0.731 | -0.427 | 0.459 | 0.304 |
+| SL | d ln D / d ln VDD, BUFx8 (second stage) cell_rise | -1.147 | -0.992 | -0.570 | 0.577 | 0.422 |
 | SL | INVx1 cell_fall, SL over R at 0.70 V | 0.641 | 0.624 | 0.740 | 15.5% | 18.5% |
 | SL | INVx1 cell_fall, SL over R, from R's d tau / d Vt to first order | 0.472 | n/a | 0.740 | 56.7% | n/a |
 | SL | INVx1 cell_rise, SL over R at 0.70 V | 0.640 | 0.620 | 0.724 | 13.1% | 16.8% |
@@ -153,20 +153,20 @@ factor; the table's other entries were not run.
 |---|---|---|---|---|---|---|---|---|---|---|
 | INVx1 | R | cell_rise | 35.1% | 22.0% | 11.2% | cannot | 4.0% | 0 | 0 | 0 |
 | INVx1 | R | cell_fall | 57.9% | 37.2% | 36.9% | cannot | 9.0% | 0 | 0 | 0 |
-| INVx1 | R | rise_transition | 31.4% | 15.7% | 3.9% | cannot | 4.6% | 0 | 0 | 0 |
-| INVx1 | R | fall_transition | 25.1% | 12.2% | 3.2% | cannot | 5.5% | 0 | 0 | 0 |
+| INVx1 | R | rise_transition | 31.3% | 15.7% | 3.9% | cannot | 4.6% | 0 | 0 | 0 |
+| INVx1 | R | fall_transition | 25.1% | 12.1% | 3.2% | cannot | 5.5% | 0 | 0 | 0 |
 | INVx1 | L | cell_rise | 12.2% | 7.7% | 7.3% | cannot | 4.6% | 0 | 0 | 0 |
 | INVx1 | L | cell_fall | 71.8% | 44.0% | 43.7% | cannot | 22.7% | 0 | 0 | 0 |
 | INVx1 | L | rise_transition | 12.1% | 9.7% | 15.9% | cannot | 11.6% | 0 | 0 | 0 |
-| INVx1 | L | fall_transition | 13.4% | 10.2% | 13.0% | cannot | 14.3% | 0 | 0 | 0 |
+| INVx1 | L | fall_transition | 13.4% | 10.3% | 13.0% | cannot | 14.3% | 0 | 0 | 0 |
 | INVx1 | SL | cell_rise | 6.4% | 3.7% | 5.1% | not ruled out | 12.0% | 0 | 0 | 0 |
-| INVx1 | SL | cell_fall | 99.4% | 59.2% | 54.8% | cannot | 26.5% | 0 | 0 | 0 |
+| INVx1 | SL | cell_fall | 99.4% | 59.2% | 54.9% | cannot | 26.6% | 0 | 0 | 0 |
 | INVx1 | SL | rise_transition | 37.2% | 24.2% | 24.7% | cannot | 35.3% | 0 | 0 | 0 |
 | INVx1 | SL | fall_transition | 26.7% | 17.3% | 17.4% | cannot | 10.1% | 0 | 0 | 0 |
 | NAND2xp5 A (bottom nfet) | R | cell_rise | 26.6% | 16.4% | 9.5% | cannot | 4.0% | 0 | 0 | 0 |
 | NAND2xp5 A (bottom nfet) | R | cell_fall | 71.6% | 48.2% | 59.9% | cannot | 18.6% | 0 | 0 | 0 |
-| NAND2xp5 A (bottom nfet) | R | rise_transition | 34.0% | 16.9% | 5.8% | cannot | 4.8% | 0 | 0 | 0 |
-| NAND2xp5 A (bottom nfet) | R | fall_transition | 23.8% | 13.2% | 11.1% | cannot | 6.3% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | R | rise_transition | 33.9% | 16.9% | 5.8% | cannot | 4.8% | 0 | 0 | 0 |
+| NAND2xp5 A (bottom nfet) | R | fall_transition | 23.8% | 13.1% | 11.1% | cannot | 6.3% | 0 | 0 | 0 |
 | NAND2xp5 A (bottom nfet) | L | cell_rise | 9.3% | 6.9% | 8.3% | not ruled out | 6.1% | 0 | 0 | 0 |
 | NAND2xp5 A (bottom nfet) | L | cell_fall | 38.1% | 24.8% | 26.8% | cannot | 15.9% | 1 | 0 | 1 |
 | NAND2xp5 A (bottom nfet) | L | rise_transition | 17.4% | 13.7% | 22.3% | cannot | 14.2% | 0 | 0 | 0 |
@@ -176,27 +176,27 @@ factor; the table's other entries were not run.
 | NAND2xp5 A (bottom nfet) | SL | rise_transition | 48.6% | 30.9% | 29.1% | cannot | 40.4% | 0 | 0 | 0 |
 | NAND2xp5 A (bottom nfet) | SL | fall_transition | 40.4% | 26.6% | 30.7% | cannot | 11.0% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | R | cell_rise | 32.7% | 19.6% | 10.1% | cannot | 4.0% | 0 | 0 | 0 |
-| NAND2xp5 B (top nfet) | R | cell_fall | 56.2% | 36.1% | 31.5% | cannot | 7.7% | 0 | 0 | 0 |
-| NAND2xp5 B (top nfet) | R | rise_transition | 32.6% | 16.0% | 3.9% | cannot | 4.3% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | R | cell_fall | 56.3% | 36.1% | 31.5% | cannot | 7.7% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | R | rise_transition | 32.5% | 16.0% | 3.9% | cannot | 4.3% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | R | fall_transition | 25.9% | 13.0% | 8.0% | cannot | 6.2% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | L | cell_rise | 11.1% | 6.6% | 6.8% | cannot | 4.6% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | L | cell_fall | 66.6% | 40.0% | 33.7% | cannot | 19.7% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | L | rise_transition | 16.1% | 12.6% | 19.0% | cannot | 12.7% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | L | fall_transition | 20.8% | 14.7% | 16.8% | cannot | 14.8% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | SL | cell_rise | 5.0% | 3.6% | 6.9% | not ruled out | 12.0% | 0 | 0 | 0 |
-| NAND2xp5 B (top nfet) | SL | cell_fall | 89.6% | 51.7% | 35.6% | cannot | 25.5% | 0 | 0 | 0 |
+| NAND2xp5 B (top nfet) | SL | cell_fall | 89.7% | 51.7% | 35.7% | cannot | 25.5% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | SL | rise_transition | 43.3% | 27.8% | 27.1% | cannot | 37.3% | 0 | 0 | 0 |
 | NAND2xp5 B (top nfet) | SL | fall_transition | 34.1% | 21.9% | 23.8% | cannot | 10.5% | 0 | 0 | 0 |
-| BUFx8 (second stage) | R | cell_rise | 21.1% | 14.8% | 15.4% | cannot | 4.0% | 0 | 0 | 0 |
+| BUFx8 (second stage) | R | cell_rise | 21.1% | 14.8% | 15.4% | cannot | 3.9% | 0 | 0 | 0 |
 | BUFx8 (second stage) | R | cell_fall | 13.8% | 11.6% | 13.4% | cannot | 3.8% | 0 | 0 | 0 |
-| BUFx8 (second stage) | R | rise_transition | 16.9% | 7.7% | 4.0% | cannot | 4.9% | 0 | 0 | 0 |
+| BUFx8 (second stage) | R | rise_transition | 16.9% | 7.6% | 4.0% | cannot | 4.9% | 0 | 0 | 0 |
 | BUFx8 (second stage) | R | fall_transition | 19.3% | 8.7% | 4.4% | cannot | 5.8% | 0 | 0 | 0 |
 | BUFx8 (second stage) | L | cell_rise | 21.8% | 13.8% | 10.9% | cannot | 4.5% | 0 | 0 | 0 |
-| BUFx8 (second stage) | L | cell_fall | 14.5% | 9.1% | 6.9% | cannot | 5.6% | 0 | 0 | 0 |
-| BUFx8 (second stage) | L | rise_transition | 7.0% | 4.1% | 7.0% | not ruled out | 7.6% | 0 | 0 | 0 |
+| BUFx8 (second stage) | L | cell_fall | 14.5% | 9.0% | 6.9% | cannot | 5.6% | 0 | 0 | 0 |
+| BUFx8 (second stage) | L | rise_transition | 6.9% | 4.1% | 7.0% | not ruled out | 7.6% | 0 | 0 | 0 |
 | BUFx8 (second stage) | L | fall_transition | 7.7% | 5.4% | 4.4% | not ruled out | 8.6% | 0 | 0 | 0 |
 | BUFx8 (second stage) | SL | cell_rise | 15.1% | 9.1% | 6.7% | cannot | 14.1% | 0 | 0 | 0 |
-| BUFx8 (second stage) | SL | cell_fall | 7.3% | 5.0% | 5.3% | not ruled out | 2.5% | 0 | 0 | 0 |
+| BUFx8 (second stage) | SL | cell_fall | 7.2% | 5.0% | 5.2% | not ruled out | 2.5% | 0 | 0 | 0 |
 | BUFx8 (second stage) | SL | rise_transition | 18.7% | 13.1% | 14.9% | cannot | 27.4% | 0 | 0 | 0 |
 | BUFx8 (second stage) | SL | fall_transition | 13.4% | 9.8% | 12.2% | cannot | 5.9% | 0 | 0 | 0 |
 
