@@ -84,8 +84,8 @@ roundtrip:
 parser-speed:
 	@$(TCLSH) tests/parser_speed.tcl -report reports/parser.md
 
-# How entries depend on a run's start: MAJIxp5 and XOR2xp5 R tt from the operating point and
-# from each history, and FAx1's two histories (reads the committed FAx1 files' cache).
+# How entries depend on a run's start: MAJIxp5, XOR2xp5 and FAx1 R tt from the operating point
+# and from each history, and FAx1's two histories where its committed files have them.
 start-report:
 	@$(TCLSH) tests/start_spread.tcl -report reports/start.md
 

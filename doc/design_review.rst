@@ -195,7 +195,9 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - ``values`` rows are written without a blank after each comma, and a file still over
        the limit is written without its default groups, since every state keeps its own
        ``when`` group and OpenSTA times the slowest of them. Sharing groups is gone. Every
-       FAx1 file leaves out its six defaults; @@SIZES@@
+       FAx1 file leaves out its six defaults and is 40,150 to 40,422 bytes; with the groups
+       power will add, the largest mock-ups are 47,828 bytes (FAx1 SL ff) and 47,454 bytes
+       (AOI22xp5 L ff).
      - ``layout-mockup-with-power`` (each committed FAx1 and AOI22xp5 file with the groups
        power will add: a ``power_lut_template``, an ``internal_power`` group per input and
        output, a ``leakage_power`` group per input vector), ``layout-fax1-no-default``,
@@ -216,7 +218,8 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        deck head, so it is in the cache key and ``trace`` prints it, and each history's entry
        is run and the greater written. @@STARTS@@
        Sign-off's own FAx1 decks: @@SIGNOFF@@
-     - ``start-fax1-runs``, ``start-other-cells-op``, ``start-history-head``,
+     - ``start-fax1-runs-op``, ``start-histories-where-op-fails``, ``start-no-history``,
+       ``start-other-cells-op``, ``start-history-head``,
        ``start-history-point``, ``start-slower-both-orders``, ``switchlevel-*``;
        ``reports/start.md`` (``make start-report``) gives the spreads
    * - DR-28

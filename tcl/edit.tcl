@@ -406,7 +406,7 @@ proc ::udlibtk::edit::set_table {item operation label context} {
         lappend rows $entries
     }
     if {[llength $rows] == 0} { error "udlibtk edit: -value for table $name gives no rows" }
-    set text [join [lmap row $rows {quoted_list $row}] ", "]
+    set text [rows_text $rows [complex $item values]]
     set fault [table_fault $item $text [dict get $context templates]]
     if {$fault eq ""} { set fault [shape_fault $rows [rows [complex $item values]]] }
     if {$fault ne ""} { error "udlibtk edit: $label: -value for table $name: $fault" }
@@ -452,7 +452,7 @@ proc ::udlibtk::edit::multiply_table {item operation label context} {
     }
     set negative [negative_entry $name $scaled $names]
     if {$negative ne ""} { error "udlibtk edit: $label: $name multiplied by $factor has $negative, and $name cannot be negative" }
-    lset items $at [complex_attribute values [join [lmap row $scaled {quoted_list $row}] ", "]]
+    lset items $at [complex_attribute values [rows_text $scaled [lindex $items $at 2]]]
 
     set count [llength [concat {*}$rows]]
     set line "$label: $name multiplied by $factor: [expr {$count - [llength $unchanged]}] of $count entries changed"
@@ -597,4 +597,15 @@ proc ::udlibtk::cmd::edit {args} {
     puts "udlibtk edit: wrote $out ([file size $out] bytes) from $lib, $count [expr {$count == 1 ? "edit" : "edits"}]:"
     foreach change $changes { puts "  $change" }
     return $out
+}
+
+# Rows as a values argument in the layout of the table they replace: without blanks after the
+# commas where its rows have none (the characterised files), else with them (the kit's)
+proc ::udlibtk::edit::rows_text {rows old_text} {
+    set compact 1
+    foreach row [regexp -all -inline {"[^"]*"} $old_text] {
+        if {[string first ", " $row] >= 0} { set compact 0 }
+    }
+    set separator [expr {$compact ? "," : ", "}]
+    return [join [lmap row $rows {expr {"\"[join $row $separator]\""}}] ", "]
 }

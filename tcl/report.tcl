@@ -747,7 +747,7 @@ proc ::udlibtk::report::items_of {report path check} {
 
 # The committed table that a sign-off item names, as {place grid}
 proc ::udlibtk::report::item_table {name} {
-    if {![regexp {^([^/]+)/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(/between)?$} $name -> cell corner kind arc edge between]
+    if {![regexp {^([^/]+)/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(/between|/bend\d+)?$} $name -> cell corner kind arc edge suffix]
         || ![regexp {^([^-@]+)-([^@]+)(?:@(.+))?$} $arc -> related pin when]} {
         error "udlibtk diff: sign-off item '$name' is not CELL/CORNER/KIND/RELATED-PIN@WHEN/EDGE"
     }
@@ -764,7 +764,8 @@ proc ::udlibtk::report::item_table {name} {
     if {$found eq "" || ![dict exists $found tables $table]} {
         error "udlibtk diff: sign-off item $name: $path has no $table of pin $pin related_pin $related [when_label $when]"
     }
-    set place [dict create name $name cell $cell corner $corner kind $kind between [expr {$between ne ""}] \
+    set where [expr {$suffix eq "" ? "grid" : ($suffix eq "/between" ? "between" : "bend")}]
+    set place [dict create name $name cell $cell corner $corner kind $kind where $where between [expr {$where eq "between"}] \
         pin $pin related_pin $related when [dict get $found when] table $table]
     return [list $place [dict get $found tables $table]]
 }
@@ -826,9 +827,18 @@ proc ::udlibtk::report::fresh_item {item} {
     if {![regexp {at slew ([-+0-9.eE]+) ps.*load ([-+0-9.eE]+) fF} [dict get $item text] -> slew_ps load_ff]} {
         error "udlibtk diff: sign-off item $name: its text names no slew and load: [dict get $item text]"
     }
+    # A bend item's point lies on the grid or between points, axis by axis
     set between [dict get $place between]
-    set slew_ps [snap [lindex $grid 0] $slew_ps $between]
-    set load_ff [snap [lindex $grid 1] $load_ff $between]
+    foreach axis {0 1} var {slew_ps load_ff} {
+        set x [set $var]
+        if {[dict get $place where] eq "bend"} {
+            set v [snap [lindex $grid $axis] $x 0]
+            if {$v eq ""} { set v [snap [lindex $grid $axis] $x 1] }
+        } else {
+            set v [snap [lindex $grid $axis] $x $between]
+        }
+        set $var $v
+    }
     set table_ps [dict get $item table_ps]
     if {$slew_ps eq "" || $load_ff eq ""} {
         set ours ""
@@ -846,13 +856,14 @@ proc ::udlibtk::report::fresh_item {item} {
 proc ::udlibtk::report::fresh_comparison {signoff corner} {
     set entries {}
     set disagree {}
-    set checked [dict create grid 0 between 0]
-    set agreed [dict create grid 0 between 0]
+    set checked [dict create grid 0 between 0 bend 0]
+    set agreed [dict create grid 0 between 0 bend 0]
     foreach item [dict get $signoff arcs] {
         if {[lindex [split [dict get $item name] /] 1] ne $corner} { continue }
         lassign [fresh_item $item] e agrees ours
-        lappend entries $e
-        set where [expr {[dict get [lindex $e 0] between] ? "between" : "grid"}]
+        set where [dict get [lindex $e 0] where]
+        # Bend items give a range of ngspice values: counted and compared, not in the histograms
+        if {$where ne "bend"} { lappend entries $e }
         dict incr checked $where
         if {$agrees} {
             dict incr agreed $where
@@ -869,7 +880,7 @@ proc ::udlibtk::report::spread_items {signoff} {
     set against_greatest {}
     set against_least {}
     foreach item [dict get $signoff arcs] {
-        if {[string match */between [dict get $item name]]} { continue }
+        if {[regexp {/(between|bend\d+)$} [dict get $item name]]} { continue }
         set values [dict get $item ngspice_ps]
         set greatest [tcl::mathfunc::max {*}$values]
         set least [tcl::mathfunc::min {*}$values]
@@ -1126,13 +1137,17 @@ proc ::udlibtk::report::fresh_section {fresh signoff} {
         neighbouring index values. Values are counted equal within one part in 10^9, because sign-off\
         interpolates at grid points too and its \`table_ps\` carries the rounding (14.810000000000002\
         for an entry of 14.81)." "" \
-        "| corner | grid-point items | equal to our entry | between items | equal to our interpolation |" \
-        "|---|---:|---:|---:|---:|"]
+        "Sign-off also checks each table at its sharp bends (items named \`bend1\`, \`bend2\`), where\
+        \`ngspice_ps\` holds a range of its runs. Their \`table_ps\` is set beside our table like the\
+        others, and they are left out of the histograms and medians below." "" \
+        "| corner | grid-point items | equal to our entry | between items | equal to our interpolation | bend items | equal to our table |" \
+        "|---|---:|---:|---:|---:|---:|---:|"]
     set disagree {}
     foreach corner $corners {
         set result [dict get $fresh $corner]
         lappend lines "| $corner | [dict get $result checked grid] | [dict get $result agreed grid] |\
-            [dict get $result checked between] | [dict get $result agreed between] |"
+            [dict get $result checked between] | [dict get $result agreed between] |\
+            [dict get $result checked bend] | [dict get $result agreed bend] |"
         lappend disagree {*}[dict get $result disagree]
     }
     if {[llength $disagree]} {
@@ -1260,7 +1275,7 @@ proc ::udlibtk::report::agreement {kit fresh signoff} {
             lappend out "$corner: $matched of [llength $delays] entries equal one of sign-off's $rows reference rows"
         }
         set result [dict get $fresh $corner]
-        foreach where {grid between} {
+        foreach where {grid between bend} {
             if {[dict get $result agreed $where] != [dict get $result checked $where]} {
                 lappend out "$corner: [dict get $result agreed $where] of [dict get $result checked $where] $where items' table_ps equal our table"
             }

@@ -228,7 +228,7 @@ test cli-read-details {read prints the operating conditions, thresholds, and a r
     lassign [udl {} read [file join $::root liberty tt AOI22xp5_ASAP7_75t_R.lib]] rc out
     list $rc [regexp -line {^operating_conditions PVT_0P7V_25C \(default\): process 1, voltage 0.7 V, temperature 25 C$} $out] \
         [regexp -line {^thresholds: input_rise=50% .* slew_upper_fall=90% slew_derate_from_library=1$} $out] \
-        [regexp -line {^cell AOI22xp5_ASAP7_75t_R: area 0.08748; pins A1 input 0.5044, A2 input 0.5379, B2 input 0.5745, B1 input 0.5413, Y output; 16 timing groups, 64 tables$} $out]
+        [regexp -line {^cell AOI22xp5_ASAP7_75t_R: area 0.08748; pins A1 input 0.5044, A2 input 0.538, B2 input 0.5746, B1 input 0.5413, Y output; 16 timing groups, 64 tables$} $out]
 } -result {0 1 1 1}
 
 test cli-progress-lines {characterise prints on stderr what it will simulate, each tenth done, and a closing line with the cache's share, cold and then warm} -body {

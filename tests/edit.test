@@ -87,9 +87,9 @@ test edit-pin-set {-pin A1 -set capacitance changes A1's capacitance alone} -bod
     changed_lines $::aoi_file [edit_aoi pin_set -pin A1 -set capacitance -value 0.6]
 } -result {{{      capacitance : 0.5044;} {      capacitance : 0.6;}}}
 
-test edit-pin-multiply {-pin A2 -multiply capacitance -by 2 gives 1.0758 to 4 digits; its rise and fall stay} -body {
+test edit-pin-multiply {-pin A2 -multiply capacitance -by 2 gives 1.076 to 4 digits; its rise and fall stay} -body {
     changed_lines $::aoi_file [edit_aoi pin_multiply -pin A2 -multiply capacitance -by 2]
-} -result {{{      capacitance : 0.5379;} {      capacitance : 1.076;}}}
+} -result {{{      capacitance : 0.538;} {      capacitance : 1.076;}}}
 
 test edit-pin-delete {-pin Y -delete max_capacitance takes out that line alone} -body {
     removed_lines $::aoi_file [edit_aoi pin_delete -pin Y -delete max_capacitance]
@@ -120,10 +120,10 @@ test edit-arc-multiply-entries {cell_rise of A1 when A2 & !B2 & !B1, times 1.1: 
         }
     }
     dict set before $key cell_rise $new
-    # 9.311 x 1.1 = 10.2421 and 252.7 x 1.1 = 277.97, to 4 significant digits
+    # 9.301 x 1.1 = 10.2311 and 252.5 x 1.1 = 277.75, to 4 significant digits
     list [lindex $old 0 0] [lindex $new 0 0] [lindex $old 6 6] [lindex $new 6 6] \
         [llength [concat {*}$new]] $bad [expr {$before eq $after}]
-} -result {9.311 10.24 252.7 278 49 {} 1}
+} -result {9.301 10.23 252.5 277.8 49 {} 1}
 
 # Each scope: its keys and the groups of pin Y they select.
 set ::arc_scopes {
@@ -397,7 +397,7 @@ test edit-negative-transition {a transition table with an entry of -0.0001 is re
     list [refused transition_negative -pin Y -related_pin A1 -default -set rise_transition -value [lreplace $::given 0 0 {-0.0001 12 13 14 15 16 17}]] \
         [lindex [refused transition_zero -pin Y -related_pin A1 -default -set fall_transition -value [lreplace $::given 0 0 {0 12 13 14 15 16 17}]] 0] \
         [lindex [refused transition_minus_one -pin Y -related_pin A1 -default -multiply fall_transition -by -1] 1]
-} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: -value for table rise_transition has -0.0001 at (index_1, index_2) (5, 0.36), and rise_transition cannot be negative} 0} 0 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: fall_transition multiplied by -1 has -13.01 at (index_1, index_2) (5, 0.36), and fall_transition cannot be negative}}
+} -result {{1 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: -value for table rise_transition has -0.0001 at (index_1, index_2) (5, 0.36), and rise_transition cannot be negative} 0} 0 {udlibtk edit: cell AOI22xp5_ASAP7_75t_R pin Y timing related_pin A1 with no when: fall_transition multiplied by -1 has -13.04 at (index_1, index_2) (5, 0.36), and fall_transition cannot be negative}}
 
 test edit-delete-pair {a delay or transition table deleted without the other of its pair is refused, naming the command that deletes both; that command is taken} -body {
     list [refused pair_transition -pin Y -related_pin A1 -default -delete fall_transition] \

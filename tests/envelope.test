@@ -258,11 +258,11 @@ test envelope-make {make envelope writes each flavour's envelope of ss, tt and f
         if {$rc} { error $message }
         set text [::udlibtk::read_file $f]
         lappend out [regexp {corner ss: build/lib/udlibtk_\w+_ss.lib \(PVT_0P63V_100C: process 1, 0.63 V, 100 C\) sha256 [0-9a-f]{64}\n\s+corner tt: .*\n\s+corner ff: } $text] \
-            [regexp {cell_rise: ss 2205, tt 0, ff 0} $text] [regexp {capacitance: ss 0, tt 0, ff 16} $text] \
+            [regexp {cell_rise: ss 3087, tt 0, ff 0} $text] [regexp {capacitance: ss 0, tt 0, ff 19} $text] \
             [llength [::udlibtk::liberty::groups [::udlibtk::liberty::read_lib $f] cell]]
     }
     set out
-} -result {1 1 1 7 1 1 1 7 1 1 1 7}
+} -result {1 1 1 8 1 1 1 8 1 1 1 8}
 
 test envelope-entry-is-a-corner-entry {an envelope entry on the common grid is a corner's entry as written, to its digits} -body {
     set f [file join $::root build lib udlibtk_R_envelope.lib]

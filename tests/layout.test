@@ -17,12 +17,15 @@ proc ::layout::power_table {name timing} {
 
 proc ::layout::mockup {path} {
     set tree [read_lib $path]
-    lassign $tree G type lib_names items
+    set type [lindex $tree 1]
+    set lib_names [names $tree]
+    set items [::udlibtk::liberty::items $tree]
     set cell_at [lsearch -exact -index 1 $items cell]
     set cell [lindex $items $cell_at]
-    lassign $cell - - cell_name cell_items
+    set cell_name [names $cell]
+    set cell_items [::udlibtk::liberty::items $cell]
     set template [lsearch -inline -exact -index 1 $items lu_table_template]
-    set power_template [group power_lut_template energy_template_7x7 [lmap it [lindex $template 3] {
+    set power_template [group power_lut_template energy_template_7x7 [lmap it [::udlibtk::liberty::items $template] {
         expr {[lindex $it 1] in {variable_1 variable_2 index_1 index_2} ? $it : [continue]}}]]
     set inputs {}
     foreach p [groups $cell pin] {
@@ -31,13 +34,13 @@ proc ::layout::mockup {path} {
     set new_items {}
     foreach it $cell_items {
         if {[lindex $it 0] eq "G" && [lindex $it 1] eq "pin" && [attr $it direction] eq "output"} {
-            set pin_items [lindex $it 3]
+            set pin_items [::udlibtk::liberty::items $it]
             foreach i $inputs {
-                set timing [lindex [lmap t [groups $it timing] {expr {[attr $t related_pin] eq "\"$i\"" ? $t : [continue]}}] 0]
+                set timing [lindex [lmap t [groups $it timing] {expr {[string trim [attr $t related_pin] \"] eq $i ? $t : [continue]}}] 0]
                 lappend pin_items [group internal_power "" [list [simple related_pin "\"$i\""] \
                     [power_table rise_power $timing] [power_table fall_power $timing]]]
             }
-            lset it 3 $pin_items
+            set it [group pin [names $it] $pin_items]
         }
         lappend new_items $it
     }
@@ -84,6 +87,8 @@ test layout-mockup-largest {the largest mock-up, for the README's figure} -body 
 
 test layout-rows-without-blanks {values rows of a written table carry no blank after a comma} -body {
     set text [::udlibtk::read_file [file join $::root liberty tt INVx1_ASAP7_75t_R.lib]]
+    # The timing tables, after the header's driver waveform, which keeps the kit's layout
+    set text [string range $text [string first "cell (INVx1" $text] end]
     list [regexp {values \( \\\n"[^"]*, } $text] [regexp {values \( \\\n"[0-9.e-]+,[0-9]} $text]
 } -result {0 1}
 

@@ -288,7 +288,7 @@ test subset-arguments {an unknown key and a missing -cells are errors naming the
 
 # --- the record of each cell ------------------------------------------------------------------
 
-test merge-record-every-cell {a merge of the seven R ff files holds each cell's record, with its deck inputs} -body {
+test merge-record-every-cell {a merge of the eight R ff files holds each cell's record, with its deck inputs} -body {
     set out [file join [scratch merge_record] udlibtk_R_ff.lib]
     set files [lsort [glob -directory [file join $::root liberty ff] *_ASAP7_75t_R.lib]]
     lassign [udl merge -out $out -name udlibtk_R_ff {*}$files] rc
@@ -304,15 +304,19 @@ test merge-record-every-cell {a merge of the seven R ff files holds each cell's 
         }
     }
     list $rc [llength $files] [lsort [dict keys $records]] $agree
-} -result {0 7 {AOI22xp5_ASAP7_75t_R BUFx8_ASAP7_75t_R INVx1_ASAP7_75t_R MAJIxp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R} 7}
+} -result {0 8 {AOI22xp5_ASAP7_75t_R BUFx8_ASAP7_75t_R FAx1_ASAP7_75t_R INVx1_ASAP7_75t_R MAJIxp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R} 8}
 
 test merge-record-cell-changed {a cell changed after the merge no longer matches its record; the other cells still do} -body {
     set d [scratch merge_record_changed]
     set out [file join $d m.lib]
     udl merge -out $out -name m [committed ff BUFx8_ASAP7_75t_R] [committed ff XOR2xp5_ASAP7_75t_R]
     set text [::udlibtk::read_file $out]
-    set at [string first "\"13.92," $text]
-    ::udlibtk::write_atomic $out [string replace $text $at [expr {$at + 6}] "\"13.93,"]
+    # The first digit of XOR2xp5's first table changed
+    set values [string first "values ( \\\n\"" $text [string first "cell (XOR2xp5_ASAP7_75t_R)" $text]]
+    set at [expr {$values + 12}]
+    set digit [string index $text $at]
+    if {![string is digit -strict $digit]} { error "no digit at the first XOR2xp5 table" }
+    ::udlibtk::write_atomic $out [string replace $text $at $at [expr {($digit + 1) % 10}]]
     list [catch {::udlibtk::merge::record $out XOR2xp5_ASAP7_75t_R} message] $message \
         [dict get [::udlibtk::merge::record $out BUFx8_ASAP7_75t_R] cell]
 } -match glob -result {1 {udlibtk: */m.lib: cell XOR2xp5_ASAP7_75t_R no longer matches the SHA-256 of its record*} BUFx8_ASAP7_75t_R}

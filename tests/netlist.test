@@ -85,7 +85,7 @@ test cells-list-starter {the starter list expands to every flavour and each name
         if {[catch {::udlibtk::netlist::ports $name $flavour} e]} { lappend missing $e }
     }
     list $names $missing
-} -result {{AOI22xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_SL XOR2xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L XOR2xp5_ASAP7_75t_SL BUFx8_ASAP7_75t_R BUFx8_ASAP7_75t_L BUFx8_ASAP7_75t_SL NAND2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_L NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L INVx1_ASAP7_75t_SL} {}}
+} -result {{FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL AOI22xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_SL XOR2xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_L XOR2xp5_ASAP7_75t_SL BUFx8_ASAP7_75t_R BUFx8_ASAP7_75t_L BUFx8_ASAP7_75t_SL NAND2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_L NAND2xp5_ASAP7_75t_SL INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L INVx1_ASAP7_75t_SL} {}}
 
 test cells-list-garbled {a line that is not a base name fails} -setup {
     set d [scratch list_garbled]

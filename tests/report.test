@@ -163,16 +163,32 @@ test report-signoff-read {the sign-off case: its version, verdict, figures, and 
 } -result {1.6c PASS {tt 2.5 ss 3.5 ff 1.5} 3 1 {tt/plain ss/plain ff/plain}}
 
 test report-signoff-items {each item's table_ps against the committed NAND2xp5 R tt table; errors of the table against the greatest ngspice value} -body {
-    # delay A-Y@B fall at 5 ps, 1.44 fF: the committed cell_fall is 14.04; (14.04 - 14.1) / 14.1 = -0.425532 %.
-    # slew A-Y rise between, at 7.5 ps, 1.08 fF: (14.66 + 24.23 + 15.11 + 24.39) / 4 = 19.5975, the
-    # item's table_ps; against the greater of 19.5 and 19.7, (19.5975 - 19.7) / 19.7 = -0.520305 %.
-    # delay B-Y rise at 5 ps, 0.36 fF: the item's 7.5 is not the committed 7.423.
+    # delay A-Y@B fall at 5 ps, 1.44 fF: the committed cell_fall is 14.03; (14.03 - 14.1) / 14.1 = -0.496454 %.
+    # slew A-Y rise between, at 7.5 ps, 1.08 fF: (14.67 + 24.26 + 15.13 + 24.41) / 4 = 19.6175, the
+    # item's table_ps; against the greater of 19.5 and 19.7, (19.6175 - 19.7) / 19.7 = -0.418782 %.
+    # delay B-Y rise at 5 ps, 0.36 fF: the item's 7.5 is not the committed 7.418.
     set s [::udlibtk::report::signoff_report [report_case signoff.json]]
     set result [::udlibtk::report::fresh_comparison $s tt]
     list [dict get $result checked] [dict get $result agreed] [dict get $result disagree] \
         [lmap e [dict get $result entries] {lindex [entry_text $e] 1}] \
         [llength [dict get [::udlibtk::report::fresh_comparison $s ss] entries]]
-} -result {{grid 2 between 1} {grid 1 between 1} {{NAND2xp5_ASAP7_75t_R/tt/delay/B-Y/rise: table_ps 7.5, ours 7.423}} {-0.425532 -0.520305 1.351351} 0}
+} -result {{grid 2 between 1 bend 0} {grid 1 between 1 bend 0} {{NAND2xp5_ASAP7_75t_R/tt/delay/B-Y/rise: table_ps 7.5, ours 7.418}} {-0.496454 -0.418782 1.351351} 0}
+
+test report-signoff-bend {a bend item (a range of ngspice values at a sharp bend) is set beside our table and counted, but kept out of the histogram entries; one whose table_ps is not ours is listed} -body {
+    set s [::udlibtk::report::signoff_report [report_case signoff.json]]
+    set before [llength [dict get [::udlibtk::report::fresh_comparison $s tt] entries]]
+    set arcs [dict get $s arcs]
+    lappend arcs [dict create name NAND2xp5_ASAP7_75t_R/tt/delay/A-Y@B/fall/bend1 status pass \
+        text "the table gives 14.03 ps at slew 5 ps (the library's driver waveform), load 1.44 fF; ngspice 13 to 15 ps" \
+        table_ps 14.03 ngspice_ps {13.0 15.0}]
+    lappend arcs [dict create name NAND2xp5_ASAP7_75t_R/tt/delay/A-Y@B/fall/bend2 status pass \
+        text "the table gives 14.5 ps at slew 5 ps (the library's driver waveform), load 1.44 fF; ngspice 13 to 15 ps" \
+        table_ps 14.5 ngspice_ps {13.0 15.0}]
+    dict set s arcs $arcs
+    set result [::udlibtk::report::fresh_comparison $s tt]
+    list [dict get $result checked bend] [dict get $result agreed bend] [expr {[llength [dict get $result entries]] == $before}] \
+        [lindex [dict get $result disagree] end]
+} -result {2 1 1 {NAND2xp5_ASAP7_75t_R/tt/delay/A-Y@B/fall/bend2: table_ps 14.5, ours 14.03}}
 
 test report-signoff-missing {a missing report.json fails, naming it} -body {
     ::udlibtk::report::signoff_report [file join [scratch report_missing] report.json]
@@ -197,7 +213,7 @@ test report-signoff-no-figure {a report.json without a corner's kit median fails
 } -returnCodes error -match glob -result {udlibtk diff: */report.json: report has no figures.kit_median_error_ss_plain_pct}
 
 test report-signoff-garbled-field {a table_ps that is not a number fails, naming the item} -body {
-    ::udlibtk::report::signoff_report [signoff_variant garbled_field {{"table_ps": 14.04} {"table_ps": "n/a"}}]
+    ::udlibtk::report::signoff_report [signoff_variant garbled_field {{"table_ps": 14.03} {"table_ps": "n/a"}}]
 } -returnCodes error -match glob -result {udlibtk diff: */report.json: checks.arcs.items NAND2xp5_ASAP7_75t_R/tt/delay/A-Y@B/fall: table_ps or ngspice_ps is not a number}
 
 test report-main-no-signoff {make diff without sign-off's report fails before anything is read or written} -body {
@@ -242,38 +258,37 @@ proc tt_entry {cell related table index ours} {
 
 # The tolerance is 1e-9 percentage points. The diff divides in ps and sign-off does not, which
 # leaves differences of about 5e-15 points. The entries next to the middle two differ from them
-# by about 5e-6 points, so a median taken one entry off, or from one middle entry alone, fails.
-# Twice or half the median (5.19 or 1.30 %) fails, and so does the median with rise and fall
-# swapped, 21.32 % (report-kit-tt-swapped).
+# by about 2e-4 points, so a median taken one entry off fails; the middle two are one entry
+# twice (report-kit-tt-by-hand), so here a median from one of them alone would not fail.
+# Twice or half the median (5.27 or 1.32 %) fails, and so does the median with rise and fall
+# swapped, 21.25 % (report-kit-tt-swapped).
 test report-kit-tt-signoff {the diff's tt median of |ours - kit| / |kit| over the delay and slew tables is sign-off's reference median} -body {
     set s [::udlibtk::report::summary [tt_against_kit]]
     set signoff [signoff_median tt]
     list [dict get $s count] [llength [dict get $s against_zero]] [expr {abs([dict get $s median_pct] - $signoff) <= 1e-9}]
-} -result {26460 0 1}
+} -result {37044 0 1}
 
 test report-kit-tt-by-hand {the tt median by hand from its two middle entries, and the sign of an entry on a negative kit delay} -body {
-    # The 13230th and 13231st of the 26460 magnitudes, sorted:
-    #   AOI22xp5_ASAP7_75t_R Y related_pin A1 when (A2 * !B2 * B1) fall_transition at (320, 2.88):
-    #     ours 87.59, kit 85.3766; (87.59 - 85.3766) / 85.3766 = 2.2134 / 85.3766 = +2.592514 %
-    #   MAJIxp5_ASAP7_75t_SL Y related_pin A when (B * !C) rise_transition at (80, 0.72):
-    #     ours 33.06, kit 33.9399; (33.06 - 33.9399) / 33.9399 = -0.8799 / 33.9399 = -2.592524 %
-    #   median (2.592514 + 2.592524) / 2 = 2.592519 %, sign-off's 2.5925187 to 7 digits.
+    # The 18522nd and 18523rd of the 37044 magnitudes, sorted, are one entry twice: AOI22xp5_ASAP7_75t_L
+    # Y related_pin B1 cell_rise at (160, 2.88), in the group when (!A1 * A2 * B2) and in the
+    # default, which takes it as the slowest state:
+    #   ours 60.31, kit 58.762; (60.31 - 58.762) / 58.762 = 1.548 / 58.762 = +2.634356 %
+    #   median 2.634356 %, sign-off's 2.6343555 to 7 digits.
     # A negative kit delay keeps the error's sign, since the divisor is |kit|:
     #   AOI22xp5_ASAP7_75t_SL Y related_pin B1 when (!A1 * A2 * B2) cell_fall at (320, 0.36):
-    #     ours -2.338, kit -7.42584; (-2.338 + 7.42584) / 7.42584 = 5.08784 / 7.42584 = +68.515346 %
-    set first [tt_entry AOI22xp5_ASAP7_75t_R A1 fall_transition {320 2.88} 87.59]
-    set second [tt_entry MAJIxp5_ASAP7_75t_SL A rise_transition {80 0.72} 33.06]
-    set negative [tt_entry AOI22xp5_ASAP7_75t_SL B1 cell_fall {320 0.36} -2.338]
+    #     ours -2.347, kit -7.42584; (-2.347 + 7.42584) / 7.42584 = 5.07884 / 7.42584 = +68.394148 %
+    set first [tt_entry AOI22xp5_ASAP7_75t_L B1 cell_rise {160 2.88} 60.31]
+    set negative [tt_entry AOI22xp5_ASAP7_75t_SL B1 cell_fall {320 0.36} -2.347]
     set sorted [lsort -real [lmap e [tt_against_kit] {expr {abs([lindex $e 4])}}]]
-    set middle [lrange $sorted 13229 13230]
-    list [lmap e [list $first $second $negative] {list [lindex $e 1] [lindex $e 2] [format %.6f [lindex $e 4]]}] \
-        [expr {$middle eq [list [expr {abs([lindex $first 4])}] [expr {abs([lindex $second 4])}]]}] \
-        [expr {abs((2.592514 + 2.592524) / 2 - [signoff_median tt]) < 1e-6}]
-} -result {{{85.3766 87.59 2.592514} {33.9399 33.06 -2.592524} {-7.42584 -2.338 68.515346}} 1 1}
+    set middle [lrange $sorted 18521 18522]
+    list [lmap e [list $first $negative] {list [lindex $e 1] [lindex $e 2] [format %.6f [lindex $e 4]]}] \
+        [expr {$middle eq [list [expr {abs([lindex $first 4])}] [expr {abs([lindex $first 4])}]]}] \
+        [expr {abs(2.634356 - [signoff_median tt]) < 1e-6}]
+} -result {{{58.762 60.31 2.634356} {-7.42584 -2.347 68.394148}} 1 1}
 
 test report-kit-tt-swapped {with rise and fall swapped, or the median doubled or halved, the tt median leaves the tolerance} -body {
     # Ours against the kit's table of the other edge: cell_rise against cell_fall, rise_transition
-    # against fall_transition, and the reverse; 21.32 % on the committed files.
+    # against fall_transition, and the reverse; 21.25 % on the committed files.
     set other {cell_rise cell_fall cell_fall cell_rise rise_transition fall_transition fall_transition rise_transition}
     set kit_ps [dict create]
     foreach e [tt_against_kit] { dict set kit_ps [lindex $e 0] [lindex $e 1] }
@@ -287,7 +302,7 @@ test report-kit-tt-swapped {with rise and fall swapped, or the median doubled or
     set median [dict get [::udlibtk::report::summary [tt_against_kit]] median_pct]
     list [format %.2f [::udlibtk::report::median $swapped]] \
         [lmap x [list [::udlibtk::report::median $swapped] [expr {2 * $median}] [expr {$median / 2}]] {expr {abs($x - $signoff) > 1e-9}}]
-} -result {21.32 {1 1 1}}
+} -result {21.25 {1 1 1}}
 
 # The report's agreement with sign-off's run, on made-up figures: entries of 2 % and 4 % give a
 # median of 3 %
@@ -298,7 +313,7 @@ proc agreement_case {figure {matched 2} {agreed 5}} {
     set signoff [dict create figures [dict create]]
     foreach corner {tt ss ff} {
         dict set kit $corner [dict create entries $entries reference [list $matched 2]]
-        dict set fresh $corner [dict create agreed [dict create grid $agreed between 5] checked [dict create grid 5 between 5]]
+        dict set fresh $corner [dict create agreed [dict create grid $agreed between 5 bend 1] checked [dict create grid 5 between 5 bend 1]]
         dict set signoff figures $corner [expr {$corner eq "tt" ? $figure : 3.0}]
     }
     return [::udlibtk::report::agreement $kit $fresh $signoff]

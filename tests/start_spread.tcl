@@ -1,8 +1,8 @@
-# start_spread.tcl: how much an entry depends on how its run starts. MAJIxp5 and XOR2xp5 R at
-# tt, at a fixed sample of grid points in every side state, from the operating point and from
-# each history one input change earlier; FAx1 in every flavour and corner, between its two
-# histories where a run has two. Run outside CI (make start-report); it simulates only the
-# MAJIxp5 and XOR2xp5 history points not cached, and reads FAx1's from the cache of its
+# start_spread.tcl: how much an entry depends on how its run starts. MAJIxp5, XOR2xp5 and FAx1
+# R at tt, at a fixed sample of grid points in every side state, from the operating point and
+# from each history one input change earlier; FAx1 in every flavour and corner, between its two
+# histories where a run of its committed files has two. Run outside CI (make start-report); it
+# simulates only the history points not cached, and reads the rest from the cache of the
 # committed files. Usage: tclsh tests/start_spread.tcl -report FILE
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl udlibtk.tcl]
@@ -56,8 +56,8 @@ lappend lines "Written by tests/start_spread.tcl (make start-report); do not edi
 lappend lines "A run starts from the operating point of its first vector where ngspice finds it, and" \
     "otherwise from each history one input change earlier (the levels a short transient of that" \
     "change leaves, set on every node by .ic); the slower entry is written. The first table sets" \
-    "the history starts against the operating-point start on cells whose operating point is" \
-    "found, at grid points (0,0), (3,3) and (6,6) of every side state and every history; the" \
+    "the history starts against the operating-point start on runs whose operating point is" \
+    "found (every run of the committed files), at grid points (0,0), (3,3) and (6,6) of every side state and every history; the" \
     "second sets FAx1's two histories against each other at every grid point of every run that" \
     "has two." ""
 
@@ -66,7 +66,7 @@ lappend lines "## History start against operating-point start (R, tt)" ""
 lappend lines "| cell | table | worst spread (%) | in ps | output, run, history, point | operating point (ps) | history (ps) |" \
     "|---|---|---|---|---|---|---|"
 set counted 0
-foreach cell {MAJIxp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R} {
+foreach cell {MAJIxp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R FAx1_ASAP7_75t_R} {
     set rundir [file join $root build run start_spread $cell]
     set job [::udlibtk::characterise::job $cell tt $rundir]
     set points [::udlibtk::characterise::points $job]

@@ -7,11 +7,11 @@ test study-report-current {the committed report is what make study writes now fr
 } -result 1
 
 test study-supply-by-hand {INVx1 R cell_fall at 5 ps and 46.08 fF: d ln D / d ln VDD from the runs at 0.665 and 0.735 V} -body {
-    # fits/study_delays.txt: 171.5617 ps at 0.665 V, 153.0887 ps at 0.735 V;
-    # ln(153.0887 / 171.5617) / ln(0.735 / 0.665) = -0.113925 / 0.100083 = -1.138305
+    # fits/study_delays.txt: 171.5739 ps at 0.665 V, 153.1004 ps at 0.735 V;
+    # ln(153.1004 / 171.5739) / ln(0.735 / 0.665) = -0.113920 / 0.100083 = -1.138252
     set data [::udlibtk::study::by_key [::udlibtk::study::load_delays]]
     format %.5f [::udlibtk::study::measured_supply $data INVx1 R A cell_fall 5 46.08]
-} -result -1.13830
+} -result -1.13825
 
 test study-spread-orders {the spread is greatest over least, less one, whichever order the ratios come in} -body {
     list [format %.3f [::udlibtk::study::spread {1.0 1.25 1.1}]] [format %.3f [::udlibtk::study::spread {1.25 1.1 1.0}]]

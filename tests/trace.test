@@ -386,10 +386,10 @@ test readme-trace-example {the README's trace command prints the cache keys and 
     # An empty cache, as on a fresh clone
     set cache [file join [scratch readme_trace] cache]
     set rc [catch {exec env UDLIBTK_CACHE=$cache [info nameofexecutable] [file join $::root bin udlibtk] trace {*}$words 2>@1} out]
-    set pattern {(?:side state \S+: point \S+, cache key [0-9a-f]{64}|\.measure at deck line \d+: [^\n]*)}
+    set pattern {(?:side state \S+: point \S+,[^\n]*cache key [0-9a-f]{64}|\.measure at deck line \d+: [^\n]*)}
     set shown [lmap line [regexp -all -inline $pattern $section] {string trim $line}]
     set printed [lmap line [regexp -all -inline $pattern $out] {string trim $line}]
-    list $rc [llength $shown] [expr {$shown eq $printed}] [regexp {the table holds 28.58} $out]
+    list $rc [llength $shown] [expr {$shown eq $printed}] [regexp {the table holds 28.55} $out]
 } -result {0 4 1 1}
 
 cleanupTests

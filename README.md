@@ -131,15 +131,17 @@ has its row on the list.
   transients crawled at steps of 1e-15 s or stopped on "timestep too small".
 - **Starts** (`tcl/start.tcl`, `tcl/switchlevel.tcl`): a run starts from the operating point
   of its first vector (the switching input low, the side inputs at their state) where ngspice
-  finds it and a transient of 20 maximum steps goes on from it. Every run of the seven other
-  cells does. Where not, as for some of FAx1's runs, each vector one input change away whose
-  start holds gives a history: a short transient of that change at the run's smallest slew
+  finds it and a transient of 20 maximum steps goes on from it. Every run of the committed
+  files does, FAx1's too at the decks' current tolerance; at ngspice's default tolerance FAx1 R
+  tt found no operating point at 001, 010 and 011 (A B CI). Where a start fails, each vector
+  one input change away whose start holds gives a history: a short transient of that change at the run's smallest slew
   and load, read 12 time constants after the edge. Its levels go on every node of the cell
   as `.ic` lines in the deck head, after a comment that names the history, so the start is in
   the cache key and `trace` prints it. A run with several histories is run from each, and
   each entry and input charge is the greater of them (the slower start).
   `make start-report` writes `reports/start.md`: the spread between the two kinds of start on
-  MAJIxp5 and XOR2xp5 R at tt, and between FAx1's histories.
+  MAJIxp5, XOR2xp5 and FAx1 R at tt, and between FAx1's histories where a committed run has two
+  (none has).
 - **Measures** (`tcl/deck.tcl`, `tcl/measure.tcl`): one table in `tcl/deck.tcl` gives each
   `.measure`, named after the Liberty table it fills and the pin:
 
@@ -367,8 +369,8 @@ the kit's shipped tables and sign-off's `build/signoff/udlibtk/report.json`, so 
 `signoff run signoff/udlibtk.toml`; it simulates nothing and takes about a minute, most of it
 reading the kit's files. The report has two parts:
 
-- **Against the kit**, at each corner: the median of |ours - kit| / |kit| over the 26,460
-  delay and slew entries of the 21 cells, per table kind and per cell, with histograms. Our
+- **Against the kit**, at each corner: the median of |ours - kit| / |kit| over the 37,044
+  delay and slew entries of the 24 cells, per table kind and per cell, with histograms. Our
   default group holds the greatest of its side states, so it is set against the greatest of
   the kit's states of that arc, and the kit's default group stands in for a state the kit does
   not have: sign-off's `reference` pairs them the same way. The report's median equals
@@ -381,7 +383,9 @@ reading the kit's files. The report has two parts:
   point or between points and its own ngspice run (`ngspice_ps`). For a default group
   sign-off gives the least and the greatest over the side states; the greatest is taken,
   since our entry is the greatest of its states. Every `table_ps` is checked to be our
-  entry, or its bilinear interpolation between points.
+  entry, or its bilinear interpolation between points. Sign-off's items at a table's sharp
+  bends (`bend1`, `bend2`), whose `ngspice_ps` is a range of its runs, are checked the same
+  way and counted, but kept out of the histograms.
 
 CI runs `make diff` into `build/diff/` after sign-off and fails when its text, less the last
 section (which names the commit and the report.json's SHA-256), differs from the committed
@@ -449,9 +453,8 @@ is not cached, runs it first (a second or so). What ngspice printed for the entr
 only once the points are in `build/cache`, which `make` fills for the tt cells (or `make
 characterise`, or this cell's `bin/udlibtk characterise` into `build/`); `-run` simulates the
 entry's points again whatever the cache holds. The output below comes from a run at commit
-1d607de on this machine, after `bin/udlibtk characterise -cell XOR2xp5_ASAP7_75t_R -corner tt
--out build/liberty/tt/XOR2xp5_ASAP7_75t_R.lib` (196 points from cold, 97 s; its file equals the
-committed one byte for byte). The 312-line deck is cut to its head and the point's block
+532585d on this machine, with the cache that `make characterise` of the committed files
+filled. The 314-line deck is cut to its head and the point's block
 (`...` marks each cut), and paths are shown from the work tree. The test `readme-trace-example`
 runs the command above without `-run` and requires the cache keys, `.measure` lines and
 verdict printed here.
@@ -462,12 +465,16 @@ verdict printed here.
     .include "7nm_TT.pm"
     .subckt XOR2xp5_ASAP7_75t_R VSS VDD A B Y
     ...
+    .options noinit xmu=0.4 abstol=1e-10
+    ...
     .control
     set num_threads=1
     echo udl point B_A0_3_0 begin
     alterparam cl=3.6e-16
     ...
     reset
+    delete all
+    stop after 4617
     tran 2.89064205066e-13 6.67284557828e-10 0 2.89064205066e-13
     meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.78128410132e-12 targ v(Y) val=0.35 rise=1 td=5.78128410132e-12
     ...
@@ -480,23 +487,23 @@ verdict printed here.
       deck inputs: as the library's first comment records them
       cell XOR2xp5_ASAP7_75t_R at tt; pin Y, related_pin B, the timing group with no when (non_unate)
       cell_rise at index_1 (input_net_transition) 40 ps, point 4 of 7; index_2 (total_output_net_capacitance) 0.36 fF, point 1 of 7
-      a group with no when takes each entry from the greatest of its side states:
-      side state !A: point B_A0_3_0, cache key 8de27a99c3cbb841cff9a494d8cf475fbbc00753234f647a279cb4285982d2e8
-        .measure at deck line 300: meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.78128410132e-12 targ v(Y) val=0.35 rise=1 td=5.78128410132e-12
-        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430837e-11 trig=  2.572457e-11
-        (targ - trig) x 1e12 = 28.5838 ps
-      side state A: point B_A1_3_0, cache key 36d42c5fc324811a372a8f2cad6818ffa80d32f6c1fa6f450c20b6bc6adfde83
-        .measure at deck line 302: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36528621172e-10 targ v(Y) val=0.35 rise=1 td=3.36528621172e-10
-        ngspice printed: cell_rise_y         =  1.812566e-11 targ=  3.745976e-10 trig=  3.564719e-10
-        (targ - trig) x 1e12 = 18.12566 ps
-      greatest: side state !A
-      written to 4 digits: 28.58; the table holds 28.58: agrees
-      run again in build/run/trace/run_B_A0_3_0_14953 (side state !A):
-        ngspice printed: cell_rise_y         =  2.858380e-11 targ=  5.430837e-11 trig=  2.572457e-11
-      run again in build/run/trace/run_B_A1_3_0_14953 (side state A):
-        ngspice printed: cell_rise_y         =  1.812566e-11 targ=  3.745976e-10 trig=  3.564719e-10
+      the entry is the greatest of its side states, and of a state's starts where it has several:
+      side state !A: point B_A0_3_0, started from the operating point, cache key c32dcaeee3db9a47bb7e967153ecf0dab3dfc2e003c525344a7be27193061df9
+        .measure at deck line 302: meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.78128410132e-12 targ v(Y) val=0.35 rise=1 td=5.78128410132e-12
+        ngspice printed: cell_rise_y         =  2.855177e-11 targ=  5.427634e-11 trig=  2.572457e-11
+        (targ - trig) x 1e12 = 28.55177 ps
+      side state A: point B_A1_3_0, started from the operating point, cache key 04639d5b08f3a8dbfc176b88a20102c0a6291adee97d50eaed6af5b2a0d6c324
+        .measure at deck line 304: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36528621172e-10 targ v(Y) val=0.35 rise=1 td=3.36528621172e-10
+        ngspice printed: cell_rise_y         =  1.810146e-11 targ=  3.745734e-10 trig=  3.564719e-10
+        (targ - trig) x 1e12 = 18.10146 ps
+      greatest: side state !A (B_A0_3_0)
+      written to 4 digits: 28.55; the table holds 28.55: agrees
+      run again in build/run/trace/run_B_A0_3_0_31536 (side state !A):
+        ngspice printed: cell_rise_y         =  2.855177e-11 targ=  5.427634e-11 trig=  2.572457e-11
+      run again in build/run/trace/run_B_A1_3_0_31536 (side state A):
+        ngspice printed: cell_rise_y         =  1.810146e-11 targ=  3.745734e-10 trig=  3.564719e-10
       greatest when run again: side state !A
-      fresh value 28.5838 ps, written 28.58; the table holds 28.58: agrees
+      fresh value 28.55177 ps, written 28.55; the table holds 28.55: agrees
 
 The other side state's deck (`B_A1_3_0`) is not printed, since `!A` is the greater; tracing
 the group with `-when A` prints it. A pin capacitance (`-pin A -table capacitance`, no related
@@ -508,32 +515,53 @@ writer's own procs.
 Each names the run that made it; runs were on this session's machine (8 cores).
 
 - **Sign-off**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) in the work tree, after
-  `make rebuild`, on the files of commit "Characterise AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5
-  and INVx1 ...": `SIGNOFF PASS` with lock 2 of 2 (the work tree lies beside the shared plan;
-  in a clone elsewhere `lock` is not applicable), rebuilt 2 of 2, liberty 201 of 201, logic 63
-  of 63, arcs 3,384 of 3,384 items (each delay and slew table at a grid point and between
-  points within 5% or 2 ps of sign-off's own ngspice) and reference 3 of 3. Sign-off notes that
-  it compares capacitance only roughly; `pincap-second-simulation` (`make test`) sets BUFx8 R's
-  committed pin capacitance beside a resistor-driven run.
+  `make rebuild`, on the files of commit 7f76212 (every file characterised again from cold,
+  FAx1 among them): `SIGNOFF PASS` with lock 2 of 2 (the work tree lies beside the shared
+  plan; in a clone elsewhere `lock` is not applicable), rebuilt 2 of 2, liberty 228 of 228,
+  logic 81 of 81, arcs 4,857 of 4,857 items (each delay and slew table at a grid point, between
+  points and at its sharp bends, within 5% or 2 ps of sign-off's own ngspice), reference 3 of
+  3 and faults 1 of 1, in 2 min 44 s. Sign-off notes that it compares capacitance only
+  roughly; `pincap-second-simulation` (`make test`) sets BUFx8 R's committed pin capacitance
+  beside a resistor-driven run.
 - **Kit median** (sign-off's `reference`, the median error of delays and slews against the
-  kit's tables over 26,460 entries a corner; plain netlist bound 25%), same run: tt 2.59%, ss
-  3.82%, ff 1.83%. The cells furthest from the kit are XOR2xp5 R at tt (3.69%), BUFx8 R at ss
-  (6.19%) and OAI21xp5 R at ff (2.3%).
-- **Committed file sizes** (bytes, after `make characterise` on commit "Characterise
-  AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5 and INVx1 ..."): every one of the 63 files under the
-  50,000-byte limit, with no states sharing a group. The first comment takes about 900 bytes
-  of each.
+  kit's tables over 37,044 entries a corner; plain netlist bound 25%), same run: tt 2.63%, ss
+  3.95%, ff 1.85%. The cells furthest from the kit are XOR2xp5 R at tt (3.86%), BUFx8 R at ss
+  (6.16%) and XOR2xp5 R at ff (2.4%).
+- **FAx1**, same run, from sign-off's `reference.CORNER.csv` (3,528 entries a flavour and
+  corner): the median against the kit is 3.65%, 2.74% and 2.14% in R, L and SL at tt, 6.13%,
+  4.35% and 3.24% at ss, and 2.23%, 1.76% and 1.46% at ff. Of its 1,446 arcs items with a
+  single ngspice value the worst is 0.81 of the bound: R tt, CI to SN rising with A and B
+  high, between points (60 ps, 1.08 fF), the table's 31.38 ps against 33.00 ps. At some sharp
+  bends of SN's slew sign-off gives a range of its own runs (R ss, CI to SN falling with B
+  high and A low, at 7.5 ps and 2.16 fF: 59.55 to 138.5 ps, the table 98.56 ps). Sign-off's
+  own FAx1 decks start each transient from its operating point, with no `.ic`; 84 of the 84
+  operating points of its R tt decks needed ngspice's dynamic gmin stepping and all were
+  found (a run of `signoff run --only arcs` on the R tt file alone, 165 of 165 items).
+- **Committed file sizes** (bytes, after `make characterise` at commit 234095b): every one
+  of the 72 files under the 50,000-byte limit. FAx1's are written without their six default
+  groups (with them they would be about 51.5 KB). The first comment takes about 900 bytes of
+  each. With the groups that power will add (a `power_lut_template`, an `internal_power`
+  group per input and output, a `leakage_power` group per input vector), the largest mock-up
+  is 47,828 bytes (FAx1 SL ff; AOI22xp5's largest is 47,454, L ff), from `layout-mockup-*` in
+  `make test` at commit 234095b's files.
 
   | cell | timing groups | smallest | largest |
   |---|---|---|---|
-  | AOI22xp5 | 16 | 43,478 | 43,675 |
-  | MAJIxp5 | 9 | 27,252 | 27,363 |
-  | OAI21xp5 | 8 | 24,990 | 25,117 |
-  | XOR2xp5 | 6 | 20,222 | 20,298 |
-  | NAND2xp5 | 4 | 15,759 | 15,813 |
-  | BUFx8 | 1 | 8,783 | 8,828 |
-  | INVx1 | 1 | 8,496 | 8,541 |
+  | FAx1 | 18 | 40,150 | 40,422 |
+  | AOI22xp5 | 16 | 40,840 | 41,006 |
+  | MAJIxp5 | 9 | 25,800 | 25,858 |
+  | OAI21xp5 | 8 | 23,671 | 23,812 |
+  | XOR2xp5 | 6 | 19,252 | 19,290 |
+  | NAND2xp5 | 4 | 15,033 | 15,133 |
+  | BUFx8 | 1 | 8,627 | 8,655 |
+  | INVx1 | 1 | 8,348 | 8,384 |
 
+- **make characterise** of the eight cells from cold (the count limit, the damped steps and the
+  current tolerance changed every deck), `make -k characterise NPROC=8` at commit 234095b:
+  44 min 3 s of wall time, 305 CPU-minutes, every one of the 72 targets without an error.
+  Each FAx1 file took 20 to 21 minutes (588 points, about 2 s a point). Against the files
+  before it, every entry of the seven other cells of 1 ps or 1 fF and more moved by at most
+  0.68% (MAJIxp5 SL tt) and 0.7 ps (BUFx8 R ss, 712 to 712.7 ps).
 - **Round trip**: `make roundtrip` on commit "Liberty reader: one grammar regexp over the
   whole text, ..." read every shipped NLDM file (105 files; the 106th name is a link to one
   of them), parsed every cell, wrote it and read it again: all 105 give an identical tree,
@@ -554,7 +582,7 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   of them (trials 356 and 358) came from one fault of the reader, the rest were table faults
   that the old script did not count as such. The fault: a parsed cell was kept under its body text alone, so the same body in a
   library with another template was not checked again (`liberty-table-other-template`).
-- **make characterise** of the seven cells, `make -k -j8` on 8 cores, for commit "Characterise
+- **An earlier make characterise** of the seven cells, `make -k -j8` on 8 cores, for commit "Characterise
   AOI22xp5, MAJIxp5, OAI21xp5, NAND2xp5 and INVx1 ...", after the logic deck changed (so every
   point was new): three runs, since the first was stopped to take FAx1 out
   and the second found two faults of the checks (below). Together they simulated 12,664 of
@@ -610,17 +638,18 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   tree at commit c519c82, after `make rebuild`: `SIGNOFF PASS`, with faults 1 of 1
   (`envelope_keeps_faster`: the command exited with 2 and printed "the envelope is faster
   than a corner", 8 s), and the arcs and reference figures as above.
-- **The diff report**: `make diff` at commit 01b894b, from that sign-off run, in 46 s on one
-  core: the kit medians 2.592519%, 3.815566% and 1.829780% at tt, ss and ff, equal to
-  sign-off's to 4.4e-15 percentage points; against fresh ngspice the medians at grid points
-  are 0.157% (delay) and 0.229% (slew) at tt, and between points 0.683% and 0.425%
-  (`reports/diff.md` gives every corner).
+- **The diff report**: `make diff` from the sign-off run above (commit 7f76212's files), in
+  55 s on one core: the kit medians 2.634356%, 3.946830% and 1.850902% at tt, ss and ff, equal
+  to sign-off's to 1.5e-14 percentage points; against fresh ngspice the medians at grid points
+  are 0.206% (delay) and 0.161% (slew) at tt, and between points 0.635% and 0.380%; all 48, 66
+  and 36 bend items at tt, ss and ff equal our tables (`reports/diff.md` gives every corner).
 
 ## Layout
 
     bin/udlibtk       the command line (tclsh)
-    tcl/              the package, one part a file: liberty cells netlist logic header cache
-                      ngspice deck stimulus measure timing stamp characterise trace pending
+    tcl/              the package, one part a file: liberty cells netlist switchlevel logic
+                      header cache ngspice deck stimulus measure timing stamp start
+                      characterise trace pending
                       edit merge envelope report device delay study_runs study libcmds
     fits/             committed fits and study runs (generated by make fits and make study-runs)
     designs/          the adder, its SDC and the Yosys mapping driver (map.tcl)
@@ -632,8 +661,8 @@ Each names the run that made it; runs were on this session's machine (8 cores).
     liberty/CORNER/   committed per-cell libraries (generated by make characterise; each says so)
     signoff/          udlibtk.toml, udlibtk.limits.toml (locked), pending (the open list)
     tests/            tcltest files; cases/ (inputs the project writes), fixtures/, faults/
-                      (planted faults); loopcheck.tcl, roundtrip.tcl, parser_speed.tcl and
-                      reader_fuzz.tcl (run outside make test)
+                      (planted faults); loopcheck.tcl, roundtrip.tcl, parser_speed.tcl,
+                      start_spread.tcl and reader_fuzz.tcl (run outside make test)
     reports/          short reports, each generated, with the command that made it
     doc/              design_review.rst: the design review's rows and what covers them
     build/            ignored: cache, run folders, rebuilt sample, merged libraries (build/lib)

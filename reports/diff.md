@@ -14,9 +14,9 @@ The median of |ours - kit| / |kit| over the four delay and slew tables, beside s
 
 | corner | entries | sign-off's rows | equal to a row | against 0 | under 1.0 ps | groups with a stand-in | median here, % | sign-off's median, % | difference |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 26460 | 26460 | 26460 | 0 | 10 | 42 | 2.592519 | 2.592519 | -4.4e-15 |
-| ss | 26460 | 26460 | 26460 | 0 | 4 | 42 | 3.815566 | 3.815566 | -3.1e-15 |
-| ff | 26460 | 26460 | 26460 | 0 | 28 | 42 | 1.829780 | 1.829780 | -4.0e-15 |
+| tt | 37044 | 37044 | 37044 | 0 | 10 | 42 | 2.634356 | 2.634356 | 1.5e-14 |
+| ss | 37044 | 37044 | 37044 | 0 | 4 | 42 | 3.946830 | 3.946830 | 3.1e-15 |
+| ff | 37044 | 37044 | 37044 | 0 | 32 | 42 | 1.850902 | 1.850902 | 2.0e-15 |
 
 Sign-off's rows are its per-entry record of the reference, `models/reference.CORNER.csv` beside its report.json; an entry is equal to a row when its cell, table, our value and the kit's value are the row's. The medians differ only in the last bits of a double.
 
@@ -24,21 +24,21 @@ Per corner and table kind, with the worst entry by relative error and the larges
 
 | corner | table | entries | median, % | worst, % | worst entry | largest ours - kit |
 |---|---|---:|---:|---:|---|---:|
-| tt | cell_rise | 6615 | 2.6905 | +23.76 | XOR2xp5_ASAP7_75t_SL Y/B when !A cell_rise (320, 0.36) | 14.547 |
-| tt | cell_fall | 6615 | 6.3478 | +18567.07 | AOI22xp5_ASAP7_75t_SL Y/B1 default cell_fall (320, 0.72) | 16.603 |
-| tt | rise_transition | 6615 | 1.3804 | -11.27 | OAI21xp5_ASAP7_75t_SL Y/A1 default rise_transition (320, 0.36) | -10.368 |
-| tt | fall_transition | 6615 | 2.2426 | -10.66 | OAI21xp5_ASAP7_75t_SL Y/B when (!A1 * A2) fall_transition (320, 0.36) | 12.456 |
-| tt | capacitance | 144 | 1.5374 | -15.71 | XOR2xp5_ASAP7_75t_SL B rise_capacitance | -0.168 |
-| ss | cell_rise | 6615 | 3.7554 | +22.03 | XOR2xp5_ASAP7_75t_SL Y/B default cell_rise (320, 0.36) | 25.218 |
-| ss | cell_fall | 6615 | 8.6230 | +6338.61 | NAND2xp5_ASAP7_75t_SL Y/A default cell_fall (320, 0.72) | 28.638 |
-| ss | rise_transition | 6615 | 2.2603 | -9.61 | OAI21xp5_ASAP7_75t_SL Y/A1 default rise_transition (320, 0.36) | 24.024 |
-| ss | fall_transition | 6615 | 3.8727 | -8.86 | OAI21xp5_ASAP7_75t_SL Y/B when (!A1 * A2) fall_transition (320, 0.36) | 31.592 |
-| ss | capacitance | 144 | 1.4891 | -16.41 | XOR2xp5_ASAP7_75t_SL B capacitance | -0.162 |
-| ff | cell_rise | 6615 | 1.9661 | +27.91 | XOR2xp5_ASAP7_75t_SL Y/B when !A cell_rise (320, 0.36) | 8.770 |
-| ff | cell_fall | 6615 | 5.0021 | +3544.69 | OAI21xp5_ASAP7_75t_SL Y/B when (A1 * A2) cell_fall (320, 0.36) | 11.275 |
-| ff | rise_transition | 6615 | 0.8816 | -11.48 | INVx1_ASAP7_75t_SL Y/A default rise_transition (320, 0.72) | -11.337 |
-| ff | fall_transition | 6615 | 1.3330 | -10.65 | NAND2xp5_ASAP7_75t_SL Y/A default fall_transition (320, 0.36) | -9.280 |
-| ff | capacitance | 144 | 1.5668 | -16.22 | XOR2xp5_ASAP7_75t_SL B rise_capacitance | -0.194 |
+| tt | cell_rise | 9261 | 2.6858 | +28.08 | FAx1_ASAP7_75t_SL SN/B when (!A * CI) cell_rise (320, 0.72) | 52.201 |
+| tt | cell_fall | 9261 | 6.0938 | +18535.50 | AOI22xp5_ASAP7_75t_SL Y/B1 default cell_fall (320, 0.72) | 59.177 |
+| tt | rise_transition | 9261 | 1.5201 | +85.20 | FAx1_ASAP7_75t_R SN/CI when (!A * B) rise_transition (5, 0.72) | 28.220 |
+| tt | fall_transition | 9261 | 2.3982 | +121.29 | FAx1_ASAP7_75t_R SN/CI when (A * !B) fall_transition (5, 0.72) | 36.938 |
+| tt | capacitance | 171 | 1.5212 | -15.70 | XOR2xp5_ASAP7_75t_SL B rise_capacitance | -0.168 |
+| ss | cell_rise | 9261 | 3.7790 | +22.82 | FAx1_ASAP7_75t_SL SN/B when (!A * CI) cell_rise (320, 0.72) | 101.730 |
+| ss | cell_fall | 9261 | 8.0450 | +6330.73 | NAND2xp5_ASAP7_75t_SL Y/A default cell_fall (320, 0.72) | 119.710 |
+| ss | rise_transition | 9261 | 2.4332 | +84.03 | FAx1_ASAP7_75t_R SN/CI when (!A * B) rise_transition (5, 0.72) | 73.220 |
+| ss | fall_transition | 9261 | 4.1033 | +131.33 | FAx1_ASAP7_75t_R SN/CI when (A * !B) fall_transition (5, 0.72) | 92.880 |
+| ss | capacitance | 171 | 1.4638 | -16.41 | XOR2xp5_ASAP7_75t_SL B capacitance | -0.162 |
+| ff | cell_rise | 9261 | 1.9335 | +46.67 | FAx1_ASAP7_75t_SL SN/B when (!A * CI) cell_rise (320, 0.72) | 24.055 |
+| ff | cell_fall | 9261 | 4.4459 | +3542.05 | OAI21xp5_ASAP7_75t_SL Y/B when (A1 * A2) cell_fall (320, 0.36) | 25.800 |
+| ff | rise_transition | 9261 | 0.9616 | -11.48 | INVx1_ASAP7_75t_SL Y/A default rise_transition (320, 0.72) | 11.958 |
+| ff | fall_transition | 9261 | 1.4690 | +107.05 | FAx1_ASAP7_75t_R SN/CI when (A * !B) fall_transition (5, 0.72) | 32.771 |
+| ff | capacitance | 171 | 1.5516 | -16.21 | XOR2xp5_ASAP7_75t_SL B rise_capacitance | -0.193 |
 
 ### tt, per cell
 
@@ -46,53 +46,56 @@ Each table kind's median of |ours - kit| / |kit| in percent, with its worst rela
 
 | cell | cell_rise | cell_fall | rise_transition | fall_transition | worst entry |
 |---|---:|---:|---:|---:|---|
-| AOI22xp5_ASAP7_75t_L | 2.61 (-4.57) | 6.22 (+115.26) | 1.31 (-5.79) | 2.06 (-3.65) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
-| AOI22xp5_ASAP7_75t_R | 3.25 (+4.82) | 6.72 (+25.73) | 2.02 (+3.25) | 3.31 (+4.38) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
-| AOI22xp5_ASAP7_75t_SL | 2.10 (-7.02) | 6.11 (+18567.07) | 1.20 (-10.94) | 1.77 (-9.70) | Y/B1 default cell_fall (320, 0.72) |
-| BUFx8_ASAP7_75t_L | 4.72 (+13.12) | 4.19 (+5.10) | 1.32 (+1.45) | 2.16 (+2.54) | Y/A default cell_rise (320, 5.76) |
-| BUFx8_ASAP7_75t_R | 5.23 (+12.44) | 5.18 (+5.84) | 1.92 (+2.75) | 3.36 (+3.67) | Y/A default cell_rise (320, 5.76) |
-| BUFx8_ASAP7_75t_SL | 4.05 (+12.82) | 3.17 (+4.35) | 0.94 (-4.43) | 1.60 (-6.34) | Y/A default cell_rise (320, 5.76) |
-| INVx1_ASAP7_75t_L | 2.77 (+3.49) | 5.83 (+40.96) | 1.19 (-3.02) | 1.72 (+2.89) | Y/A default cell_fall (320, 0.72) |
-| INVx1_ASAP7_75t_R | 3.55 (+5.29) | 6.15 (+22.45) | 1.97 (+3.31) | 3.26 (+4.06) | Y/A default cell_fall (320, 0.72) |
-| INVx1_ASAP7_75t_SL | 2.14 (-5.71) | 5.78 (+168.55) | 1.12 (-9.24) | 1.57 (-5.92) | Y/A default cell_fall (320, 0.72) |
-| MAJIxp5_ASAP7_75t_L | 2.55 (-4.50) | 6.23 (+88.62) | 1.28 (-5.73) | 2.05 (-4.15) | Y/B when (A * !C) cell_fall (320, 0.36) |
-| MAJIxp5_ASAP7_75t_R | 3.24 (+4.30) | 6.72 (+26.05) | 1.96 (+4.96) | 3.27 (+4.38) | Y/B when (A * !C) cell_fall (320, 0.36) |
-| MAJIxp5_ASAP7_75t_SL | 2.06 (-6.73) | 6.04 (+688.34) | 1.18 (-10.75) | 1.83 (-9.48) | Y/C when (!A * B) cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_L | 2.74 (+3.53) | 6.54 (+250.00) | 1.07 (-4.39) | 1.95 (+3.11) | Y/A default cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_R | 3.38 (+4.79) | 6.87 (+30.00) | 1.80 (+2.92) | 3.25 (+4.38) | Y/A default cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_SL | 2.04 (-5.78) | 6.52 (+556.98) | 1.13 (-10.15) | 1.82 (-9.44) | Y/A default cell_fall (160, 0.36) |
-| OAI21xp5_ASAP7_75t_L | 2.65 (+3.54) | 6.28 (+42.47) | 1.23 (-5.50) | 1.99 (-3.80) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_R | 3.46 (+5.09) | 6.86 (+23.26) | 1.81 (+2.83) | 3.10 (+4.38) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_SL | 2.12 (-6.00) | 6.21 (+144.29) | 1.15 (-11.27) | 1.84 (-10.66) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_L | 3.16 (+18.48) | 4.83 (+42.21) | 1.50 (-5.61) | 2.21 (-3.57) | Y/A when B cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_R | 4.05 (+14.62) | 5.86 (+21.53) | 2.13 (+2.58) | 3.47 (+4.34) | Y/A when B cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_SL | 2.76 (+23.76) | 4.02 (+2448.50) | 1.17 (-10.75) | 1.87 (-9.48) | Y/A when B cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_L | 2.55 (-4.59) | 6.09 (+115.04) | 1.41 (-5.78) | 2.18 (-3.64) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_R | 3.20 (+4.79) | 6.60 (+25.64) | 2.11 (+3.29) | 3.44 (+4.49) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_SL | 2.06 (-7.02) | 6.00 (+18535.50) | 1.26 (-10.93) | 1.90 (-9.69) | Y/B1 default cell_fall (320, 0.72) |
+| BUFx8_ASAP7_75t_L | 4.64 (+13.10) | 4.10 (+5.10) | 1.43 (+1.57) | 2.30 (+2.67) | Y/A default cell_rise (320, 5.76) |
+| BUFx8_ASAP7_75t_R | 5.15 (+12.43) | 5.12 (+5.80) | 2.01 (+2.79) | 3.47 (+3.79) | Y/A default cell_rise (320, 5.76) |
+| BUFx8_ASAP7_75t_SL | 3.93 (+12.79) | 3.13 (+4.31) | 1.03 (-4.43) | 1.68 (-6.34) | Y/A default cell_rise (320, 5.76) |
+| FAx1_ASAP7_75t_L | 2.68 (+17.93) | 5.07 (+65.50) | 1.64 (+73.61) | 2.80 (+102.77) | SN/CI when (A * !B) fall_transition (5, 0.72) |
+| FAx1_ASAP7_75t_R | 3.27 (+13.42) | 6.14 (+21.87) | 2.24 (+85.20) | 3.83 (+121.29) | SN/CI when (A * !B) fall_transition (5, 0.72) |
+| FAx1_ASAP7_75t_SL | 2.20 (+28.08) | 4.33 (+544.78) | 1.22 (-8.77) | 1.96 (+87.06) | SN/CI when (!A * !B) cell_fall (320, 1.44) |
+| INVx1_ASAP7_75t_L | 2.70 (+3.43) | 5.70 (+40.96) | 1.24 (-3.02) | 1.81 (+2.99) | Y/A default cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_R | 3.49 (+5.25) | 6.02 (+22.45) | 2.08 (+3.31) | 3.26 (+4.16) | Y/A default cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_SL | 2.07 (-5.75) | 5.70 (+168.42) | 1.21 (-9.24) | 1.68 (-5.91) | Y/A default cell_fall (320, 0.72) |
+| MAJIxp5_ASAP7_75t_L | 2.52 (-4.52) | 6.11 (+88.45) | 1.39 (-5.71) | 2.20 (-4.13) | Y/B when (A * !C) cell_fall (320, 0.36) |
+| MAJIxp5_ASAP7_75t_R | 3.20 (+4.25) | 6.61 (+25.98) | 2.06 (+5.02) | 3.43 (+4.51) | Y/B when (A * !C) cell_fall (320, 0.36) |
+| MAJIxp5_ASAP7_75t_SL | 2.02 (-6.76) | 5.85 (+687.04) | 1.26 (-10.74) | 1.89 (-9.47) | Y/C when (!A * B) cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_L | 2.70 (+3.53) | 6.45 (+249.74) | 1.19 (-4.37) | 2.09 (+3.22) | Y/A default cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_R | 3.30 (+4.75) | 6.77 (+29.95) | 1.86 (+2.92) | 3.30 (+4.46) | Y/A default cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_SL | 2.00 (-5.78) | 6.44 (+556.30) | 1.19 (-10.14) | 1.87 (-9.43) | Y/A default cell_fall (160, 0.36) |
+| OAI21xp5_ASAP7_75t_L | 2.59 (-3.49) | 6.18 (+42.37) | 1.34 (-5.48) | 2.13 (-3.78) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_R | 3.39 (+5.05) | 6.73 (+23.22) | 1.93 (+2.84) | 3.16 (+4.50) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_SL | 2.07 (-6.00) | 6.12 (+144.09) | 1.23 (-11.26) | 1.88 (-10.64) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_L | 3.08 (+18.37) | 4.74 (+42.13) | 1.65 (-5.58) | 2.45 (-3.56) | Y/A when B cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_R | 3.94 (+14.56) | 5.73 (+21.46) | 2.27 (+2.65) | 3.71 (+4.48) | Y/A when B cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_SL | 2.68 (+23.66) | 3.93 (+2443.78) | 1.29 (-10.73) | 2.09 (-9.47) | Y/A when B cell_fall (320, 0.36) |
 
-tt cell_rise, (ours - kit) / |kit|, 6615 entries:
+tt cell_rise, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
--10.0 to -5.0         44  #
--5.0 to -3.0          96  #
--3.0 to -2.0          92  #
--2.0 to -1.0         123  ##
--1.0 to -0.5          81  #
--0.5 to -0.2          59  #
--0.2 to 0.0           48  #
-0.0 to 0.2            46  #
-0.2 to 0.5            56  #
-0.5 to 1.0           171  ###
-1.0 to 2.0           730  ###########
-2.0 to 3.0          2717  ########################################
-3.0 to 5.0          2067  ##############################
-5.0 to 10.0          216  ###
-10.0 to 20.0          67  #
-20.0 and above         2  #
+-10.0 to -5.0         49  #
+-5.0 to -3.0         124  #
+-3.0 to -2.0         115  #
+-2.0 to -1.0         166  ##
+-1.0 to -0.5         115  #
+-0.5 to -0.2          81  #
+-0.2 to 0.0           50  #
+0.0 to 0.2            62  #
+0.2 to 0.5            87  #
+0.5 to 1.0           245  ###
+1.0 to 2.0          1102  ############
+2.0 to 3.0          3759  ########################################
+3.0 to 5.0          2692  #############################
+5.0 to 10.0          501  #####
+10.0 to 20.0         110  #
+20.0 and above         3  #
 ```
 
-tt cell_fall, (ours - kit) / |kit|, 6615 entries:
+tt cell_fall, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
@@ -101,68 +104,70 @@ below -20.0            0
 -10.0 to -5.0          0
 -5.0 to -3.0           6  #
 -3.0 to -2.0           5  #
--2.0 to -1.0          13  #
+-2.0 to -1.0          19  #
 -1.0 to -0.5          10  #
--0.5 to -0.2           1  #
--0.2 to 0.0            2  #
-0.0 to 0.2             8  #
-0.2 to 0.5             8  #
-0.5 to 1.0            16  #
-1.0 to 2.0            27  #
-2.0 to 3.0            47  #
-3.0 to 5.0          1304  ##############
-5.0 to 10.0         3739  ########################################
-10.0 to 20.0        1075  ############
-20.0 and above       354  ####
+-0.5 to -0.2           4  #
+-0.2 to 0.0            3  #
+0.0 to 0.2             7  #
+0.2 to 0.5            16  #
+0.5 to 1.0            17  #
+1.0 to 2.0            50  #
+2.0 to 3.0            92  #
+3.0 to 5.0          2435  ####################
+5.0 to 10.0         4932  ########################################
+10.0 to 20.0        1261  ##########
+20.0 and above       404  ###
 ```
 
-tt rise_transition, (ours - kit) / |kit|, 6615 entries:
+tt rise_transition, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0        18  #
--10.0 to -5.0        224  ###
--5.0 to -3.0         231  ###
--3.0 to -2.0         174  ###
--2.0 to -1.0         268  ####
--1.0 to -0.5         205  ###
--0.5 to -0.2         153  ##
--0.2 to 0.0          102  #
-0.0 to 0.2           184  ###
-0.2 to 0.5           403  ######
-0.5 to 1.0           830  ############
-1.0 to 2.0          2743  ########################################
-2.0 to 3.0          1063  ################
-3.0 to 5.0            17  #
-5.0 to 10.0            0
+-10.0 to -5.0        243  ##
+-5.0 to -3.0         270  ###
+-3.0 to -2.0         209  ##
+-2.0 to -1.0         316  ###
+-1.0 to -0.5         238  ##
+-0.5 to -0.2         167  ##
+-0.2 to 0.0          132  #
+0.0 to 0.2           202  ##
+0.2 to 0.5           457  ####
+0.5 to 1.0           997  ##########
+1.0 to 2.0          4154  ########################################
+2.0 to 3.0          1828  ##################
+3.0 to 5.0            27  #
+5.0 to 10.0            1  #
 10.0 to 20.0           0
-20.0 and above         0
+20.0 and above         2  #
 ```
 
-tt fall_transition, (ours - kit) / |kit|, 6615 entries:
+tt fall_transition, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         3  #
--10.0 to -5.0        106  ##
--5.0 to -3.0         183  ####
--3.0 to -2.0         182  ####
--2.0 to -1.0         263  #####
--1.0 to -0.5         159  ###
--0.5 to -0.2          89  ##
--0.2 to 0.0          107  ##
-0.0 to 0.2           108  ##
-0.2 to 0.5           201  ####
-0.5 to 1.0           413  #########
-1.0 to 2.0          1349  ############################
-2.0 to 3.0          1921  ########################################
-3.0 to 5.0          1531  ################################
-5.0 to 10.0            0
+-10.0 to -5.0        115  ##
+-5.0 to -3.0         218  ###
+-3.0 to -2.0         215  ###
+-2.0 to -1.0         313  ####
+-1.0 to -0.5         178  ###
+-0.5 to -0.2         113  ##
+-0.2 to 0.0          113  ##
+0.0 to 0.2           153  ##
+0.2 to 0.5           208  ###
+0.5 to 1.0           416  ######
+1.0 to 2.0          1720  #########################
+2.0 to 3.0          2784  ########################################
+3.0 to 5.0          2685  #######################################
+5.0 to 10.0            2  #
 10.0 to 20.0           0
-20.0 and above         0
+20.0 and above        25  #
 ```
+
+Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CON related_pin B default; FAx1_ASAP7_75t_R CON related_pin CI default; FAx1_ASAP7_75t_R SN related_pin A default; FAx1_ASAP7_75t_R SN related_pin B default; FAx1_ASAP7_75t_R SN related_pin CI default; FAx1_ASAP7_75t_R SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON default; FAx1_ASAP7_75t_L CON related_pin A default; FAx1_ASAP7_75t_L CON related_pin B default; FAx1_ASAP7_75t_L CON related_pin CI default; FAx1_ASAP7_75t_L SN related_pin A default; FAx1_ASAP7_75t_L SN related_pin B default; FAx1_ASAP7_75t_L SN related_pin CI default; FAx1_ASAP7_75t_L SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON default; FAx1_ASAP7_75t_SL CON related_pin A default; FAx1_ASAP7_75t_SL CON related_pin B default; FAx1_ASAP7_75t_SL CON related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin A default; FAx1_ASAP7_75t_SL SN related_pin B default; FAx1_ASAP7_75t_SL SN related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON default.
 
 ### ss, per cell
 
@@ -170,123 +175,128 @@ Each table kind's median of |ours - kit| / |kit| in percent, with its worst rela
 
 | cell | cell_rise | cell_fall | rise_transition | fall_transition | worst entry |
 |---|---:|---:|---:|---:|---|
-| AOI22xp5_ASAP7_75t_L | 3.73 (-5.11) | 7.89 (+52.09) | 2.35 (-4.32) | 4.04 (+5.31) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
-| AOI22xp5_ASAP7_75t_R | 4.45 (+5.31) | 9.26 (+23.20) | 3.16 (+3.71) | 6.35 (+7.32) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
-| AOI22xp5_ASAP7_75t_SL | 3.09 (-8.44) | 7.24 (+843.75) | 1.99 (-9.59) | 2.89 (-7.86) | Y/B1 default cell_fall (320, 0.36) |
-| BUFx8_ASAP7_75t_L | 5.81 (+13.43) | 6.06 (+6.58) | 2.57 (+2.99) | 4.20 (+4.67) | Y/A default cell_rise (320, 5.76) |
-| BUFx8_ASAP7_75t_R | 6.70 (+12.54) | 7.29 (+7.96) | 3.38 (+4.14) | 5.97 (+6.52) | Y/A default cell_rise (320, 5.76) |
-| BUFx8_ASAP7_75t_SL | 5.10 (+13.98) | 4.97 (+5.68) | 1.79 (-2.65) | 2.93 (-4.32) | Y/A default cell_rise (320, 5.76) |
-| INVx1_ASAP7_75t_L | 3.63 (+4.19) | 7.13 (+31.13) | 2.38 (+2.80) | 3.69 (+5.10) | Y/A default cell_fall (320, 0.72) |
-| INVx1_ASAP7_75t_R | 4.45 (+5.54) | 8.60 (+20.18) | 3.24 (+3.74) | 5.51 (+7.01) | Y/A default cell_fall (320, 0.72) |
-| INVx1_ASAP7_75t_SL | 2.94 (-6.79) | 6.61 (+71.55) | 2.00 (-7.06) | 2.49 (-3.95) | Y/A default cell_fall (320, 0.72) |
-| MAJIxp5_ASAP7_75t_L | 3.73 (+4.22) | 7.82 (+46.75) | 2.34 (-3.93) | 4.05 (+5.31) | Y/B when (A * !C) cell_fall (320, 0.36) |
-| MAJIxp5_ASAP7_75t_R | 4.38 (+5.09) | 9.29 (+22.86) | 3.08 (+3.68) | 6.32 (+7.30) | Y/B when (A * !C) cell_fall (320, 0.36) |
-| MAJIxp5_ASAP7_75t_SL | 3.11 (-7.89) | 7.25 (+278.30) | 1.98 (-9.48) | 2.98 (-7.58) | Y/B when (A * !C) cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_L | 3.54 (+4.13) | 8.07 (+65.00) | 2.10 (+2.82) | 4.13 (+5.32) | Y/A default cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_R | 4.43 (+5.07) | 9.34 (+24.90) | 2.82 (+3.57) | 6.24 (+7.32) | Y/A default cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_SL | 2.86 (-6.80) | 7.50 (+6338.61) | 1.92 (-8.61) | 2.76 (-6.88) | Y/A default cell_fall (320, 0.72) |
-| OAI21xp5_ASAP7_75t_L | 3.66 (-4.43) | 7.90 (+31.91) | 2.12 (-4.07) | 3.83 (+5.30) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_R | 4.43 (+5.77) | 9.28 (+20.51) | 3.03 (+3.71) | 6.24 (+7.30) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_SL | 2.96 (-6.82) | 7.22 (+71.06) | 1.99 (-9.61) | 2.94 (-8.86) | Y/B when (A1 * A2) cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_L | 4.39 (+17.31) | 6.71 (+33.42) | 2.60 (-3.77) | 4.29 (+5.30) | Y/A when B cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_R | 5.20 (+14.04) | 8.04 (+19.59) | 3.43 (+3.71) | 6.28 (+7.29) | Y/A when B cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_SL | 3.86 (+22.03) | 5.73 (+148.94) | 2.05 (-9.45) | 3.09 (-7.36) | Y/A when B cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_L | 3.71 (-5.15) | 7.78 (+52.01) | 2.47 (-4.30) | 4.19 (+5.46) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_R | 4.40 (+5.25) | 9.22 (+23.15) | 3.31 (+3.79) | 6.46 (+7.43) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_SL | 3.07 (-8.46) | 7.11 (+842.36) | 2.09 (-9.58) | 3.10 (-7.84) | Y/B1 default cell_fall (320, 0.36) |
+| BUFx8_ASAP7_75t_L | 5.77 (+13.41) | 5.94 (+6.54) | 2.67 (+3.11) | 4.32 (+4.79) | Y/A default cell_rise (320, 5.76) |
+| BUFx8_ASAP7_75t_R | 6.63 (+12.54) | 7.25 (+7.98) | 3.48 (+4.24) | 6.09 (+6.68) | Y/A default cell_rise (320, 5.76) |
+| BUFx8_ASAP7_75t_SL | 5.06 (+13.96) | 4.94 (+5.63) | 1.89 (-2.62) | 3.03 (-4.32) | Y/A default cell_rise (320, 5.76) |
+| FAx1_ASAP7_75t_L | 3.86 (+16.35) | 7.32 (+39.51) | 2.86 (+72.48) | 4.65 (+110.02) | SN/CI when (A * !B) fall_transition (5, 0.72) |
+| FAx1_ASAP7_75t_R | 4.55 (+13.08) | 9.09 (+20.03) | 3.63 (+84.03) | 6.42 (+131.33) | SN/CI when (A * !B) fall_transition (5, 0.72) |
+| FAx1_ASAP7_75t_SL | 3.24 (+22.82) | 6.19 (+369.93) | 2.13 (+64.19) | 3.23 (+88.46) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_L | 3.61 (+4.12) | 7.03 (+31.13) | 2.45 (+2.90) | 3.83 (+5.22) | Y/A default cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_R | 4.42 (+5.52) | 8.53 (+20.15) | 3.32 (+3.74) | 5.64 (+7.11) | Y/A default cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_SL | 2.90 (-6.82) | 6.50 (+71.42) | 2.05 (-7.06) | 2.63 (+4.07) | Y/A default cell_fall (320, 0.72) |
+| MAJIxp5_ASAP7_75t_L | 3.70 (+4.16) | 7.69 (+46.62) | 2.46 (-3.91) | 4.20 (+5.44) | Y/B when (A * !C) cell_fall (320, 0.36) |
+| MAJIxp5_ASAP7_75t_R | 4.33 (+4.99) | 9.23 (+22.79) | 3.23 (+3.77) | 6.47 (+7.44) | Y/B when (A * !C) cell_fall (320, 0.36) |
+| MAJIxp5_ASAP7_75t_SL | 3.09 (-7.94) | 7.10 (+277.71) | 2.08 (-9.47) | 3.15 (-7.56) | Y/B when (A * !C) cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_L | 3.50 (+4.06) | 7.96 (+65.00) | 2.19 (+2.92) | 4.23 (+5.41) | Y/A default cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_R | 4.40 (+5.04) | 9.28 (+24.85) | 2.92 (+3.68) | 6.36 (+7.41) | Y/A default cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_SL | 2.83 (-6.80) | 7.39 (+6330.73) | 1.98 (-8.61) | 2.91 (-6.86) | Y/A default cell_fall (320, 0.72) |
+| OAI21xp5_ASAP7_75t_L | 3.61 (-4.46) | 7.79 (+31.86) | 2.28 (-4.05) | 4.07 (+5.43) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_R | 4.35 (+5.73) | 9.22 (+20.49) | 3.16 (+3.80) | 6.32 (+7.43) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_SL | 2.90 (-6.86) | 7.11 (+70.93) | 2.08 (-9.59) | 3.10 (-8.85) | Y/B when (A1 * A2) cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_L | 4.32 (+17.22) | 6.56 (+33.32) | 2.77 (-3.74) | 4.55 (+5.43) | Y/A when B cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_R | 5.13 (+13.96) | 7.96 (+19.50) | 3.59 (+3.83) | 6.61 (+7.41) | Y/A when B cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_SL | 3.80 (+21.93) | 5.60 (+148.48) | 2.17 (-9.43) | 3.28 (-7.33) | Y/A when B cell_fall (320, 0.36) |
 
-ss cell_rise, (ours - kit) / |kit|, 6615 entries:
+ss cell_rise, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
--10.0 to -5.0         63  #
--5.0 to -3.0          99  #
--3.0 to -2.0          73  #
--2.0 to -1.0          87  #
--1.0 to -0.5          60  #
--0.5 to -0.2          41  #
--0.2 to 0.0           33  #
-0.0 to 0.2            20  #
-0.2 to 0.5            43  #
-0.5 to 1.0            95  #
-1.0 to 2.0           239  ##
-2.0 to 3.0           673  ######
-3.0 to 5.0          4568  ########################################
-5.0 to 10.0          429  ####
-10.0 to 20.0          89  #
-20.0 and above         3  #
+-10.0 to -5.0         68  #
+-5.0 to -3.0         114  #
+-3.0 to -2.0          89  #
+-2.0 to -1.0         121  #
+-1.0 to -0.5          70  #
+-0.5 to -0.2          45  #
+-0.2 to 0.0           40  #
+0.0 to 0.2            26  #
+0.2 to 0.5            75  #
+0.5 to 1.0           113  #
+1.0 to 2.0           339  ##
+2.0 to 3.0           921  ######
+3.0 to 5.0          6038  ########################################
+5.0 to 10.0         1064  #######
+10.0 to 20.0         134  #
+20.0 and above         4  #
 ```
 
-ss cell_fall, (ours - kit) / |kit|, 6615 entries:
+ss cell_fall, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
--5.0 to -3.0           4  #
--3.0 to -2.0           7  #
--2.0 to -1.0           5  #
--1.0 to -0.5           6  #
--0.5 to -0.2           3  #
+-5.0 to -3.0           6  #
+-3.0 to -2.0           5  #
+-2.0 to -1.0           8  #
+-1.0 to -0.5           8  #
+-0.5 to -0.2           4  #
 -0.2 to 0.0            4  #
 0.0 to 0.2             1  #
-0.2 to 0.5             2  #
-0.5 to 1.0             6  #
-1.0 to 2.0            22  #
-2.0 to 3.0            25  #
-3.0 to 5.0            80  #
-5.0 to 10.0         4762  ########################################
-10.0 to 20.0        1352  ###########
-20.0 and above       336  ###
+0.2 to 0.5             3  #
+0.5 to 1.0             9  #
+1.0 to 2.0            32  #
+2.0 to 3.0            42  #
+3.0 to 5.0           159  #
+5.0 to 10.0         7008  ########################################
+10.0 to 20.0        1589  #########
+20.0 and above       383  ##
 ```
 
-ss rise_transition, (ours - kit) / |kit|, 6615 entries:
+ss rise_transition, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
--10.0 to -5.0        158  ##
--5.0 to -3.0         147  ##
--3.0 to -2.0         123  ##
--2.0 to -1.0         178  ###
--1.0 to -0.5         119  ##
--0.5 to -0.2          55  #
--0.2 to 0.0           63  #
-0.0 to 0.2            82  #
-0.2 to 0.5           177  ###
-0.5 to 1.0           342  #####
-1.0 to 2.0          1293  ####################
-2.0 to 3.0          2633  ########################################
-3.0 to 5.0          1245  ###################
+-10.0 to -5.0        172  ##
+-5.0 to -3.0         172  ##
+-3.0 to -2.0         134  #
+-2.0 to -1.0         206  ##
+-1.0 to -0.5         143  ##
+-0.5 to -0.2          76  #
+-0.2 to 0.0           59  #
+0.0 to 0.2            87  #
+0.2 to 0.5           193  ##
+0.5 to 1.0           407  ####
+1.0 to 2.0          1517  ################
+2.0 to 3.0          3733  ########################################
+3.0 to 5.0          2357  #########################
 5.0 to 10.0            0
 10.0 to 20.0           0
-20.0 and above         0
+20.0 and above         5  #
 ```
 
-ss fall_transition, (ours - kit) / |kit|, 6615 entries:
+ss fall_transition, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
--10.0 to -5.0         49  #
--5.0 to -3.0          89  ##
--3.0 to -2.0          99  ##
--2.0 to -1.0         177  ###
--1.0 to -0.5          95  ##
--0.5 to -0.2          81  #
--0.2 to 0.0           75  #
-0.0 to 0.2            70  #
-0.2 to 0.5            87  ##
-0.5 to 1.0           203  ####
-1.0 to 2.0           460  ########
-2.0 to 3.0           884  ################
-3.0 to 5.0          2186  ########################################
-5.0 to 10.0         2060  ######################################
+-10.0 to -5.0         51  #
+-5.0 to -3.0         107  #
+-3.0 to -2.0         111  #
+-2.0 to -1.0         206  ###
+-1.0 to -0.5         107  #
+-0.5 to -0.2         100  #
+-0.2 to 0.0           72  #
+0.0 to 0.2            85  #
+0.2 to 0.5           119  #
+0.5 to 1.0           208  ###
+1.0 to 2.0           570  #######
+2.0 to 3.0          1040  #############
+3.0 to 5.0          3186  #######################################
+5.0 to 10.0         3275  ########################################
 10.0 to 20.0           0
-20.0 and above         0
+20.0 and above        24  #
 ```
+
+Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CON related_pin B default; FAx1_ASAP7_75t_R CON related_pin CI default; FAx1_ASAP7_75t_R SN related_pin A default; FAx1_ASAP7_75t_R SN related_pin B default; FAx1_ASAP7_75t_R SN related_pin CI default; FAx1_ASAP7_75t_R SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON default; FAx1_ASAP7_75t_L CON related_pin A default; FAx1_ASAP7_75t_L CON related_pin B default; FAx1_ASAP7_75t_L CON related_pin CI default; FAx1_ASAP7_75t_L SN related_pin A default; FAx1_ASAP7_75t_L SN related_pin B default; FAx1_ASAP7_75t_L SN related_pin CI default; FAx1_ASAP7_75t_L SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON default; FAx1_ASAP7_75t_SL CON related_pin A default; FAx1_ASAP7_75t_SL CON related_pin B default; FAx1_ASAP7_75t_SL CON related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin A default; FAx1_ASAP7_75t_SL SN related_pin B default; FAx1_ASAP7_75t_SL SN related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON default.
 
 ### ff, per cell
 
@@ -294,53 +304,56 @@ Each table kind's median of |ours - kit| / |kit| in percent, with its worst rela
 
 | cell | cell_rise | cell_fall | rise_transition | fall_transition | worst entry |
 |---|---:|---:|---:|---:|---|
-| AOI22xp5_ASAP7_75t_L | 1.90 (-5.00) | 5.56 (+2207.93) | 0.85 (-9.01) | 1.30 (-6.65) | Y/B1 default cell_fall (320, 0.36) |
-| AOI22xp5_ASAP7_75t_R | 2.54 (+4.61) | 5.48 (+38.27) | 0.99 (+1.94) | 1.57 (+2.55) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
-| AOI22xp5_ASAP7_75t_SL | 1.48 (-7.12) | 5.08 (+1397.65) | 0.74 (-11.26) | 1.24 (-10.49) | Y/B2 when (A1 * !A2 * B1) cell_fall (320, 0.36) |
-| BUFx8_ASAP7_75t_L | 3.80 (+11.81) | 2.91 (+3.89) | 0.62 (-2.86) | 1.14 (-3.92) | Y/A default cell_rise (320, 5.76) |
-| BUFx8_ASAP7_75t_R | 3.97 (+12.29) | 4.02 (+4.97) | 0.92 (+1.65) | 1.76 (+1.94) | Y/A default cell_rise (320, 5.76) |
-| BUFx8_ASAP7_75t_SL | 3.47 (+11.16) | 2.09 (+3.39) | 0.59 (-6.92) | 0.94 (-8.57) | Y/A default cell_rise (320, 5.76) |
-| INVx1_ASAP7_75t_L | 2.10 (-3.32) | 5.42 (+76.29) | 0.77 (-6.52) | 1.17 (-4.57) | Y/A default cell_fall (320, 0.72) |
-| INVx1_ASAP7_75t_R | 2.72 (+4.53) | 5.28 (+27.71) | 0.98 (+1.77) | 1.65 (+2.30) | Y/A default cell_fall (320, 0.72) |
-| INVx1_ASAP7_75t_SL | 1.67 (-5.45) | 5.17 (+250.49) | 0.71 (-11.48) | 1.09 (-9.14) | Y/A default cell_fall (320, 0.72) |
-| MAJIxp5_ASAP7_75t_L | 1.82 (-4.81) | 5.58 (+242.63) | 0.88 (-8.88) | 1.27 (-6.40) | Y/B when (A * !C) cell_fall (320, 0.72) |
-| MAJIxp5_ASAP7_75t_R | 2.10 (-3.60) | 5.16 (+36.80) | 1.04 (+3.69) | 1.64 (+2.63) | Y/B when (A * !C) cell_fall (320, 0.36) |
-| MAJIxp5_ASAP7_75t_SL | 1.45 (-7.10) | 5.17 (+2568.11) | 0.73 (-10.80) | 1.22 (-9.83) | Y/C default cell_fall (320, 0.72) |
-| NAND2xp5_ASAP7_75t_L | 2.09 (-3.99) | 6.07 (+686.73) | 0.80 (-8.46) | 1.33 (-6.26) | Y/A default cell_fall (320, 0.72) |
-| NAND2xp5_ASAP7_75t_R | 2.28 (+3.97) | 5.48 (+49.33) | 0.89 (+1.45) | 1.77 (+2.62) | Y/A default cell_fall (320, 0.36) |
-| NAND2xp5_ASAP7_75t_SL | 1.49 (-5.76) | 5.71 (+611.74) | 0.95 (-11.40) | 1.26 (-10.65) | Y/B default cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_L | 2.00 (-4.04) | 5.73 (+71.82) | 0.85 (-8.80) | 1.29 (-7.90) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_R | 2.77 (+4.62) | 5.56 (+27.95) | 0.87 (-2.04) | 1.60 (+2.54) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
-| OAI21xp5_ASAP7_75t_SL | 1.50 (-5.29) | 5.21 (+3544.69) | 0.81 (-11.35) | 1.26 (-10.57) | Y/B when (A1 * A2) cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_L | 2.37 (+20.83) | 3.46 (+76.46) | 0.85 (-8.90) | 1.35 (-6.52) | Y/A when B cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_R | 3.04 (+15.42) | 4.11 (+25.70) | 1.22 (+1.70) | 1.77 (+2.58) | Y/A when B cell_fall (320, 0.36) |
-| XOR2xp5_ASAP7_75t_SL | 2.15 (+27.91) | 2.95 (+519.94) | 0.71 (-11.02) | 1.17 (-9.63) | Y/A when B cell_fall (320, 0.72) |
+| AOI22xp5_ASAP7_75t_L | 1.84 (-5.02) | 5.44 (+2203.77) | 0.94 (-9.00) | 1.40 (-6.64) | Y/B1 default cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_R | 2.47 (+4.57) | 5.40 (+38.18) | 1.10 (+2.08) | 1.68 (+2.67) | Y/B1 when (A1 * !A2 * B2) cell_fall (320, 0.36) |
+| AOI22xp5_ASAP7_75t_SL | 1.43 (-7.12) | 4.98 (+1395.44) | 0.83 (-11.25) | 1.32 (-10.49) | Y/B2 when (A1 * !A2 * B1) cell_fall (320, 0.36) |
+| BUFx8_ASAP7_75t_L | 3.67 (+11.81) | 2.83 (+3.85) | 0.71 (-2.86) | 1.26 (-3.92) | Y/A default cell_rise (320, 5.76) |
+| BUFx8_ASAP7_75t_R | 3.95 (+12.29) | 3.97 (+4.95) | 1.02 (+1.70) | 1.84 (+2.05) | Y/A default cell_rise (320, 5.76) |
+| BUFx8_ASAP7_75t_SL | 3.32 (+11.16) | 2.06 (+3.35) | 0.69 (-6.92) | 1.04 (-8.57) | Y/A default cell_rise (320, 5.76) |
+| FAx1_ASAP7_75t_L | 1.94 (+21.55) | 3.73 (+273.92) | 0.95 (-7.66) | 1.64 (+93.18) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_R | 2.26 (+14.18) | 4.12 (+30.49) | 1.28 (+2.70) | 2.23 (+107.05) | SN/CI when (A * !B) fall_transition (5, 0.72) |
+| FAx1_ASAP7_75t_SL | 1.59 (+46.67) | 3.21 (+2777.53) | 0.67 (-9.57) | 1.19 (+80.52) | SN/B when (!A * !CI) cell_fall (320, 1.44) |
+| INVx1_ASAP7_75t_L | 2.04 (-3.32) | 5.33 (+76.22) | 0.87 (-6.49) | 1.16 (-4.57) | Y/A default cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_R | 2.63 (+4.51) | 5.20 (+27.71) | 1.00 (+1.78) | 1.68 (+2.39) | Y/A default cell_fall (320, 0.72) |
+| INVx1_ASAP7_75t_SL | 1.63 (-5.49) | 5.08 (+250.33) | 0.79 (-11.48) | 1.17 (-9.12) | Y/A default cell_fall (320, 0.72) |
+| MAJIxp5_ASAP7_75t_L | 1.78 (-4.83) | 5.42 (+242.02) | 0.95 (-8.86) | 1.39 (-6.38) | Y/B when (A * !C) cell_fall (320, 0.72) |
+| MAJIxp5_ASAP7_75t_R | 2.04 (-3.67) | 5.06 (+36.72) | 1.15 (+3.73) | 1.74 (+2.74) | Y/B when (A * !C) cell_fall (320, 0.36) |
+| MAJIxp5_ASAP7_75t_SL | 1.41 (-7.10) | 5.06 (+2563.98) | 0.82 (-10.79) | 1.33 (-9.82) | Y/C default cell_fall (320, 0.72) |
+| NAND2xp5_ASAP7_75t_L | 2.02 (-3.99) | 6.00 (+685.87) | 0.87 (-8.44) | 1.37 (-6.24) | Y/A default cell_fall (320, 0.72) |
+| NAND2xp5_ASAP7_75t_R | 2.21 (+3.97) | 5.41 (+49.33) | 0.96 (+1.54) | 1.79 (+2.72) | Y/A default cell_fall (320, 0.36) |
+| NAND2xp5_ASAP7_75t_SL | 1.47 (-5.76) | 5.61 (+611.27) | 0.89 (-11.40) | 1.31 (-10.65) | Y/B default cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_L | 1.94 (-4.04) | 5.63 (+71.73) | 0.95 (-8.80) | 1.39 (-7.88) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_R | 2.67 (+4.56) | 5.45 (+27.95) | 0.94 (-2.04) | 1.69 (+2.65) | Y/B when (!A1 * A2) cell_fall (320, 0.36) |
+| OAI21xp5_ASAP7_75t_SL | 1.44 (-5.29) | 5.12 (+3542.05) | 0.85 (-11.34) | 1.33 (-10.57) | Y/B when (A1 * A2) cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_L | 2.28 (+20.73) | 3.38 (+76.25) | 0.96 (-8.88) | 1.48 (-6.50) | Y/A when B cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_R | 2.94 (+15.36) | 4.00 (+25.64) | 1.34 (+1.83) | 1.99 (+2.72) | Y/A when B cell_fall (320, 0.36) |
+| XOR2xp5_ASAP7_75t_SL | 2.11 (+27.82) | 2.86 (+519.11) | 0.81 (-11.02) | 1.33 (-9.63) | Y/A when B cell_fall (320, 0.72) |
 
-ff cell_rise, (ours - kit) / |kit|, 6615 entries:
+ff cell_rise, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
--10.0 to -5.0         35  #
--5.0 to -3.0         130  ##
--3.0 to -2.0         117  ##
--2.0 to -1.0         178  ###
--1.0 to -0.5         114  ##
--0.5 to -0.2         117  ##
--0.2 to 0.0           78  #
-0.0 to 0.2            69  #
-0.2 to 0.5           131  ##
-0.5 to 1.0           318  #####
-1.0 to 2.0          2411  ########################################
-2.0 to 3.0          1982  #################################
-3.0 to 5.0           731  ############
-5.0 to 10.0          154  ###
-10.0 to 20.0          46  #
-20.0 and above         4  #
+-10.0 to -5.0         44  #
+-5.0 to -3.0         174  ##
+-3.0 to -2.0         156  ##
+-2.0 to -1.0         239  ###
+-1.0 to -0.5         166  ##
+-0.5 to -0.2         149  ##
+-0.2 to 0.0           89  #
+0.0 to 0.2           108  #
+0.2 to 0.5           195  ##
+0.5 to 1.0           487  ######
+1.0 to 2.0          3498  ########################################
+2.0 to 3.0          2460  ############################
+3.0 to 5.0          1104  #############
+5.0 to 10.0          309  ####
+10.0 to 20.0          76  #
+20.0 and above         7  #
 ```
 
-ff cell_fall, (ours - kit) / |kit|, 6615 entries:
+ff cell_fall, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
@@ -348,116 +361,120 @@ below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           8  #
--3.0 to -2.0           7  #
--2.0 to -1.0          18  #
+-3.0 to -2.0          11  #
+-2.0 to -1.0          26  #
 -1.0 to -0.5           8  #
--0.5 to -0.2           5  #
--0.2 to 0.0           14  #
-0.0 to 0.2            13  #
-0.2 to 0.5            11  #
-0.5 to 1.0            16  #
-1.0 to 2.0            74  #
-2.0 to 3.0           411  ######
-3.0 to 5.0          2721  ########################################
-5.0 to 10.0         2032  ##############################
-10.0 to 20.0         873  #############
-20.0 and above       404  ######
+-0.5 to -0.2          15  #
+-0.2 to 0.0           19  #
+0.0 to 0.2            11  #
+0.2 to 0.5            16  #
+0.5 to 1.0            30  #
+1.0 to 2.0           126  #
+2.0 to 3.0           836  ########
+3.0 to 5.0          4247  ########################################
+5.0 to 10.0         2415  #######################
+10.0 to 20.0        1019  ##########
+20.0 and above       474  ####
 ```
 
-ff rise_transition, (ours - kit) / |kit|, 6615 entries:
+ff rise_transition, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0        64  #
--10.0 to -5.0        433  ########
--5.0 to -3.0         350  ######
--3.0 to -2.0         230  ####
--2.0 to -1.0         415  ########
--1.0 to -0.5         408  #######
--0.5 to -0.2         271  #####
--0.2 to 0.0          215  ####
-0.0 to 0.2           338  ######
-0.2 to 0.5           604  ###########
-0.5 to 1.0          2180  ########################################
-1.0 to 2.0          1090  ####################
-2.0 to 3.0            13  #
-3.0 to 5.0             4  #
+-10.0 to -5.0        498  #######
+-5.0 to -3.0         418  ######
+-3.0 to -2.0         284  ####
+-2.0 to -1.0         494  #######
+-1.0 to -0.5         497  #######
+-0.5 to -0.2         305  ####
+-0.2 to 0.0          275  ####
+0.0 to 0.2           364  #####
+0.2 to 0.5           756  ###########
+0.5 to 1.0          2723  ########################################
+1.0 to 2.0          2556  ######################################
+2.0 to 3.0            21  #
+3.0 to 5.0             6  #
 5.0 to 10.0            0
 10.0 to 20.0           0
 20.0 and above         0
 ```
 
-ff fall_transition, (ours - kit) / |kit|, 6615 entries:
+ff fall_transition, (ours - kit) / |kit|, 9261 entries:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0        20  #
--10.0 to -5.0        278  #####
--5.0 to -3.0         363  ######
--3.0 to -2.0         251  ####
--2.0 to -1.0         393  ######
--1.0 to -0.5         295  #####
--0.5 to -0.2         195  ###
--0.2 to 0.0          193  ###
-0.0 to 0.2           200  ###
-0.2 to 0.5           377  ######
-0.5 to 1.0           820  #############
-1.0 to 2.0          2459  ########################################
-2.0 to 3.0           771  #############
-3.0 to 5.0             0
+-10.0 to -5.0        315  ###
+-5.0 to -3.0         437  #####
+-3.0 to -2.0         321  ###
+-2.0 to -1.0         454  #####
+-1.0 to -0.5         340  ####
+-0.5 to -0.2         248  ###
+-0.2 to 0.0          201  ##
+0.0 to 0.2           230  ##
+0.2 to 0.5           392  ####
+0.5 to 1.0          1067  ###########
+1.0 to 2.0          3803  ########################################
+2.0 to 3.0          1404  ###############
+3.0 to 5.0             7  #
 5.0 to 10.0            0
 10.0 to 20.0           0
-20.0 and above         0
+20.0 and above        22  #
 ```
+
+Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CON related_pin B default; FAx1_ASAP7_75t_R CON related_pin CI default; FAx1_ASAP7_75t_R SN related_pin A default; FAx1_ASAP7_75t_R SN related_pin B default; FAx1_ASAP7_75t_R SN related_pin CI default; FAx1_ASAP7_75t_R SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON default; FAx1_ASAP7_75t_L CON related_pin A default; FAx1_ASAP7_75t_L CON related_pin B default; FAx1_ASAP7_75t_L CON related_pin CI default; FAx1_ASAP7_75t_L SN related_pin A default; FAx1_ASAP7_75t_L SN related_pin B default; FAx1_ASAP7_75t_L SN related_pin CI default; FAx1_ASAP7_75t_L SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON default; FAx1_ASAP7_75t_SL CON related_pin A default; FAx1_ASAP7_75t_SL CON related_pin B default; FAx1_ASAP7_75t_SL CON related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin A default; FAx1_ASAP7_75t_SL SN related_pin B default; FAx1_ASAP7_75t_SL SN related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON default.
 
 ## Against fresh ngspice
 
-Sign-off simulates each delay and slew table again at one grid point and at one point between grid points, and its report.json gives each item's `table_ps` (the table's value, interpolated between points) and `ngspice_ps`. Here ngspice is A and the table B, so the error is (table - ngspice) / |ngspice|. The report read 3240 delay and slew items and left out the 144 capacitance items, which give text only.
+Sign-off simulates each delay and slew table again at one grid point and at one point between grid points, and its report.json gives each item's `table_ps` (the table's value, interpolated between points) and `ngspice_ps`. Here ngspice is A and the table B, so the error is (table - ngspice) / |ngspice|. The report read 4686 delay and slew items and left out the 171 capacitance items, which give text only.
 
-Of `ngspice_ps` the greatest value is taken. For a `when` group both values are the same; for a default group they are the least and the greatest over the side states, and our default entry is the greatest of the states. On the 360 grid-point items whose two values differ, the median error is 0.18 % against the greatest and 6.62 % against the least.
+Of `ngspice_ps` the greatest value is taken. For a `when` group both values are the same; for a default group they are the least and the greatest over the side states, and our default entry is the greatest of the states. On the 362 grid-point items whose two values differ, the median error is 0.18 % against the greatest and 6.72 % against the least.
 
 Each item's `table_ps` was set beside our committed table: at a grid point the entry at its slew and load, between points the bilinear interpolation of the four entries around it. Sign-off's text gives the slew and load to four significant digits (184.3 fF for 184.32), so each is taken as the index value that rounds to it, or between points as the midpoint of two neighbouring index values. Values are counted equal within one part in 10^9, because sign-off interpolates at grid points too and its `table_ps` carries the rounding (14.810000000000002 for an entry of 14.81).
 
-| corner | grid-point items | equal to our entry | between items | equal to our interpolation |
-|---|---:|---:|---:|---:|
-| tt | 540 | 540 | 540 | 540 |
-| ss | 540 | 540 | 540 | 540 |
-| ff | 540 | 540 | 540 | 540 |
+Sign-off also checks each table at its sharp bends (items named `bend1`, `bend2`), where `ngspice_ps` holds a range of its runs. Their `table_ps` is set beside our table like the others, and they are left out of the histograms and medians below.
+
+| corner | grid-point items | equal to our entry | between items | equal to our interpolation | bend items | equal to our table |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 756 | 756 | 756 | 756 | 48 | 48 |
+| ss | 756 | 756 | 756 | 756 | 66 | 66 |
+| ff | 756 | 756 | 756 | 756 | 36 | 36 |
 
 | corner | kind | points | items | median, % | worst, % | worst item |
 |---|---|---|---:|---:|---:|---|
-| tt | delay | grid | 270 | 0.1573 | -4.46 | `MAJIxp5_ASAP7_75t_R/tt/delay/B-Y@(C&!A)/rise` |
-| tt | delay | between | 270 | 0.6831 | -5.66 | `NAND2xp5_ASAP7_75t_SL/tt/delay/A-Y@B/fall/between` |
-| tt | slew | grid | 270 | 0.2288 | +1.99 | `MAJIxp5_ASAP7_75t_R/tt/slew/B-Y@(C&!A)/rise` |
-| tt | slew | between | 270 | 0.4247 | -2.87 | `OAI21xp5_ASAP7_75t_R/tt/slew/B-Y@(A1&!A2)/rise/between` |
-| ss | delay | grid | 270 | 0.1833 | -1.04 | `AOI22xp5_ASAP7_75t_R/ss/delay/A2-Y@(A1&!B2&B1)/rise` |
-| ss | delay | between | 270 | 0.5450 | -4.83 | `NAND2xp5_ASAP7_75t_SL/ss/delay/A-Y/fall/between` |
-| ss | slew | grid | 270 | 0.2324 | -1.38 | `XOR2xp5_ASAP7_75t_SL/ss/slew/A-Y@!B/fall` |
-| ss | slew | between | 270 | 0.4242 | -2.72 | `NAND2xp5_ASAP7_75t_R/ss/slew/B-Y/rise/between` |
-| ff | delay | grid | 270 | 0.1524 | -3.34 | `MAJIxp5_ASAP7_75t_R/ff/delay/C-Y@(B&!A)/rise` |
-| ff | delay | between | 270 | 1.0808 | -4.03 | `NAND2xp5_ASAP7_75t_L/ff/delay/A-Y/fall/between` |
-| ff | slew | grid | 270 | 0.1753 | +1.68 | `MAJIxp5_ASAP7_75t_L/ff/slew/B-Y@(C&!A)/rise` |
-| ff | slew | between | 270 | 0.4544 | -2.87 | `NAND2xp5_ASAP7_75t_R/ff/slew/B-Y@A/rise/between` |
+| tt | delay | grid | 378 | 0.2062 | -4.58 | `MAJIxp5_ASAP7_75t_R/tt/delay/B-Y@(C&!A)/rise` |
+| tt | delay | between | 378 | 0.6350 | -5.77 | `NAND2xp5_ASAP7_75t_SL/tt/delay/A-Y@B/fall/between` |
+| tt | slew | grid | 378 | 0.1613 | +2.14 | `MAJIxp5_ASAP7_75t_R/tt/slew/B-Y@(C&!A)/rise` |
+| tt | slew | between | 378 | 0.3802 | -2.85 | `OAI21xp5_ASAP7_75t_R/tt/slew/B-Y@(A1&!A2)/rise/between` |
+| ss | delay | grid | 378 | 0.2272 | -3.70 | `FAx1_ASAP7_75t_L/ss/delay/A-SN@(!B&!CI)/rise` |
+| ss | delay | between | 378 | 0.4663 | -4.94 | `NAND2xp5_ASAP7_75t_SL/ss/delay/A-Y/fall/between` |
+| ss | slew | grid | 378 | 0.1670 | -1.67 | `FAx1_ASAP7_75t_L/ss/slew/A-SN@(!B&!CI)/rise` |
+| ss | slew | between | 378 | 0.3818 | -28.83 | `FAx1_ASAP7_75t_R/ss/slew/CI-SN@(!A&B)/fall/between` |
+| ff | delay | grid | 378 | 0.1999 | -4.15 | `FAx1_ASAP7_75t_R/ff/delay/A-SN@(!B&!CI)/rise` |
+| ff | delay | between | 378 | 1.0182 | -4.70 | `FAx1_ASAP7_75t_R/ff/delay/CI-SN@(A&B)/rise/between` |
+| ff | slew | grid | 378 | 0.1800 | +1.73 | `MAJIxp5_ASAP7_75t_L/ff/slew/B-Y@(C&!A)/rise` |
+| ff | slew | between | 378 | 0.4366 | -2.84 | `NAND2xp5_ASAP7_75t_R/ff/slew/B-Y@A/rise/between` |
 
-tt delay at grid points, (table - ngspice) / |ngspice|, 270 items:
+tt delay at grid points, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
--5.0 to -3.0           3  #
--3.0 to -2.0           0
--2.0 to -1.0           2  #
--1.0 to -0.5          18  #######
--0.5 to -0.2          75  #############################
--0.2 to 0.0          105  ########################################
-0.0 to 0.2            53  ####################
-0.2 to 0.5             9  ###
-0.5 to 1.0             4  ##
-1.0 to 2.0             1  #
+-5.0 to -3.0           5  #
+-3.0 to -2.0           3  #
+-2.0 to -1.0           5  #
+-1.0 to -0.5          28  ########
+-0.5 to -0.2         148  ########################################
+-0.2 to 0.0          148  ########################################
+0.0 to 0.2            33  #########
+0.2 to 0.5             6  ##
+0.5 to 1.0             2  #
+1.0 to 2.0             0
 2.0 to 3.0             0
 3.0 to 5.0             0
 5.0 to 10.0            0
@@ -465,19 +482,19 @@ below -20.0            0
 20.0 and above         0
 ```
 
-tt delay at points between the grid, (table - ngspice) / |ngspice|, 270 items:
+tt delay at points between the grid, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
 below -20.0            0
 -20.0 to -10.0         0
--10.0 to -5.0          1  #
--5.0 to -3.0           3  #
--3.0 to -2.0          33  ################
--2.0 to -1.0          81  ########################################
--1.0 to -0.5          34  #################
--0.5 to -0.2          66  #################################
--0.2 to 0.0           51  #########################
+-10.0 to -5.0          2  #
+-5.0 to -3.0           5  ##
+-3.0 to -2.0          39  #############
+-2.0 to -1.0         114  #######################################
+-1.0 to -0.5          52  ##################
+-0.5 to -0.2         116  ########################################
+-0.2 to 0.0           49  #################
 0.0 to 0.2             0
 0.2 to 0.5             0
 0.5 to 1.0             0
@@ -489,7 +506,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-tt slew at grid points, (table - ngspice) / |ngspice|, 270 items:
+tt slew at grid points, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -499,37 +516,13 @@ below -20.0            0
 -5.0 to -3.0           0
 -3.0 to -2.0           0
 -2.0 to -1.0           1  #
--1.0 to -0.5          33  ############
--0.5 to -0.2         110  ########################################
--0.2 to 0.0           87  ################################
-0.0 to 0.2            31  ###########
-0.2 to 0.5             6  ##
-0.5 to 1.0             1  #
-1.0 to 2.0             1  #
-2.0 to 3.0             0
-3.0 to 5.0             0
-5.0 to 10.0            0
-10.0 to 20.0           0
-20.0 and above         0
-```
-
-tt slew at points between the grid, (table - ngspice) / |ngspice|, 270 items:
-
-```
-(B - A) / |A|, % entries
-below -20.0            0
--20.0 to -10.0         0
--10.0 to -5.0          0
--5.0 to -3.0           0
--3.0 to -2.0          16  ############
--2.0 to -1.0          36  ############################
--1.0 to -0.5          44  ##################################
--0.5 to -0.2          36  ############################
--0.2 to 0.0           52  ########################################
-0.0 to 0.2            27  #####################
-0.2 to 0.5            28  ######################
-0.5 to 1.0            26  ####################
-1.0 to 2.0             4  ###
+-1.0 to -0.5          27  ########
+-0.5 to -0.2          84  ##########################
+-0.2 to 0.0          131  ########################################
+0.0 to 0.2            91  ############################
+0.2 to 0.5            37  ###########
+0.5 to 1.0             4  #
+1.0 to 2.0             2  #
 2.0 to 3.0             1  #
 3.0 to 5.0             0
 5.0 to 10.0            0
@@ -537,7 +530,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ss delay at grid points, (table - ngspice) / |ngspice|, 270 items:
+tt slew at points between the grid, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -545,13 +538,37 @@ below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           0
--3.0 to -2.0           0
--2.0 to -1.0           1  #
--1.0 to -0.5          12  #####
--0.5 to -0.2         102  ########################################
--0.2 to 0.0           89  ###################################
-0.0 to 0.2            54  #####################
-0.2 to 0.5             9  ####
+-3.0 to -2.0          12  ########
+-2.0 to -1.0          41  ##########################
+-1.0 to -0.5          48  ##############################
+-0.5 to -0.2          39  #########################
+-0.2 to 0.0           61  #######################################
+0.0 to 0.2            63  ########################################
+0.2 to 0.5            56  ####################################
+0.5 to 1.0            48  ##############################
+1.0 to 2.0             8  #####
+2.0 to 3.0             2  #
+3.0 to 5.0             0
+5.0 to 10.0            0
+10.0 to 20.0           0
+20.0 and above         0
+```
+
+ss delay at grid points, (table - ngspice) / |ngspice|, 378 items:
+
+```
+(B - A) / |A|, % entries
+below -20.0            0
+-20.0 to -10.0         0
+-10.0 to -5.0          0
+-5.0 to -3.0           1  #
+-3.0 to -2.0           1  #
+-2.0 to -1.0           3  #
+-1.0 to -0.5          24  ######
+-0.5 to -0.2         173  ########################################
+-0.2 to 0.0          148  ##################################
+0.0 to 0.2            18  ####
+0.2 to 0.5             7  ##
 0.5 to 1.0             3  #
 1.0 to 2.0             0
 2.0 to 3.0             0
@@ -561,7 +578,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ss delay at points between the grid, (table - ngspice) / |ngspice|, 270 items:
+ss delay at points between the grid, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -569,12 +586,12 @@ below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           2  #
--3.0 to -2.0          22  #########
--2.0 to -1.0          84  ####################################
--1.0 to -0.5          28  ############
--0.5 to -0.2          94  ########################################
--0.2 to 0.0           37  ################
-0.0 to 0.2             1  #
+-3.0 to -2.0          28  ########
+-2.0 to -1.0         102  ############################
+-1.0 to -0.5          50  ##############
+-0.5 to -0.2         148  ########################################
+-0.2 to 0.0           46  ############
+0.0 to 0.2             0
 0.2 to 0.5             0
 0.5 to 1.0             0
 1.0 to 2.0             0
@@ -585,7 +602,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ss slew at grid points, (table - ngspice) / |ngspice|, 270 items:
+ss slew at grid points, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -594,13 +611,13 @@ below -20.0            0
 -10.0 to -5.0          0
 -5.0 to -3.0           0
 -3.0 to -2.0           0
--2.0 to -1.0           3  #
--1.0 to -0.5          30  ##########
--0.5 to -0.2         118  ########################################
--0.2 to 0.0           94  ################################
-0.0 to 0.2            22  #######
-0.2 to 0.5             2  #
-0.5 to 1.0             1  #
+-2.0 to -1.0           5  ##
+-1.0 to -0.5          29  ##########
+-0.5 to -0.2          84  ############################
+-0.2 to 0.0          121  ########################################
+0.0 to 0.2            96  ################################
+0.2 to 0.5            37  ############
+0.5 to 1.0             6  ##
 1.0 to 2.0             0
 2.0 to 3.0             0
 3.0 to 5.0             0
@@ -609,23 +626,23 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ss slew at points between the grid, (table - ngspice) / |ngspice|, 270 items:
+ss slew at points between the grid, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
-below -20.0            0
+below -20.0            1  #
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           0
--3.0 to -2.0          14  ############
--2.0 to -1.0          45  ######################################
--1.0 to -0.5          26  ######################
--0.5 to -0.2          46  ######################################
--0.2 to 0.0           48  ########################################
-0.0 to 0.2            24  ####################
-0.2 to 0.5            32  ###########################
-0.5 to 1.0            33  ############################
-1.0 to 2.0             2  ##
+-3.0 to -2.0          11  #######
+-2.0 to -1.0          50  ###############################
+-1.0 to -0.5          28  #################
+-0.5 to -0.2          46  ############################
+-0.2 to 0.0           61  ######################################
+0.0 to 0.2            65  ########################################
+0.2 to 0.5            52  ################################
+0.5 to 1.0            53  #################################
+1.0 to 2.0            11  #######
 2.0 to 3.0             0
 3.0 to 5.0             0
 5.0 to 10.0            0
@@ -633,31 +650,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ff delay at grid points, (table - ngspice) / |ngspice|, 270 items:
-
-```
-(B - A) / |A|, % entries
-below -20.0            0
--20.0 to -10.0         0
--10.0 to -5.0          0
--5.0 to -3.0           1  #
--3.0 to -2.0           0
--2.0 to -1.0           4  #
--1.0 to -0.5          10  ####
--0.5 to -0.2          67  #########################
--0.2 to 0.0          109  ########################################
-0.0 to 0.2            53  ###################
-0.2 to 0.5            17  ######
-0.5 to 1.0             8  ###
-1.0 to 2.0             0
-2.0 to 3.0             1  #
-3.0 to 5.0             0
-5.0 to 10.0            0
-10.0 to 20.0           0
-20.0 and above         0
-```
-
-ff delay at points between the grid, (table - ngspice) / |ngspice|, 270 items:
+ff delay at grid points, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -665,12 +658,36 @@ below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           3  #
--3.0 to -2.0          36  ##############
--2.0 to -1.0         102  ########################################
--1.0 to -0.5          32  #############
--0.5 to -0.2          64  #########################
--0.2 to 0.0           31  ############
-0.0 to 0.2             1  #
+-3.0 to -2.0           0
+-2.0 to -1.0           7  ##
+-1.0 to -0.5          30  ########
+-0.5 to -0.2         129  ###################################
+-0.2 to 0.0          147  ########################################
+0.0 to 0.2            42  ###########
+0.2 to 0.5            13  ####
+0.5 to 1.0             6  ##
+1.0 to 2.0             0
+2.0 to 3.0             1  #
+3.0 to 5.0             0
+5.0 to 10.0            0
+10.0 to 20.0           0
+20.0 and above         0
+```
+
+ff delay at points between the grid, (table - ngspice) / |ngspice|, 378 items:
+
+```
+(B - A) / |A|, % entries
+below -20.0            0
+-20.0 to -10.0         0
+-10.0 to -5.0          0
+-5.0 to -3.0           6  ##
+-3.0 to -2.0          49  ###############
+-2.0 to -1.0         134  ########################################
+-1.0 to -0.5          56  #################
+-0.5 to -0.2          97  #############################
+-0.2 to 0.0           35  ##########
+0.0 to 0.2             0
 0.2 to 0.5             0
 0.5 to 1.0             0
 1.0 to 2.0             0
@@ -681,7 +698,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ff slew at grid points, (table - ngspice) / |ngspice|, 270 items:
+ff slew at grid points, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -691,13 +708,13 @@ below -20.0            0
 -5.0 to -3.0           0
 -3.0 to -2.0           0
 -2.0 to -1.0           2  #
--1.0 to -0.5          28  ############
--0.5 to -0.2          84  ###################################
--0.2 to 0.0           95  ########################################
-0.0 to 0.2            49  #####################
-0.2 to 0.5             9  ####
-0.5 to 1.0             1  #
-1.0 to 2.0             2  #
+-1.0 to -0.5          27  ##########
+-0.5 to -0.2          77  ############################
+-0.2 to 0.0          109  ########################################
+0.0 to 0.2           106  #######################################
+0.2 to 0.5            42  ###############
+0.5 to 1.0            12  ####
+1.0 to 2.0             3  #
 2.0 to 3.0             0
 3.0 to 5.0             0
 5.0 to 10.0            0
@@ -705,7 +722,7 @@ below -20.0            0
 20.0 and above         0
 ```
 
-ff slew at points between the grid, (table - ngspice) / |ngspice|, 270 items:
+ff slew at points between the grid, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
@@ -713,16 +730,16 @@ below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           0
--3.0 to -2.0          22  ##################
--2.0 to -1.0          50  ########################################
--1.0 to -0.5          30  ########################
--0.5 to -0.2          32  ##########################
--0.2 to 0.0           34  ###########################
-0.0 to 0.2            39  ###############################
-0.2 to 0.5            40  ################################
-0.5 to 1.0            21  #################
-1.0 to 2.0             2  ##
-2.0 to 3.0             0
+-3.0 to -2.0          18  ############
+-2.0 to -1.0          51  #################################
+-1.0 to -0.5          33  #####################
+-0.5 to -0.2          40  ##########################
+-0.2 to 0.0           47  ##############################
+0.0 to 0.2            61  #######################################
+0.2 to 0.5            62  ########################################
+0.5 to 1.0            61  #######################################
+1.0 to 2.0             4  ###
+2.0 to 3.0             1  #
 3.0 to 5.0             0
 5.0 to 10.0            0
 10.0 to 20.0           0
@@ -731,7 +748,7 @@ below -20.0            0
 
 ## What was run and read
 
-`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 01b894bc528e04330187aca3751ee0cadb3293ac. It simulates nothing: it reads the 63 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict PASS, SHA-256 ca7f28b0e5a73db14ffc2a8c6ea73860691520a07c83014e850c0afb353cdd14). The fresh ngspice values are those of that sign-off run.
+`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 532585d3f9270f86e3c7a621c1c4fe5f655bd6fd (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict PASS, SHA-256 db6be0b1ffcbd7ef576bd7aaaba928739ba947f29cbcd1c8220ab713ad61a3be). The fresh ngspice values are those of that sign-off run.
 
 The same run plotted the histograms with gnuplot, one PNG per corner and table kind, under `build/diff/` (not committed): tt_cell_rise.png, tt_cell_fall.png, tt_rise_transition.png, tt_fall_transition.png, ss_cell_rise.png, ss_cell_fall.png, ss_rise_transition.png, ss_fall_transition.png, ff_cell_rise.png, ff_cell_fall.png, ff_rise_transition.png, ff_fall_transition.png.
 
