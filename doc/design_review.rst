@@ -216,8 +216,22 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        on the floating nets alone left the operating point unfound at 001 in R tt, even at
        the levels the history gave), the start is a comment and the ``.ic`` lines in the
        deck head, so it is in the cache key and ``trace`` prints it, and each history's entry
-       is run and the greater written. @@STARTS@@
-       Sign-off's own FAx1 decks: @@SIGNOFF@@
+       is run and the greater written. The start test also steps 20 maximum steps on from the
+       operating point: with a 10 TOhm shunt on every node (a probe) ngspice found one at 001
+       in R tt from which no step converged. With the decks' settings of row DR-28 every start
+       holds in all nine FAx1 flavour and corner pairs, so every committed run starts from its
+       operating point and none from a history; the history path is covered by tests with a
+       stand-in for the start test. Sign-off's own FAx1 decks (``signoff run --only arcs`` on
+       the R tt file alone, and the full run) start each transient from ngspice's operating
+       point of its first vector, with no ``.ic``; all 84 of its R tt operating points were
+       found, each after dynamic gmin stepping, and FAx1 passes at all nine pairs. Not closed:
+       ``reports/start.md`` shows how far the operating-point start can be from a history.
+       MAJIxp5 R tt ``cell_fall`` (B rising with A = 1, C = 0, 5 ps, 0.72 fF) is 10.158 ps
+       from the operating point and 9.475 ps after A fell (-6.72%); FAx1 R tt SN's
+       ``rise_transition`` (CI with A = 1, B = 0, 5 ps, 0.72 fF) is 27.14 ps from the
+       operating point and 48.90 ps after A rose from 000 (+80%), and sign-off gives a range
+       of its own runs at such bends (R ss: 59.55 to 138.5 ps). Writing the slower of the
+       operating point and the histories in every run would be the pessimistic convention.
      - ``start-fax1-runs-op``, ``start-histories-where-op-fails``, ``start-no-history``,
        ``start-other-cells-op``, ``start-history-head``,
        ``start-history-point``, ``start-slower-both-orders``, ``switchlevel-*``;

@@ -27,8 +27,8 @@ and each target one ngspice at a time. Each target prints on stderr the points i
 simulate and how many are in the cache, a line at each tenth of its points, and a closing
 line with the points simulated and taken from the cache, its time and the file it wrote; make
 ends with the files written and the cells open in `signoff/pending`. Measured at commit
-35666d0, each run with a cache of its own (`UDLIBTK_CACHE`), every one of the 21 files equal
-byte for byte to the committed tt file:
+35666d0 for the 21 files of the seven cells then, each run with a cache of its own
+(`UDLIBTK_CACHE`), every file equal byte for byte to the committed tt file:
 
 | cores | cache | wall time | CPU time |
 |---|---|---|---|
@@ -36,6 +36,12 @@ byte for byte to the committed tt file:
 | 8 | warm, every point cached | 13 s | 1.3 min |
 | 2 (`taskset -c 6,7 make`, -j2, with `make test` on four other cores) | cold | 17 min 52 s | 34.8 min |
 | 2 | warm | 47 s | 1.3 min |
+
+FAx1 has since added three targets of 588 points each. In the cold `make characterise` on 8
+cores at commit 234095b each FAx1 tt target took 20 to 21 minutes, so a cold `make` on 8 cores
+takes about that long, set by those three targets (not timed as a `make` of its own). Warm,
+at commit b9a7575, `make` on 8 cores wrote the 24 files in 25 s (2.6 CPU-minutes), each equal
+byte for byte to the committed tt file.
 
 A warm run simulates no point; its time goes to building each cell's decks and keys again,
 reading the cache and writing the files.
