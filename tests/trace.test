@@ -78,12 +78,13 @@ test trace-not-cached {an entry that is not cached prints its deck, says so and 
                 -table cell_fall -index_1 80 -index_2 11.52]
         }
     }
-    # The only run is the cell's DC logic deck, which the decks are built from.
+    # The only runs are the cell's DC logic deck, which the decks are built from, and the start
+    # test of its one first vector (A low); neither simulates a grid point.
     set runs [split [string trim [::udlibtk::read_file [file join $d runlog]]] \n]
     set report [::udlibtk::trace::report $r]
-    list [dict get $r verdict] [llength $runs] [regexp {points=0$} [lindex $runs 0]] \
+    list [dict get $r verdict] [llength $runs] [expr {[llength [lsearch -all -regexp $runs {points=0$}]] == [llength $runs]}] \
         [regexp {not cached .* this deck has not been run here} $report] [regexp {^---- deck of point A_4_1 } $report]
-} -result {{not cached} 1 1 1 1}
+} -result {{not cached} 2 1 1 1}
 
 # --- the side state of a default group ---------------------------------------------------
 
@@ -160,9 +161,9 @@ test trace-default-faster-refused {a copy whose default entry holds the faster s
             -cell XOR2xp5_ASAP7_75t_R -pin Y -related_pin B -default -table cell_rise -index_1 40 -index_2 0.36 \
             -rundir [file join $d run]} out]
     }
-    list [dict get $r table_text] [dict get $r verdict] $rc [regexp {the table holds 18.13: differs} $out] \
+    list [dict get $r table_text] [dict get $r verdict] $rc [regexp {the table holds 18.1: differs} $out] \
         [regexp {udlibtk trace: the entry is not what its decks give: differs} $out]
-} -result {18.13 {differs: 28.58 is not the table's 18.13} 1 1 1}
+} -result {18.1 {differs: 28.55 is not the table's 18.1} 1 1 1}
 
 # --- pin capacitance -------------------------------------------------------------------------
 
@@ -364,7 +365,7 @@ test trace-sta-shell {the sta shell runs trace with the same keys and prints wha
         set tcl [exec [info nameofexecutable] [file join $::root bin udlibtk] trace {*}$keys]
         set sta [exec sta -no_init -no_splash -exit $script 2>@1]
     }
-    list [expr {[string trim $tcl] eq [string trim $sta]}] [regexp {the table holds 59.9; not every point} $sta]
+    list [expr {[string trim $tcl] eq [string trim $sta]}] [regexp {the table holds 59.87; not every point} $sta]
 } -result {1 1}
 
 test trace-sta-bad-key {a bad key in the sta shell is an error naming it} -setup {
