@@ -611,13 +611,14 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit b1784eb ("reports/textbook.md from the fits
-  and study runs of the last two commits (make study)"; `d=$(mktemp -d); git clone -q .
-  $d/p`, empty HOME, CI=true, `taskset -c 0,1`, so 2 cores, with ngspice runs of the next
-  issue's anchors on other cores): 18 min 6 s wall, last line `453 passed, 0 failed`, the two
-  listed misses printed, and `SIGNOFF PASS` with rebuilt 2 of 2, liberty 201 of 201, logic
-  63 of 63, arcs 3,384 of 3,384 and reference 3 of 3. Its rebuild step ran 4 ngspice runs
-  (245 grid points), its tests 119 runs (47 grid points). The budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on a clean clone of commit a354dcc (empty HOME, CI=true, `taskset -c 0-3`,
+  so 4 cores): 30 min 27 s wall; rebuild 105 s (8 ngspice runs, 245 grid points), tests
+  1,524 s (431 ngspice runs, 110 grid points), sign-off 133 s with `SIGNOFF PASS` (rebuilt 2 of
+  2, liberty 228 of 228, logic 81 of 81, arcs 4,857 of 4,857, reference 3 of 3, faults 1 of 1),
+  diff 60 s. Its last line was `559 passed, 3 failed`: beside the four listed misses, three
+  trace tests still held values and run counts from before FAx1's decks, which commit 3a1a583
+  brings up to date. The tests run one file after another, so more cores do not shorten that
+  step; the 2-core time with FAx1 was not measured. The budget is 60 minutes on 2 cores.
 - **A cell left out of a corner** (review rows DR-7 and MR-2): commit 3d4695a, whose tests
   and sources are those of b1784eb but for one shared proc and the heads of the two fit files, in a copy with
   `liberty/ss/MAJIxp5_ASAP7_75t_R.lib` deleted, its `present` row added and `make map` run
