@@ -162,6 +162,46 @@ fits:
 study:
 	@$(TCLSH) bin/udlibtk study
 
+# The device tables behind scale: a 2-D DC sweep of each of the six devices at each corner,
+# into build/ivtables/CORNER/DEVICE.txt. R's two are the reference tables; the others give each
+# flavour's current factor. Not committed: CI makes them (about a second each).
+IV_DEVICES := nmos_rvt nmos_lvt nmos_slvt pmos_rvt pmos_lvt pmos_slvt
+IVTABLE_TARGETS := $(foreach k,$(CORNERS),$(foreach d,$(IV_DEVICES),ivtable/$(k)/$(d)))
+.PHONY: ivtables $(IVTABLE_TARGETS)
+ivtables: $(IVTABLE_TARGETS)
+
+$(IVTABLE_TARGETS): ivtable/%:
+	@$(RUN) $(TCLSH) tcl/ivtable.tcl run -device $(notdir $*) -corner $(patsubst %/,%,$(dir $*))
+
+# The anchors of scale (outside CI): every cell of the list in each flavour at 0.55 and 0.80 V
+# on the 3 x 3 points of the study, tt models and 25 C, cached as characterisation caches them,
+# then fits/anchors_FLAVOUR.txt from the cache.
+ANCHOR_SUPPLIES := 0.55 0.80
+ANCHOR_TARGETS := $(foreach v,$(ANCHOR_SUPPLIES),$(foreach c,$(CELLS),anchor/$(v)/$(c)))
+.PHONY: anchors $(ANCHOR_TARGETS)
+anchors: $(ANCHOR_TARGETS)
+	@mkdir -p fits
+	@for f in $(FLAVOURS); do $(TCLSH) tcl/anchors.tcl write -flavour $$f -out fits/anchors_$$f.txt || exit 1; done
+
+$(ANCHOR_TARGETS): anchor/%:
+	@$(RUN) $(TCLSH) tcl/study_runs.tcl run -cell $(notdir $*) -vdd_v $(patsubst %/,%,$(dir $*))
+
+# The fit of scale (outside CI, after make ivtables and make anchors): each arc's terms,
+# fitted on its committed 0.70 V entries and its anchors, and its model values, one tclsh a
+# core into build/scale/fit; then fits/scale_FLAVOUR.txt. make scale-values computes the
+# model values again from the fitted terms. The model report reads only committed files.
+.PHONY: scale-fit scale-values scale-report
+scale-fit:
+	@$(TCLSH) tcl/scale_file.tcl arcs | xargs -P $(NPROC) -L 1 $(TCLSH) tcl/scale_file.tcl fit
+	@for f in $(FLAVOURS); do $(TCLSH) tcl/scale_file.tcl write -flavour $$f || exit 1; done
+
+scale-values:
+	@$(TCLSH) tcl/scale_file.tcl arcs | xargs -P $(NPROC) -L 1 $(TCLSH) tcl/scale_file.tcl values
+	@for f in $(FLAVOURS); do $(TCLSH) tcl/scale_file.tcl write -flavour $$f || exit 1; done
+
+scale-report:
+	@$(TCLSH) tcl/scale_file.tcl report -out reports/scale_model.md
+
 # The worst-case envelope of each flavour's merged corner libraries (from make merge):
 # build/lib/udlibtk_FLAVOUR_envelope.lib, on the ss grid, each entry the greatest of ss, tt and ff.
 ENVELOPE_CORNERS := ss tt ff

@@ -2,7 +2,7 @@ Design review: the rows and what covers them
 ============================================
 
 This is the project's record of the design review of the udlibtk plan. Rows DR-1 to DR-21,
-and DR-24, DR-25 and DR-28 of its third round, are the review's own; each gives the failing case, its severity, the fix taken into this tree
+and DR-24, DR-25 and DR-28 to DR-34 of its third round, are the review's own; each gives the failing case, its severity, the fix taken into this tree
 or the reason for none, and the test or run that covers it, or ``open`` with the row of
 ``signoff/pending`` that keeps it. Rows TR-1 to TR-7 come from a review of the trace command
 and its parts, made while they were built. It was made from the issue and the plan alone,
@@ -11,7 +11,7 @@ findings. Test names are tcltest names under ``tests/``; ``make test`` runs them
 ``.ci/run`` runs ``make test`` and sign-off.
 
 Severities of DR-1 to DR-11 are the first round's (each reviewer stopped at five serious
-faults). DR-17 to DR-21, DR-24, DR-25 and DR-28 carry the severities the review gives them. The review gives none
+faults). DR-17 to DR-21, DR-24, DR-25 and DR-28 to DR-34 carry the severities the review gives them. The review gives none
 for DR-12 to DR-16; those below are assessed here from the failing case.
 
 .. list-table::
@@ -253,6 +253,86 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        alone.
      - ``ngspice-limit-lines``, ``ngspice-limit-in-block``, ``ngspice-limit-shrinking-step``,
        ``ngspice-limit-first-smaller``, ``ngspice-limit-one-short``
+   * - DR-29
+     - On the study's runs, per-entry terms a L(V) + b H(V) fitted on 0.55, 0.70 and 0.80 V
+       miss the 5%/2 ps bound at 0.60 V by 1.47 (R) to 6.54 (SL) times, and a third free term
+       per entry meets it but absorbs the planted fault.
+     - high (ordinary)
+     - A switch-level transient of each arc (``tcl/scale.tcl``): the stages and the series
+       chains of each stage from the netlist (``switchlevel::stages``), device currents from
+       R's I-V tables placed by each flavour's fitted threshold, and per arc the strengths of
+       each network, a node parasitic, a Miller term and a stack-node term, none varying with
+       the supply, fitted on the 0.70 V entries and the anchors. A stage whose node carries no
+       load keeps its pull-down at the netlist's fins, since only the ratio of strength to
+       capacitance shows there, so a two-stage arc has six or seven terms (eight where the
+       inner node is FAx1's loaded CON). Against the study's direct runs at 0.600, 0.665 and
+       0.735 V, which the fit never saw (``reports/scale_model.md``, from the fit of ``make
+       scale-fit`` at commit a7f6bcd with this tree's code), the worst is 0.52 (R), 0.74 (L)
+       and 1.08 (SL) of the bound, all at BUFx8; INVx1 and NAND2xp5 stay within 0.28. The
+       probe's miss, NAND2xp5 R A ``fall_transition`` at 320 ps and 0.36 fF, is 0.19 with the
+       stack-node term. Not closed: BUFx8 SL misses at 0.60 V (``rise_transition`` and
+       ``cell_rise`` at 320 ps and 5.76 fF, 1.08 and 1.04), and at the anchors FAx1's SN
+       through CI misses by up to 9.3 times, which ``test:scale-fit-arcs-within-bound`` keeps.
+     - ``scale-fit-files``, ``scale-fit-recovers``, ``scale-stages-*``; the scaled-table check
+       comes with the scaled library: open, ``part:corner/tt_0p60``
+   * - DR-30
+     - An explicit step on a stack's internal node (time constant about 0.14 ps against a
+       1.7 ps step) gives 143.6 ps where the converged answer is 109.55 ps, and a clamped
+       lookup raises no error.
+     - high (limits)
+     - The stages of an edge are stepped together by the trapezoidal rule with Newton on the
+       node voltages: 300 equal steps over the driver waveform and three estimated time
+       constants, with the driver waveform's own corners added to the grid, run on at the same
+       step until the output has crossed its far slew threshold. A device table read outside
+       its range is an error naming the point and the range. At NAND2xp5 A, 5 ps, 46.08 fF and
+       0.55 V, 300 and 1,200 steps differ by 0.0003% to 0.0036% in the three flavours.
+     - ``scale-step-count`` (NAND2xp5 SL A at 5 and 320 ps, 46.08 fF, 0.55 V, both edges,
+       within 0.1%), ``scale-lookup-outside``, ``scale-outside-table``,
+       ``scale-hand-step-inv`` (a step into 46.08 fF against the integral of C dV / I over
+       each table, within 1%)
+   * - DR-31
+     - Near a zero delay (NAND2xp5 SL A ``cell_fall`` at 320 ps and 0.72 fF) the ratio rule
+       turns each 0.1 ps of model error into 0.7 ps and can flip the sign.
+     - high (limits)
+     - A delay is scaled as the delay plus the input's threshold time, which is taken off
+       again; a model time that is not positive is an error naming the entry. The fit file
+       holds model times (delay plus t50) for this.
+     - ``scale-scaled-delay``, ``scale-scaled-sign``; the two entries in the check's fixed
+       sample come with the scaled library: open, ``part:corner/tt_0p60``
+   * - DR-32
+     - Each flavour's own table read at its own threshold cancels the threshold, so SL's
+       fitted threshold leaves every scaled byte unchanged.
+     - high (ordinary)
+     - One reference table per polarity, R's sweep at the corner (``make ivtables``); a
+       flavour's current is its factor times the reference at the gate voltage moved by its
+       threshold less R's. The factor is fitted on the flavour's own sweep over Vgs 0.3 to
+       0.8 V and Vds 0.05 to 0.8 V by least squares on the relative error: 1.029 and 1.035
+       (L and SL nfet), 1.042 and 1.059 (pfet), RMS 0.4 to 1.2%, worst 4.5%. The plan's
+       figures (1.022 to 1.055) came from least squares on the current itself. The tables
+       span Vgs from -0.6 V (a turned-off device above a stack node) and Vds to 1.2 V.
+     - ``scale-threshold-moves-sl`` (SL's threshold moved 10 mV in a copy of
+       ``fits/devices.txt`` moves SL's model value, R's stays), ``ivtable-*``; the fault
+       patch is open: ``part:fault/sl_uses_r_threshold``
+   * - DR-33
+     - The fault's refit needs SL's anchors, which sat only in the ignored cache.
+     - high (budgets)
+     - Anchors committed per flavour (``fits/anchors_FLAVOUR.txt``, ``make anchors``): every
+       cell at 0.55 and 0.80 V on the 3 x 3 points, each deck's SHA-256 and the SHA-256 of
+       every source of the decks; reading fails on a changed source.
+     - ``anchors-*``; the fault inside ``signoff run`` is open:
+       ``part:fault/sl_uses_r_threshold``
+   * - DR-34
+     - One edge of 2,000 explicit steps took about 0.2 s in Tcl, so a fit of all arcs was ten
+       to thirty-five times over its budget.
+     - high (budgets)
+     - 300 implicit steps an edge, an output stopped a step after its far threshold, and the
+       fit on the 3 x 3 subset at three supplies (54 edges an evaluation) with eight
+       Gauss-Newton iterations. ``make scale-fit`` on 7 cores: 147 arcs in 27 min 36 s wall,
+       190 CPU-minutes with the model values; the fits alone 172.8 CPU-minutes, 23.0 ms an
+       edge on the average, 63 s an arc at the median and 149 s at most. CI integrates only
+       a fixed sample again (``scale-model-values-again``) and reads the committed values.
+     - ``.ci/run`` prints the ``ivtables`` step's time and the tests' time;
+       ``reports/scale_model.md``
    * - TR-1
      - The deck trace prints is the single-point deck whose SHA-256 is the key, while the
        cached value came from the looped deck; a fault in the loop (a side input or window
