@@ -265,14 +265,16 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        the supply, fitted on the 0.70 V entries and the anchors. A stage whose node carries no
        load keeps its pull-down at the netlist's fins, since only the ratio of strength to
        capacitance shows there, so a two-stage arc has six or seven terms (eight where the
-       inner node is FAx1's loaded CON). Against the study's direct runs at 0.600, 0.665 and
-       0.735 V, which the fit never saw (``reports/scale_model.md``, from the fit of ``make
-       scale-fit`` at commit a7f6bcd with this tree's code), the worst is 0.52 (R), 0.74 (L)
-       and 1.08 (SL) of the bound, all at BUFx8; INVx1 and NAND2xp5 stay within 0.28. The
-       probe's miss, NAND2xp5 R A ``fall_transition`` at 320 ps and 0.36 fF, is 0.19 with the
-       stack-node term. Not closed: BUFx8 SL misses at 0.60 V (``rise_transition`` and
-       ``cell_rise`` at 320 ps and 5.76 fF, 1.08 and 1.04), and at the anchors FAx1's SN
-       through CI misses by up to 9.3 times, which ``test:scale-fit-arcs-within-bound`` keeps.
+       inner node is FAx1's loaded CON). The Miller term of the last stage loads its driver
+       stage too: without it BUFx8 SL missed at 0.60 V (1.08 of the bound, ``rise_transition``
+       at 320 ps and 5.76 fF), with it 0.52 there. Against the study's direct runs at 0.600,
+       0.665 and 0.735 V, which the fit never saw (``reports/scale_model.md``, from the fit of
+       ``make scale-fit`` with this tree's code), the worst is 0.65 (R), 0.63 (L) and 0.67
+       (SL) of the bound, all at BUFx8; INVx1 and NAND2xp5 stay within 0.28. The probe's
+       miss, NAND2xp5 R A ``fall_transition`` at 320 ps and 0.36 fF, is 0.19 with the
+       stack-node term. Not closed: 67 of the 147 arcs do not reproduce their own fitted values
+       within the bound, and scaled from 0.70 V FAx1's SN through CI misses its 0.55 V anchor
+       by up to 9.1 times, which ``test:scale-fit-arcs-within-bound`` keeps.
      - ``scale-fit-files``, ``scale-fit-recovers``, ``scale-stages-*``; the scaled-table check
        comes with the scaled library: open, ``part:corner/tt_0p60``
    * - DR-30
@@ -327,10 +329,12 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - high (budgets)
      - 300 implicit steps an edge, an output stopped a step after its far threshold, and the
        fit on the 3 x 3 subset at three supplies (54 edges an evaluation) with eight
-       Gauss-Newton iterations. ``make scale-fit`` on 7 cores: 147 arcs in 27 min 36 s wall,
-       190 CPU-minutes with the model values; the fits alone 172.8 CPU-minutes, 23.0 ms an
-       edge on the average, 63 s an arc at the median and 149 s at most. CI integrates only
-       a fixed sample again (``scale-model-values-again``) and reads the committed values.
+       Gauss-Newton iterations. The committed fit: 147 arcs in 37 minutes on 4 and then 8
+       cores; the fits alone 180.2 CPU-minutes, 23.9 ms an edge on the average, 66 s an arc
+       at the median and 158 s at most (an earlier fit on 7 cores took 27 min 36 s wall and
+       190 CPU-minutes with the model values). CI integrates only a fixed sample again
+       (``scale-model-values-again``) and reads the committed values; in a clean-clone
+       ``.ci/run`` on 4 cores the ``ivtables`` step took 11 s and ``scale.test`` 15 s.
      - ``.ci/run`` prints the ``ivtables`` step's time and the tests' time;
        ``reports/scale_model.md``
    * - TR-1

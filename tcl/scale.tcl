@@ -452,6 +452,19 @@ proc ::udlibtk::scale::edge {circuit header input_edge slew_ps vdd what} {
         set wave($s) [list [lindex $y([expr {$s - 1}]) 0]]
     }
     set count [llength $stages]
+
+    # The Miller term joins the last stage to its driver: where that is a stage, it loads the
+    # driver's node too, and the output's slope of the step before pushes it, since the
+    # driver steps first
+    set back -1
+    set miller_f [dict get [lindex $stages end] miller_f]
+    set driver [dict get [lindex $stages end] driver]
+    if {$driver >= 1 && $miller_f > 0.0} {
+        set back [expr {$driver - 1}]
+        set stage [lindex $stages $back]
+        dict set stage caps [lreplace [dict get $stage caps] 0 0 [expr {[lindex [dict get $stage caps] 0] + $miller_f}]]
+        lset stages $back $stage
+    }
     set after 0
     for {set k 1} {$k < [llength $times]} {incr k} {
         set h [expr {[lindex $times $k] - [lindex $times $k-1]}]
@@ -461,6 +474,10 @@ proc ::udlibtk::scale::edge {circuit header input_edge slew_ps vdd what} {
             for {set i 0} {$i <= $s} {incr i} { lappend gates [lindex $wave($i) $k] }
             set driver [dict get $stage driver]
             set push [expr {[dict get $stage miller_f] * ([lindex $wave($driver) $k] - [lindex $wave($driver) $k-1]) / $h}]
+            if {$s == $back && $k >= 2} {
+                set push [expr {$push + $miller_f * ([lindex $wave($count) $k-1] - [lindex $wave($count) $k-2])
+                    / ([lindex $times $k-1] - [lindex $times $k-2])}]
+            }
             set guess [lmap a $y($s) b $previous($s) {expr {2.0 * $a - $b}}]
             set previous($s) $y($s)
             lassign [step [dict get $stage groups] [dict get $stage caps] $y($s) $F($s) $gates $vdd \

@@ -120,9 +120,12 @@ proc ::udlibtk::scale::fit_one {cell k {folder ""}} {
     set digest [::udlibtk::sha256 [join [source_lines $flavour] \n]]
     set model [arc_model [lindex $arcs $k] [devices $flavour]]
     set fit [fit_arc $model [observations $model [::udlibtk::anchors::load $flavour]]]
-    set terms [dict get $fit terms]
 
-    set lines [list "# inputs sha256 $digest" [arc_line $model $fit] {*}[value_lines $model $terms]]
+    # The model values come from the terms as the file writes them, so that they can be
+    # integrated again from the file alone
+    set line [arc_line $model $fit]
+    set terms [dict get [parse_arc $line "the fit of [arc_name $model]"] terms]
+    set lines [list "# inputs sha256 $digest" $line {*}[value_lines $model $terms]]
     file mkdir $folder
     set path [file join $folder $cell.$k.txt]
     ::udlibtk::write_atomic $path "[join $lines \n]\n"

@@ -459,21 +459,23 @@ currents are R's tables, read at the gate voltage moved by the flavour's fitted 
 R's (`fits/devices.txt`) and scaled by a factor fitted on the flavour's own sweep, so a changed
 threshold changes every model value of that flavour. Each stage's node carries the load where it
 is an output and a parasitic term, each stack node a term of its own, and the last stage a
-Miller term. The stages are stepped together by the trapezoidal rule with Newton on the node
+Miller term, which loads its driver stage too. The stages are stepped together by the trapezoidal rule with Newton on the node
 voltages, 300 steps over the edge's window, and a device table read outside its range is an
 error. The terms are fitted by Gauss-Newton with a fixed count of eight damped iterations.
 
-Figures, from the fit of `make scale-fit` on 7 cores (147 arcs in 27 min 36 s, 190
-CPU-minutes; the fits alone 23.0 ms an edge on the average) and `reports/scale_model.md`:
+Figures, from the committed fit of `make scale-fit` (147 arcs in 37 minutes on 4 and then 8
+cores; the fits alone 180 CPU-minutes, 23.9 ms an edge on the average) and
+`reports/scale_model.md`:
 
 - Against the study's direct runs at 0.600, 0.665 and 0.735 V, which the fit never saw, the
-  worst scaled entry is 0.52 (R), 0.74 (L) and 1.08 (SL) of the 5%/2 ps bound, each at BUFx8.
-  INVx1 and NAND2xp5 stay within 0.28 in every flavour. BUFx8 SL misses at 0.60 V.
+  worst scaled entry is 0.65 (R), 0.63 (L) and 0.67 (SL) of the 5%/2 ps bound, each at BUFx8.
+  INVx1 and NAND2xp5 stay within 0.28 in every flavour.
 - 300 and 1,200 steps differ by at most 0.0036% at NAND2xp5 A, 5 ps, 46.08 fF and 0.55 V.
 - The fitted strengths land on the netlists' fins: INVx1 R 2.98 and 2.98 of its 3 and 3,
   NAND2xp5 R A 3.00 and 1.98 of 3 and 2 (the report lists every arc).
-- 64 of the 147 arcs do not reproduce their own fitted values within the bound. The worst are
-  FAx1's SN through CI with A and B unequal, at 8 to 10 times; these stand on
+- 67 of the 147 arcs do not reproduce their own fitted values within the bound. The worst are
+  FAx1's SN through CI with A and B unequal, at 8 to 10 times, whose slews at 5 ps and 0.72 fF
+  are bends of the measured tables (the start spread of `reports/start.md`); these stand on
   `signoff/pending` as `test:scale-fit-arcs-within-bound`.
 
 ## Tracing an entry

@@ -26,9 +26,9 @@ the same way after the input's threshold time t50 is added, and t50 is taken off
 
 | file | made by | its commit | SHA-256 (first 16) |
 |---|---|---|---|
-| `fits/scale_R.txt` | `make scale-fit` | ead965d50f9118152b7ebca328fb68508bc394b7 | c7ae01fb49bcbefa |
-| `fits/scale_L.txt` | `make scale-fit` | ead965d50f9118152b7ebca328fb68508bc394b7 (work tree modified) | cf1a600890b38a55 |
-| `fits/scale_SL.txt` | `make scale-fit` | ead965d50f9118152b7ebca328fb68508bc394b7 (work tree modified) | 96aeb2af5e1b3638 |
+| `fits/scale_R.txt` | `make scale-fit` | ac9ad620de12772351fdcea91e2a5199bb7d465f (work tree modified) | 3b6c1eafb1b0d9e0 |
+| `fits/scale_L.txt` | `make scale-fit` | ac9ad620de12772351fdcea91e2a5199bb7d465f (work tree modified) | 396edde655bcf714 |
+| `fits/scale_SL.txt` | `make scale-fit` | ac9ad620de12772351fdcea91e2a5199bb7d465f (work tree modified) | 2764fe14c352ed82 |
 | `fits/anchors_R.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | a2939978ece7dea9 |
 | `fits/anchors_L.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | 3d9889e627175597 |
 | `fits/anchors_SL.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | aa4a018895056dff |
@@ -62,10 +62,10 @@ at 0.600, 0.665 and 0.735 V against the scaled entries, each table's worst as a 
 | R | NAND2xp5 | cell_fall | 0.13 | 0.03 | 0.04 | A B, 5 ps, 0.36 fF: 9.77 against 9.51 ps |
 | R | NAND2xp5 | rise_transition | 0.18 | 0.07 | 0.05 | A B, 320 ps, 0.36 fF: 67.68 against 67.08 ps |
 | R | NAND2xp5 | fall_transition | 0.19 | 0.08 | 0.08 | A B, 320 ps, 0.36 fF: 48.30 against 47.84 ps |
-| R | BUFx8 | cell_rise | 0.48 | 0.18 | 0.19 | A , 5 ps, 5.76 fF: 31.36 against 30.41 ps |
-| R | BUFx8 | cell_fall | 0.52 | 0.16 | 0.15 | A , 5 ps, 5.76 fF: 35.63 against 34.59 ps |
-| R | BUFx8 | rise_transition | 0.41 | 0.13 | 0.11 | A , 320 ps, 368.64 fF: 571.17 against 559.59 ps |
-| R | BUFx8 | fall_transition | 0.32 | 0.10 | 0.08 | A , 320 ps, 368.64 fF: 426.84 against 420.10 ps |
+| R | BUFx8 | cell_rise | 0.56 | 0.17 | 0.17 | A , 5 ps, 5.76 fF: 31.53 against 30.41 ps |
+| R | BUFx8 | cell_fall | 0.65 | 0.17 | 0.15 | A , 5 ps, 5.76 fF: 35.90 against 34.59 ps |
+| R | BUFx8 | rise_transition | 0.43 | 0.13 | 0.12 | A , 320 ps, 368.64 fF: 571.66 against 559.59 ps |
+| R | BUFx8 | fall_transition | 0.37 | 0.12 | 0.15 | A , 320 ps, 368.64 fF: 427.95 against 420.10 ps |
 | L | INVx1 | cell_rise | 0.05 | 0.02 | 0.02 | A , 5 ps, 5.76 fF: 27.51 against 27.40 ps |
 | L | INVx1 | cell_fall | 0.09 | 0.03 | 0.04 | A , 320 ps, 0.72 fF: 26.64 against 26.46 ps |
 | L | INVx1 | rise_transition | 0.09 | 0.03 | 0.06 | A , 5 ps, 5.76 fF: 54.15 against 53.89 ps |
@@ -74,10 +74,10 @@ at 0.600, 0.665 and 0.735 V against the scaled entries, each table's worst as a 
 | L | NAND2xp5 | cell_fall | 0.22 | 0.07 | 0.07 | A B, 320 ps, 0.36 fF: 18.23 against 17.80 ps |
 | L | NAND2xp5 | rise_transition | 0.23 | 0.09 | 0.08 | A B, 320 ps, 0.36 fF: 54.76 against 54.15 ps |
 | L | NAND2xp5 | fall_transition | 0.19 | 0.07 | 0.05 | A B, 320 ps, 0.36 fF: 46.11 against 45.67 ps |
-| L | BUFx8 | cell_rise | 0.74 | 0.28 | 0.30 | A , 320 ps, 5.76 fF: 75.10 against 72.41 ps |
-| L | BUFx8 | cell_fall | 0.50 | 0.17 | 0.16 | A , 320 ps, 5.76 fF: 88.63 against 86.48 ps |
-| L | BUFx8 | rise_transition | 0.47 | 0.20 | 0.19 | A , 320 ps, 5.76 fF: 26.57 against 25.63 ps |
-| L | BUFx8 | fall_transition | 0.39 | 0.14 | 0.18 | A , 320 ps, 5.76 fF: 27.59 against 26.81 ps |
+| L | BUFx8 | cell_rise | 0.63 | 0.23 | 0.23 | A , 320 ps, 5.76 fF: 74.69 against 72.41 ps |
+| L | BUFx8 | cell_fall | 0.47 | 0.14 | 0.12 | A , 5 ps, 46.08 fF: 46.64 against 45.57 ps |
+| L | BUFx8 | rise_transition | 0.46 | 0.20 | 0.16 | A , 320 ps, 5.76 fF: 26.56 against 25.63 ps |
+| L | BUFx8 | fall_transition | 0.46 | 0.15 | 0.12 | A , 320 ps, 5.76 fF: 27.72 against 26.81 ps |
 | SL | INVx1 | cell_rise | 0.07 | 0.03 | 0.03 | A , 320 ps, 5.76 fF: 77.28 against 77.00 ps |
 | SL | INVx1 | cell_fall | 0.22 | 0.08 | 0.08 | A , 320 ps, 5.76 fF: 55.31 against 54.72 ps |
 | SL | INVx1 | rise_transition | 0.24 | 0.09 | 0.09 | A , 320 ps, 0.72 fF: 57.39 against 56.70 ps |
@@ -86,14 +86,14 @@ at 0.600, 0.665 and 0.735 V against the scaled entries, each table's worst as a 
 | SL | NAND2xp5 | cell_fall | 0.28 | 0.09 | 0.08 | A B, 320 ps, 2.88 fF: 31.30 against 30.73 ps |
 | SL | NAND2xp5 | rise_transition | 0.28 | 0.10 | 0.08 | A B, 320 ps, 0.36 fF: 63.87 against 62.99 ps |
 | SL | NAND2xp5 | fall_transition | 0.17 | 0.05 | 0.06 | B A, 320 ps, 0.36 fF: 56.22 against 55.74 ps |
-| SL | BUFx8 | cell_rise | 1.04 | 0.36 | 0.34 | A , 320 ps, 5.76 fF: 50.89 against 48.37 ps |
-| SL | BUFx8 | cell_fall | 0.54 | 0.18 | 0.16 | A , 320 ps, 5.76 fF: 68.73 against 66.91 ps |
-| SL | BUFx8 | rise_transition | 1.08 | 0.32 | 0.35 | A , 320 ps, 5.76 fF: 26.70 against 24.55 ps |
-| SL | BUFx8 | fall_transition | 0.82 | 0.29 | 0.25 | A , 320 ps, 5.76 fF: 27.95 against 26.31 ps |
+| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.22 | A , 320 ps, 5.76 fF: 50.00 against 48.37 ps |
+| SL | BUFx8 | cell_fall | 0.36 | 0.11 | 0.10 | A , 5 ps, 46.08 fF: 38.04 against 37.31 ps |
+| SL | BUFx8 | rise_transition | 0.52 | 0.15 | 0.19 | A , 320 ps, 5.76 fF: 25.58 against 24.55 ps |
+| SL | BUFx8 | fall_transition | 0.54 | 0.19 | 0.19 | A , 320 ps, 5.76 fF: 27.39 against 26.31 ps |
 
-- R: worst 0.52 of the bound (BUFx8 cell_fall at 0.600 V, A , 5 ps, 5.76 fF: 35.63 against 34.59 ps).
-- L: worst 0.74 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 75.10 against 72.41 ps).
-- SL: worst 1.08 of the bound (BUFx8 rise_transition at 0.600 V, A , 320 ps, 5.76 fF: 26.70 against 24.55 ps).
+- R: worst 0.65 of the bound (BUFx8 cell_fall at 0.600 V, A , 5 ps, 5.76 fF: 35.90 against 34.59 ps).
+- L: worst 0.63 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 74.69 against 72.41 ps).
+- SL: worst 0.67 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 50.00 against 48.37 ps).
 
 ## Every cell at the anchors
 
@@ -104,27 +104,25 @@ bound.
 
 | cell | R 0.55 V | R 0.80 V | L 0.55 V | L 0.80 V | SL 0.55 V | SL 0.80 V |
 |---|---|---|---|---|---|---|
-| FAx1 | 9.34 | 1.39 | 1.97 | 6.97 | 7.95 | 0.55 |
+| FAx1 | 9.11 | 0.85 | 1.97 | 6.68 | 7.68 | 0.49 |
 | AOI22xp5 | 0.93 | 0.62 | 0.99 | 0.41 | 0.74 | 0.31 |
 | MAJIxp5 | 1.27 | 0.91 | 1.56 | 0.43 | 0.81 | 0.39 |
 | OAI21xp5 | 0.73 | 0.42 | 0.77 | 0.30 | 0.65 | 0.32 |
-| XOR2xp5 | 0.72 | 0.42 | 0.66 | 0.50 | 1.12 | 0.54 |
-| BUFx8 | 0.96 | 0.58 | 1.02 | 0.88 | 1.62 | 0.95 |
+| XOR2xp5 | 0.68 | 0.42 | 0.66 | 0.40 | 0.92 | 0.43 |
+| BUFx8 | 1.21 | 0.51 | 0.89 | 0.63 | 1.02 | 0.54 |
 | NAND2xp5 | 0.25 | 0.18 | 0.36 | 0.21 | 0.46 | 0.22 |
 | INVx1 | 0.10 | 0.03 | 0.20 | 0.17 | 0.36 | 0.22 |
 
 Over the bound:
 
-- FAx1 R at 0.550 V: 9.34 (rise_transition CI (A*!B), 5 ps, 0.72 fF: 40.57 against 76.12 ps)
-- FAx1 R at 0.800 V: 1.39 (fall_transition CI (A*!B), 5 ps, 0.72 fF: 41.48 against 38.71 ps)
+- FAx1 R at 0.550 V: 9.11 (rise_transition CI (A*!B), 5 ps, 0.72 fF: 41.43 against 76.12 ps)
 - FAx1 L at 0.550 V: 1.97 (fall_transition A (!B*CI), 320 ps, 0.72 fF: 75.04 against 68.33 ps)
-- FAx1 L at 0.800 V: 6.97 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 33.77 against 19.83 ps)
-- FAx1 SL at 0.550 V: 7.95 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 25.01 against 41.52 ps)
+- FAx1 L at 0.800 V: 6.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 33.19 against 19.83 ps)
+- FAx1 SL at 0.550 V: 7.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 25.58 against 41.52 ps)
 - MAJIxp5 R at 0.550 V: 1.27 (rise_transition B (C*!A), 320 ps, 0.36 fF: 70.40 against 66.19 ps)
 - MAJIxp5 L at 0.550 V: 1.56 (fall_transition B (!C*A), 320 ps, 0.36 fF: 52.50 against 48.69 ps)
-- XOR2xp5 SL at 0.550 V: 1.12 (cell_rise B !A, 320 ps, 0.36 fF: 37.40 against 35.16 ps)
-- BUFx8 L at 0.550 V: 1.02 (cell_rise A , 320 ps, 5.76 fF: 91.45 against 87.00 ps)
-- BUFx8 SL at 0.550 V: 1.62 (rise_transition A , 320 ps, 5.76 fF: 28.55 against 25.30 ps)
+- BUFx8 R at 0.550 V: 1.21 (cell_fall A , 5 ps, 5.76 fF: 44.66 against 42.11 ps)
+- BUFx8 SL at 0.550 V: 1.02 (cell_rise A , 320 ps, 5.76 fF: 57.79 against 54.97 ps)
 
 ## The fit at its own points
 
@@ -133,9 +131,9 @@ and the anchors, not scaled), as a share of the bound.
 
 | flavour | arcs | median worst | arcs over 1 | the worst arcs |
 |---|---|---|---|---|
-| R | 49 | 1.00 | 25 | FAx1 SN CI (A*!B) (10.45); FAx1 SN CI (!A*B) (10.05); FAx1 SN B (!A*!CI) (2.23) |
-| L | 49 | 0.96 | 22 | FAx1 SN CI (A*!B) (9.49); FAx1 SN CI (!A*B) (9.15); BUFx8 Y A default (2.17) |
-| SL | 49 | 0.75 | 17 | FAx1 SN CI (A*!B) (8.38); FAx1 SN CI (!A*B) (8.26); BUFx8 Y A default (3.17) |
+| R | 49 | 1.00 | 24 | FAx1 SN CI (A*!B) (10.25); FAx1 SN CI (!A*B) (9.86); FAx1 SN B (!A*!CI) (2.23) |
+| L | 49 | 1.00 | 25 | FAx1 SN CI (A*!B) (9.31); FAx1 SN CI (!A*B) (8.80); FAx1 CON B (A*!CI) (1.68) |
+| SL | 49 | 0.76 | 18 | FAx1 SN CI (A*!B) (8.31); FAx1 SN CI (!A*B) (8.19); FAx1 CON B (A*!CI) (2.28) |
 
 ## Fitted strengths beside the fins
 
@@ -153,22 +151,22 @@ strengths to its capacitance shows.
 | FAx1 | CON CI (!A*B) | 1 | 3/3 | 2.99/2.93 | 3.00/2.91 | 3.01/2.90 |
 | FAx1 | CON CI (A*!B) | 1 | 3/3 | 2.95/2.97 | 2.96/2.96 | 2.97/2.95 |
 | FAx1 | SN A (!B*!CI) | 1 | 3/3 | 2.96/2.98 | 2.97/2.96 | 2.98/2.96 |
-| FAx1 | SN A (!B*CI) | 1 | 3/3 | 2.92/3.05 | 2.96/3.01 | 2.98/2.98 |
-| FAx1 | SN A (!B*CI) | 2 | 3/3 | 2.92/2.96 | 2.95/2.93 | 2.98/2.92 |
-| FAx1 | SN A (B*!CI) | 1 | 3/3 | 3.06/2.95 | 3.05/2.95 | 3.03/2.95 |
-| FAx1 | SN A (B*!CI) | 2 | 3/3 | 2.90/2.97 | 2.90/2.96 | 2.91/2.97 |
+| FAx1 | SN A (!B*CI) | 1 | 3/3 | 2.91/3.07 | 2.95/3.03 | 2.95/2.95 |
+| FAx1 | SN A (!B*CI) | 2 | 3/3 | 2.93/2.94 | 2.95/2.91 | 3.00/2.91 |
+| FAx1 | SN A (B*!CI) | 1 | 3/3 | 3.06/2.96 | 3.04/2.95 | 3.01/2.93 |
+| FAx1 | SN A (B*!CI) | 2 | 3/3 | 2.91/2.96 | 2.91/2.96 | 2.92/2.97 |
 | FAx1 | SN A (B*CI) | 1 | 3/3 | 2.96/2.99 | 2.97/2.98 | 2.99/2.97 |
 | FAx1 | SN B (!A*!CI) | 1 | 3/3 | 2.96/2.98 | 2.96/2.97 | 2.97/2.96 |
-| FAx1 | SN B (!A*CI) | 1 | 3/3 | 3.01/3.00 | 3.06/2.96 | 3.06/2.94 |
-| FAx1 | SN B (!A*CI) | 2 | 3/3 | 2.93/2.96 | 2.95/2.93 | 2.97/2.93 |
-| FAx1 | SN B (A*!CI) | 1 | 3/3 | 3.02/2.98 | 3.02/2.98 | 3.02/2.98 |
-| FAx1 | SN B (A*!CI) | 2 | 3/3 | 2.93/2.97 | 2.92/2.96 | 2.93/2.97 |
+| FAx1 | SN B (!A*CI) | 1 | 3/3 | 3.02/3.01 | 3.05/2.97 | 3.04/2.91 |
+| FAx1 | SN B (!A*CI) | 2 | 3/3 | 2.95/2.93 | 2.97/2.91 | 3.01/2.91 |
+| FAx1 | SN B (A*!CI) | 1 | 3/3 | 3.01/2.99 | 2.99/2.97 | 2.96/2.94 |
+| FAx1 | SN B (A*!CI) | 2 | 3/3 | 2.94/2.95 | 2.94/2.95 | 2.96/2.97 |
 | FAx1 | SN B (A*CI) | 1 | 3/3 | 2.97/2.98 | 2.99/2.97 | 3.01/2.96 |
 | FAx1 | SN CI (!A*!B) | 1 | 3/3 | 2.98/2.98 | 2.99/2.96 | 3.00/2.95 |
-| FAx1 | SN CI (!A*B) | 1 | 3/3 | 2.98/2.93 | 3.01/2.93 | 3.00/2.90 |
-| FAx1 | SN CI (!A*B) | 2 | 3/3 | 2.92/3.12 | 2.90/3.09 | 2.90/3.08 |
-| FAx1 | SN CI (A*!B) | 1 | 3/3 | 2.86/3.06 | 2.90/3.05 | 2.92/2.99 |
-| FAx1 | SN CI (A*!B) | 2 | 3/3 | 2.86/3.11 | 2.86/3.05 | 2.92/3.03 |
+| FAx1 | SN CI (!A*B) | 1 | 3/3 | 2.92/2.90 | 2.95/2.86 | 2.97/2.85 |
+| FAx1 | SN CI (!A*B) | 2 | 3/3 | 2.98/3.08 | 2.95/3.07 | 2.94/3.06 |
+| FAx1 | SN CI (A*!B) | 1 | 3/3 | 2.84/3.04 | 2.85/3.00 | 2.90/2.94 |
+| FAx1 | SN CI (A*!B) | 2 | 3/3 | 2.90/3.06 | 2.90/3.03 | 2.95/3.00 |
 | FAx1 | SN CI (A*B) | 1 | 3/3 | 2.96/3.01 | 2.97/2.99 | 2.99/2.99 |
 | AOI22xp5 | Y A1 (A2*!B2*!B1) | 1 | 3/3 | 2.97/3.01 | 2.97/2.99 | 2.99/2.98 |
 | AOI22xp5 | Y A1 (A2*!B2*B1) | 1 | 3/3 | 2.97/3.00 | 2.98/2.98 | 2.99/2.98 |
@@ -193,14 +191,14 @@ strengths to its capacitance shows.
 | OAI21xp5 | Y B (!A1*A2) | 1 | 3/3 | 2.99/2.97 | 2.99/2.96 | 3.00/2.96 |
 | OAI21xp5 | Y B (A1*!A2) | 1 | 3/3 | 2.97/2.98 | 2.98/2.97 | 2.99/2.97 |
 | OAI21xp5 | Y B (A1*A2) | 1 | 3/3 | 3.00/2.96 | 2.99/2.95 | 3.00/2.95 |
-| XOR2xp5 | Y A !B | 1 | 2/3 | =2/3.00 | =2/2.92 | =2/2.92 |
-| XOR2xp5 | Y A !B | 2 | 3/3 | 2.93/3.00 | 2.93/3.00 | 2.95/3.00 |
+| XOR2xp5 | Y A !B | 1 | 2/3 | =2/3.04 | =2/2.94 | =2/2.92 |
+| XOR2xp5 | Y A !B | 2 | 3/3 | 2.98/2.98 | 2.97/2.97 | 2.97/2.98 |
 | XOR2xp5 | Y A B | 1 | 3/3 | 2.98/2.98 | 2.99/2.97 | 3.00/2.97 |
-| XOR2xp5 | Y B !A | 1 | 2/3 | =2/2.83 | =2/2.83 | =2/2.85 |
-| XOR2xp5 | Y B !A | 2 | 3/3 | 2.95/3.01 | 2.94/3.00 | 2.97/3.01 |
+| XOR2xp5 | Y B !A | 1 | 2/3 | =2/2.87 | =2/2.88 | =2/2.87 |
+| XOR2xp5 | Y B !A | 2 | 3/3 | 2.98/2.98 | 2.96/2.98 | 2.97/2.99 |
 | XOR2xp5 | Y B A | 1 | 3/3 | 2.97/2.99 | 2.98/2.98 | 3.00/2.97 |
-| BUFx8 | Y A default | 1 | 4/4 | =4/3.92 | =4/3.99 | =4/4.00 |
-| BUFx8 | Y A default | 2 | 24/24 | 22.38/22.62 | 22.12/22.32 | 22.12/22.22 |
+| BUFx8 | Y A default | 1 | 4/4 | =4/3.99 | =4/4.00 | =4/4.01 |
+| BUFx8 | Y A default | 2 | 24/24 | 22.57/22.52 | 22.17/22.15 | 21.98/21.84 |
 | NAND2xp5 | Y A B | 1 | 3/2 | 3.00/1.98 | 3.00/1.98 | 3.01/1.97 |
 | NAND2xp5 | Y B A | 1 | 3/2 | 2.98/1.99 | 2.99/1.98 | 3.01/1.97 |
 | INVx1 | Y A default | 1 | 3/3 | 2.98/2.98 | 2.97/2.96 | 2.97/2.96 |
@@ -213,4 +211,4 @@ The committed step count against four times it, written by each fit file's write
 - L: NAND2xp5_ASAP7_75t_L Y A _B1 input rise 5 ps 46.08 fF 0.55 V, 300 and 1200 steps: delay_ps 306.773 306.764 0.0029%; transition_ps 629.04 629.017 0.0036%
 - SL: NAND2xp5_ASAP7_75t_SL Y A _B1 input rise 5 ps 46.08 fF 0.55 V, 300 and 1200 steps: delay_ps 237.86 237.854 0.0026%; transition_ps 520.334 520.322 0.0024%
 
-The fits of all 147 arcs took 172.8 CPU-minutes in tclsh 8.6 (each arc's fit alone, without its model values). Each evaluation integrates 54 edges, so an edge cost 23.0 ms on the average. An arc's fit took 63 s at the median and 149 s at most.
+The fits of all 147 arcs took 180.2 CPU-minutes in tclsh 8.6 (each arc's fit alone, without its model values). Each evaluation integrates 54 edges, so an edge cost 23.9 ms on the average. An arc's fit took 66 s at the median and 158 s at most.
