@@ -26,9 +26,9 @@ the same way after the input's threshold time t50 is added, and t50 is taken off
 
 | file | made by | its commit | SHA-256 (first 16) |
 |---|---|---|---|
-| `fits/scale_R.txt` | `make scale-fit` | ac9ad620de12772351fdcea91e2a5199bb7d465f (work tree modified) | 3b6c1eafb1b0d9e0 |
-| `fits/scale_L.txt` | `make scale-fit` | ac9ad620de12772351fdcea91e2a5199bb7d465f (work tree modified) | 396edde655bcf714 |
-| `fits/scale_SL.txt` | `make scale-fit` | ac9ad620de12772351fdcea91e2a5199bb7d465f (work tree modified) | 2764fe14c352ed82 |
+| `fits/scale_R.txt` | `make scale-fit` | 22672af111b982d1c40333ed26a77b659cd1d914 | e7c2760f661bb37a |
+| `fits/scale_L.txt` | `make scale-fit` | 22672af111b982d1c40333ed26a77b659cd1d914 (work tree modified) | 5e677983b0f01480 |
+| `fits/scale_SL.txt` | `make scale-fit` | 22672af111b982d1c40333ed26a77b659cd1d914 (work tree modified) | 13742e44f9a291ef |
 | `fits/anchors_R.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | a2939978ece7dea9 |
 | `fits/anchors_L.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | 3d9889e627175597 |
 | `fits/anchors_SL.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | aa4a018895056dff |
@@ -86,14 +86,14 @@ at 0.600, 0.665 and 0.735 V against the scaled entries, each table's worst as a 
 | SL | NAND2xp5 | cell_fall | 0.28 | 0.09 | 0.08 | A B, 320 ps, 2.88 fF: 31.30 against 30.73 ps |
 | SL | NAND2xp5 | rise_transition | 0.28 | 0.10 | 0.08 | A B, 320 ps, 0.36 fF: 63.87 against 62.99 ps |
 | SL | NAND2xp5 | fall_transition | 0.17 | 0.05 | 0.06 | B A, 320 ps, 0.36 fF: 56.22 against 55.74 ps |
-| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.22 | A , 320 ps, 5.76 fF: 50.00 against 48.37 ps |
+| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.22 | A , 320 ps, 5.76 fF: 49.99 against 48.37 ps |
 | SL | BUFx8 | cell_fall | 0.36 | 0.11 | 0.10 | A , 5 ps, 46.08 fF: 38.04 against 37.31 ps |
 | SL | BUFx8 | rise_transition | 0.52 | 0.15 | 0.19 | A , 320 ps, 5.76 fF: 25.58 against 24.55 ps |
 | SL | BUFx8 | fall_transition | 0.54 | 0.19 | 0.19 | A , 320 ps, 5.76 fF: 27.39 against 26.31 ps |
 
 - R: worst 0.65 of the bound (BUFx8 cell_fall at 0.600 V, A , 5 ps, 5.76 fF: 35.90 against 34.59 ps).
 - L: worst 0.63 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 74.69 against 72.41 ps).
-- SL: worst 0.67 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 50.00 against 48.37 ps).
+- SL: worst 0.67 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 49.99 against 48.37 ps).
 
 ## Every cell at the anchors
 
@@ -122,7 +122,7 @@ Over the bound:
 - MAJIxp5 R at 0.550 V: 1.27 (rise_transition B (C*!A), 320 ps, 0.36 fF: 70.40 against 66.19 ps)
 - MAJIxp5 L at 0.550 V: 1.56 (fall_transition B (!C*A), 320 ps, 0.36 fF: 52.50 against 48.69 ps)
 - BUFx8 R at 0.550 V: 1.21 (cell_fall A , 5 ps, 5.76 fF: 44.66 against 42.11 ps)
-- BUFx8 SL at 0.550 V: 1.02 (cell_rise A , 320 ps, 5.76 fF: 57.79 against 54.97 ps)
+- BUFx8 SL at 0.550 V: 1.02 (cell_rise A , 320 ps, 5.76 fF: 57.78 against 54.97 ps)
 
 ## The fit at its own points
 
