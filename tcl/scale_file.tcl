@@ -530,7 +530,8 @@ proc ::udlibtk::scale::entry_errors {fits entries supplies} {
         set id [list $flavour $cell $table $vdd_v]
         if {![dict exists $worst $id] || $error > [dict get $worst $id error]} {
             dict set worst $id [dict create flavour $flavour cell $cell table $table vdd_v $vdd_v error $error \
-                at [format "%s %s, %s ps, %s fF: %.2f against %.2f ps" $related_pin [expr {$when eq "default" ? "" : $when}] $index_1 $index_2 $scaled $value_ps]]
+                at [format "%s, %s ps, %s fF: %.2f against %.2f ps" [expr {$when eq "default" ? $related_pin : "$related_pin $when"}] \
+                    $index_1 $index_2 $scaled $value_ps] scaled $scaled direct $value_ps]
         }
     }
     return [dict values $worst]

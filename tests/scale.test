@@ -273,6 +273,53 @@ test scale-fit-arcs-within-bound {every arc of every flavour reproduces its own 
     set out
 } -result {}
 
+# The report's error of one entry by hand from the committed files: INVx1 R A cell_fall at
+# 40 ps, 5.76 fF and 0.600 V, a negative-unate arc, so its input rises.
+test scale-report-error-hand {the report's scaled entry and error at one point, by hand from the committed 0.70 V entry, the model values, t50 and the study's direct run} -body {
+    set key {INVx1_ASAP7_75t_R Y A default}
+    set fit [${S}::load_fit R "" 0]
+    set arc [lindex [${S}::library_arcs [file join $::root liberty tt INVx1_ASAP7_75t_R.lib]] 0]
+    lassign [dict get $arc tables cell_fall] index_1 index_2 rows
+    set i [lsearch -real $index_1 40]
+    set j [lsearch -real $index_2 5.76]
+    set base [lindex $rows $i $j]
+    set n [expr {$i * [llength $index_2] + $j}]
+    set m70 [lindex [dict get $fit model $key 0.700 cell_fall] $n]
+    set m60 [lindex [dict get $fit model $key 0.600 cell_fall] $n]
+    # the driver waveform's 50% at 40 ps: between 0.437223 at 17 ps and 0.533203 at 21.5 ps
+    set t50 [expr {17.0 + (0.5 - 0.437223) / (0.533203 - 0.437223) * 4.5}]
+    set direct ""
+    foreach e [::udlibtk::study::load_delays] {
+        if {[dict get $e cell] eq "INVx1" && [dict get $e flavour] eq "R" && [dict get $e table] eq "cell_fall"
+                && [dict get $e vdd_v] eq "0.600" && [dict get $e index_1] == 40 && [dict get $e index_2] == 5.76} {
+            set direct $e
+        }
+    }
+    set hand [expr {($base + $t50) * $m60 / $m70 - $t50}]
+    set errors [${S}::entry_errors [dict create R $fit] [list $direct] {0.600}]
+    set e [lindex $errors 0]
+    list [llength $errors] [expr {abs([dict get $e scaled] - $hand) < 1e-9}] \
+        [expr {abs([dict get $e error] - abs($hand - [dict get $direct value_ps]) / max(0.05 * [dict get $direct value_ps], 2.0)) < 1e-12}]
+} -result {1 1 1}
+
+test scale-report-worst-both-orders {the report keeps the worse of two entries of one table, in either order} -body {
+    set fit [${S}::load_fit R "" 0]
+    set pair {}
+    foreach e [::udlibtk::study::load_delays] {
+        if {[dict get $e cell] eq "INVx1" && [dict get $e flavour] eq "R" && [dict get $e table] eq "cell_fall"
+                && [dict get $e vdd_v] eq "0.600" && [dict get $e index_2] == 5.76 && [dict get $e index_1] in {5 40}} {
+            lappend pair $e
+        }
+    }
+    set out {}
+    foreach order [list $pair [lreverse $pair]] {
+        set both [lindex [${S}::entry_errors [dict create R $fit] $order {0.600}] 0]
+        set each [lmap e $order {dict get [lindex [${S}::entry_errors [dict create R $fit] [list $e] {0.600}] 0] error}]
+        lappend out [expr {[dict get $both error] == max([lindex $each 0], [lindex $each 1]) && [lindex $each 0] != [lindex $each 1]}]
+    }
+    set out
+} -result {1 1}
+
 # A damaged copy of R's fit file: one change made by a map on its text.
 proc damaged_fit {name change} {
     set text [::udlibtk::read_file [${::S}::fit_path R]]

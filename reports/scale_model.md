@@ -54,46 +54,46 @@ at 0.600, 0.665 and 0.735 V against the scaled entries, each table's worst as a 
 
 | flavour | cell | table | 0.600 V | 0.665 V | 0.735 V | worst entry at 0.600 V |
 |---|---|---|---|---|---|---|
-| R | INVx1 | cell_rise | 0.06 | 0.02 | 0.01 | A , 5 ps, 5.76 fF: 35.93 against 35.81 ps |
-| R | INVx1 | cell_fall | 0.04 | 0.01 | 0.01 | A , 5 ps, 5.76 fF: 29.44 against 29.35 ps |
-| R | INVx1 | rise_transition | 0.05 | 0.02 | 0.01 | A , 5 ps, 5.76 fF: 68.49 against 68.32 ps |
-| R | INVx1 | fall_transition | 0.04 | 0.01 | 0.01 | A , 5 ps, 5.76 fF: 51.01 against 50.91 ps |
+| R | INVx1 | cell_rise | 0.06 | 0.02 | 0.01 | A, 5 ps, 5.76 fF: 35.93 against 35.81 ps |
+| R | INVx1 | cell_fall | 0.04 | 0.01 | 0.01 | A, 5 ps, 5.76 fF: 29.44 against 29.35 ps |
+| R | INVx1 | rise_transition | 0.05 | 0.02 | 0.01 | A, 5 ps, 5.76 fF: 68.49 against 68.32 ps |
+| R | INVx1 | fall_transition | 0.04 | 0.01 | 0.01 | A, 5 ps, 5.76 fF: 51.01 against 50.91 ps |
 | R | NAND2xp5 | cell_rise | 0.12 | 0.03 | 0.03 | A B, 40 ps, 0.36 fF: 23.93 against 23.69 ps |
 | R | NAND2xp5 | cell_fall | 0.13 | 0.03 | 0.04 | A B, 5 ps, 0.36 fF: 9.77 against 9.51 ps |
 | R | NAND2xp5 | rise_transition | 0.18 | 0.07 | 0.05 | A B, 320 ps, 0.36 fF: 67.68 against 67.08 ps |
 | R | NAND2xp5 | fall_transition | 0.19 | 0.08 | 0.08 | A B, 320 ps, 0.36 fF: 48.30 against 47.84 ps |
-| R | BUFx8 | cell_rise | 0.56 | 0.17 | 0.17 | A , 5 ps, 5.76 fF: 31.53 against 30.41 ps |
-| R | BUFx8 | cell_fall | 0.65 | 0.17 | 0.15 | A , 5 ps, 5.76 fF: 35.90 against 34.59 ps |
-| R | BUFx8 | rise_transition | 0.43 | 0.13 | 0.12 | A , 320 ps, 368.64 fF: 571.66 against 559.59 ps |
-| R | BUFx8 | fall_transition | 0.37 | 0.12 | 0.15 | A , 320 ps, 368.64 fF: 427.95 against 420.10 ps |
-| L | INVx1 | cell_rise | 0.05 | 0.02 | 0.02 | A , 5 ps, 5.76 fF: 27.51 against 27.40 ps |
-| L | INVx1 | cell_fall | 0.09 | 0.03 | 0.04 | A , 320 ps, 0.72 fF: 26.64 against 26.46 ps |
-| L | INVx1 | rise_transition | 0.09 | 0.03 | 0.06 | A , 5 ps, 5.76 fF: 54.15 against 53.89 ps |
-| L | INVx1 | fall_transition | 0.16 | 0.07 | 0.05 | A , 320 ps, 0.72 fF: 48.58 against 48.20 ps |
+| R | BUFx8 | cell_rise | 0.56 | 0.17 | 0.17 | A, 5 ps, 5.76 fF: 31.53 against 30.41 ps |
+| R | BUFx8 | cell_fall | 0.65 | 0.17 | 0.15 | A, 5 ps, 5.76 fF: 35.90 against 34.59 ps |
+| R | BUFx8 | rise_transition | 0.43 | 0.13 | 0.12 | A, 320 ps, 368.64 fF: 571.66 against 559.59 ps |
+| R | BUFx8 | fall_transition | 0.37 | 0.12 | 0.15 | A, 320 ps, 368.64 fF: 427.95 against 420.10 ps |
+| L | INVx1 | cell_rise | 0.05 | 0.02 | 0.02 | A, 5 ps, 5.76 fF: 27.51 against 27.40 ps |
+| L | INVx1 | cell_fall | 0.09 | 0.03 | 0.04 | A, 320 ps, 0.72 fF: 26.64 against 26.46 ps |
+| L | INVx1 | rise_transition | 0.09 | 0.03 | 0.06 | A, 5 ps, 5.76 fF: 54.15 against 53.89 ps |
+| L | INVx1 | fall_transition | 0.16 | 0.07 | 0.05 | A, 320 ps, 0.72 fF: 48.58 against 48.20 ps |
 | L | NAND2xp5 | cell_rise | 0.08 | 0.02 | 0.02 | B A, 320 ps, 0.36 fF: 40.84 against 40.68 ps |
 | L | NAND2xp5 | cell_fall | 0.22 | 0.07 | 0.07 | A B, 320 ps, 0.36 fF: 18.23 against 17.80 ps |
 | L | NAND2xp5 | rise_transition | 0.23 | 0.09 | 0.08 | A B, 320 ps, 0.36 fF: 54.76 against 54.15 ps |
 | L | NAND2xp5 | fall_transition | 0.19 | 0.07 | 0.05 | A B, 320 ps, 0.36 fF: 46.11 against 45.67 ps |
-| L | BUFx8 | cell_rise | 0.63 | 0.23 | 0.23 | A , 320 ps, 5.76 fF: 74.69 against 72.41 ps |
-| L | BUFx8 | cell_fall | 0.47 | 0.14 | 0.12 | A , 5 ps, 46.08 fF: 46.64 against 45.57 ps |
-| L | BUFx8 | rise_transition | 0.46 | 0.20 | 0.16 | A , 320 ps, 5.76 fF: 26.56 against 25.63 ps |
-| L | BUFx8 | fall_transition | 0.46 | 0.15 | 0.12 | A , 320 ps, 5.76 fF: 27.72 against 26.81 ps |
-| SL | INVx1 | cell_rise | 0.07 | 0.03 | 0.03 | A , 320 ps, 5.76 fF: 77.28 against 77.00 ps |
-| SL | INVx1 | cell_fall | 0.22 | 0.08 | 0.08 | A , 320 ps, 5.76 fF: 55.31 against 54.72 ps |
-| SL | INVx1 | rise_transition | 0.24 | 0.09 | 0.09 | A , 320 ps, 0.72 fF: 57.39 against 56.70 ps |
-| SL | INVx1 | fall_transition | 0.23 | 0.08 | 0.06 | A , 320 ps, 0.72 fF: 54.69 against 54.07 ps |
+| L | BUFx8 | cell_rise | 0.63 | 0.23 | 0.23 | A, 320 ps, 5.76 fF: 74.69 against 72.41 ps |
+| L | BUFx8 | cell_fall | 0.47 | 0.14 | 0.12 | A, 5 ps, 46.08 fF: 46.64 against 45.57 ps |
+| L | BUFx8 | rise_transition | 0.46 | 0.20 | 0.16 | A, 320 ps, 5.76 fF: 26.56 against 25.63 ps |
+| L | BUFx8 | fall_transition | 0.46 | 0.15 | 0.12 | A, 320 ps, 5.76 fF: 27.72 against 26.81 ps |
+| SL | INVx1 | cell_rise | 0.07 | 0.03 | 0.03 | A, 320 ps, 5.76 fF: 77.28 against 77.00 ps |
+| SL | INVx1 | cell_fall | 0.22 | 0.08 | 0.08 | A, 320 ps, 5.76 fF: 55.31 against 54.72 ps |
+| SL | INVx1 | rise_transition | 0.24 | 0.09 | 0.09 | A, 320 ps, 0.72 fF: 57.39 against 56.70 ps |
+| SL | INVx1 | fall_transition | 0.23 | 0.08 | 0.06 | A, 320 ps, 0.72 fF: 54.69 against 54.07 ps |
 | SL | NAND2xp5 | cell_rise | 0.08 | 0.02 | 0.02 | A B, 320 ps, 2.88 fF: 75.27 against 74.97 ps |
 | SL | NAND2xp5 | cell_fall | 0.28 | 0.09 | 0.08 | A B, 320 ps, 2.88 fF: 31.30 against 30.73 ps |
 | SL | NAND2xp5 | rise_transition | 0.28 | 0.10 | 0.08 | A B, 320 ps, 0.36 fF: 63.87 against 62.99 ps |
 | SL | NAND2xp5 | fall_transition | 0.17 | 0.05 | 0.06 | B A, 320 ps, 0.36 fF: 56.22 against 55.74 ps |
-| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.22 | A , 320 ps, 5.76 fF: 49.99 against 48.37 ps |
-| SL | BUFx8 | cell_fall | 0.36 | 0.11 | 0.10 | A , 5 ps, 46.08 fF: 38.04 against 37.31 ps |
-| SL | BUFx8 | rise_transition | 0.52 | 0.15 | 0.19 | A , 320 ps, 5.76 fF: 25.58 against 24.55 ps |
-| SL | BUFx8 | fall_transition | 0.54 | 0.19 | 0.19 | A , 320 ps, 5.76 fF: 27.39 against 26.31 ps |
+| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.22 | A, 320 ps, 5.76 fF: 49.99 against 48.37 ps |
+| SL | BUFx8 | cell_fall | 0.36 | 0.11 | 0.10 | A, 5 ps, 46.08 fF: 38.04 against 37.31 ps |
+| SL | BUFx8 | rise_transition | 0.52 | 0.15 | 0.19 | A, 320 ps, 5.76 fF: 25.58 against 24.55 ps |
+| SL | BUFx8 | fall_transition | 0.54 | 0.19 | 0.19 | A, 320 ps, 5.76 fF: 27.39 against 26.31 ps |
 
-- R: worst 0.65 of the bound (BUFx8 cell_fall at 0.600 V, A , 5 ps, 5.76 fF: 35.90 against 34.59 ps).
-- L: worst 0.63 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 74.69 against 72.41 ps).
-- SL: worst 0.67 of the bound (BUFx8 cell_rise at 0.600 V, A , 320 ps, 5.76 fF: 49.99 against 48.37 ps).
+- R: worst 0.65 of the bound (BUFx8 cell_fall at 0.600 V, A, 5 ps, 5.76 fF: 35.90 against 34.59 ps).
+- L: worst 0.63 of the bound (BUFx8 cell_rise at 0.600 V, A, 320 ps, 5.76 fF: 74.69 against 72.41 ps).
+- SL: worst 0.67 of the bound (BUFx8 cell_rise at 0.600 V, A, 320 ps, 5.76 fF: 49.99 against 48.37 ps).
 
 ## Every cell at the anchors
 
@@ -121,8 +121,8 @@ Over the bound:
 - FAx1 SL at 0.550 V: 7.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 25.58 against 41.52 ps)
 - MAJIxp5 R at 0.550 V: 1.27 (rise_transition B (C*!A), 320 ps, 0.36 fF: 70.40 against 66.19 ps)
 - MAJIxp5 L at 0.550 V: 1.56 (fall_transition B (!C*A), 320 ps, 0.36 fF: 52.50 against 48.69 ps)
-- BUFx8 R at 0.550 V: 1.21 (cell_fall A , 5 ps, 5.76 fF: 44.66 against 42.11 ps)
-- BUFx8 SL at 0.550 V: 1.02 (cell_rise A , 320 ps, 5.76 fF: 57.78 against 54.97 ps)
+- BUFx8 R at 0.550 V: 1.21 (cell_fall A, 5 ps, 5.76 fF: 44.66 against 42.11 ps)
+- BUFx8 SL at 0.550 V: 1.02 (cell_rise A, 320 ps, 5.76 fF: 57.78 against 54.97 ps)
 
 ## The fit at its own points
 
