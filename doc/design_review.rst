@@ -267,14 +267,15 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        capacitance shows there, so a two-stage arc has six or seven terms (eight where the
        inner node is FAx1's loaded CON). The Miller term of the last stage loads its driver
        stage too: without it BUFx8 SL missed at 0.60 V (1.08 of the bound, ``rise_transition``
-       at 320 ps and 5.76 fF), with it 0.52 there. Against the study's direct runs at 0.600,
-       0.665 and 0.735 V, which the fit never saw (``reports/scale_model.md``, from the fit of
-       ``make scale-fit`` with this tree's code), the worst is 0.65 (R), 0.63 (L) and 0.67
-       (SL) of the bound, all at BUFx8; INVx1 and NAND2xp5 stay within 0.28. The probe's
-       miss, NAND2xp5 R A ``fall_transition`` at 320 ps and 0.36 fF, is 0.19 with the
-       stack-node term. Not closed: 67 of the 147 arcs do not reproduce their own fitted values
-       within the bound, and scaled from 0.70 V FAx1's SN through CI misses its 0.55 V anchor
-       by up to 9.1 times, which ``test:scale-fit-arcs-within-bound`` keeps.
+       at 320 ps and 5.76 fF). Against the study's direct runs at 0.600, 0.665 and 0.735 V,
+       which the fit never saw (``reports/scale_model.md``, from the fit of ``make
+       scale-fit`` with this tree's code), the worst is 0.64 (R), 0.59 (L) and 0.67 (SL) of
+       the bound, all at BUFx8; INVx1 and NAND2xp5 stay within 0.28. The probe's miss,
+       NAND2xp5 R A ``fall_transition`` at 320 ps and 0.36 fF, is 0.19 with the stack-node
+       term. Not closed: 64 of the 147 arcs do not reproduce their own fitted values within
+       the bound, and scaled from 0.70 V FAx1's SN through CI misses its 0.55 V anchor by up
+       to 9.1 times at a bend of its measured table, which
+       ``test:scale-fit-arcs-within-bound`` keeps.
      - ``scale-fit-files``, ``scale-fit-recovers``, ``scale-stages-*``; the scaled-table check
        comes with the scaled library: open, ``part:corner/tt_0p60``
    * - DR-30
@@ -283,13 +284,16 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        lookup raises no error.
      - high (limits)
      - The stages of an edge are stepped together by the trapezoidal rule with Newton on the
-       node voltages: 300 equal steps over the driver waveform and three estimated time
-       constants, with the driver waveform's own corners added to the grid, run on at the same
-       step until the output has crossed its far slew threshold. A device table read outside
-       its range is an error naming the point and the range. At NAND2xp5 A, 5 ps, 46.08 fF and
-       0.55 V, 300 and 1,200 steps differ by 0.0003% to 0.0036% in the three flavours.
-     - ``scale-step-count`` (NAND2xp5 SL A at 5 and 320 ps, 46.08 fF, 0.55 V, both edges,
-       within 0.1%), ``scale-lookup-outside``, ``scale-outside-table``,
+       node voltages: 300 equal steps over the driver waveform and three time constants of the
+       networks that conduct at the edge's end, with the driver waveform's own corners added
+       to the grid, run on at the same step until the output has crossed its far slew
+       threshold. The steps that start at the waveform's first and last corners are backward
+       Euler, and a stage that a Miller term joins to the output is stepped twice, so that
+       both nodes meet (rows SR-1 and SR-2). A device table read outside its range is an
+       error naming the point and the range.
+     - ``scale-step-count`` (eleven SL arcs at the first slew and the largest load, 0.55 V,
+       both edges, within 0.1%: worst 0.065% in the fit files' check), ``scale-lookup-outside``,
+       ``scale-outside-table``,
        ``scale-hand-step-inv`` (a step into 46.08 fF against the integral of C dV / I over
        each table, within 1%)
    * - DR-31
@@ -329,12 +333,14 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - high (budgets)
      - 300 implicit steps an edge, an output stopped a step after its far threshold, and the
        fit on the 3 x 3 subset at three supplies (54 edges an evaluation) with eight
-       Gauss-Newton iterations. The committed fit: 147 arcs in 37 minutes on 4 and then 8
-       cores; the fits alone 180.2 CPU-minutes, 23.9 ms an edge on the average, 66 s an arc
-       at the median and 158 s at most (an earlier fit on 7 cores took 27 min 36 s wall and
-       190 CPU-minutes with the model values). CI integrates only a fixed sample again
-       (``scale-model-values-again``) and reads the committed values; in a clean-clone
-       ``.ci/run`` on 4 cores the ``ivtables`` step took 11 s and ``scale.test`` 15 s.
+       Gauss-Newton iterations at most, stopped when an iteration's three damped trials all
+       cost more. The committed fit, on 8 cores: 147 arcs in 30 min 3 s, 224 CPU-minutes with
+       the model values and the step-count check; the fits alone 199.9 CPU-minutes, 33.0 ms an
+       edge on the average with every core busy, 53 s an arc at the median and 302 s at most.
+       That is twice the plan's 1.6 CPU-hour target, because two-stage arcs step their driver
+       twice. CI integrates only a fixed sample again (``scale-model-values-again``) and reads
+       the committed values; in a clean-clone ``.ci/run`` on 4 cores the ``ivtables`` step took
+       11 s and ``scale.test`` 15 s, and the whole run 22 min on 4 cores and 22 min 44 s on 2.
      - ``.ci/run`` prints the ``ivtables`` step's time and the tests' time;
        ``reports/scale_model.md``
    * - TR-1
@@ -730,3 +736,76 @@ change; each has a test named in the closing record of that work.
      - ``outputs-input-same-path``, ``outputs-input-link``, ``outputs-input-spelling``,
        ``outputs-input-hard-link``, ``outputs-committed-spelling``,
        ``outputs-liberty-folder``, ``report-diff-command-out``, ``report-diff-out-liberty``
+
+Review of the scale model
+-------------------------
+
+Rows SR-1 to SR-5 come from a review of the scale model once it was built (issue "the
+switch-level model behind scale"), made from the issue and the plan alone, with each failing
+case shown by a tclsh probe on the committed fit files and device tables. It stopped at five
+findings. The figures of the fixes are from the fit committed with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - SR-1
+     - FAx1 R SN, A rising with B and CI low, 5 ps, 46.08 fF, 0.55 V: 465.03 ps at 300 steps
+       against 462.16 ps at 1,200 (0.62%). The window was set by the slower of both networks
+       (4,996 ps, 16.65 ps a step), and the stack node swung up and down on alternate steps,
+       the trapezoidal rule's ringing on a stiff node.
+     - medium (limits)
+     - The window takes the time constants of the networks that conduct at the edge's end, and
+       the steps that start at the driver waveform's first and last corners are backward
+       Euler. At the largest load every arc of the step-count list stays within 0.1% (worst
+       0.065%, XOR2xp5 SL A with B low).
+     - ``scale-step-count``; the ``# steps`` line of each fit file
+   * - SR-2
+     - The Miller term's push on a driver stage used the output's slope of the step before,
+       so two-stage arcs converged to first order: BUFx8 R A, input falling, 320 ps, 5.76 fF,
+       0.55 V, transition 33.48 ps at 300 steps and 33.92 ps at 1,200 (1.29%).
+     - medium (limits)
+     - The driver stage and the stages after it are stepped twice, the second time with the
+       output's slope of this step. Across BUFx8, XOR2xp5, FAx1 and the one-stage cells at
+       0.55 V (nine points an arc, the committed terms of the earlier fit), the worst went
+       from 1.5% to 0.82%. Not closed: at the smallest load and the last slew, two-stage arcs
+       still differ by up to 0.99% between 300 and 1,200 steps, because the output switches in
+       about 10 steps of the input's ramp.
+     - ``scale-step-count``; open: ``test:scale-step-count-smallest-load``
+   * - SR-3
+     - The step-count check had one entry, NAND2xp5 A at 5 ps, 46.08 fF and 0.55 V, the
+       easiest case for the integrator; over nine points an arc, 15 of 49 R arcs and 10 of 48
+       SL arcs missed 0.1% at 300 against 1,200 steps.
+     - medium (errors)
+     - The check runs a fixed list of eleven arcs (one and two stages, stacks two and three
+       deep) at the largest load and first slew and at the smallest load and last slew, both
+       edges, and each fit file records both worsts; the README states them as such.
+     - ``scale-step-count``, ``scale-step-count-smallest-load`` (a listed miss)
+   * - SR-4
+     - The fit file's check supplies are 0.55, 0.665, 0.735 and 0.80 V at the anchors'
+       own points, while the plan checks 0.60, 0.65 and 0.75 V at every grid point of a fixed
+       sample and 0.55 and 0.80 V off the anchor subset.
+     - medium (ordinary)
+     - None here. The fit file holds every grid point at 0.60 V; the 0.55 and 0.80 V lines
+       serve the report's table of every cell at its anchors, which says the fit saw them.
+       The scaled-table check, with its sample and its own direct runs, comes with the scaled
+       library.
+     - open: ``part:corner/tt_0p60``
+   * - SR-5
+     - The fit ran eight iterations on every arc although its later ones changed nothing:
+       BUFx8 R and NAND2xp5 R A refitted with 8 and 16 iterations gave the same terms to 13
+       digits, every trial after the eighth rejected; 180 CPU-minutes for 147 arcs against a
+       1.6 CPU-hour target.
+     - low (budgets)
+     - The fit stops when an iteration's three damped trials all cost more, and each arc line
+       records its iterations, evaluations, rejected and failed trials (a trial the model
+       cannot run is counted, not hidden). The fit now takes 27 to 79 evaluations an arc and 4 to 8 iterations (56 arcs still use all 8); the
+       two-pass driver stages of SR-2 raised an edge's cost, so the whole fit is 199.9
+       CPU-minutes.
+     - ``scale-fit-recovers``; the arc lines of ``fits/scale_*.txt``
+

@@ -381,27 +381,24 @@ proc ::udlibtk::scale::crossing {times values level direction} {
 }
 
 # A stage's time constant estimate (s): its node's capacitance times VDD over the current of
-# its weaker network with every gate on, at vds = VDD, shared by its depth.
-proc ::udlibtk::scale::stage_tau {stage vdd} {
-    set sums [dict create]
-    set depth [dict create]
+# the network to rail_v (the one that holds the node at the edge's end) with every gate on, at
+# vds = VDD, shared by its depth: its weakest group's current over its count of groups.
+proc ::udlibtk::scale::stage_tau {stage vdd rail_v} {
+    set weakest ""
+    set depth 0
     foreach group [dict get $stage groups] {
-        lassign $group a b rail_v devices
-        set key $rail_v
+        lassign $group a b group_rail_v devices
+        if {$group_rail_v != $rail_v} { continue }
         set g 0.0
         foreach d $devices {
             lassign $d type s mult table shift
             set g [expr {$g + $mult * [lindex [lookup $table [expr {$vdd - $shift}] $vdd] 0]}]
         }
-        if {![dict exists $sums $key] || $g < [dict get $sums $key]} { dict set sums $key $g }
-        dict incr depth $key
+        if {$weakest eq "" || $g < $weakest} { set weakest $g }
+        incr depth
     }
-    set tau 0.0
-    dict for {key g} $sums {
-        if {$g <= 0.0} { error "udlibtk scale: a network has no current with its gates on" }
-        set tau [expr {max($tau, [dict get $stage node_f] * $vdd * [dict get $depth $key] / $g)}]
-    }
-    return $tau
+    if {$weakest eq "" || $weakest <= 0.0} { error "udlibtk scale: a network has no current with its gates on" }
+    return [expr {[dict get $stage node_f] * $vdd * $depth / $weakest}]
 }
 
 # One edge of an arc: the input's edge (rise or fall) at a slew and load. header: the
@@ -417,10 +414,13 @@ proc ::udlibtk::scale::edge {circuit header input_edge slew_ps vdd what} {
     variable grow
     set points [input_points $header $input_edge $slew_ps $vdd]
     set wave_s [lindex $points end-1]
-    set tau 0.0
-    foreach stage $circuit { set tau [expr {$tau + [stage_tau $stage $vdd]}] }
-    set last [lindex $circuit end]
     set up [expr {$input_edge eq "rise"}]
+    set tau 0.0
+    foreach stage $circuit {
+        set end_v [expr {[dict get $stage [expr {$up ? "level1" : "level0"}]] ? $vdd : 0.0}]
+        set tau [expr {$tau + [stage_tau $stage $vdd $end_v]}]
+    }
+    set last [lindex $circuit end]
     set from [dict get $last [expr {$up ? "level0" : "level1"}]]
     set to [dict get $last [expr {$up ? "level1" : "level0"}]]
     if {$from == $to} { error "udlibtk scale: $what: the output does not switch" }
@@ -454,8 +454,8 @@ proc ::udlibtk::scale::edge {circuit header input_edge slew_ps vdd what} {
     set count [llength $stages]
 
     # The Miller term joins the last stage to its driver: where that is a stage, it loads the
-    # driver's node too, and the output's slope of the step before pushes it, since the
-    # driver steps first
+    # driver's node too. Each step then runs twice from the driver on, the second time with
+    # the output's slope of this step, so the two nodes meet as one trapezoidal step would.
     set back -1
     set miller_f [dict get [lindex $stages end] miller_f]
     set driver [dict get [lindex $stages end] driver]
@@ -465,24 +465,48 @@ proc ::udlibtk::scale::edge {circuit header input_edge slew_ps vdd what} {
         dict set stage caps [lreplace [dict get $stage caps] 0 0 [expr {[lindex [dict get $stage caps] 0] + $miller_f}]]
         lset stages $back $stage
     }
+
+    # Backward Euler on the steps that start at the input's first and last corners: the
+    # trapezoidal rule leaves a stiff stack node ringing from step to step after a kink
+    set first_s [lindex $points 0]
+    set last_s [lindex $points end-1]
     set after 0
     for {set k 1} {$k < [llength $times]} {incr k} {
-        set h [expr {[lindex $times $k] - [lindex $times $k-1]}]
+        set t0 [lindex $times $k-1]
+        set h [expr {[lindex $times $k] - $t0}]
+        set theta [expr {$t0 == $first_s || $t0 == $last_s ? 1.0 : 0.5}]
         for {set s 0} {$s < $count} {incr s} {
-            set stage [lindex $stages $s]
-            set gates {}
-            for {set i 0} {$i <= $s} {incr i} { lappend gates [lindex $wave($i) $k] }
-            set driver [dict get $stage driver]
-            set push [expr {[dict get $stage miller_f] * ([lindex $wave($driver) $k] - [lindex $wave($driver) $k-1]) / $h}]
-            if {$s == $back && $k >= 2} {
-                set push [expr {$push + $miller_f * ([lindex $wave($count) $k-1] - [lindex $wave($count) $k-2])
-                    / ([lindex $times $k-1] - [lindex $times $k-2])}]
+            set start($s) [list $y($s) $F($s) $previous($s)]
+        }
+        for {set pass 0} {$pass < ($back >= 0 ? 2 : 1)} {incr pass} {
+            for {set s [expr {$pass ? $back : 0}]} {$s < $count} {incr s} {
+                lassign $start($s) y($s) F($s) previous($s)
+                set stage [lindex $stages $s]
+                set gates {}
+                for {set i 0} {$i <= $s} {incr i} { lappend gates [lindex $wave($i) $k] }
+                set driver [dict get $stage driver]
+                set push [expr {[dict get $stage miller_f] * ([lindex $wave($driver) $k] - [lindex $wave($driver) $k-1]) / $h}]
+                if {$s == $back} {
+                    if {$pass} {
+                        set slope [expr {([lindex $wave($count) $k] - [lindex $wave($count) $k-1]) / $h}]
+                    } elseif {$k >= 2} {
+                        set slope [expr {([lindex $wave($count) $k-1] - [lindex $wave($count) $k-2])
+                            / ([lindex $times $k-1] - [lindex $times $k-2])}]
+                    } else {
+                        set slope 0.0
+                    }
+                    set push [expr {$push + $miller_f * $slope}]
+                }
+                set guess [lmap a $y($s) b $previous($s) {expr {2.0 * $a - $b}}]
+                set previous($s) $y($s)
+                lassign [step [dict get $stage groups] [dict get $stage caps] $y($s) $F($s) $gates $vdd \
+                    [dict get $stage unknowns] $h $theta $push $guess "$what, step $k"] y($s) F($s)
+                if {$pass} {
+                    lset wave([expr {$s + 1}]) $k [lindex $y($s) 0]
+                } else {
+                    lappend wave([expr {$s + 1}]) [lindex $y($s) 0]
+                }
             }
-            set guess [lmap a $y($s) b $previous($s) {expr {2.0 * $a - $b}}]
-            set previous($s) $y($s)
-            lassign [step [dict get $stage groups] [dict get $stage caps] $y($s) $F($s) $gates $vdd \
-                [dict get $stage unknowns] $h 0.5 $push $guess "$what, step $k"] y($s) F($s)
-            lappend wave([expr {$s + 1}]) [lindex $y($s) 0]
         }
         # A step past the far threshold: later steps change nothing before it
         set v [lindex $y([expr {$count - 1}]) 0]
@@ -725,7 +749,9 @@ proc ::udlibtk::scale::terms_of {names theta} {
 }
 
 # Fit an arc's terms. Returns a dict: terms, cost_start and cost (sums of squared residuals),
-# worst (the greatest residual), evaluations, rejected (damped steps not taken) and seconds.
+# worst (the greatest residual), evaluations, rejected (damped steps not taken), failed
+# (trials the model could not run), iterations (those run) and seconds. The fit stops early
+# when an iteration's three damped trials all cost more.
 proc ::udlibtk::scale::fit_arc {model observations} {
     variable fit_iterations
     variable fit_delta
@@ -739,6 +765,7 @@ proc ::udlibtk::scale::fit_arc {model observations} {
     set cost_start $cost
     set evaluations 1
     set rejected 0
+    set failed 0
     set lambda $fit_damping
     set p [llength $names]
     for {set it 0} {$it < $fit_iterations} {incr it} {
@@ -764,6 +791,7 @@ proc ::udlibtk::scale::fit_arc {model observations} {
             lappend A $row
             lappend g [expr {-[::udlibtk::device::dot [lindex $columns $i] $r]}]
         }
+        set taken 0
         for {set attempt 0} {$attempt < 3} {incr attempt} {
             set damped $A
             for {set i 0} {$i < $p} {incr i} {
@@ -773,20 +801,26 @@ proc ::udlibtk::scale::fit_arc {model observations} {
             set step [solve $flat $g $p]
             set trial [lmap t $theta d $step {expr {$t + max(-$fit_clip, min($fit_clip, $d))}}]
             incr evaluations
-            if {![catch {residuals $model [terms_of $names $trial] $observations} rt]
-                    && [set ct [::udlibtk::device::sumsq $rt]] < $cost} {
+            # A trial the model cannot run (Newton or a table read fails) is counted and
+            # damped like one that costs more
+            if {[catch {residuals $model [terms_of $names $trial] $observations} rt]} {
+                incr failed
+            } elseif {[set ct [::udlibtk::device::sumsq $rt]] < $cost} {
                 set theta $trial
                 set r $rt
                 set cost $ct
                 set lambda [expr {$lambda / 3.0}]
+                set taken 1
                 break
             }
             incr rejected
             set lambda [expr {$lambda * 10.0}]
         }
+        # Three damped trials that all cost more: the fit has converged as far as it can
+        if {!$taken} { break }
     }
     set worst 0.0
     foreach x $r { set worst [expr {max($worst, abs($x))}] }
     return [dict create terms [terms_of $names $theta] cost_start $cost_start cost $cost worst $worst \
-        evaluations $evaluations rejected $rejected seconds [expr {([clock milliseconds] - $start_ms) / 1000.0}]]
+        evaluations $evaluations rejected $rejected failed $failed iterations [expr {min($it + 1, $fit_iterations)}] seconds [expr {([clock milliseconds] - $start_ms) / 1000.0}]]
 }

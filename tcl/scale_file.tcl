@@ -10,8 +10,14 @@ namespace eval ::udlibtk::scale {
     variable scaled_vdd_v 0.60
     variable check_vdd_v {0.55 0.665 0.735 0.80}
     variable corner tt
-    # The step-count entry: an arc, an input edge, a slew and load at the largest load, a supply
-    variable steps_entry {NAND2xp5 Y A B 1 rise 5 46.08 0.55}
+    # The step-count check: arcs {base output related side-state}, each at the first slew and
+    # the last load and at the last slew and the first load, both input edges, at one supply
+    variable steps_arcs {
+        {INVx1 Y A {}} {NAND2xp5 Y A {B 1}} {NAND2xp5 Y B {A 1}} {BUFx8 Y A {}}
+        {XOR2xp5 Y A {B 0}} {AOI22xp5 Y A1 {A2 1 B1 0 B2 0}} {OAI21xp5 Y A1 {A2 0 B 1}}
+        {MAJIxp5 Y A {B 1 C 0}} {FAx1 SN A {B 0 CI 0}} {FAx1 SN B {A 0 CI 1}} {FAx1 CON CI {A 1 B 0}}
+    }
+    variable steps_vdd_v 0.55
 }
 
 proc ::udlibtk::scale::fit_path {flavour} {
@@ -202,44 +208,77 @@ proc ::udlibtk::scale::arc_line {model fit} {
     set terms [lmap {n v} [dict get $fit terms] {format %s:%.6g $n $v}]
     set last [lindex [dict get $model stages] end]
     set sense [expr {[dict get $last level1] ? "positive_unate" : "negative_unate"}]
-    return [format "arc %s sense=%s stages=%d fins=%s terms=%s cost_start=%.6g cost=%.6g worst=%.6g evaluations=%d rejected=%d seconds=%.1f" \
+    return [format "arc %s sense=%s stages=%d fins=%s terms=%s cost_start=%.6g cost=%.6g worst=%.6g iterations=%d evaluations=%d rejected=%d failed=%d seconds=%.1f" \
         [arc_key $model] $sense [llength [dict get $model stages]] [join $fins ,] [join $terms ,] \
-        [dict get $fit cost_start] [dict get $fit cost] [dict get $fit worst] [dict get $fit evaluations] \
-        [dict get $fit rejected] [dict get $fit seconds]]
+        [dict get $fit cost_start] [dict get $fit cost] [dict get $fit worst] [dict get $fit iterations] \
+        [dict get $fit evaluations] [dict get $fit rejected] [dict get $fit failed] [dict get $fit seconds]]
 }
 
 # --- the fit file -----------------------------------------------------------------------
 
-# The step-count line: the entry of steps_entry at the committed step count and at four times
-# it, with the flavour's fitted terms of that arc.
+# The step-count check of a flavour: each edge of steps_arcs at the committed step count and
+# at four times it, with the flavour's terms of each arc (terms_of_arc: key -> terms), at the
+# largest load and first slew or at the smallest load and last slew (corner). Returns
+# {worst edges where}: the greatest relative difference of a delay or transition (a delay's
+# counted on its model time, so that a delay near zero does not blow it up), the edges
+# compared, and where the worst was.
+proc ::udlibtk::scale::steps_check {flavour terms_of_arc corner} {
+    variable steps
+    variable steps_arcs
+    variable steps_vdd_v
+    set devices [devices $flavour]
+    set worst 0.0
+    set where ""
+    set edges 0
+    foreach spec $steps_arcs {
+        lassign $spec base output related state
+        set cell ${base}_ASAP7_75t_$flavour
+        set arc ""
+        foreach a [library_arcs [file join $::udlibtk::root liberty tt $cell.lib]] {
+            if {[dict get $a output] eq $output && [dict get $a related] eq $related
+                    && [lsort -stride 2 [dict get $a state]] eq [lsort -stride 2 $state]} { set arc $a }
+        }
+        if {$arc eq ""} { error "udlibtk scale: $cell has no arc $related -> $output in state $state" }
+        set model [arc_model $arc $devices]
+        set terms [dict get $terms_of_arc [arc_key $model]]
+        lassign [dict get $model tables cell_rise] index_1 index_2
+        set at [dict get {largest {0 end} smallest {end 0}} $corner]
+        foreach {slew load} [list [lindex $index_1 [lindex $at 0]] [lindex $index_2 [lindex $at 1]]] {
+            set circuit [edge_circuit [dict get $model stages] $terms $devices $load $steps_vdd_v \
+                [dict get $model outputs] [dict get $model in_net]]
+            foreach input_edge {rise fall} {
+                set saved $steps
+                try {
+                    set a [edge $circuit [dict get $model header] $input_edge $slew $steps_vdd_v "step count"]
+                    set steps [expr {4 * $saved}]
+                    set b [edge $circuit [dict get $model header] $input_edge $slew $steps_vdd_v "step count"]
+                } finally {
+                    set steps $saved
+                }
+                incr edges
+                foreach q {time_ps transition_ps} {
+                    set d [expr {abs([dict get $a $q] / [dict get $b $q] - 1.0)}]
+                    if {$d > $worst} {
+                        set worst $d
+                        set where [format "%s, input %s at %s ps and %s fF, %s %.6g against %.6g" [arc_name $model] \
+                            $input_edge $slew $load $q [dict get $a $q] [dict get $b $q]]
+                    }
+                }
+            }
+        }
+    }
+    return [list $worst $edges $where]
+}
+
 proc ::udlibtk::scale::steps_line {flavour terms_of_arc} {
     variable steps
-    variable steps_entry
-    lassign $steps_entry base output related pin bit input_edge slew load vdd
-    set cell ${base}_ASAP7_75t_$flavour
-    set arc ""
-    foreach a [library_arcs [file join $::udlibtk::root liberty tt $cell.lib]] {
-        if {[dict get $a output] eq $output && [dict get $a related] eq $related && [dict get $a state] eq [dict create $pin $bit]} { set arc $a }
+    variable steps_vdd_v
+    set parts {}
+    foreach corner {largest smallest} {
+        lassign [steps_check $flavour $terms_of_arc $corner] worst edges where
+        lappend parts [format "at the %s load %d edges, worst %.4f%% (%s)" $corner $edges [expr {100.0 * $worst}] $where]
     }
-    if {$arc eq ""} { error "udlibtk scale: $cell has no arc $related -> $output when $pin=$bit" }
-    set model [arc_model $arc [devices $flavour]]
-    set terms [dict get $terms_of_arc [arc_key $model]]
-    set circuit [edge_circuit [dict get $model stages] $terms [dict get $model devices] $load $vdd \
-        [dict get $model outputs] [dict get $model in_net]]
-    set saved $steps
-    try {
-        set a [edge $circuit [dict get $model header] $input_edge $slew $vdd "step count"]
-        set steps [expr {4 * $saved}]
-        set b [edge $circuit [dict get $model header] $input_edge $slew $vdd "step count"]
-    } finally {
-        set steps $saved
-    }
-    set out {}
-    foreach q {delay_ps transition_ps} {
-        lappend out [format "%s %.6g %.6g %.4f%%" $q [dict get $a $q] [dict get $b $q] \
-            [expr {100.0 * abs([dict get $a $q] - [dict get $b $q]) / abs([dict get $b $q])}]]
-    }
-    return "# steps: [arc_name $model] input $input_edge $slew ps $load fF [format %.2f $vdd] V, $saved and [expr {4 * $saved}] steps: [join $out {; }]"
+    return [format "# steps: %.2f V, %d against %d steps: %s" $steps_vdd_v $steps [expr {4 * $steps}] [join $parts "; "]]
 }
 
 # Gather a flavour's arcs from the arc folder into its fit file. Every arc of every library
@@ -280,11 +319,12 @@ proc ::udlibtk::scale::write_fit {flavour {path ""} {folder ""}} {
     return $arcs
 }
 
-# An arc line: a dict {key stages fins terms cost_start cost worst evaluations rejected seconds}.
+# An arc line: a dict {key sense stages fins terms cost_start cost worst iterations evaluations
+# rejected failed seconds}.
 proc ::udlibtk::scale::parse_arc {line where} {
     set number {-?[0-9.]+(?:e[-+]?[0-9]+)?}
-    if {![regexp "^arc (\\S+) (\\S+) (\\S+) (\\S+) sense=(positive_unate|negative_unate) stages=(\\d+) fins=(\\S+) terms=(\\S+) cost_start=($number) cost=($number) worst=($number) evaluations=(\\d+) rejected=(\\d+) seconds=($number)\$" \
-            $line -> cell output related when sense stages fins terms cost_start cost worst evaluations rejected seconds]} {
+    if {![regexp "^arc (\\S+) (\\S+) (\\S+) (\\S+) sense=(positive_unate|negative_unate) stages=(\\d+) fins=(\\S+) terms=(\\S+) cost_start=($number) cost=($number) worst=($number) iterations=(\\d+) evaluations=(\\d+) rejected=(\\d+) failed=(\\d+) seconds=($number)\$" \
+            $line -> cell output related when sense stages fins terms cost_start cost worst iterations evaluations rejected failed seconds]} {
         error "udlibtk scale: $where: not an arc line: '$line'"
     }
     set term_dict [dict create]
@@ -300,13 +340,15 @@ proc ::udlibtk::scale::parse_arc {line where} {
         dict set fin_dict $name $value
     }
     return [dict create key [list $cell $output $related $when] sense $sense stages $stages fins $fin_dict terms $term_dict \
-        cost_start $cost_start cost $cost worst $worst evaluations $evaluations rejected $rejected seconds $seconds]
+        cost_start $cost_start cost $cost worst $worst iterations $iterations evaluations $evaluations \
+        rejected $rejected failed $failed seconds $seconds]
 }
 
 # A flavour's fit file, checked whole: a dict with arcs (key -> arc dict), model (key -> vdd ->
 # table -> values), check (likewise, at the fit's positions), devices, steps (its line) and
 # commit. The head must name the present sources; with tables 0 the device tables, which
-# make ivtables builds and nothing commits, are not compared. Any line out of form, a value
+# make ivtables builds and nothing commits, are not compared, nor ngspice's version and the
+# device lines that come from them. Any line out of form, a value
 # that is not a finite number, a count that differs or a missing end is an error naming the
 # file and line.
 proc ::udlibtk::scale::load_fit {flavour {path ""} {tables 1}} {
@@ -321,6 +363,9 @@ proc ::udlibtk::scale::load_fit {flavour {path ""} {tables 1}} {
         error "udlibtk scale: $path: line 2: expected the commit line, found '[lindex $lines 1]'"
     }
     if {![string match "# ngspice: *" [lindex $lines 2]]} { error "udlibtk scale: $path: line 3: expected the ngspice line" }
+    if {$tables && [lindex $lines 2] ne "# ngspice: [::udlibtk::ngspice::version]"} {
+        error "udlibtk scale: $path: line 3: the device tables were swept by another ngspice ('[lindex $lines 2]', now '[::udlibtk::ngspice::version]'); run make ivtables and make scale-fit"
+    }
     set k 3
     foreach want [settings_lines] {
         if {[lindex $lines $k] ne $want} {

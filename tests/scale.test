@@ -164,48 +164,48 @@ proc committed_terms {flavour key} {
     return [dict get $fit arcs $key terms]
 }
 
-test scale-step-count {NAND2xp5 SL A with B high at the largest load and 0.55 V: the committed step count against four times it, within 0.1%} -body {
-    set cell NAND2xp5_ASAP7_75t_SL
-    set arc ""
-    foreach a [${S}::library_arcs [file join $::root liberty tt $cell.lib]] {
-        if {[dict get $a related] eq "A"} { set arc $a }
-    }
-    set model [${S}::arc_model $arc [devices_of SL]]
-    set terms [committed_terms SL [${S}::arc_key $model]]
+# The committed terms of every arc of a flavour: key -> terms.
+proc committed_terms_all {flavour} {
+    set out [dict create]
+    dict for {key a} [dict get [${::S}::load_fit $flavour] arcs] { dict set out $key [dict get $a terms] }
+    return $out
+}
+
+test scale-step-count {at the largest load and the first slew, 0.55 V, both edges of a fixed list of SL arcs (one and two stages, stacks two and three deep): the committed step count against four times it, within 0.1%} -body {
+    lassign [${S}::steps_check SL [committed_terms_all SL] largest] worst edges where
+    list $edges [expr {$worst < 0.001 ? "within" : "[format %.4f%% [expr {100 * $worst}]] at $where"}]
+} -result {22 within}
+
+test scale-step-count-smallest-load {at the smallest load and the last slew, 0.55 V, the same arcs: the committed step count against four times it, within 0.1%} -body {
+    lassign [${S}::steps_check SL [committed_terms_all SL] smallest] worst edges where
+    list $edges [expr {$worst < 0.001 ? "within" : "[format %.4f%% [expr {100 * $worst}]] at $where"}]
+} -result {22 within}
+
+# A copy of fits/devices.txt with one device's tt threshold raised by 10 mV.
+proc moved_threshold {device} {
+    set copy [file join [scratch scale_threshold_$device] devices.txt]
+    set text [::udlibtk::read_file [file join $::root fits devices.txt]]
+    regexp "fit $device tt temp_c=25 vt_v=(\[0-9.\]+)" $text -> vt
+    set text [string map [list "fit $device tt temp_c=25 vt_v=$vt" "fit $device tt temp_c=25 vt_v=[expr {$vt + 0.010}]"] $text]
+    ::udlibtk::write_atomic $copy $text
+    return $copy
+}
+
+test scale-threshold-moves-sl {SL's fitted nfet or pfet threshold raised 10 mV in a copy of fits/devices.txt moves SL's falling or rising delay by more than 0.25% (the flavour's current factor is fitted again on the moved threshold), and leaves R's} -body {
+    set terms {pulldown_1 1 pullup_1 1 c_1_ff 0.1 c_miller_ff 0.1}
     set out {}
-    foreach slew {5 320} {
-        set circuit [${S}::edge_circuit [dict get $model stages] $terms [dict get $model devices] 46.08 0.55 \
-            [dict get $model outputs] [dict get $model in_net]]
-        foreach input_edge {rise fall} {
-            set a [${S}::edge $circuit [dict get $model header] $input_edge $slew 0.55 x]
-            set saved $::udlibtk::scale::steps
-            set ::udlibtk::scale::steps [expr {4 * $saved}]
-            set b [${S}::edge $circuit [dict get $model header] $input_edge $slew 0.55 x]
-            set ::udlibtk::scale::steps $saved
-            foreach q {delay_ps transition_ps} {
-                set d [expr {abs([dict get $a $q] / [dict get $b $q] - 1)}]
-                if {$d >= 0.001} { lappend out "$slew $input_edge $q: [format %.4f%% [expr {100 * $d}]]" }
-            }
+    foreach {device table} {nmos_slvt cell_fall pmos_slvt cell_rise} {
+        set copy [moved_threshold $device]
+        foreach flavour {SL R} {
+            set arc [dict create cell INVx1_ASAP7_75t_$flavour flavour $flavour output Y related A when "" state {}]
+            set a [${S}::point_values [${S}::arc_model $arc [devices_of $flavour]] $terms 40 5.76 0.60]
+            set b [${S}::point_values [${S}::arc_model $arc [devices_of $flavour $copy]] $terms 40 5.76 0.60]
+            set moved [expr {abs([dict get $b delay_$table] / [dict get $a delay_$table] - 1)}]
+            lappend out "$device $flavour [expr {$flavour eq "SL" ? $moved > 0.0025 : $moved < 1e-9}]"
         }
     }
     set out
-} -result {}
-
-test scale-threshold-moves-sl {SL's fitted threshold changed in a copy of fits/devices.txt moves SL's model values and leaves R's} -body {
-    set copy [file join [scratch scale_threshold] devices.txt]
-    set text [::udlibtk::read_file [file join $::root fits devices.txt]]
-    regexp {fit nmos_slvt tt temp_c=25 vt_v=([0-9.]+)} $text -> vt
-    set text [string map [list "fit nmos_slvt tt temp_c=25 vt_v=$vt" "fit nmos_slvt tt temp_c=25 vt_v=[expr {$vt + 0.010}]"] $text]
-    ::udlibtk::write_atomic $copy $text
-    set out {}
-    foreach flavour {SL R} {
-        set arc [dict create cell INVx1_ASAP7_75t_$flavour flavour $flavour output Y related A when "" state {}]
-        set a [${S}::point_values [${S}::arc_model $arc [devices_of $flavour]] {pulldown_1 1 pullup_1 1 c_1_ff 0.1 c_miller_ff 0.1} 40 5.76 0.60]
-        set b [${S}::point_values [${S}::arc_model $arc [devices_of $flavour $copy]] {pulldown_1 1 pullup_1 1 c_1_ff 0.1 c_miller_ff 0.1} 40 5.76 0.60]
-        lappend out $flavour [expr {abs([dict get $b cell_fall] / [dict get $a cell_fall] - 1) > 0.005}]
-    }
-    set out
-} -result {SL 1 R 0}
+} -result {{nmos_slvt SL 1} {nmos_slvt R 1} {pmos_slvt SL 1} {pmos_slvt R 1}}
 
 # --- scaled entries ---------------------------------------------------------------------
 
@@ -331,6 +331,7 @@ proc cut_last {text} { return [string range $text 0 end-3] }
 proc garble_value {text} { return [regsub {(model \S+ \S+ \S+ \S+ 0\.700 cell_rise )[0-9.]+} $text {\1x.5}] }
 proc recount {text} { return [regsub {# end: (\d+) arcs} $text {# end: 1 arcs}] }
 proc other_hash {text} { return [regsub {(# sha256 fits/anchors_R.txt )[0-9a-f]} $text {\1z}] }
+proc other_ngspice {text} { return [regsub {# ngspice: [^\n]*} $text {# ngspice: ** ngspice-44 : Circuit level simulation program}] }
 proc short_row {text} { return [regsub {(model \S+ \S+ \S+ \S+ 0\.600 cell_fall [^\n]*),[^,\n]+\n} $text "\\1\n"] }
 
 foreach {name change pattern} {
@@ -339,6 +340,7 @@ foreach {name change pattern} {
     count recount {*the end line counts 1 arcs*}
     hash other_hash {*expected the sha256 line of fits/anchors_R.txt*}
     short short_row {*48 values, not 49*}
+    ngspice other_ngspice {*swept by another ngspice*}
 } {
     test scale-fit-file-$name "a fit file with one fault ($name) fails naming it" -body [list apply {{change pattern} {
         set path [damaged_fit $change $change]

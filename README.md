@@ -461,19 +461,22 @@ threshold changes every model value of that flavour. Each stage's node carries t
 is an output and a parasitic term, each stack node a term of its own, and the last stage a
 Miller term, which loads its driver stage too. The stages are stepped together by the trapezoidal rule with Newton on the node
 voltages, 300 steps over the edge's window, and a device table read outside its range is an
-error. The terms are fitted by Gauss-Newton with a fixed count of eight damped iterations.
+error. The terms are fitted by Gauss-Newton with at most eight damped iterations, stopping
+when an iteration's three damped trials all cost more.
 
-Figures, from the committed fit of `make scale-fit` (147 arcs in 37 minutes on 4 and then 8
-cores; the fits alone 180 CPU-minutes, 23.9 ms an edge on the average) and
+Figures, from the committed fit of `make scale-fit` on 8 cores (147 arcs in 30 min 3 s; the
+fits alone 200 CPU-minutes, 33.0 ms an edge on the average with every core busy) and
 `reports/scale_model.md`:
 
 - Against the study's direct runs at 0.600, 0.665 and 0.735 V, which the fit never saw, the
-  worst scaled entry is 0.65 (R), 0.63 (L) and 0.67 (SL) of the 5%/2 ps bound, each at BUFx8.
+  worst scaled entry is 0.64 (R), 0.59 (L) and 0.67 (SL) of the 5%/2 ps bound, each at BUFx8.
   INVx1 and NAND2xp5 stay within 0.28 in every flavour.
-- 300 and 1,200 steps differ by at most 0.0036% at NAND2xp5 A, 5 ps, 46.08 fF and 0.55 V.
+- 300 and 1,200 steps, over eleven arcs of one and two stages at 0.55 V, differ by at most
+  0.065% at the largest load and first slew. At the smallest load and the last slew two-stage
+  arcs differ by up to 0.99%, a listed miss (`test:scale-step-count-smallest-load`).
 - The fitted strengths land on the netlists' fins: INVx1 R 2.98 and 2.98 of its 3 and 3,
   NAND2xp5 R A 3.00 and 1.98 of 3 and 2 (the report lists every arc).
-- 67 of the 147 arcs do not reproduce their own fitted values within the bound. The worst are
+- 64 of the 147 arcs do not reproduce their own fitted values within the bound. The worst are
   FAx1's SN through CI with A and B unequal, at 8 to 10 times, whose slews at 5 ps and 0.72 fF
   are bends of the measured tables (the start spread of `reports/start.md`); these stand on
   `signoff/pending` as `test:scale-fit-arcs-within-bound`.

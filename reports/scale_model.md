@@ -26,9 +26,9 @@ the same way after the input's threshold time t50 is added, and t50 is taken off
 
 | file | made by | its commit | SHA-256 (first 16) |
 |---|---|---|---|
-| `fits/scale_R.txt` | `make scale-fit` | 22672af111b982d1c40333ed26a77b659cd1d914 | e7c2760f661bb37a |
-| `fits/scale_L.txt` | `make scale-fit` | 22672af111b982d1c40333ed26a77b659cd1d914 (work tree modified) | 5e677983b0f01480 |
-| `fits/scale_SL.txt` | `make scale-fit` | 22672af111b982d1c40333ed26a77b659cd1d914 (work tree modified) | 13742e44f9a291ef |
+| `fits/scale_R.txt` | `make scale-fit` | b8f1b08d4316bfe5194910a582cc24990db911c4 (work tree modified) | 0419065d3facd46e |
+| `fits/scale_L.txt` | `make scale-fit` | b8f1b08d4316bfe5194910a582cc24990db911c4 (work tree modified) | b3c0351ef8260f79 |
+| `fits/scale_SL.txt` | `make scale-fit` | b8f1b08d4316bfe5194910a582cc24990db911c4 (work tree modified) | caa19c17008b451c |
 | `fits/anchors_R.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | a2939978ece7dea9 |
 | `fits/anchors_L.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | 3d9889e627175597 |
 | `fits/anchors_SL.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | aa4a018895056dff |
@@ -55,44 +55,44 @@ at 0.600, 0.665 and 0.735 V against the scaled entries, each table's worst as a 
 | flavour | cell | table | 0.600 V | 0.665 V | 0.735 V | worst entry at 0.600 V |
 |---|---|---|---|---|---|---|
 | R | INVx1 | cell_rise | 0.06 | 0.02 | 0.01 | A, 5 ps, 5.76 fF: 35.93 against 35.81 ps |
-| R | INVx1 | cell_fall | 0.04 | 0.01 | 0.01 | A, 5 ps, 5.76 fF: 29.44 against 29.35 ps |
+| R | INVx1 | cell_fall | 0.04 | 0.01 | 0.01 | A, 5 ps, 5.76 fF: 29.43 against 29.35 ps |
 | R | INVx1 | rise_transition | 0.05 | 0.02 | 0.01 | A, 5 ps, 5.76 fF: 68.49 against 68.32 ps |
 | R | INVx1 | fall_transition | 0.04 | 0.01 | 0.01 | A, 5 ps, 5.76 fF: 51.01 against 50.91 ps |
 | R | NAND2xp5 | cell_rise | 0.12 | 0.03 | 0.03 | A B, 40 ps, 0.36 fF: 23.93 against 23.69 ps |
 | R | NAND2xp5 | cell_fall | 0.13 | 0.03 | 0.04 | A B, 5 ps, 0.36 fF: 9.77 against 9.51 ps |
-| R | NAND2xp5 | rise_transition | 0.18 | 0.07 | 0.05 | A B, 320 ps, 0.36 fF: 67.68 against 67.08 ps |
+| R | NAND2xp5 | rise_transition | 0.18 | 0.07 | 0.06 | A B, 320 ps, 0.36 fF: 67.69 against 67.08 ps |
 | R | NAND2xp5 | fall_transition | 0.19 | 0.08 | 0.08 | A B, 320 ps, 0.36 fF: 48.30 against 47.84 ps |
-| R | BUFx8 | cell_rise | 0.56 | 0.17 | 0.17 | A, 5 ps, 5.76 fF: 31.53 against 30.41 ps |
-| R | BUFx8 | cell_fall | 0.65 | 0.17 | 0.15 | A, 5 ps, 5.76 fF: 35.90 against 34.59 ps |
-| R | BUFx8 | rise_transition | 0.43 | 0.13 | 0.12 | A, 320 ps, 368.64 fF: 571.66 against 559.59 ps |
-| R | BUFx8 | fall_transition | 0.37 | 0.12 | 0.15 | A, 320 ps, 368.64 fF: 427.95 against 420.10 ps |
+| R | BUFx8 | cell_rise | 0.55 | 0.16 | 0.17 | A, 5 ps, 5.76 fF: 31.51 against 30.41 ps |
+| R | BUFx8 | cell_fall | 0.64 | 0.17 | 0.14 | A, 5 ps, 5.76 fF: 35.87 against 34.59 ps |
+| R | BUFx8 | rise_transition | 0.43 | 0.13 | 0.12 | A, 320 ps, 368.64 fF: 571.57 against 559.59 ps |
+| R | BUFx8 | fall_transition | 0.36 | 0.11 | 0.13 | A, 320 ps, 368.64 fF: 427.77 against 420.10 ps |
 | L | INVx1 | cell_rise | 0.05 | 0.02 | 0.02 | A, 5 ps, 5.76 fF: 27.51 against 27.40 ps |
-| L | INVx1 | cell_fall | 0.09 | 0.03 | 0.04 | A, 320 ps, 0.72 fF: 26.64 against 26.46 ps |
+| L | INVx1 | cell_fall | 0.09 | 0.04 | 0.04 | A, 320 ps, 0.72 fF: 26.65 against 26.46 ps |
 | L | INVx1 | rise_transition | 0.09 | 0.03 | 0.06 | A, 5 ps, 5.76 fF: 54.15 against 53.89 ps |
-| L | INVx1 | fall_transition | 0.16 | 0.07 | 0.05 | A, 320 ps, 0.72 fF: 48.58 against 48.20 ps |
+| L | INVx1 | fall_transition | 0.15 | 0.07 | 0.05 | A, 320 ps, 0.72 fF: 48.56 against 48.20 ps |
 | L | NAND2xp5 | cell_rise | 0.08 | 0.02 | 0.02 | B A, 320 ps, 0.36 fF: 40.84 against 40.68 ps |
 | L | NAND2xp5 | cell_fall | 0.22 | 0.07 | 0.07 | A B, 320 ps, 0.36 fF: 18.23 against 17.80 ps |
-| L | NAND2xp5 | rise_transition | 0.23 | 0.09 | 0.08 | A B, 320 ps, 0.36 fF: 54.76 against 54.15 ps |
+| L | NAND2xp5 | rise_transition | 0.22 | 0.08 | 0.08 | A B, 320 ps, 0.36 fF: 54.74 against 54.15 ps |
 | L | NAND2xp5 | fall_transition | 0.19 | 0.07 | 0.05 | A B, 320 ps, 0.36 fF: 46.11 against 45.67 ps |
-| L | BUFx8 | cell_rise | 0.63 | 0.23 | 0.23 | A, 320 ps, 5.76 fF: 74.69 against 72.41 ps |
-| L | BUFx8 | cell_fall | 0.47 | 0.14 | 0.12 | A, 5 ps, 46.08 fF: 46.64 against 45.57 ps |
-| L | BUFx8 | rise_transition | 0.46 | 0.20 | 0.16 | A, 320 ps, 5.76 fF: 26.56 against 25.63 ps |
-| L | BUFx8 | fall_transition | 0.46 | 0.15 | 0.12 | A, 320 ps, 5.76 fF: 27.72 against 26.81 ps |
+| L | BUFx8 | cell_rise | 0.59 | 0.22 | 0.22 | A, 320 ps, 5.76 fF: 74.56 against 72.41 ps |
+| L | BUFx8 | cell_fall | 0.46 | 0.14 | 0.12 | A, 5 ps, 46.08 fF: 46.61 against 45.57 ps |
+| L | BUFx8 | rise_transition | 0.41 | 0.16 | 0.13 | A, 5 ps, 368.64 fF: 459.00 against 449.69 ps |
+| L | BUFx8 | fall_transition | 0.46 | 0.16 | 0.12 | A, 320 ps, 5.76 fF: 27.74 against 26.81 ps |
 | SL | INVx1 | cell_rise | 0.07 | 0.03 | 0.03 | A, 320 ps, 5.76 fF: 77.28 against 77.00 ps |
 | SL | INVx1 | cell_fall | 0.22 | 0.08 | 0.08 | A, 320 ps, 5.76 fF: 55.31 against 54.72 ps |
 | SL | INVx1 | rise_transition | 0.24 | 0.09 | 0.09 | A, 320 ps, 0.72 fF: 57.39 against 56.70 ps |
-| SL | INVx1 | fall_transition | 0.23 | 0.08 | 0.06 | A, 320 ps, 0.72 fF: 54.69 against 54.07 ps |
+| SL | INVx1 | fall_transition | 0.22 | 0.06 | 0.06 | A, 320 ps, 0.72 fF: 54.68 against 54.07 ps |
 | SL | NAND2xp5 | cell_rise | 0.08 | 0.02 | 0.02 | A B, 320 ps, 2.88 fF: 75.27 against 74.97 ps |
 | SL | NAND2xp5 | cell_fall | 0.28 | 0.09 | 0.08 | A B, 320 ps, 2.88 fF: 31.30 against 30.73 ps |
-| SL | NAND2xp5 | rise_transition | 0.28 | 0.10 | 0.08 | A B, 320 ps, 0.36 fF: 63.87 against 62.99 ps |
+| SL | NAND2xp5 | rise_transition | 0.29 | 0.09 | 0.08 | A B, 320 ps, 0.36 fF: 63.90 against 62.99 ps |
 | SL | NAND2xp5 | fall_transition | 0.17 | 0.05 | 0.06 | B A, 320 ps, 0.36 fF: 56.22 against 55.74 ps |
-| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.22 | A, 320 ps, 5.76 fF: 49.99 against 48.37 ps |
-| SL | BUFx8 | cell_fall | 0.36 | 0.11 | 0.10 | A, 5 ps, 46.08 fF: 38.04 against 37.31 ps |
-| SL | BUFx8 | rise_transition | 0.52 | 0.15 | 0.19 | A, 320 ps, 5.76 fF: 25.58 against 24.55 ps |
-| SL | BUFx8 | fall_transition | 0.54 | 0.19 | 0.19 | A, 320 ps, 5.76 fF: 27.39 against 26.31 ps |
+| SL | BUFx8 | cell_rise | 0.67 | 0.23 | 0.21 | A, 320 ps, 5.76 fF: 49.99 against 48.37 ps |
+| SL | BUFx8 | cell_fall | 0.35 | 0.10 | 0.09 | A, 5 ps, 46.08 fF: 38.02 against 37.31 ps |
+| SL | BUFx8 | rise_transition | 0.59 | 0.21 | 0.18 | A, 320 ps, 5.76 fF: 25.73 against 24.55 ps |
+| SL | BUFx8 | fall_transition | 0.56 | 0.18 | 0.20 | A, 320 ps, 5.76 fF: 27.43 against 26.31 ps |
 
-- R: worst 0.65 of the bound (BUFx8 cell_fall at 0.600 V, A, 5 ps, 5.76 fF: 35.90 against 34.59 ps).
-- L: worst 0.63 of the bound (BUFx8 cell_rise at 0.600 V, A, 320 ps, 5.76 fF: 74.69 against 72.41 ps).
+- R: worst 0.64 of the bound (BUFx8 cell_fall at 0.600 V, A, 5 ps, 5.76 fF: 35.87 against 34.59 ps).
+- L: worst 0.59 of the bound (BUFx8 cell_rise at 0.600 V, A, 320 ps, 5.76 fF: 74.56 against 72.41 ps).
 - SL: worst 0.67 of the bound (BUFx8 cell_rise at 0.600 V, A, 320 ps, 5.76 fF: 49.99 against 48.37 ps).
 
 ## Every cell at the anchors
@@ -104,25 +104,25 @@ bound.
 
 | cell | R 0.55 V | R 0.80 V | L 0.55 V | L 0.80 V | SL 0.55 V | SL 0.80 V |
 |---|---|---|---|---|---|---|
-| FAx1 | 9.11 | 0.85 | 1.97 | 6.68 | 7.68 | 0.49 |
-| AOI22xp5 | 0.93 | 0.62 | 0.99 | 0.41 | 0.74 | 0.31 |
-| MAJIxp5 | 1.27 | 0.91 | 1.56 | 0.43 | 0.81 | 0.39 |
+| FAx1 | 9.08 | 0.86 | 1.96 | 6.69 | 7.68 | 0.50 |
+| AOI22xp5 | 0.95 | 0.62 | 1.00 | 0.41 | 0.73 | 0.31 |
+| MAJIxp5 | 1.23 | 0.91 | 1.55 | 0.42 | 0.81 | 0.38 |
 | OAI21xp5 | 0.73 | 0.42 | 0.77 | 0.30 | 0.65 | 0.32 |
-| XOR2xp5 | 0.68 | 0.42 | 0.66 | 0.40 | 0.92 | 0.43 |
-| BUFx8 | 1.21 | 0.51 | 0.89 | 0.63 | 1.02 | 0.54 |
+| XOR2xp5 | 0.69 | 0.42 | 0.63 | 0.39 | 0.91 | 0.44 |
+| BUFx8 | 1.18 | 0.49 | 0.85 | 0.62 | 1.01 | 0.54 |
 | NAND2xp5 | 0.25 | 0.18 | 0.36 | 0.21 | 0.46 | 0.22 |
-| INVx1 | 0.10 | 0.03 | 0.20 | 0.17 | 0.36 | 0.22 |
+| INVx1 | 0.10 | 0.03 | 0.18 | 0.17 | 0.36 | 0.22 |
 
 Over the bound:
 
-- FAx1 R at 0.550 V: 9.11 (rise_transition CI (A*!B), 5 ps, 0.72 fF: 41.43 against 76.12 ps)
-- FAx1 L at 0.550 V: 1.97 (fall_transition A (!B*CI), 320 ps, 0.72 fF: 75.04 against 68.33 ps)
-- FAx1 L at 0.800 V: 6.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 33.19 against 19.83 ps)
-- FAx1 SL at 0.550 V: 7.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 25.58 against 41.52 ps)
-- MAJIxp5 R at 0.550 V: 1.27 (rise_transition B (C*!A), 320 ps, 0.36 fF: 70.40 against 66.19 ps)
-- MAJIxp5 L at 0.550 V: 1.56 (fall_transition B (!C*A), 320 ps, 0.36 fF: 52.50 against 48.69 ps)
-- BUFx8 R at 0.550 V: 1.21 (cell_fall A, 5 ps, 5.76 fF: 44.66 against 42.11 ps)
-- BUFx8 SL at 0.550 V: 1.02 (cell_rise A, 320 ps, 5.76 fF: 57.78 against 54.97 ps)
+- FAx1 R at 0.550 V: 9.08 (rise_transition CI (A*!B), 5 ps, 0.72 fF: 41.56 against 76.12 ps)
+- FAx1 L at 0.550 V: 1.96 (fall_transition A (!B*CI), 320 ps, 0.72 fF: 75.02 against 68.33 ps)
+- FAx1 L at 0.800 V: 6.69 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 33.21 against 19.83 ps)
+- FAx1 SL at 0.550 V: 7.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 25.57 against 41.52 ps)
+- MAJIxp5 R at 0.550 V: 1.23 (rise_transition C (!B*A), 320 ps, 0.36 fF: 66.47 against 70.84 ps)
+- MAJIxp5 L at 0.550 V: 1.55 (fall_transition B (!C*A), 320 ps, 0.36 fF: 52.45 against 48.69 ps)
+- BUFx8 R at 0.550 V: 1.18 (cell_fall A, 5 ps, 5.76 fF: 44.60 against 42.11 ps)
+- BUFx8 SL at 0.550 V: 1.01 (cell_rise A, 320 ps, 5.76 fF: 57.74 against 54.97 ps)
 
 ## The fit at its own points
 
@@ -131,9 +131,9 @@ and the anchors, not scaled), as a share of the bound.
 
 | flavour | arcs | median worst | arcs over 1 | the worst arcs |
 |---|---|---|---|---|
-| R | 49 | 1.00 | 24 | FAx1 SN CI (A*!B) (10.25); FAx1 SN CI (!A*B) (9.86); FAx1 SN B (!A*!CI) (2.23) |
-| L | 49 | 1.00 | 25 | FAx1 SN CI (A*!B) (9.31); FAx1 SN CI (!A*B) (8.80); FAx1 CON B (A*!CI) (1.68) |
-| SL | 49 | 0.76 | 18 | FAx1 SN CI (A*!B) (8.31); FAx1 SN CI (!A*B) (8.19); FAx1 CON B (A*!CI) (2.28) |
+| R | 49 | 1.00 | 24 | FAx1 SN CI (A*!B) (10.22); FAx1 SN CI (!A*B) (9.86); FAx1 SN B (!A*!CI) (2.24) |
+| L | 49 | 1.00 | 23 | FAx1 SN CI (A*!B) (9.25); FAx1 SN CI (!A*B) (8.77); FAx1 CON B (A*!CI) (1.68) |
+| SL | 49 | 0.75 | 17 | FAx1 SN CI (A*!B) (8.24); FAx1 SN CI (!A*B) (8.16); FAx1 CON B (A*!CI) (2.28) |
 
 ## Fitted strengths beside the fins
 
@@ -146,59 +146,59 @@ strengths to its capacitance shows.
 |---|---|---|---|---|---|---|
 | FAx1 | CON A (!B*CI) | 1 | 3/3 | 2.97/2.95 | 2.98/2.94 | 2.98/2.93 |
 | FAx1 | CON A (B*!CI) | 1 | 3/3 | 2.97/2.96 | 2.98/2.94 | 2.98/2.93 |
-| FAx1 | CON B (!A*CI) | 1 | 3/3 | 3.00/2.96 | 3.00/2.94 | 3.01/2.93 |
+| FAx1 | CON B (!A*CI) | 1 | 3/3 | 3.00/2.97 | 3.00/2.94 | 3.01/2.93 |
 | FAx1 | CON B (A*!CI) | 1 | 3/3 | 2.97/2.99 | 2.97/2.98 | 2.96/2.97 |
-| FAx1 | CON CI (!A*B) | 1 | 3/3 | 2.99/2.93 | 3.00/2.91 | 3.01/2.90 |
+| FAx1 | CON CI (!A*B) | 1 | 3/3 | 2.99/2.93 | 3.00/2.91 | 3.02/2.91 |
 | FAx1 | CON CI (A*!B) | 1 | 3/3 | 2.95/2.97 | 2.96/2.96 | 2.97/2.95 |
 | FAx1 | SN A (!B*!CI) | 1 | 3/3 | 2.96/2.98 | 2.97/2.96 | 2.98/2.96 |
-| FAx1 | SN A (!B*CI) | 1 | 3/3 | 2.91/3.07 | 2.95/3.03 | 2.95/2.95 |
-| FAx1 | SN A (!B*CI) | 2 | 3/3 | 2.93/2.94 | 2.95/2.91 | 3.00/2.91 |
-| FAx1 | SN A (B*!CI) | 1 | 3/3 | 3.06/2.96 | 3.04/2.95 | 3.01/2.93 |
+| FAx1 | SN A (!B*CI) | 1 | 3/3 | 2.92/3.08 | 2.94/3.01 | 2.95/2.96 |
+| FAx1 | SN A (!B*CI) | 2 | 3/3 | 2.93/2.94 | 2.97/2.92 | 3.00/2.91 |
+| FAx1 | SN A (B*!CI) | 1 | 3/3 | 3.05/2.96 | 3.03/2.95 | 3.01/2.93 |
 | FAx1 | SN A (B*!CI) | 2 | 3/3 | 2.91/2.96 | 2.91/2.96 | 2.92/2.97 |
 | FAx1 | SN A (B*CI) | 1 | 3/3 | 2.96/2.99 | 2.97/2.98 | 2.99/2.97 |
 | FAx1 | SN B (!A*!CI) | 1 | 3/3 | 2.96/2.98 | 2.96/2.97 | 2.97/2.96 |
-| FAx1 | SN B (!A*CI) | 1 | 3/3 | 3.02/3.01 | 3.05/2.97 | 3.04/2.91 |
-| FAx1 | SN B (!A*CI) | 2 | 3/3 | 2.95/2.93 | 2.97/2.91 | 3.01/2.91 |
-| FAx1 | SN B (A*!CI) | 1 | 3/3 | 3.01/2.99 | 2.99/2.97 | 2.96/2.94 |
-| FAx1 | SN B (A*!CI) | 2 | 3/3 | 2.94/2.95 | 2.94/2.95 | 2.96/2.97 |
+| FAx1 | SN B (!A*CI) | 1 | 3/3 | 3.00/3.01 | 3.04/2.96 | 3.02/2.89 |
+| FAx1 | SN B (!A*CI) | 2 | 3/3 | 2.95/2.94 | 2.97/2.91 | 3.02/2.91 |
+| FAx1 | SN B (A*!CI) | 1 | 3/3 | 2.99/2.98 | 2.99/2.97 | 2.96/2.94 |
+| FAx1 | SN B (A*!CI) | 2 | 3/3 | 2.95/2.96 | 2.94/2.95 | 2.96/2.97 |
 | FAx1 | SN B (A*CI) | 1 | 3/3 | 2.97/2.98 | 2.99/2.97 | 3.01/2.96 |
 | FAx1 | SN CI (!A*!B) | 1 | 3/3 | 2.98/2.98 | 2.99/2.96 | 3.00/2.95 |
-| FAx1 | SN CI (!A*B) | 1 | 3/3 | 2.92/2.90 | 2.95/2.86 | 2.97/2.85 |
-| FAx1 | SN CI (!A*B) | 2 | 3/3 | 2.98/3.08 | 2.95/3.07 | 2.94/3.06 |
-| FAx1 | SN CI (A*!B) | 1 | 3/3 | 2.84/3.04 | 2.85/3.00 | 2.90/2.94 |
-| FAx1 | SN CI (A*!B) | 2 | 3/3 | 2.90/3.06 | 2.90/3.03 | 2.95/3.00 |
+| FAx1 | SN CI (!A*B) | 1 | 3/3 | 2.92/2.89 | 2.94/2.85 | 2.97/2.84 |
+| FAx1 | SN CI (!A*B) | 2 | 3/3 | 2.98/3.08 | 2.96/3.07 | 2.95/3.06 |
+| FAx1 | SN CI (A*!B) | 1 | 3/3 | 2.82/3.03 | 2.85/3.00 | 2.87/2.91 |
+| FAx1 | SN CI (A*!B) | 2 | 3/3 | 2.91/3.07 | 2.90/3.03 | 2.96/3.01 |
 | FAx1 | SN CI (A*B) | 1 | 3/3 | 2.96/3.01 | 2.97/2.99 | 2.99/2.99 |
 | AOI22xp5 | Y A1 (A2*!B2*!B1) | 1 | 3/3 | 2.97/3.01 | 2.97/2.99 | 2.99/2.98 |
 | AOI22xp5 | Y A1 (A2*!B2*B1) | 1 | 3/3 | 2.97/3.00 | 2.98/2.98 | 2.99/2.98 |
 | AOI22xp5 | Y A1 (A2*B2*!B1) | 1 | 3/3 | 2.97/2.99 | 2.98/2.98 | 2.99/2.98 |
-| AOI22xp5 | Y A2 (A1*!B2*!B1) | 1 | 3/3 | 2.95/3.01 | 2.97/2.99 | 2.99/2.98 |
-| AOI22xp5 | Y A2 (A1*!B2*B1) | 1 | 3/3 | 2.96/3.00 | 2.98/2.98 | 3.00/2.97 |
+| AOI22xp5 | Y A2 (A1*!B2*!B1) | 1 | 3/3 | 2.95/3.02 | 2.97/2.99 | 2.99/2.98 |
+| AOI22xp5 | Y A2 (A1*!B2*B1) | 1 | 3/3 | 2.96/3.01 | 2.98/2.98 | 3.00/2.97 |
 | AOI22xp5 | Y A2 (A1*B2*!B1) | 1 | 3/3 | 2.98/2.99 | 2.99/2.97 | 3.01/2.96 |
 | AOI22xp5 | Y B2 (!A1*!A2*B1) | 1 | 3/3 | 2.98/2.98 | 2.99/2.97 | 3.01/2.96 |
 | AOI22xp5 | Y B2 (!A1*A2*B1) | 1 | 3/3 | 2.98/2.97 | 2.99/2.96 | 3.01/2.96 |
-| AOI22xp5 | Y B2 (A1*!A2*B1) | 1 | 3/3 | 2.98/2.99 | 3.00/2.97 | 3.01/2.97 |
+| AOI22xp5 | Y B2 (A1*!A2*B1) | 1 | 3/3 | 2.99/2.99 | 3.00/2.97 | 3.01/2.97 |
 | AOI22xp5 | Y B1 (!A1*!A2*B2) | 1 | 3/3 | 2.99/2.98 | 2.99/2.96 | 3.00/2.96 |
 | AOI22xp5 | Y B1 (!A1*A2*B2) | 1 | 3/3 | 3.01/2.96 | 3.01/2.95 | 3.01/2.96 |
 | AOI22xp5 | Y B1 (A1*!A2*B2) | 1 | 3/3 | 3.00/2.98 | 3.00/2.96 | 3.00/2.96 |
 | MAJIxp5 | Y B (!C*A) | 1 | 3/3 | 2.95/2.97 | 2.96/2.94 | 2.98/2.93 |
 | MAJIxp5 | Y B (C*!A) | 1 | 3/3 | 2.95/2.97 | 2.94/2.96 | 2.95/2.95 |
-| MAJIxp5 | Y C (!B*A) | 1 | 3/3 | 2.97/2.97 | 2.97/2.95 | 2.98/2.95 |
+| MAJIxp5 | Y C (!B*A) | 1 | 3/3 | 2.97/2.97 | 2.98/2.95 | 2.98/2.95 |
 | MAJIxp5 | Y C (B*!A) | 1 | 3/3 | 2.96/2.98 | 2.96/2.96 | 2.98/2.95 |
-| MAJIxp5 | Y A (!B*C) | 1 | 3/3 | 2.93/2.96 | 2.94/2.94 | 2.97/2.93 |
+| MAJIxp5 | Y A (!B*C) | 1 | 3/3 | 2.93/2.96 | 2.95/2.94 | 2.97/2.93 |
 | MAJIxp5 | Y A (B*!C) | 1 | 3/3 | 2.94/2.93 | 2.94/2.92 | 2.96/2.92 |
 | OAI21xp5 | Y A1 (!A2*B) | 1 | 3/3 | 2.97/3.00 | 2.98/2.98 | 3.00/2.97 |
 | OAI21xp5 | Y A2 (!A1*B) | 1 | 3/3 | 2.98/2.99 | 3.00/2.97 | 3.01/2.97 |
 | OAI21xp5 | Y B (!A1*A2) | 1 | 3/3 | 2.99/2.97 | 2.99/2.96 | 3.00/2.96 |
 | OAI21xp5 | Y B (A1*!A2) | 1 | 3/3 | 2.97/2.98 | 2.98/2.97 | 2.99/2.97 |
 | OAI21xp5 | Y B (A1*A2) | 1 | 3/3 | 3.00/2.96 | 2.99/2.95 | 3.00/2.95 |
-| XOR2xp5 | Y A !B | 1 | 2/3 | =2/3.04 | =2/2.94 | =2/2.92 |
-| XOR2xp5 | Y A !B | 2 | 3/3 | 2.98/2.98 | 2.97/2.97 | 2.97/2.98 |
+| XOR2xp5 | Y A !B | 1 | 2/3 | =2/3.06 | =2/2.96 | =2/2.92 |
+| XOR2xp5 | Y A !B | 2 | 3/3 | 2.98/2.98 | 2.96/2.97 | 2.96/2.98 |
 | XOR2xp5 | Y A B | 1 | 3/3 | 2.98/2.98 | 2.99/2.97 | 3.00/2.97 |
-| XOR2xp5 | Y B !A | 1 | 2/3 | =2/2.87 | =2/2.88 | =2/2.87 |
-| XOR2xp5 | Y B !A | 2 | 3/3 | 2.98/2.98 | 2.96/2.98 | 2.97/2.99 |
+| XOR2xp5 | Y B !A | 1 | 2/3 | =2/2.91 | =2/2.88 | =2/2.87 |
+| XOR2xp5 | Y B !A | 2 | 3/3 | 2.97/2.98 | 2.96/2.98 | 2.97/2.99 |
 | XOR2xp5 | Y B A | 1 | 3/3 | 2.97/2.99 | 2.98/2.98 | 3.00/2.97 |
-| BUFx8 | Y A default | 1 | 4/4 | =4/3.99 | =4/4.00 | =4/4.01 |
-| BUFx8 | Y A default | 2 | 24/24 | 22.57/22.52 | 22.17/22.15 | 21.98/21.84 |
+| BUFx8 | Y A default | 1 | 4/4 | =4/3.98 | =4/4.00 | =4/4.00 |
+| BUFx8 | Y A default | 2 | 24/24 | 22.53/22.51 | 22.13/22.13 | 21.96/21.82 |
 | NAND2xp5 | Y A B | 1 | 3/2 | 3.00/1.98 | 3.00/1.98 | 3.01/1.97 |
 | NAND2xp5 | Y B A | 1 | 3/2 | 2.98/1.99 | 2.99/1.98 | 3.01/1.97 |
 | INVx1 | Y A default | 1 | 3/3 | 2.98/2.98 | 2.97/2.96 | 2.97/2.96 |
@@ -207,8 +207,8 @@ strengths to its capacitance shows.
 
 The committed step count against four times it, written by each fit file's writer:
 
-- R: NAND2xp5_ASAP7_75t_R Y A _B1 input rise 5 ps 46.08 fF 0.55 V, 300 and 1200 steps: delay_ps 451.607 451.603 0.0009%; transition_ps 862.191 862.188 0.0003%
-- L: NAND2xp5_ASAP7_75t_L Y A _B1 input rise 5 ps 46.08 fF 0.55 V, 300 and 1200 steps: delay_ps 306.773 306.764 0.0029%; transition_ps 629.04 629.017 0.0036%
-- SL: NAND2xp5_ASAP7_75t_SL Y A _B1 input rise 5 ps 46.08 fF 0.55 V, 300 and 1200 steps: delay_ps 237.86 237.854 0.0026%; transition_ps 520.334 520.322 0.0024%
+- R: 0.55 V, 300 against 1200 steps: at the largest load 22 edges, worst 0.0594% (XOR2xp5_ASAP7_75t_R Y A _B0, input rise at 5 ps and 23.04 fF, time_ps 341.409 against 341.207); at the smallest load 22 edges, worst 0.4155% (XOR2xp5_ASAP7_75t_R Y A _B0, input fall at 320 ps and 0.36 fF, transition_ps 20.3857 against 20.3014)
+- L: 0.55 V, 300 against 1200 steps: at the largest load 22 edges, worst 0.0210% (XOR2xp5_ASAP7_75t_L Y A _B0, input rise at 5 ps and 23.04 fF, time_ps 236.066 against 236.016); at the smallest load 22 edges, worst 0.8215% (XOR2xp5_ASAP7_75t_L Y A _B0, input fall at 320 ps and 0.36 fF, transition_ps 17.8178 against 17.6726)
+- SL: 0.55 V, 300 against 1200 steps: at the largest load 22 edges, worst 0.0648% (XOR2xp5_ASAP7_75t_SL Y A _B0, input rise at 5 ps and 23.04 fF, time_ps 177.987 against 178.103); at the smallest load 22 edges, worst 0.9920% (XOR2xp5_ASAP7_75t_SL Y A _B0, input fall at 320 ps and 0.36 fF, transition_ps 16.5505 against 16.3879)
 
-The fits of all 147 arcs took 180.2 CPU-minutes in tclsh 8.6 (each arc's fit alone, without its model values). Each evaluation integrates 54 edges, so an edge cost 23.9 ms on the average. An arc's fit took 66 s at the median and 158 s at most.
+The fits of all 147 arcs took 199.9 CPU-minutes in tclsh 8.6 (each arc's fit alone, without its model values). Each evaluation integrates 54 edges, so an edge cost 33.0 ms on the average. An arc's fit took 53 s at the median and 302 s at most.
