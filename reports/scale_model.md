@@ -26,9 +26,9 @@ the same way after the input's threshold time t50 is added, and t50 is taken off
 
 | file | made by | its commit | SHA-256 (first 16) |
 |---|---|---|---|
-| `fits/scale_R.txt` | `make scale-fit` | b8f1b08d4316bfe5194910a582cc24990db911c4 (work tree modified) | 0419065d3facd46e |
-| `fits/scale_L.txt` | `make scale-fit` | b8f1b08d4316bfe5194910a582cc24990db911c4 (work tree modified) | b3c0351ef8260f79 |
-| `fits/scale_SL.txt` | `make scale-fit` | b8f1b08d4316bfe5194910a582cc24990db911c4 (work tree modified) | caa19c17008b451c |
+| `fits/scale_R.txt` | `make scale-fit` | df13681efe3cc9558c52f8a733ee6092e4bf7a11 | 3f3b1c37f504ad89 |
+| `fits/scale_L.txt` | `make scale-fit` | df13681efe3cc9558c52f8a733ee6092e4bf7a11 (work tree modified) | 14c528f3d2aa4bb4 |
+| `fits/scale_SL.txt` | `make scale-fit` | df13681efe3cc9558c52f8a733ee6092e4bf7a11 (work tree modified) | be1fa296a486913f |
 | `fits/anchors_R.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | a2939978ece7dea9 |
 | `fits/anchors_L.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | 3d9889e627175597 |
 | `fits/anchors_SL.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | aa4a018895056dff |
