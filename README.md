@@ -656,14 +656,15 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on a clean clone of commit a354dcc (empty HOME, CI=true, `taskset -c 0-3`,
-  so 4 cores): 30 min 27 s wall; rebuild 105 s (8 ngspice runs, 245 grid points), tests
-  1,524 s (431 ngspice runs, 110 grid points), sign-off 133 s with `SIGNOFF PASS` (rebuilt 2 of
-  2, liberty 228 of 228, logic 81 of 81, arcs 4,857 of 4,857, reference 3 of 3, faults 1 of 1),
-  diff 60 s. Its last line was `559 passed, 3 failed`: beside the four listed misses, three
-  trace tests still held values and run counts from before FAx1's decks, which commit 3a1a583
-  brings up to date. The tests run one file after another, so more cores do not shorten that
-  step; the 2-core time with FAx1 was not measured. The budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on clean clones of commit def1d6c (empty HOME, CI=true), once on 4 cores
+  (`taskset -c 0-3`) and at the same time once on 2 (`taskset -c 4-5`): 20 min 45 s and
+  21 min 45 s wall. On 4 cores: rebuild 80 s (8 ngspice runs, 245 grid points), the device
+  tables of scale 11 s (18 DC sweeps), tests 1,021 s (440 ngspice runs, 110 grid points;
+  `scale.test` 20 s), sign-off 92 s with `SIGNOFF PASS` (rebuilt 2 of 2, liberty 228 of 228,
+  logic 81 of 81, arcs 4,857 of 4,857, reference 3 of 3, faults 1 of 1), diff 37 s. On 2 cores
+  the tests took 1,020 s and sign-off 153 s. Both ended `668 passed, 0 failed`, beside the six
+  listed misses. The tests run one file after another, so more cores do not shorten that
+  step. The budget is 60 minutes on 2 cores.
 - **A cell left out of a corner** (review rows DR-7 and MR-2): commit 3d4695a, whose tests
   and sources are those of b1784eb but for one shared proc and the heads of the two fit files, in a copy with
   `liberty/ss/MAJIxp5_ASAP7_75t_R.lib` deleted, its `present` row added and `make map` run
