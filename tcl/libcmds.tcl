@@ -195,7 +195,8 @@ proc ::udlibtk::cmd::pending {args} {
     set path [expr {[llength $args] ? [lindex $args 0] : [file join $::udlibtk::root signoff pending]}]
     set n [::udlibtk::pending::check $path]
     set missing [::udlibtk::pending::check_present $path [file join $::udlibtk::root cells starter.list] \
-        [file join $::udlibtk::root liberty] [::udlibtk::corners::names]]
+        [file join $::udlibtk::root liberty] [concat [::udlibtk::corners::names] \
+        [::udlibtk::scale::corner_name $::udlibtk::scale::scaled_vdd_v]]]
     puts "$path: $n rows"
     foreach r [::udlibtk::pending::read_rows $path] { puts "  [lindex $r 0]  [lindex $r 1]" }
     puts "cells left out of a corner: [llength $missing]"
@@ -243,6 +244,8 @@ namespace eval ::udlibtk::cmd {
             "merge the cells of several libraries into one; refuse, naming both sides, where their headers differ"
         subset {-lib FILE -cells "CELL ..." -out FILE}
             "keep the named cells and exactly the header groups they use"
+        scale {-lib FILE -vdd V -out FILE [-fit FILE] [-capacitance FILE]}
+            "scale a committed tt library to a supply from 0.55 to 0.80 V with each arc's switch-level model"
         envelope {-out FILE -name LIBRARY SLOW_FILE FILE ...}
             "the worst-case envelope of corner libraries: each entry the greatest delay or slew of the corners, on the first file's grid"
         diff {A B [-out FILE]}
@@ -267,6 +270,7 @@ namespace eval ::udlibtk::cmd {
         write {bin/udlibtk write liberty/tt/INVx1_ASAP7_75t_R.lib build/INVx1.lib.gz}
         edit {bin/udlibtk edit -lib liberty/tt/AOI22xp5_ASAP7_75t_R.lib -out build/aoi.lib -cells AOI22xp5_ASAP7_75t_R -pin Y -related_pin A1 -when "A2 & !B2 & !B1" -multiply cell_rise -by 1.1}
         merge {bin/udlibtk merge -out build/r_tt.lib -name r_tt liberty/tt/INVx1_ASAP7_75t_R.lib liberty/tt/BUFx8_ASAP7_75t_R.lib}
+        scale {bin/udlibtk scale -lib liberty/tt/INVx1_ASAP7_75t_R.lib -vdd 0.60 -out build/INVx1_R_0p60.lib}
         subset {bin/udlibtk subset -lib build/lib/udlibtk_R_tt.lib -cells "INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R" -out build/two.lib}
         envelope {bin/udlibtk envelope -out build/r_envelope.lib -name r_envelope build/lib/udlibtk_R_ss.lib build/lib/udlibtk_R_tt.lib build/lib/udlibtk_R_ff.lib}
         diff {bin/udlibtk diff liberty/tt/INVx1_ASAP7_75t_R.lib liberty/ss/INVx1_ASAP7_75t_R.lib}

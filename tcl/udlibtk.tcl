@@ -127,7 +127,7 @@ proc ::udlibtk::commit {} {
 }
 
 source [file join $::udlibtk::root corners.tcl]
-foreach part {liberty cells netlist switchlevel logic header cache ngspice deck stimulus measure timing stamp start characterise trace pending edit merge envelope report device delay ivtable study_runs anchors study scale scale_file libcmds} {
+foreach part {liberty cells netlist switchlevel logic header cache ngspice deck stimulus measure timing stamp start characterise trace pending edit merge envelope report device delay ivtable study_runs anchors study scale scale_file scalecheck scale_pincap scale_lib libcmds} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 package provide udlibtk $::udlibtk::version

@@ -86,7 +86,7 @@ test pending-present-committed {every starter cell has its file at every corner 
         expr {[regexp {^udlibtk:liberty:.*/present$} [lindex $r 0]] ? [lindex $r 0] : [continue]}
     }]
     set missing [::udlibtk::pending::check_present $path [file join $::root cells starter.list] \
-        [file join $::root liberty] {tt ss ff}]
+        [file join $::root liberty] {tt ss ff tt_0p60}]
     expr {[lsort $missing] eq [lsort $rows]}
 } -result 1
 

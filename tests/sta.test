@@ -2,7 +2,7 @@
 # and Yosys reads each. A missing tool fails.
 source [file join [file dirname [info script]] common.tcl]
 
-foreach corner {tt ss ff} {
+foreach corner {tt ss ff tt_0p60} {
     test sta-read-$corner "every committed $corner file reads in OpenSTA together, with no warning" -body {
         if {[auto_execok sta] eq ""} { error "sta is not on PATH" }
         set files [lsort [glob -directory [file join $::root liberty $corner] *.lib]]
