@@ -6,6 +6,8 @@
 # cached output of every point that feeds it, with the writer's own procs, and set beside
 # the table. Nothing is simulated but the cell's DC logic deck and its start decks when
 # they are not cached, and, with -run, the entry's points again in fresh run folders.
+# An entry of a scaled library is traced in the tt library it was scaled from, then through
+# scale's arithmetic with every number shown; -run sets the direct deck at its supply beside it.
 
 namespace eval ::udlibtk::trace {
     namespace path ::udlibtk::liberty
@@ -29,6 +31,10 @@ proc ::udlibtk::trace::entry {opts} {
     if {[::udlibtk::envelope::written_by_envelope $lib]} {
         return [envelope_entry $opts]
     }
+    # A scaled library's entry is traced in its tt base, then through its arc's model
+    if {[written_by_scale $lib]} {
+        return [scaled_library_entry $opts]
+    }
     # A merged or subset library carries each cell's record in its first comment
     if {[::udlibtk::merge::carries_records $lib]} {
         set stamp [::udlibtk::merge::record $lib [dict get $opts cell]]
@@ -50,15 +56,7 @@ proc ::udlibtk::trace::entry {opts} {
     if {$pin_group eq ""} {
         error "udlibtk trace: cell $cell has no pin '$pin' (pins: [join [lmap p [groups $cell_group pin] {names $p}] {, }])"
     }
-    if {$table in $pin_tables} {
-        foreach key {related_pin when default index_1 index_2} {
-            if {[dict exists $opts $key]} { error "udlibtk trace: -$key is not taken with the pin attribute $table" }
-        }
-    } else {
-        foreach key {related_pin index_1 index_2} {
-            if {![dict exists $opts $key]} { error "udlibtk trace: -$key is required for table $table" }
-        }
-    }
+    check_keys $opts
 
     set corner [dict get $stamp corner]
     set rundir [dict get $opts rundir]
@@ -77,6 +75,22 @@ proc ::udlibtk::trace::entry {opts} {
         return [dict merge $result [capacitance $opts $job $points $pin_group]]
     }
     return [dict merge $result [delay $opts $job $points $tree $pin_group]]
+}
+
+# The keys a table takes: none of the timing keys for a pin attribute, the related pin and
+# both index values for a timing table.
+proc ::udlibtk::trace::check_keys {opts} {
+    variable pin_tables
+    set table [dict get $opts table]
+    if {$table in $pin_tables} {
+        foreach key {related_pin when default index_1 index_2} {
+            if {[dict exists $opts $key]} { error "udlibtk trace: -$key is not taken with the pin attribute $table" }
+        }
+        return
+    }
+    foreach key {related_pin index_1 index_2} {
+        if {![dict exists $opts $key]} { error "udlibtk trace: -$key is required for table $table" }
+    }
 }
 
 # --- an envelope's entry -------------------------------------------------------------------
@@ -191,6 +205,271 @@ proc ::udlibtk::trace::report_envelope {found} {
         lappend out "  it is corner [dict get $found corner]'s, the greatest; traced below in its library"
     }
     return [join $out \n]
+}
+
+# --- an entry of a scaled library ----------------------------------------------------------
+
+proc ::udlibtk::trace::written_by_scale {path} {
+    return [regexp -line {^\s*written by: udlibtk scale$} [banner [read_text $path]]]
+}
+
+# A file that a scaled library's first comment names, under the work tree, with the SHA-256
+# the comment records; any other file would not be the one the entries were scaled from.
+proc ::udlibtk::trace::recorded_file {lib what name recorded} {
+    set path [file join $::udlibtk::root $name]
+    if {![file isfile $path]} {
+        error "udlibtk trace: $lib: its $what $name does not exist (recorded sha256 $recorded)"
+    }
+    set now [::udlibtk::sha256_file $path]
+    if {$now ne $recorded} {
+        error "udlibtk trace: $lib: its $what $name has changed since the library was scaled (recorded sha256 $recorded, now $now)"
+    }
+    return $path
+}
+
+# The first comment of a scaled library, checked: its body, base and fit as it records them.
+# Returns a dict {cell flavour vdd_v base base_name base_sha256 base_digest fit fit_name
+# fit_sha256 values_from capacitance pincap_name pincap_sha256 check}; pincap_name is "" where
+# the pin capacitances are the tt library's, check "" where the comment names no check.
+proc ::udlibtk::trace::scale_record {lib} {
+    ::udlibtk::stamp::check_body $lib
+    set banner [banner [read_text $lib]]
+    set forms {
+        base        {scale base}                    {(\S+) sha256 ([0-9a-f]{64})}
+        base_digest {scale base deck inputs sha256} {([0-9a-f]{64})}
+        fit         {scale fit}                     {(\S+) sha256 ([0-9a-f]{64})}
+        vdd_v       {scale supply}                  {([0-9]+\.[0-9]+) V}
+        values_from {scale model values}            {(.+)}
+        capacitance {scale capacitance}             {(.+)}
+    }
+    set found [dict create]
+    foreach {key label form} $forms {
+        set match [regexp -line -inline "^\\s*$label: $form\$" $banner]
+        if {$match eq ""} { error "udlibtk trace: $lib: its first comment has no '$label:' line" }
+        dict set found $key [lrange $match 1 end]
+    }
+    # The check's results decide only whether a cell is written, not its entries
+    set check ""
+    regexp -line {^\s*scale check: (.+)$} $banner -> check
+    lassign [dict get $found base] base_name base_sha256
+    lassign [dict get $found fit] fit_name fit_sha256
+    if {![regexp {^liberty/tt/(.+_ASAP7_75t_(R|L|SL))\.lib$} $base_name -> cell flavour]} {
+        error "udlibtk trace: $lib: its first comment names the base $base_name, which is no committed tt library"
+    }
+    set base [recorded_file $lib base $base_name $base_sha256]
+    set fit [recorded_file $lib fit $fit_name $fit_sha256]
+    # Run from the work tree, the base's trace names it as the comment does
+    if {[file normalize $base_name] eq $base} { set base $base_name }
+    set base_digest [lindex [dict get $found base_digest] 0]
+    set digest [dict get [::udlibtk::stamp::read $base] digest]
+    if {$digest ne $base_digest} {
+        error "udlibtk trace: $lib: its base $base_name records deck inputs sha256 $digest, not the $base_digest its first comment gives"
+    }
+    set capacitance [lindex [dict get $found capacitance] 0]
+    set pincap_name ""
+    set pincap_sha256 ""
+    regexp {^measured at [0-9.]+ V, (\S+) sha256 ([0-9a-f]{64})$} $capacitance -> pincap_name pincap_sha256
+    return [dict create cell $cell flavour $flavour vdd_v [lindex [dict get $found vdd_v] 0] \
+        base $base base_name $base_name base_sha256 $base_sha256 base_digest $base_digest \
+        fit $fit fit_name $fit_name fit_sha256 $fit_sha256 values_from [lindex [dict get $found values_from] 0] \
+        capacitance $capacitance pincap_name $pincap_name pincap_sha256 $pincap_sha256 check $check]
+}
+
+# Trace one entry of a scaled library: the tt entry it was scaled from, traced in the base
+# library with the same keys, then the arithmetic of scale's writer with every number shown.
+proc ::udlibtk::trace::scaled_library_entry {opts} {
+    variable pin_tables
+    set lib [dict get $opts lib]
+    set table [dict get $opts table]
+    set record [scale_record $lib]
+    set tree [read_lib $lib]
+    set cell [dict get $opts cell]
+    set cells [lmap c [groups $tree cell] {names $c}]
+    if {$cell ni $cells} {
+        error "udlibtk trace: $lib has no cell '$cell' (cells: [join $cells {, }])"
+    }
+    if {$cell ne [dict get $record cell]} {
+        error "udlibtk trace: $lib: its first comment is for cell [dict get $record cell], not $cell"
+    }
+    set cell_group [lindex [groups $tree cell $cell] 0]
+    set pin [dict get $opts pin]
+    set pin_group [lindex [groups $cell_group pin $pin] 0]
+    if {$pin_group eq ""} {
+        error "udlibtk trace: cell $cell has no pin '$pin' (pins: [join [lmap p [groups $cell_group pin] {names $p}] {, }])"
+    }
+    check_keys $opts
+
+    set result [dict create lib $lib cell $cell corner [::udlibtk::scale::corner_name [dict get $record vdd_v]] \
+        pin $pin table $table run [dict get $opts run] scaled $record]
+    if {$table in $pin_tables} {
+        return [dict merge $result [scaled_capacitance $opts $record $pin_group]]
+    }
+    return [dict merge $result [scaled_delay $opts $record $tree $cell_group $pin_group]]
+}
+
+# A delay or slew entry of a scaled library, from the base entry of each arc behind its
+# group, the fit's model values at the grid point and the input's threshold time.
+proc ::udlibtk::trace::scaled_delay {opts record tree cell_group pin_group} {
+    set pin [names $pin_group]
+    set table [dict get $opts table]
+    set related [dict get $opts related_pin]
+    set when [expr {[dict exists $opts when] ? [dict get $opts when] : ""}]
+    set default [expr {[dict exists $opts default] && [dict get $opts default]}]
+    set inputs [::udlibtk::envelope::input_pins $cell_group]
+    set group [timing_group $pin_group $related $when $default $inputs]
+    set group_when [attr $group when ""]
+    set table_group [lindex [groups $group $table] 0]
+    if {$table_group eq ""} { error "udlibtk trace: the timing group has no $table table" }
+    set axis_1 [table_index $tree $table_group index_1]
+    set axis_2 [table_index $tree $table_group index_2]
+    set i1 [position $axis_1 [dict get $opts index_1] index_1 input_net_transition]
+    set i2 [position $axis_2 [dict get $opts index_2] index_2 total_output_net_capacitance]
+    set table_text [lindex [rows [complex $table_group values]] $i1 $i2]
+
+    # The arcs behind the group: its own, or every side state of the related pin for a default
+    set arcs {}
+    foreach arc [::udlibtk::scale::library_arcs [dict get $record base]] {
+        if {[dict get $arc output] ne $pin || [dict get $arc related] ne $related} { continue }
+        if {$group_when ne "" && [when_function [dict get $arc when] $inputs] ne [when_function $group_when $inputs]} { continue }
+        lappend arcs $arc
+    }
+    if {[llength $arcs] == 0} { error "udlibtk trace: [dict get $record base_name] has no arc $related -> $pin for this group" }
+
+    set base [entry [dict replace $opts lib [dict get $record base] run 0]]
+
+    # The fit file as the writer loads it: the device tables are compared only where the
+    # model values at the supply are integrated from the terms
+    set vdd_v [dict get $record vdd_v]
+    set flavour [dict get $record flavour]
+    set integrated [expr {[format %.3f $vdd_v] ne [format %.3f $::udlibtk::scale::scaled_vdd_v]}]
+    set fit [::udlibtk::scale::load_fit $flavour [dict get $record fit] $integrated]
+    set header [::udlibtk::header::load $flavour tt]
+    set states [lmap arc $arcs {scaled_state $fit $arc $header $vdd_v $table $axis_1 $axis_2 $i1 $i2}]
+    set values [lmap s $states {dict get $s value_ps}]
+    set value [tcl::mathfunc::max {*}$values]
+    set own [verdict $value $table_text]
+    set verdict $own
+    if {$own eq "agrees" && [string match "differs: *" [dict get $base verdict]]} {
+        set verdict "the base entry differs: [string range [dict get $base verdict] 9 end]"
+    }
+    set result [dict create related_pin $related when $group_when timing_sense [attr $group timing_sense ""] \
+        position [list $i1 $i2] size [list [llength $axis_1] [llength $axis_2]] \
+        index_1 [lindex $axis_1 $i1] index_2 [lindex $axis_2 $i2] table_text $table_text \
+        states $states greatest [slowest $values] value_ps $value scaled_verdict $own base $base verdict $verdict]
+    if {[dict get $opts run]} {
+        dict set result direct [direct_at_supply [dict get $record cell] $vdd_v $arcs $pin $table \
+            $axis_1 $axis_2 $i1 $i2 [dict get $opts rundir] $value]
+    }
+    return $result
+}
+
+# One arc's scaled entry at a grid point with the numbers that give it: a dict {when key sense
+# stages terms input_edge threshold_pct slew_ps t50_ps base_text model_base model_v k count
+# from_fit value_ps}; k is the value's place in the model lines (i1 * columns + i2, from 0).
+proc ::udlibtk::trace::scaled_state {fit arc header vdd_v table axis_1 axis_2 i1 i2} {
+    set key [::udlibtk::scale::arc_key $arc]
+    set name [::udlibtk::scale::arc_name $arc]
+    if {![dict exists $fit arcs $key]} { error "udlibtk trace: the fit file holds no arc $key" }
+    lassign [dict get $arc tables $table] index_1 index_2 rows
+    if {![::udlibtk::timing::same_index $index_1 $axis_1] || ![::udlibtk::timing::same_index $index_2 $axis_2]} {
+        error "udlibtk trace: $name: the scaled $table table's index is not its base's"
+    }
+    set fit_arc [dict get $fit arcs $key]
+    set sense [dict get $fit_arc sense]
+    set k [expr {$i1 * [llength $index_2] + $i2}]
+    lassign [dict get [::udlibtk::scale::arc_model_values $fit $arc $vdd_v] $table] model_base model_v
+    set edge [::udlibtk::scale::input_edge $sense $table]
+    set slew [lindex $index_1 $i1]
+    set t50 [::udlibtk::scale::t50_ps $header $edge $slew]
+    set base_text [lindex $rows $i1 $i2]
+    set what "$name $table at $slew ps, [lindex $index_2 $i2] fF, [format %.2f $vdd_v] V"
+    set value [::udlibtk::scale::scaled_entry $table $base_text [lindex $model_base $k] [lindex $model_v $k] $t50 $what]
+    return [dict create when [dict get $arc when] key $key sense $sense stages [dict get $fit_arc stages] \
+        terms [dict get $fit_arc terms] input_edge $edge threshold_pct [dict get $header in_${edge}_pct] \
+        slew_ps $slew t50_ps $t50 base_text $base_text model_base [lindex $model_base $k] model_v [lindex $model_v $k] \
+        k $k count [llength $model_base] from_fit [dict exists $fit model $key [format %.3f $vdd_v]] value_ps $value]
+}
+
+# The entry's direct decks at the supply, from the check's job, each point simulated alone
+# in a fresh run folder: a dict {runs slowest value_ps slew_derate error_ps bound_ps share},
+# runs one dict a point {when pid start folder printed value_ps}.
+proc ::udlibtk::trace::direct_at_supply {cell vdd_v arcs pin table axis_1 axis_2 i1 i2 rundir scaled_ps} {
+    set job [::udlibtk::scalecheck::job $cell $vdd_v]
+    lassign [dict get $job index $pin] built_1 built_2
+    if {![::udlibtk::timing::same_index $axis_1 $built_1] || ![::udlibtk::timing::same_index $axis_2 $built_2]} {
+        error "udlibtk trace: the $table table's index is not the one the direct decks at $vdd_v V are built on"
+    }
+    set points [::udlibtk::scalecheck::points $job $vdd_v]
+    set name [::udlibtk::deck::measure_name $table $pin]
+    set runs {}
+    foreach arc $arcs {
+        set state [lsort -stride 2 [dict get $arc state]]
+        set at [lmap p $points {
+            expr {[dict get $p run input] eq [dict get $arc related] && [lsort -stride 2 [dict get $p run state]] eq $state
+                && [dict get $p i1] == $i1 && [dict get $p i2] == $i2 ? $p : [continue]}
+        }]
+        if {[llength $at] == 0} {
+            error "udlibtk trace: the check takes no point of [::udlibtk::scale::arc_name $arc] at\
+                [lindex $axis_1 $i1] ps, [lindex $axis_2 $i2] fF at $vdd_v V"
+        }
+        foreach p $at {
+            set again [rerun $job $p $rundir]
+            lappend runs [dict create when [dict get $arc when] pid [dict get $p pid] start [dict get $p start name] \
+                folder [dict get $again folder] printed [::udlibtk::measure::printed_line [dict get $again lines] $name] \
+                value_ps [dict get $again values $pin $table]]
+        }
+    }
+    set values [lmap r $runs {dict get $r value_ps}]
+    set value [tcl::mathfunc::max {*}$values]
+    return [dict create runs $runs slowest [slowest $values] value_ps $value \
+        slew_derate [dict get $job header slew_derate] error_ps [expr {$scaled_ps - $value}] \
+        bound_ps [expr {max(0.05 * abs($value), 2.0)}] share [::udlibtk::scalecheck::share $scaled_ps $value]]
+}
+
+# A pin capacitance of a scaled library: measured at its supply, and then traced on the
+# check's job there as the file of capacitances was written from it, or the tt library's,
+# and then traced in that library.
+proc ::udlibtk::trace::scaled_capacitance {opts record pin_group} {
+    set lib [dict get $opts lib]
+    set cell [dict get $record cell]
+    set pin [names $pin_group]
+    set table [dict get $opts table]
+    set table_text [attr $pin_group $table]
+    if {[dict get $record pincap_name] eq ""} {
+        set base [entry [dict replace $opts lib [dict get $record base]]]
+        set out [dict create table_text $table_text base $base verdict [dict get $base verdict]]
+        if {[dict get $base table_text] ne $table_text} {
+            dict set out verdict "differs: the tt library holds [dict get $base table_text], the scaled library $table_text"
+        }
+        if {[dict exists $base rerun]} { dict set out rerun [dict get $base rerun] }
+        return $out
+    }
+
+    set vdd_v [dict get $record vdd_v]
+    set name [dict get $record pincap_name]
+    set path [recorded_file $lib "file of capacitances" $name [dict get $record pincap_sha256]]
+    set measured [::udlibtk::scale::load_pincap $path]
+    if {![dict exists $measured $cell $pin $table]} { error "udlibtk trace: $name has no $table of $cell pin $pin" }
+    set file_text [dict get $measured $cell $pin $table]
+    set job [::udlibtk::scalecheck::job $cell $vdd_v]
+    set points [::udlibtk::scalecheck::points $job $vdd_v]
+
+    # The file's deck line records the inputs of the points at the smallest load
+    set smallest [lmap p $points {expr {[dict get $p i2] == 0 ? $p : [continue]}}]
+    set now [::udlibtk::sha256 [::udlibtk::scale::pincap_deck_inputs_text $job $smallest]]
+    if {![regexp -line "^deck $cell \\S+ sha256 (\[0-9a-f\]{64}) points" [::udlibtk::read_file $path] -> recorded]} {
+        error "udlibtk trace: $name has no deck line of $cell"
+    }
+    if {$recorded ne $now} {
+        error "udlibtk trace: $name: the decks of $cell at $vdd_v V are no longer the ones its capacitances were measured on\
+            (recorded sha256 $recorded, now $now)"
+    }
+    set out [capacitance $opts $job $points $pin_group]
+    dict set out measured [dict create name $name file_text $file_text deck_sha256 $recorded]
+    if {$file_text ne $table_text} {
+        dict set out verdict "differs: $name holds $file_text, the scaled library $table_text"
+    }
+    return $out
 }
 
 # --- finding the entry ------------------------------------------------------------------
@@ -477,6 +756,7 @@ proc ::udlibtk::trace::deck_lines {record} {
 # The report of a traced entry as a user reads it: the deck first, then what stands behind
 # the entry, and last the verdict.
 proc ::udlibtk::trace::report {result} {
+    if {[dict exists $result scaled]} { return [report_scaled $result] }
     if {[dict exists $result position]} { return [report_delay $result] }
     return [report_capacitance $result]
 }
@@ -556,9 +836,14 @@ proc ::udlibtk::trace::report_delay {result} {
 }
 
 proc ::udlibtk::trace::report_capacitance {result} {
+    return [join [concat [report_head $result] [capacitance_lines $result]] \n]
+}
+
+# The points, charges and rebuilt value of a pin capacitance, one line a list element.
+proc ::udlibtk::trace::capacitance_lines {result} {
     set table [dict get $result table]
     set records [dict get $result records]
-    set out [report_head $result]
+    set out {}
     lappend out "  cell [dict get $result cell] at [dict get $result corner]; pin [dict get $result pin], $table"
     lappend out "  by charge over swing: each side state's median over its points at the smallest load, then the greatest over states; capacitance is the greater of rise and fall"
     set first [lindex $records 0]
@@ -587,5 +872,122 @@ proc ::udlibtk::trace::report_capacitance {result} {
         set again [dict get $result rerun]
         lappend out "  run again, [dict get $again points] points each in a fresh run folder: $table [format %.7g [dict get $again rebuilt value]] fF, written [num [dict get $again rebuilt value]]; the table holds [dict get $result table_text]: [dict get $again verdict]"
     }
+    return $out
+}
+
+# --- the report of a scaled library's entry ------------------------------------------------
+
+# The base entry's report first, then the scaling behind the entry and last the verdict.
+proc ::udlibtk::trace::report_scaled {result} {
+    set out {}
+    if {[dict exists $result base]} { lappend out [report [dict get $result base]] }
+    set record [dict get $result scaled]
+    set supply [format %.2f [dict get $record vdd_v]]
+    lappend out "trace of [dict get $result lib], written by udlibtk scale at $supply V"
+    lappend out "  base: [dict get $record base_name] sha256 [dict get $record base_sha256], as its first comment records it;\
+        deck inputs sha256 [dict get $record base_digest]"
+    lappend out "  fit: [dict get $record fit_name] sha256 [dict get $record fit_sha256], as its first comment records it"
+    if {[dict get $record check] ne ""} {
+        lappend out "  check: [dict get $record check], as its first comment records it (not compared: it decides only whether the cell is written)"
+    }
+    if {[dict exists $result position]} {
+        lappend out {*}[scaled_delay_lines $result]
+    } else {
+        lappend out {*}[scaled_capacitance_lines $result]
+    }
     return [join $out \n]
+}
+
+# The formula of one state's scaled entry with its numbers put in, and its value.
+proc ::udlibtk::trace::formula_text {table state supply} {
+    set base [dict get $state base_text]
+    set model_base [format %.9g [dict get $state model_base]]
+    set model_v [format %.9g [dict get $state model_v]]
+    set t50 [format %.9g [dict get $state t50_ps]]
+    set value [format %.9g [dict get $state value_ps]]
+    if {[string match cell_* $table]} {
+        return "(base + t50) x model($supply V) / model(0.70 V) - t50 = ($base + $t50) x $model_v / $model_base - $t50 = $value ps"
+    }
+    return "base x model($supply V) / model(0.70 V) = $base x $model_v / $model_base = $value ps"
+}
+
+proc ::udlibtk::trace::scaled_delay_lines {result} {
+    set record [dict get $result scaled]
+    set supply [format %.2f [dict get $record vdd_v]]
+    set table [dict get $result table]
+    set states [dict get $result states]
+    set when [dict get $result when]
+    set group [expr {$when eq "" ? "the timing group with no when" : "the timing group with when \"$when\""}]
+    set out {}
+    lappend out "  base entry, traced above: [dict get $result base verdict]"
+    lappend out "  model values: [dict get $record values_from]"
+    lappend out "  cell [dict get $result cell] at [dict get $result corner]; pin [dict get $result pin],\
+        related_pin [dict get $result related_pin], $group ([dict get $result timing_sense])"
+    lassign [dict get $result position] i1 i2
+    lassign [dict get $result size] n1 n2
+    lappend out "  $table at index_1 (input_net_transition) [dict get $result index_1] ps, point [expr {$i1 + 1}] of $n1;\
+        index_2 (total_output_net_capacitance) [dict get $result index_2] fF, point [expr {$i2 + 1}] of $n2"
+    if {[llength $states] > 1} {
+        lappend out "  the entry is the greatest of its side states' scaled entries:"
+    }
+    foreach s $states {
+        set terms [join [lmap {name value} [dict get $s terms] {expr {"$name $value"}}] {, }]
+        set stages [dict get $s stages]
+        lappend out "  side state [state_text [dict get $s when]]: fit arc [dict get $s key], [dict get $s sense],\
+            $stages stage[expr {$stages == 1 ? "" : "s"}]; terms $terms"
+        lappend out "    base entry: [dict get $s base_text] ps, the tt library's"
+        set from [expr {[dict get $s from_fit] ? "the fit file's" : "integrated from the terms at $supply V"}]
+        lappend out "    model $table, value [expr {[dict get $s k] + 1}] of [dict get $s count] on the arc's model lines (i1 x $n2 + i2 + 1):\
+            0.70 V [format %.9g [dict get $s model_base]] ps, $supply V [format %.9g [dict get $s model_v]] ps ($from);\
+            ratio [format %.6g [expr {[dict get $s model_v] / [dict get $s model_base]}]]"
+        if {[string match cell_* $table]} {
+            lappend out "    t50: the input's [dict get $s input_edge] at [dict get $s slew_ps] ps crosses [dict get $s threshold_pct]%\
+                [format %.9g [dict get $s t50_ps]] ps after its waveform's start"
+        }
+        lappend out "    [formula_text $table $s $supply]"
+    }
+    if {[llength $states] > 1} {
+        lappend out "  greatest: [join [lmap k [dict get $result greatest] {expr {"side state [state_text [dict get [lindex $states $k] when]]"}}] { and }]"
+    }
+    lappend out "  written to 4 digits: [num [dict get $result value_ps]]; the table holds [dict get $result table_text]: [dict get $result scaled_verdict]"
+    if {[dict exists $result direct]} {
+        set direct [dict get $result direct]
+        set derate [dict get $direct slew_derate]
+        set arithmetic [expr {[string match *_transition $table] ? "(targ - trig) x 1e12 / slew_derate $derate" : "(targ - trig) x 1e12"}]
+        lappend out "  direct at $supply V, the check's decks, each point alone in a fresh run folder:"
+        foreach r [dict get $direct runs] {
+            lappend out "  side state [state_text [dict get $r when]]: point [dict get $r pid], [start_text [dict get $r start]], run in [dict get $r folder]"
+            lappend out "    ngspice printed: [dict get $r printed]"
+            lappend out "    $arithmetic = [format %.7g [dict get $r value_ps]] ps"
+        }
+        set runs [dict get $direct runs]
+        if {[llength $runs] > 1} {
+            lappend out "  greatest direct: [join [lmap k [dict get $direct slowest] {expr {"side state [state_text [dict get [lindex $runs $k] when]] ([dict get [lindex $runs $k] pid])"}}] { and }]"
+        }
+        set share [dict get $direct share]
+        lappend out "  direct [format %.7g [dict get $direct value_ps]] ps beside the scaled [format %.7g [dict get $result value_ps]] ps:\
+            scaled less direct [format %+.4g [dict get $direct error_ps]] ps, [format %.3g $share] of the bound\
+            (5% or 2 ps, whichever is larger: [format %.4g [dict get $direct bound_ps]] ps); [expr {$share <= 1.0 ? "within the bound" : "outside the bound"}]"
+    }
+    return $out
+}
+
+proc ::udlibtk::trace::scaled_capacitance_lines {result} {
+    set record [dict get $result scaled]
+    set supply [format %.2f [dict get $record vdd_v]]
+    set table [dict get $result table]
+    set out {}
+    if {![dict exists $result measured]} {
+        lappend out "  pin capacitances: the tt library's, measured at 0.70 V; the base entry is traced above"
+        lappend out "  cell [dict get $result cell] at [dict get $result corner]; pin [dict get $result pin], $table:\
+            the tt library holds [dict get $result base table_text], the scaled library [dict get $result table_text]: [dict get $result verdict]"
+        return $out
+    }
+    set measured [dict get $result measured]
+    lappend out "  pin capacitances: measured at $supply V, [dict get $measured name] sha256 [dict get $record pincap_sha256],\
+        as its first comment records it; the file's deck line of [dict get $result cell] ([dict get $measured deck_sha256])\
+        is what the decks here give"
+    lappend out "  [dict get $measured name] holds $table [dict get $measured file_text] for pin [dict get $result pin]"
+    lappend out {*}[capacitance_lines $result]
+    return $out
 }

@@ -37,13 +37,13 @@ test scalecheck-command-range {udlibtk scale refuses a supply outside the range 
     udlibtk scale -lib [file join $::root liberty tt INVx1_ASAP7_75t_R.lib] -vdd 0.5 -out [file join $d x.lib]
 } -returnCodes error -result {udlibtk scale: -vdd 0.5 V lies outside the model's range, 0.55 to 0.80 V}
 
-test scalecheck-scaled-entry-hand {one entry of a committed scaled file by hand: NAND2xp5 SL A with B high, cell_fall at 320 ps and 0.36 fF, from the tt entry, the fit's model values and t50} -body {
+test scalecheck-scaled-entry-hand {one entry of a committed scaled file by hand: NAND2xp5 SL A with B high, cell_fall at 320 ps and 0.72 fF (DR-31's entry, -0.90 ps at 0.70 V), from the tt entry, the fit's model values and t50} -body {
     set cell NAND2xp5_ASAP7_75t_SL
     set fit [${S}::load_fit SL [${S}::fit_path SL] 0]
     set key [list $cell Y A B]
-    set base_ps [${S}::base_entry [lindex [${S}::library_arcs [file join $::root liberty tt $cell.lib]] 0] cell_fall 320 0.36]
-    set m70 [lindex [dict get $fit model $key 0.700 cell_fall] 42]
-    set m60 [lindex [dict get $fit model $key 0.600 cell_fall] 42]
+    set base_ps [${S}::base_entry [lindex [${S}::library_arcs [file join $::root liberty tt $cell.lib]] 0] cell_fall 320 0.72]
+    set m70 [lindex [dict get $fit model $key 0.700 cell_fall] 43]
+    set m60 [lindex [dict get $fit model $key 0.600 cell_fall] 43]
     # The input rises for a falling output; t50 of the header's waveform at 320 ps by hand:
     # the 50% crossing between its points at 0.437223 (136 ps) and 0.533203 (172 ps)
     set t50 [expr {136.0 + (0.5 - 0.437223) / (0.533203 - 0.437223) * 36.0}]
@@ -55,7 +55,7 @@ test scalecheck-scaled-entry-hand {one entry of a committed scaled file by hand:
             set rows [::udlibtk::liberty::rows [::udlibtk::liberty::complex [lindex [::udlibtk::liberty::groups $g cell_fall] 0] values]]
         }
     }
-    list [expr {$base_ps < 0}] [expr {$hand == [lindex $rows 6 0]}] [expr {[lindex $rows 6 0] > 5.0}]
+    list [expr {$base_ps < 0}] [expr {$hand == [lindex $rows 6 1]}] [expr {[lindex $rows 6 1] > 5.0}]
 } -result {1 1 1}
 
 test scalecheck-default-greatest {a scaled default group is the entry-wise greatest of its pin's state groups} -body {

@@ -308,6 +308,157 @@ test trace-merged-cell-changed {a merged library whose cell group changed after 
     trace_entry {*}[with_key -lib $merged]
 } -returnCodes error -match glob -result {*cell BUFx8_ASAP7_75t_R no longer matches the SHA-256 of its record*}
 
+# --- an entry of a scaled library -----------------------------------------------------------
+
+# A cell's tt library scaled to 0.60 V by scale's writer into a scratch folder. The writer
+# refuses a cell that the scaled-table check's results leave out or do not hold; trace reads
+# nothing of those results, so the gate is passed here, and the file's "scale check" line
+# names a stand-in file.
+proc scaled_library {name cell} {
+    set d [scratch $name]
+    regexp {_ASAP7_75t_(R|L|SL)$} $cell -> flavour
+    set stand_in [file join $d scalecheck_$flavour.txt]
+    ::udlibtk::write_atomic $stand_in "stand-in for the check's results\n"
+    set C ::udlibtk::scalecheck
+    foreach name {results_path load_results cell_misses} { rename ${C}::$name ${C}::kept_$name }
+    proc ${C}::results_path {flavour} [list return $stand_in]
+    proc ${C}::load_results {args} { return [dict create tables {}] }
+    proc ${C}::cell_misses {args} { return {} }
+    try {
+        set text [::udlibtk::scale::library_text [committed tt $cell] 0.60]
+    } finally {
+        foreach name {results_path load_results cell_misses} {
+            rename ${C}::$name {}
+            rename ${C}::kept_$name ${C}::$name
+        }
+    }
+    set out [file join $d $cell.lib]
+    ::udlibtk::write_atomic $out $text
+    return $out
+}
+
+# A copy of a scaled library with one text replaced, beside it
+proc edited_copy {lib from to} {
+    set text [::udlibtk::read_file $lib]
+    if {[string first $from $text] < 0} { error "no '$from' in $lib" }
+    set out [file join [file dirname $lib] edited_[file tail $lib]]
+    ::udlibtk::write_atomic $out [string map [list $from $to] $text]
+    return $out
+}
+
+test trace-scaled-delay-by-hand {NAND2xp5 SL A with B high, cell_fall at 320 ps and 0.36 fF (-5.715 ps at 0.70 V): the base's trace comes first, and the numbers printed give the entry by hand} -body {
+    set cell NAND2xp5_ASAP7_75t_SL
+    set lib [scaled_library trace_scaled_nand2 $cell]
+    set r [trace_entry -lib $lib -cell $cell -pin Y -related_pin A -when B -table cell_fall -index_1 320 -index_2 0.36]
+    set report [::udlibtk::trace::report $r]
+    regexp {\n    \(base \+ t50\) x model\(0\.60 V\) / model\(0\.70 V\) - t50 = \((\S+) \+ (\S+)\) x (\S+) / (\S+) - (\S+) = (\S+) ps\n} \
+        $report -> base t50 model_v model_base t50_again printed
+    set hand [expr {($base + $t50) * $model_v / $model_base - $t50}]
+    # The model values are the fit file's 43rd of 49 on the arc's lines; t50 is the 50%
+    # crossing between the waveform's points at 0.437223 (136 ps) and 0.533203 (172 ps)
+    set fit [::udlibtk::scale::load_fit SL [::udlibtk::scale::fit_path SL] 0]
+    set key [list $cell Y A B]
+    set t50_hand [expr {136.0 + (0.5 - 0.437223) / (0.533203 - 0.437223) * 36.0}]
+    set base_first [expr {[string first "trace of liberty/tt/$cell.lib" $report] < [string first "trace of $lib" $report]}]
+    list $base [lindex [group_rows [committed tt $cell] A B cell_fall] 6 0] \
+        [expr {$model_base == [lindex [dict get $fit model $key 0.700 cell_fall] 42]}] \
+        [expr {$model_v == [lindex [dict get $fit model $key 0.600 cell_fall] 42]}] \
+        [expr {$t50 eq $t50_again && abs($t50 - $t50_hand) < 1e-4}] \
+        [expr {[::udlibtk::liberty::num $hand] eq [lindex [group_rows $lib A B cell_fall] 6 0]}] \
+        [expr {abs($hand - $printed) < 1e-6}] [dict get $r verdict] $base_first
+} -result {-5.715 -5.715 1 1 1 1 1 agrees 1}
+
+test trace-scaled-transition-by-hand {BUFx8 R fall_transition at 20 ps and 184.32 fF, its only group: base times model(0.60 V) over model(0.70 V), printed and recomputed} -body {
+    set cell BUFx8_ASAP7_75t_R
+    set lib [scaled_library trace_scaled_bufx8 $cell]
+    set r [trace_entry -lib $lib -cell $cell -pin Y -related_pin A -table fall_transition -index_1 20 -index_2 184.32]
+    set report [::udlibtk::trace::report $r]
+    regexp {\n    base x model\(0\.60 V\) / model\(0\.70 V\) = (\S+) x (\S+) / (\S+) = (\S+) ps\n} $report -> base model_v model_base printed
+    set hand [expr {$base * $model_v / $model_base}]
+    list [expr {$base eq [lindex [group_rows [committed tt $cell] A "" fall_transition] 2 5]}] \
+        [expr {[::udlibtk::liberty::num $hand] eq [lindex [group_rows $lib A "" fall_transition] 2 5]}] \
+        [regexp {\n    t50: } $report] [dict get $r verdict]
+} -result {1 1 0 agrees}
+
+foreach greater {B !B} index {{320 5.76} {40 0.36}} {
+    test trace-scaled-default-[string map {! not} $greater] "a default-group entry of XOR2xp5 R scaled, where $greater scales to the greater, lists both states' scaled values and names $greater" -body {
+        set cell XOR2xp5_ASAP7_75t_R
+        set lib [scaled_library trace_scaled_xor2 $cell]
+        lassign $index index_1 index_2
+        set i [lsearch -real {5 10 20 40 80 160 320} $index_1]
+        set j [lsearch -real {0.36 0.72 1.44 2.88 5.76 11.52 23.04} $index_2]
+        set r [trace_entry -lib $lib -cell $cell -pin Y -related_pin A -default 1 -table cell_rise \
+            -index_1 $index_1 -index_2 $index_2]
+        set states [dict get $r states]
+        set named [lmap k [dict get $r greatest] {dict get [lindex $states $k] when}]
+        # The state groups of the scaled file itself: the named one holds the greater entry
+        set other [expr {$greater eq "B" ? "!B" : "B"}]
+        set own [lindex [group_rows $lib A $greater cell_rise] $i $j]
+        set theirs [lindex [group_rows $lib A $other cell_rise] $i $j]
+        list [lsort [lmap s $states {dict get $s when}]] $named [expr {$own > $theirs}] \
+            [regexp "\n  greatest: side state $greater\n" [::udlibtk::trace::report $r]] [dict get $r verdict]
+    } -result [list {!B B} $greater 1 1 agrees]
+}
+
+test trace-scaled-fit-changed {a scaled library whose first comment records another SHA-256 of its fit file is refused, naming the file and both hashes} -body {
+    set lib [scaled_library trace_scaled_fit INVx1_ASAP7_75t_R]
+    set now [::udlibtk::sha256_file [::udlibtk::scale::fit_path R]]
+    set copy [edited_copy $lib "scale fit: fits/scale_R.txt sha256 $now" "scale fit: fits/scale_R.txt sha256 [string repeat 0 64]"]
+    set rc [catch {trace_entry -lib $copy -cell INVx1_ASAP7_75t_R -pin Y -related_pin A -table cell_rise -index_1 40 -index_2 2.88} m]
+    list $rc [string match "*its fit fits/scale_R.txt has changed since the library was scaled (recorded sha256 [string repeat 0 64], now $now)" $m]
+} -result {1 1}
+
+test trace-scaled-edited {a scaled library whose body was changed after scale wrote it is refused} -body {
+    set lib [scaled_library trace_scaled_edited INVx1_ASAP7_75t_R]
+    set entry [lindex [group_rows $lib A "" cell_rise] 0 0]
+    set copy [edited_copy $lib "\"$entry," "\"[expr {$entry * 1.1}],"]
+    trace_entry -lib $copy -cell INVx1_ASAP7_75t_R -pin Y -related_pin A -table cell_rise -index_1 40 -index_2 2.88
+} -returnCodes error -match glob -result {udlibtk: */edited_INVx1_ASAP7_75t_R.lib: its body no longer matches the sha256 its first comment records (it was changed after udlibtk scale wrote it)}
+
+test trace-scaled-entry-differs {a scaled entry that its numbers do not give, in a file whose body digest was made again, fails the command after its report} -body {
+    set lib [scaled_library trace_scaled_differs INVx1_ASAP7_75t_R]
+    set text [::udlibtk::read_file $lib]
+    set row [lindex [group_rows $lib A "" cell_rise] 3]
+    set entry [lindex $row 2]
+    set text [string map [list "\"[join $row ,]\"" "\"[join [lreplace $row 2 2 [expr {$entry + 1}]] ,]\""] $text]
+    set body [string range $text [expr {[string first "*/" $text] + 3}] end]
+    regsub {body sha256: [0-9a-f]{64}} $text "body sha256: [::udlibtk::sha256 $body]" text
+    set copy [file join [file dirname $lib] differs.lib]
+    ::udlibtk::write_atomic $copy $text
+    set rc [catch {exec [info nameofexecutable] [file join $::root bin udlibtk] trace -lib $copy -cell INVx1_ASAP7_75t_R \
+        -pin Y -related_pin A -table cell_rise -index_1 40 -index_2 2.88 -rundir [file join [file dirname $lib] run]} out]
+    list $rc [regexp "written to 4 digits: $entry; the table holds [expr {$entry + 1}]: differs" $out] \
+        [regexp {udlibtk trace: the entry is not what its decks give: differs} $out]
+} -result {1 1 1}
+
+test trace-scaled-off-grid {an index off the scaled table's grid is refused, listing the grid} -body {
+    set lib [scaled_library trace_scaled_grid INVx1_ASAP7_75t_R]
+    trace_entry -lib $lib -cell INVx1_ASAP7_75t_R -pin Y -related_pin A -table cell_rise -index_1 50 -index_2 2.88
+} -returnCodes error -result {udlibtk trace: -index_1 50 is not a point of the table's index_1 (input_net_transition: 5, 10, 20, 40, 80, 160, 320)}
+
+test trace-scaled-capacitance-base {a pin capacitance of a library scaled without a file of capacitances is traced in the tt library and said to be its} -body {
+    set lib [scaled_library trace_scaled_cap INVx1_ASAP7_75t_R]
+    set r [trace_entry -lib $lib -cell INVx1_ASAP7_75t_R -pin A -table capacitance]
+    set L ::udlibtk::liberty
+    set tt_pin [lindex [${L}::groups [lindex [${L}::groups [${L}::read_lib [committed tt INVx1_ASAP7_75t_R]] cell] 0] pin A] 0]
+    list [expr {[dict get $r table_text] eq [${L}::attr $tt_pin capacitance]}] \
+        [expr {[dict get $r base table_text] eq [${L}::attr $tt_pin capacitance]}] \
+        [expr {[dict get $r verdict] eq [dict get $r base verdict]}] \
+        [regexp {\n  pin capacitances: the tt library's, measured at 0\.70 V} [::udlibtk::trace::report $r]]
+} -result {1 1 1 1}
+
+test trace-scaled-run-invx1 {-run simulates the INVx1 R entry's direct deck at 0.60 V alone and sets it beside the scaled entry, within the bound} -body {
+    set lib [scaled_library trace_scaled_run INVx1_ASAP7_75t_R]
+    set rundir [file join [file dirname $lib] run]
+    set r [trace_entry -lib $lib -cell INVx1_ASAP7_75t_R -pin Y -related_pin A -table rise_transition \
+        -index_1 80 -index_2 2.88 -run 1 -rundir $rundir]
+    set direct [dict get $r direct]
+    set run [lindex [dict get $direct runs] 0]
+    list [llength [dict get $direct runs]] [dict get $run pid] [string match $rundir/* [dict get $run folder]] \
+        [expr {[dict get $direct share] == [::udlibtk::scalecheck::share [dict get $r value_ps] [dict get $direct value_ps]]}] \
+        [expr {[dict get $direct share] <= 1.0}] [dict exists $r rerun] [dict get $r verdict]
+} -result {1 A_4_2 1 1 1 0 agrees}
+
 # --- the comparison ---------------------------------------------------------------------
 
 test trace-verdict-digits {a value reproduces an entry only when the writer's formatter gives the entry's text} -body {

@@ -12,8 +12,10 @@ libraries, and a small adder mapped by Yosys onto the merged libraries checks th
 times it the same before and after udlibtk rewrites a library. `udlibtk envelope` makes the
 worst-case envelope of the corners, and a path check on the adder shows that no corner arrives
 later than it. `udlibtk diff` and `make diff` report the per-arc differences against the
-kit's tables and against sign-off's fresh ngspice runs, with histograms. Later parts (scaling and the path correlation) are listed as open in
-`signoff/pending`.
+kit's tables and against sign-off's fresh ngspice runs, with histograms. `udlibtk scale`
+rescales the tt tables to another supply with a switch-level model of each arc, and
+`liberty/tt_0p60/` is that library at 0.60 V, checked against direct ngspice runs at supplies
+the model was never fitted on. The path correlation is listed as open in `signoff/pending`.
 The textbook study (`make study`) recomputes the delay equation that scaling will use on the
 kit's own devices.
 
@@ -59,7 +61,7 @@ Every command that writes a file checks its output path first: a directory, a de
 or a missing folder is an error naming the path, and a path that is a link writes the link's
 target, so the link stays a link. An output that reaches one of the command's inputs (the same
 path spelled another way, a link or a hard link to it) is refused before anything is read, and
-only `characterise` (and the scale command, when it lands) may write under `liberty/`. An
+only `characterise` and `scale` may write under `liberty/`. An
 unknown corner stops `make` before any folder is made.
 
 Other commands: `bin/udlibtk` alone prints one line a command and exits with 2, `bin/udlibtk
@@ -400,7 +402,7 @@ section (which names the commit and the report.json's SHA-256), differs from the
 
 ## The textbook study
 
-The scale command (not built yet) is to be driven by the delay equation of *Fundamentals of
+The scale command was first to be driven by the delay equation of *Fundamentals of
 Modern VLSI Devices* (Taur and Ning, second edition). The study recomputes the book's
 relations on the kit's devices first and says where they hold. It has three parts, each with
 its own make target; only the last runs in CI, and it simulates nothing.
