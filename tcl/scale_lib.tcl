@@ -380,7 +380,8 @@ proc ::udlibtk::scale::lib_main {argv} {
         [format %.1f [expr {([clock milliseconds] - $start_ms) / 1000.0}]] s"
     dict for {cell misses} [dict get $r left_out] {
         set worst [::udlibtk::scalecheck::worst_of [lmap t $misses {dict replace $t error [dict get $t worst]}]]
-        puts "udlibtk scale: left out $cell: [llength $misses] tables miss; worst [::udlibtk::scalecheck::miss_text $worst]"
+        set count [expr {[llength $misses] == 1 ? "1 table misses" : "[llength $misses] tables miss"}]
+        puts "udlibtk scale: left out $cell: $count; the worst [::udlibtk::scalecheck::miss_text $worst]"
     }
 }
 

@@ -390,8 +390,11 @@ proc ::udlibtk::scalecheck::cell_misses {cell {results ""}} {
 proc ::udlibtk::scalecheck::miss_text {t} {
     dict with t {}
     set arc [expr {$when eq "default" ? "$related -> $pin" : "$related -> $pin when $when"}]
-    return [format "%s %s at %s V: %.2f of the bound (%s ps, %s fF: %.2f against %.2f ps)" \
-        $arc $table [format %.2f $vdd_v] $worst $slew_ps $load_ff $scaled_ps $direct_ps]
+    # A share just over 1 is not printed as 1.00
+    set share [format %.2f $worst]
+    if {$worst > 1.0 && $share eq "1.00"} { set share [format %.4f $worst] }
+    return [format "%s %s at %s V: %s of the bound (%s ps, %s fF: %.2f against %.2f ps)" \
+        $arc $table [format %.2f $vdd_v] $share $slew_ps $load_ff $scaled_ps $direct_ps]
 }
 
 # --- the sample --------------------------------------------------------------------------

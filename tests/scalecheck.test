@@ -74,8 +74,9 @@ test scalecheck-header-voltages {the scaled header's voltage fields and operatin
     set text [::udlibtk::read_file [file join $::root liberty tt_0p60 INVx1_ASAP7_75t_R.lib]]
     list [regexp {voltage_map \(VDD, 0.6\);} $text] [regexp {nom_voltage : 0.6;} $text] \
         [regexp {operating_conditions \(PVT_0P6V_25C\) \{\s+process : 1;\s+temperature : 25;\s+voltage : 0.6;} $text] \
-        [regexp {default_operating_conditions : PVT_0P6V_25C;} $text] [regexp {vih : 0.6;\s+vimax : 0.6;} $text] \
-        [regexp {voh : 0.6;\s+vomax : 0.6;} $text] [regexp {\m0\.7\M} $text] \
+        [regexp {default_operating_conditions : PVT_0P6V_25C;} $text] \
+        [regexp {vil : 0;\s+vih : 0.6;\s+vimin : 0;\s+vimax : 0.6;} $text] \
+        [regexp {vol : 0;\s+voh : 0.6;\s+vomin : 0;\s+vomax : 0.6;} $text] [regexp {\m0\.7\M} $text] \
         [regexp {library \(udlibtk_INVx1_ASAP7_75t_R_tt_0p60\)} $text]
 } -result {1 1 1 1 1 1 0 1}
 
