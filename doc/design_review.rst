@@ -4,7 +4,7 @@ Design review: the rows and what covers them
 This is the project's record of the design review of the udlibtk plan. Rows DR-1 to DR-21,
 and DR-24, DR-25 and DR-28 to DR-34 of its third round, are the review's own; each gives the failing case, its severity, the fix taken into this tree
 or the reason for none, and the test or run that covers it, or ``open`` with the row of
-``signoff/pending`` that keeps it. Rows TR-1 to TR-7 come from a review of the trace command
+``signoff/pending`` that keeps it. Rows SC-1 to SC-8, at the end, come from a review of the scaled library. Rows TR-1 to TR-7 come from a review of the trace command
 and its parts, made while they were built. It was made from the issue and the plan alone,
 with failing cases worked through them by probes on this machine, and stopped at seven
 findings. Test names are tcltest names under ``tests/``; ``make test`` runs them all, and
@@ -26,8 +26,11 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-1
      - The planted threshold fault would be absorbed by a scaling fit with VDD-dependent terms.
      - serious (limits)
-     - VDD dependence only from the flavour's I-V fit; not built yet.
-     - open: ``part:corner/tt_0p60``, ``part:fault/sl_uses_r_threshold``
+     - VDD dependence only from the flavour's I-V fit: four to six terms an arc that do not vary
+       with the supply. With SL given R's threshold, the fault's four SL arcs fitted afresh miss
+       by 11.09 times the bound at 0.60 V; without it, 0.30.
+     - ``scalecheck-fault-sl-uses-r-threshold``; sign-off's ``faults`` check
+       (``sl_uses_r_threshold``)
    * - DR-2
      - One shipped header per cell breaks merge (XOR2xp5 and BUFx8 at R ff) and gives OpenSTA
        Warning 1140.
@@ -84,8 +87,8 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        and XOR2xp5 R at tt from a cold cache for sign-off's ``rebuilt`` check; ``make merge``
        reads the committed files as they stand; ``.ci/run`` prints the ngspice runs of each
        step.
-     - clean-clone ``.ci/run`` (README, Figures: CI); the scaled checks' count is open with
-       ``part:corner/tt_0p60``
+     - clean-clone ``.ci/run`` (README, Figures: CI), which prints the ngspice runs of the
+       scaled-table check
    * - DR-9
      - A whole-deck cache loses work.
      - serious (budget)
@@ -114,8 +117,9 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-12
      - Scale anchors inside the range extrapolate badly at its low end.
      - high (limits)
-     - Not built yet.
-     - open: ``part:corner/tt_0p60``
+     - Anchors at 0.55 and 0.80 V, the ends of the range; the check runs 0.55 and 0.80 V at
+       every point off the anchors, and a cell with a table that misses there is left out.
+     - ``scalecheck-off-points``; ``fits/scalecheck_*.txt`` (``make scalecheck-full``)
    * - DR-13
      - Tracing one BUFx8_R ``cell_rise`` entry to its deck took four steps and reading source.
      - high (ordinary)
@@ -156,13 +160,14 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
    * - DR-17
      - One factor per table cannot meet 5% or 2 ps at 0.60 V.
      - high (ordinary)
-     - Not built yet.
-     - open: ``part:corner/tt_0p60``, ``part:study/textbook``
+     - Scaling is entry by entry, each with its own model value at its slew and load.
+     - ``scalecheck-scaled-entry-hand``; ``reports/scale.md``
    * - DR-18
      - Terms fitted on R alone leave SL failing, so the planted fault proves nothing.
      - high (ordinary)
-     - Not built yet.
-     - open: ``part:corner/tt_0p60``, ``part:fault/sl_uses_r_threshold``
+     - Terms fitted per flavour and arc; the fault's arcs are fitted afresh on SL's own tables
+       and anchors, with and without the fault, and the clean fit gives the committed terms.
+     - ``scalecheck-fault-sl-uses-r-threshold``; sign-off's ``faults`` check
    * - DR-19
      - The output-path rule broke the atomic writer and CI's rebuild.
      - medium (modes)
@@ -176,11 +181,11 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        that made an old entry after a change of ngspice or models.
      - medium (ordinary)
      - Each library's first comment lists its deck inputs and a digest of every point's key;
-       trace recomputes them and refuses a library whose inputs changed, naming each. The
-       scaled part is not built yet.
+       trace recomputes them and refuses a library whose inputs changed, naming each. A scaled
+       entry is traced in its tt base, then through its arc's terms, both model values and t50,
+       with the base and fit file checked against the SHA-256 its first comment records.
      - ``trace-ngspice-version-changed``, ``trace-deck-code-changed``,
-       ``trace-comment-edited``, ``trace-committed-stamps``; the scaled entry is open:
-       ``part:trace/scaled``
+       ``trace-comment-edited``, ``trace-committed-stamps``, ``trace-scaled-*``
    * - DR-21
      - If every writer stamps a digest, an ``edit`` of a committed file passes ``make test``.
      - low (errors)
@@ -277,7 +282,7 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        to 9.1 times at a bend of its measured table, which
        ``test:scale-fit-arcs-within-bound`` keeps.
      - ``scale-fit-files``, ``scale-fit-recovers``, ``scale-stages-*``; the scaled-table check
-       comes with the scaled library: open, ``part:corner/tt_0p60``
+       (``make scalecheck``, ``fits/scalecheck_*.txt``)
    * - DR-30
      - An explicit step on a stack's internal node (time constant about 0.14 ps against a
        1.7 ps step) gives 143.6 ps where the converged answer is 109.55 ps, and a clamped
@@ -303,8 +308,9 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
      - A delay is scaled as the delay plus the input's threshold time, which is taken off
        again; a model time that is not positive is an error naming the entry. The fit file
        holds model times (delay plus t50) for this.
-     - ``scale-scaled-delay``, ``scale-scaled-sign``; the two entries in the check's fixed
-       sample come with the scaled library: open, ``part:corner/tt_0p60``
+     - ``scale-scaled-delay``, ``scale-scaled-sign``, ``scalecheck-scaled-entry-hand`` (the
+       entry at 0.72 fF: -0.9086 ps at 0.70 V, 6.485 ps at 0.60 V); both entries are in CI's
+       sample (NAND2xp5 SL A with B high, every grid point at 0.60 V)
    * - DR-32
      - Each flavour's own table read at its own threshold cancels the threshold, so SL's
        fitted threshold leaves every scaled byte unchanged.
@@ -318,15 +324,14 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        span Vgs from -0.6 V (a turned-off device above a stack node) and Vds to 1.2 V.
      - ``scale-threshold-moves-sl`` (SL's threshold moved 10 mV in a copy of
        ``fits/devices.txt`` moves SL's model value, R's stays), ``ivtable-*``; the fault
-       patch is open: ``part:fault/sl_uses_r_threshold``
+       patch: ``scalecheck-fault-sl-uses-r-threshold``
    * - DR-33
      - The fault's refit needs SL's anchors, which sat only in the ignored cache.
      - high (budgets)
      - Anchors committed per flavour (``fits/anchors_FLAVOUR.txt``, ``make anchors``): every
        cell at 0.55 and 0.80 V on the 3 x 3 points, each deck's SHA-256 and the SHA-256 of
        every source of the decks; reading fails on a changed source.
-     - ``anchors-*``; the fault inside ``signoff run`` is open:
-       ``part:fault/sl_uses_r_threshold``
+     - ``anchors-*``; the fault inside ``signoff run`` (its time in README, Figures: CI)
    * - DR-34
      - One edge of 2,000 explicit steps took about 0.2 s in Tcl, so a fit of all arcs was ten
        to thirty-five times over its budget.
@@ -795,7 +800,8 @@ findings. The figures of the fixes are from the fit committed with them.
        serve the report's table of every cell at its anchors, which says the fit saw them.
        The scaled-table check, with its sample and its own direct runs, comes with the scaled
        library.
-     - open: ``part:corner/tt_0p60``
+     - ``make scalecheck`` (every grid point at 0.60, 0.65 and 0.75 V; 0.55 and 0.80 V off the
+       anchors)
    * - SR-5
      - The fit ran eight iterations on every arc although its later ones changed nothing:
        BUFx8 R and NAND2xp5 R A refitted with 8 and 16 iterations gave the same terms to 13
@@ -809,3 +815,87 @@ findings. The figures of the fixes are from the fit committed with them.
        CPU-minutes.
      - ``scale-fit-recovers``; the arc lines of ``fits/scale_*.txt``
 
+
+Review of the scaled library
+----------------------------
+
+Rows SC-1 to SC-8 come from a review of the scaled library, its check and its planted fault
+(issue "scale: the library at 0.60 V"), made from the issue, the plan and a page of the
+decisions taken, by a reviewer who read no code. Each failing case was worked by reasoning and
+arithmetic from those documents; none was simulated. It stopped at eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - SC-1
+     - The committed check results and 0.60 V capacitances were bound to nothing: a refit of
+       FAx1 SL without a new full check would write it from an old pass, and only 15 of the
+       147 arcs are in CI's sample.
+     - high (errors)
+     - The results record the SHA-256 of the fit file, which records the tt libraries, model
+       code and anchors; reading them fails on another fit file. Each scaled file's first
+       comment names the fit file, the results file and the capacitance file with their
+       SHA-256, and CI makes ``liberty/tt_0p60`` again and compares it byte for byte. The
+       capacitance file records each cell's deck inputs; its reader checks their form only,
+       since CI has no 0.60 V cache to compare them with.
+     - ``scalecheck-results-other-fit``, ``scalecheck-stamp``, CI's ``scale`` step
+   * - SC-2
+     - A cell newly left out would keep its old ``tt_0p60`` file, whose digests still match.
+     - high (errors)
+     - ``make scale`` writes the folder whole and puts it in place of the old one; the
+       command refuses a cell that the results leave out; a test requires every left-out cell
+       to have no file and its present row, and every other cell its file.
+     - ``scalecheck-left-out-listed``, ``scalecheck-left-out-refused``, CI's ``scale`` step
+       (``diff -r``)
+   * - SC-3
+     - CI's sample could fail only when a run did not reproduce: a cell that misses is left
+       out and then only reported.
+     - medium (errors)
+     - INVx1, NAND2xp5 and AOI22xp5, the fault's cells, must be written, so a miss there
+       fails CI; a written table over the bound fails; a cell left out that misses nothing
+       fails. BUFx8 is in the sample and is left out in R and SL, each with its row.
+     - ``scalecheck-judge-*``
+   * - SC-4
+     - The fault had no unpatched control, so a fresh fit that differed from the committed
+       one could fail for another reason; its time rested on a warm cache.
+     - medium (budgets)
+     - Sign-off runs the command unpatched as its control, and it passes (0.30 of the bound);
+       the command prints the fresh terms beside the committed ones, equal without the
+       fault. CI's ``scalecheck`` step runs the sample's direct points before sign-off, so the
+       fault's points are cached. ``reports/scale.md`` gives the fault at every supply.
+     - ``scalecheck-fault-sl-uses-r-threshold``; sign-off's ``faults`` check; the fault's
+       time in README, Figures: CI
+   * - SC-5
+     - At 0.55 and 0.80 V only the interior points (positions 2 and 6) were to be checked,
+       while the recorded misses lie on the last row.
+     - medium (limits)
+     - The full check takes every point off the anchors at 0.55 and 0.80 V (40 a table);
+       CI's sample takes positions 2, 6 and 7 of both axes, the last row and column among
+       them.
+     - ``scalecheck-off-points``
+   * - SC-6
+     - A Miller term lifts the output past the rail, where a table of Vds from 0 V could not
+       be read.
+     - medium (limits)
+     - None needed: the device tables span Vds 0 to 1.2 V and a negative Vds is read by
+       exchanging source and drain, as the model already did.
+     - ``scale-lookup-exchange``, ``scale-lookup-outside``
+   * - SC-7
+     - CI's sum could pass 50 minutes on 2 cores with the sample's 2,325 points.
+     - medium (budgets)
+     - Measured, not assumed: ``.ci/run`` prints the sample's ngspice runs and time and each
+       step's time.
+     - README, Figures: CI
+   * - SC-8
+     - The factor model(0.60)/model(0.70) alone does not give a delay entry near 0 ps, and
+       ``-run`` of the base deck sets a 0.70 V value beside a 0.60 V entry.
+     - low (ordinary)
+     - Trace prints the base entry, t50, both model values and the arithmetic; ``-run``
+       simulates the direct deck at the scaled supply.
+     - ``trace-scaled-delay-by-hand``, ``trace-scaled-run-invx1``

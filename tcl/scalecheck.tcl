@@ -596,7 +596,9 @@ proc ::udlibtk::scalecheck::fault_check {supplies} {
 # The fault's shift for the report: the fault arcs' worst at each supply as fitted in this
 # tree, one "worst VDD SHARE TEXT" line each under a label.
 proc ::udlibtk::scalecheck::fault_lines {label lines} {
-    return [list "# $label: [::udlibtk::commit]" {*}$lines]
+    # The planted copy is an archive of the commit without its history
+    if {[catch {::udlibtk::commit} commit]} { set commit "a copy of the commit, with the fault planted" }
+    return [list "# $label: $commit" {*}$lines]
 }
 
 # --- the report ---------------------------------------------------------------------------
@@ -749,7 +751,7 @@ proc ::udlibtk::scalecheck::report_text {} {
         lassign $p - planted_share text
         lappend L "| $vdd_v V | [format %.2f $clean_share] | [format %.2f $planted_share] | $text |"
     }
-    lappend L "" "Runs: without the fault at [dict get $fault clean commit], with it in a copy of [dict get $fault planted commit]." ""
+    lappend L "" "Runs of \`make scale-fault-shift\`: without the fault at [dict get $fault clean commit]; with it, [dict get $fault planted commit]." ""
 
     lappend L "## CI's sample" ""
     lappend L "\`make scalecheck\` runs, in every flavour, [join [lmap {b arcs} $sample {string cat $b " (" [join [lmap a $arcs {lindex $a 0}] {, }] ")"}] {, }]" \

@@ -483,6 +483,66 @@ fits alone 200 CPU-minutes, 33.0 ms an edge on the average with every core busy)
   are bends of the measured tables (the start spread of `reports/start.md`); these stand on
   `signoff/pending` as `test:scale-fit-arcs-within-bound`.
 
+## The scaled library
+
+`udlibtk scale -lib liberty/tt/CELL.lib -vdd V -out FILE` scales one committed tt library to a
+supply from 0.55 to 0.80 V. Each transition entry is the tt entry times model(V) /
+model(0.70 V) of its arc, taken at the entry's own slew and load. A delay is scaled the same
+way after the input's 50% time t50 is added, and t50 is taken off again, because a delay near
+zero would otherwise turn a small model error into a large one. NAND2xp5 SL A with B high,
+`cell_fall` at 320 ps and 0.72 fF, is -0.90 ps at 0.70 V; with t50 = 159.5 ps added the
+model's ratio carries it to +6.485 ps at 0.60 V. A default group is the entry-wise greatest of
+its pin's states. The header's voltages (`nom_voltage`, `voltage_map`, the operating
+conditions, now `PVT_0P6V_25C`, and `input_voltage` and `output_voltage`) become V. Pin
+capacitances are not scaled: `-capacitance fits/pincap_tt_0p60.txt` gives those measured
+at 0.60 V, 2.4 to 5.3% below the 0.70 V values. A supply outside the range is refused.
+
+A cell is written only where no table of it misses the check below at any supply; the command
+refuses any other cell and names its worst miss. `make scale` writes `liberty/tt_0p60/` anew
+from the committed tt libraries, fit files, check results and capacitances. It is arithmetic
+and takes about 20 s. The first comment of each file names `scale`, the base library, the fit
+file, the check results and the capacitance file with their SHA-256, and the digest of its
+body. CI makes the folder again and compares it byte for byte.
+
+| target | what it runs | what it writes |
+|---|---|---|
+| `make scalecheck-runs` | every cell in R, L and SL at tt models and 25 C: every grid point at 0.60, 0.65 and 0.75 V, and at 0.55 and 0.80 V the 40 points off the anchors (positions 1, 4 and 7 of both axes); outside CI | the cache |
+| `make scalecheck-full` | each cell's scaled tables against those runs, the model integrated at each supply from the fit's terms | `fits/scalecheck_R.txt`, `_L`, `_SL`: each table's worst error at each supply, each deck's SHA-256 |
+| `make scale-pincap` | the 0.60 V runs at the smallest load, by the writer's own rule | `fits/pincap_tt_0p60.txt` |
+| `make scale` | arithmetic | `liberty/tt_0p60/` |
+| `make scalecheck` | CI's fixed sample (below) | a pass or the reasons it fails |
+| `make scale-fault-check` | the planted fault's check | a pass, or "the scaled tables miss at 0.60 V" |
+| `make scale-fault-shift`, `make scalecheck-report` | the fault at every supply; arithmetic | `fits/scalecheck_fault.txt`, `reports/scale.md` |
+
+An error is a share of sign-off's bound, 5% or 2 ps, whichever is larger. `reports/scale.md`
+gives the worst per flavour and table at each supply. From `make scalecheck-full` at commit
+64fdfe0 (29,034 direct points simulated in 244 CPU-minutes, the check itself 29 CPU-minutes):
+
+| cells | R | L | SL |
+|---|---|---|---|
+| written to `tt_0p60` | 5 of 8 | 6 of 8 | 6 of 8 |
+| worst written table | 0.79 (AOI22xp5) | 0.91 (BUFx8) | 0.96 (MAJIxp5) |
+| left out | FAx1 (10.54), MAJIxp5 (1.05), BUFx8 (1.09) | FAx1 (15.28), MAJIxp5 (1.40) | FAx1 (9.12), BUFx8 (1.0020) |
+
+Each left-out cell stands on `signoff/pending` as `udlibtk:liberty:CELL/tt_0p60/present` with
+its worst miss. FAx1 misses on SN through CI at 0.55 V, where its 0.70 V slews bend sharply.
+Sign-off simulates the `tt_0p60` files again at 0.60 V (its corner sets `unlike_kit`, since
+no kit table exists there).
+
+CI's check, `make scalecheck`, runs in R, L and SL the arcs INVx1 A, NAND2xp5 A and B,
+AOI22xp5 A1 with A2 high and B1 and B2 low, and BUFx8 A, at every grid point at 0.60, 0.65 and
+0.75 V, and at 0.55 and 0.80 V at the points off the anchors whose positions are 2, 6 or 7 on
+both axes, so the last row and column are reached. It fails where a written table misses,
+where a table's worst differs from the committed result, where a cell is left out that
+misses nothing, and where INVx1, NAND2xp5 or AOI22xp5 is left out.
+
+The planted fault `tests/faults/sl_uses_r_threshold.patch` gives SL's device currents R's
+fitted threshold. `make scale-fault-check` fits the four SL arcs of the sample afresh on their
+committed tables and anchors and checks them at 0.60 V. Without the fault the fresh terms equal
+the committed ones and the worst is 0.30 of the bound; with it the worst is 11.09 (NAND2xp5 A,
+`rise_transition` at 320 ps and 0.36 fF, 97.93 against 62.99 ps). Sign-off plants it as a
+`[[fault]]`.
+
 ## Tracing an entry
 
 `udlibtk trace` takes a library that udlibtk wrote, a cell, an output pin, a related pin, a
@@ -557,6 +617,13 @@ verdict printed here.
         ngspice printed: cell_rise_y         =  1.810146e-11 targ=  3.745734e-10 trig=  3.564719e-10
       greatest when run again: side state !A
       fresh value 28.55177 ps, written 28.55; the table holds 28.55: agrees
+
+An entry of a scaled library (`liberty/tt_0p60/`) is traced in its tt base first, as above;
+then trace prints the arc's fitted terms, model(0.70 V) and model(0.60 V) at that grid point,
+t50 and the arithmetic with every number put in, so the entry can be worked again by hand, and
+the fit file's SHA-256. `-run` simulates the entry's direct deck at 0.60 V and sets it beside
+the scaled entry as a share of the bound. A pin capacitance there is traced to the 0.60 V
+points behind it.
 
 The other side state's deck (`B_A1_3_0`) is not printed, since `!A` is the greater; tracing
 the group with `-when A` prints it. A pin capacitance (`-pin A -table capacitance`, no related
@@ -706,16 +773,19 @@ Each names the run that made it; runs were on this session's machine (8 cores).
                       header cache ngspice deck stimulus measure timing stamp start
                       characterise trace pending
                       edit merge envelope report device delay ivtable study_runs anchors
-                      study scale scale_file libcmds
-    fits/             committed fits, study runs, anchors and scale fits (generated by make
-                      fits, make study-runs, make anchors and make scale-fit)
+                      study scale scale_file scalecheck scale_pincap scale_lib libcmds
+    fits/             committed fits, study runs, anchors, scale fits, the scaled-table
+                      check's results and the 0.60 V pin capacitances (generated by make fits,
+                      make study-runs, make anchors, make scale-fit, make scalecheck-full,
+                      make scale-fault-shift and make scale-pincap)
     designs/          the adder, its SDC and the Yosys mapping driver (map.tcl)
     sta/              scripts for the sta shell: report_dcalc of every arc and its round trip,
                       the envelope's path check (envelope.tcl, arrivals.tcl)
     corners.tcl       the corner table
     templates/        SPICE deck templates (char.sp, logic.sp, iv.sp, ivtable.sp)
     cells/            cell lists
-    liberty/CORNER/   committed per-cell libraries (generated by make characterise; each says so)
+    liberty/CORNER/   committed per-cell libraries (generated by make characterise, and tt_0p60 by
+                      make scale; each says so)
     signoff/          udlibtk.toml, udlibtk.limits.toml (locked), pending (the open list)
     tests/            tcltest files; cases/ (inputs the project writes), fixtures/, faults/
                       (planted faults); loopcheck.tcl, roundtrip.tcl, parser_speed.tcl,
