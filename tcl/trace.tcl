@@ -43,19 +43,8 @@ proc ::udlibtk::trace::entry {opts} {
     }
     set tree [read_lib $lib]
     set cell [dict get $opts cell]
-    set cells [lmap c [groups $tree cell] {names $c}]
-    if {$cell ni $cells} {
-        error "udlibtk trace: $lib has no cell '$cell' (cells: [join $cells {, }])"
-    }
-    if {$cell ne [dict get $stamp cell]} {
-        error "udlibtk trace: $lib: its first comment is for cell [dict get $stamp cell], not $cell"
-    }
-    set cell_group [lindex [groups $tree cell $cell] 0]
     set pin [dict get $opts pin]
-    set pin_group [lindex [groups $cell_group pin $pin] 0]
-    if {$pin_group eq ""} {
-        error "udlibtk trace: cell $cell has no pin '$pin' (pins: [join [lmap p [groups $cell_group pin] {names $p}] {, }])"
-    }
+    lassign [cell_and_pin $lib $tree $cell [dict get $stamp cell] $pin] cell_group pin_group
     check_keys $opts
 
     set corner [dict get $stamp corner]
@@ -75,6 +64,24 @@ proc ::udlibtk::trace::entry {opts} {
         return [dict merge $result [capacitance $opts $job $points $pin_group]]
     }
     return [dict merge $result [delay $opts $job $points $tree $pin_group]]
+}
+
+# The cell and pin groups an entry is in, the cell being the one the first comment is for:
+# {cell_group pin_group}.
+proc ::udlibtk::trace::cell_and_pin {lib tree cell recorded_cell pin} {
+    set cells [lmap c [groups $tree cell] {names $c}]
+    if {$cell ni $cells} {
+        error "udlibtk trace: $lib has no cell '$cell' (cells: [join $cells {, }])"
+    }
+    if {$cell ne $recorded_cell} {
+        error "udlibtk trace: $lib: its first comment is for cell $recorded_cell, not $cell"
+    }
+    set cell_group [lindex [groups $tree cell $cell] 0]
+    set pin_group [lindex [groups $cell_group pin $pin] 0]
+    if {$pin_group eq ""} {
+        error "udlibtk trace: cell $cell has no pin '$pin' (pins: [join [lmap p [groups $cell_group pin] {names $p}] {, }])"
+    }
+    return [list $cell_group $pin_group]
 }
 
 # The keys a table takes: none of the timing keys for a pin attribute, the related pin and
@@ -284,19 +291,8 @@ proc ::udlibtk::trace::scaled_library_entry {opts} {
     set record [scale_record $lib]
     set tree [read_lib $lib]
     set cell [dict get $opts cell]
-    set cells [lmap c [groups $tree cell] {names $c}]
-    if {$cell ni $cells} {
-        error "udlibtk trace: $lib has no cell '$cell' (cells: [join $cells {, }])"
-    }
-    if {$cell ne [dict get $record cell]} {
-        error "udlibtk trace: $lib: its first comment is for cell [dict get $record cell], not $cell"
-    }
-    set cell_group [lindex [groups $tree cell $cell] 0]
     set pin [dict get $opts pin]
-    set pin_group [lindex [groups $cell_group pin $pin] 0]
-    if {$pin_group eq ""} {
-        error "udlibtk trace: cell $cell has no pin '$pin' (pins: [join [lmap p [groups $cell_group pin] {names $p}] {, }])"
-    }
+    lassign [cell_and_pin $lib $tree $cell [dict get $record cell] $pin] cell_group pin_group
     check_keys $opts
 
     set result [dict create lib $lib cell $cell corner [::udlibtk::scale::corner_name [dict get $record vdd_v]] \
