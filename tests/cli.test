@@ -116,7 +116,7 @@ test cli-help {help prints every command with its keys and flags} -body {
     lassign [udl {} help] rc out
     list $rc [llength [regexp -all -inline -line {^udlibtk \S+} $out]] \
         [regexp -line {^udlibtk characterise -cell CELL -corner CORNER -out FILE \[-rundir DIR\]$} $out]
-} -result {0 13 1}
+} -result {0 14 1}
 
 test cli-command-help {COMMAND -help prints that command's keys and runs nothing} -body {
     set d [scratch cli_help]
@@ -192,7 +192,7 @@ test cli-no-command {udlibtk alone prints one line a command and exits with 2} -
     set status [lindex [dict get $options -errorcode] 2]
     list $rc $status [string match "usage: udlibtk COMMAND*" $out] \
         [llength [regexp -all -inline -line {^  udlibtk \S+} $out]]
-} -result {1 2 1 13}
+} -result {1 2 1 14}
 
 test cli-shell-list {a quoted list from the shell is taken; Tcl braces split by the shell are refused with the quoting to use} -body {
     set d [scratch cli_shell_list]
@@ -213,7 +213,7 @@ test cli-help-shell-examples {help gives a shell example for each command that t
     lassign [udl {} help] rc out
     list $rc [llength [regexp -all -inline -line {^    from the shell: bin/udlibtk \S+} $out]] [regexp {\{CELL} $out] \
         [regexp {from the shell: bin/udlibtk subset .* -cells "INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R"} $out]
-} -result {0 9 0 1}
+} -result {0 10 0 1}
 
 test cli-nokit-corner-nothing-made {an unknown corner makes no folder, from make or from the command line} -body {
     set rc_make [catch {exec make -C $::root --no-print-directory DEFAULT_CORNER=nokit 2>@1} make_out]

@@ -474,10 +474,14 @@ test trace-index-match-limit {an index value matches its axis point within 1e-6 
 
 # --- every committed file -----------------------------------------------------------------
 
-test trace-committed-stamps {every committed library records the deck inputs that the present tree gives} -body {
+test trace-committed-stamps {every committed characterised library records the deck inputs that the present tree gives, and every scaled one the base and fit file that the tree holds} -body {
     set bad {}
     set files [lsort [glob -directory [file join $::root liberty] */*.lib]]
     foreach f $files {
+        if {[file tail [file dirname $f]] eq "tt_0p60"} {
+            if {[catch {::udlibtk::trace::scale_record $f} e]} { lappend bad $e }
+            continue
+        }
         set stamp [::udlibtk::stamp::read $f]
         set job [::udlibtk::characterise::job [dict get $stamp cell] [dict get $stamp corner] [scratch trace_stamps]]
         if {[catch {::udlibtk::stamp::check $f [dict get $stamp inputs] \
