@@ -429,9 +429,9 @@ Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CO
 
 ## Against fresh ngspice
 
-Sign-off simulates each delay and slew table again at one grid point and at one point between grid points, and its report.json gives each item's `table_ps` (the table's value, interpolated between points) and `ngspice_ps`. Here ngspice is A and the table B, so the error is (table - ngspice) / |ngspice|. The report read 4686 delay and slew items and left out the 171 capacitance items, which give text only.
+Sign-off simulates each delay and slew table again at one grid point and at one point between grid points, and its report.json gives each item's `table_ps` (the table's value, interpolated between points) and `ngspice_ps`. Here ngspice is A and the table B, so the error is (table - ngspice) / |ngspice|. The report read 5606 delay and slew items and left out the 211 capacitance items, which give text only.
 
-Of `ngspice_ps` the greatest value is taken. For a `when` group both values are the same; for a default group they are the least and the greatest over the side states, and our default entry is the greatest of the states. On the 362 grid-point items whose two values differ, the median error is 0.18 % against the greatest and 6.72 % against the least.
+Of `ngspice_ps` the greatest value is taken. For a `when` group both values are the same; for a default group they are the least and the greatest over the side states, and our default entry is the greatest of the states. On the 458 grid-point items whose two values differ, the median error is 0.21 % against the greatest and 8.02 % against the least.
 
 Each item's `table_ps` was set beside our committed table: at a grid point the entry at its slew and load, between points the bilinear interpolation of the four entries around it. Sign-off's text gives the slew and load to four significant digits (184.3 fF for 184.32), so each is taken as the index value that rounds to it, or between points as the midpoint of two neighbouring index values. Values are counted equal within one part in 10^9, because sign-off interpolates at grid points too and its `table_ps` carries the rounding (14.810000000000002 for an entry of 14.81).
 
@@ -748,7 +748,7 @@ below -20.0            0
 
 ## What was run and read
 
-`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 532585d3f9270f86e3c7a621c1c4fe5f655bd6fd (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict PASS, SHA-256 db6be0b1ffcbd7ef576bd7aaaba928739ba947f29cbcd1c8220ab713ad61a3be). The fresh ngspice values are those of that sign-off run.
+`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit b4ad5e845899a167b3f4f2df065740ba400a7808 (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict OPEN, SHA-256 9185af833f2c011d52bcc86a9442435b2e8b5f45352c99911b172214c4036f2d). The fresh ngspice values are those of that sign-off run.
 
 The same run plotted the histograms with gnuplot, one PNG per corner and table kind, under `build/diff/` (not committed): tt_cell_rise.png, tt_cell_fall.png, tt_rise_transition.png, tt_fall_transition.png, ss_cell_rise.png, ss_cell_fall.png, ss_rise_transition.png, ss_fall_transition.png, ff_cell_rise.png, ff_cell_fall.png, ff_rise_transition.png, ff_fall_transition.png.
 
