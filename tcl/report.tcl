@@ -851,6 +851,17 @@ proc ::udlibtk::report::fresh_item {item} {
     return [list [entry $place $ngspice_ps $table_ps] $agrees $ours]
 }
 
+# The corners of sign-off's arcs items that have no kit comparison here, in order of first item
+proc ::udlibtk::report::fresh_only_corners {signoff} {
+    variable corners
+    set out {}
+    foreach item [dict get $signoff arcs] {
+        set corner [lindex [split [dict get $item name] /] 1]
+        if {$corner ni $corners && $corner ni $out} { lappend out $corner }
+    }
+    return $out
+}
+
 # The sign-off items of a corner: entries, the count of grid and between items checked and
 # of those whose table_ps is our table's, and the others by name
 proc ::udlibtk::report::fresh_comparison {signoff corner} {
@@ -1117,6 +1128,7 @@ proc ::udlibtk::report::kit_section {kit signoff} {
 # The section against fresh ngspice
 proc ::udlibtk::report::fresh_section {fresh signoff} {
     variable corners
+    set fresh_corners [dict keys $fresh]
     set total [llength [dict get $signoff arcs]]
     lassign [spread_items $signoff] spread greatest least
     set lines [list "## Against fresh ngspice" "" \
@@ -1140,10 +1152,13 @@ proc ::udlibtk::report::fresh_section {fresh signoff} {
         "Sign-off also checks each table at its sharp bends (items named \`bend1\`, \`bend2\`), where\
         \`ngspice_ps\` holds a range of its runs. Their \`table_ps\` is set beside our table like the\
         others, and they are left out of the histograms and medians below." "" \
+        {*}[expr {[llength $fresh_corners] > [llength $corners] ? [list "The scaled corner,\
+        [join [lrange $fresh_corners [llength $corners] end] {, }], has no kit tables, so it stands here only, against\
+        sign-off's runs at its own supply." ""] : {}}] \
         "| corner | grid-point items | equal to our entry | between items | equal to our interpolation | bend items | equal to our table |" \
         "|---|---:|---:|---:|---:|---:|---:|"]
     set disagree {}
-    foreach corner $corners {
+    foreach corner $fresh_corners {
         set result [dict get $fresh $corner]
         lappend lines "| $corner | [dict get $result checked grid] | [dict get $result agreed grid] |\
             [dict get $result checked between] | [dict get $result agreed between] |\
@@ -1156,7 +1171,7 @@ proc ::udlibtk::report::fresh_section {fresh signoff} {
     }
 
     lappend lines "" "| corner | kind | points | items | median, % | worst, % | worst item |" "|---|---|---|---:|---:|---:|---|"
-    foreach corner $corners {
+    foreach corner $fresh_corners {
         foreach kind {delay slew} {
             foreach between {0 1} {
                 set s [summary [of_item_kind [dict get $fresh $corner entries] $kind $between]]
@@ -1167,7 +1182,7 @@ proc ::udlibtk::report::fresh_section {fresh signoff} {
             }
         }
     }
-    foreach corner $corners {
+    foreach corner $fresh_corners {
         foreach kind {delay slew} {
             foreach between {0 1} {
                 set s [summary [of_item_kind [dict get $fresh $corner entries] $kind $between]]
@@ -1246,6 +1261,10 @@ proc ::udlibtk::report::main {argv} {
         dict set kit $corner $result
         dict set fresh $corner [fresh_comparison $signoff $corner]
     }
+    # A corner with no kit tables (the scaled one) is set against fresh ngspice only
+    foreach corner [fresh_only_corners $signoff] {
+        dict set fresh $corner [fresh_comparison $signoff $corner]
+    }
     set pngs {}
     if {[dict exists $o -png]} { set pngs [plots [dict get $o -png] $kit $fresh] }
     ::udlibtk::write_atomic $out [report_text $kit $fresh $signoff $pngs]
@@ -1262,6 +1281,15 @@ proc ::udlibtk::report::agreement {kit fresh signoff} {
     variable corners
     variable tables
     set out {}
+    foreach corner [dict keys $fresh] {
+        if {$corner in $corners} { continue }
+        set result [dict get $fresh $corner]
+        foreach where {grid between bend} {
+            if {[dict get $result agreed $where] != [dict get $result checked $where]} {
+                lappend out "$corner: [dict get $result agreed $where] of [dict get $result checked $where] $where items' table_ps equal our table"
+            }
+        }
+    }
     foreach corner $corners {
         set delays {}
         foreach table $tables { lappend delays {*}[of_kind [dict get $kit $corner entries] $table] }

@@ -328,4 +328,10 @@ test report-agreement-rows {an entry that is none of sign-off's reference rows, 
     list [agreement_case 3.0 1] [lindex [agreement_case 3.0 2 4] 0]
 } -result {{{tt: 1 of 2 entries equal one of sign-off's 2 reference rows} {ss: 1 of 2 entries equal one of sign-off's 2 reference rows} {ff: 1 of 2 entries equal one of sign-off's 2 reference rows}} {tt: 4 of 5 grid items' table_ps equal our table}}
 
+test report-fresh-only-corners {a corner of sign-off's arcs items with no kit comparison, such as the scaled one, is set against fresh ngspice only, once, in order of its first item} -body {
+    set signoff [dict create arcs [list [dict create name A/tt/delay/A-Y/rise] [dict create name A/tt_0p60/delay/A-Y/rise] \
+        [dict create name B/ss/slew/A-Y/fall] [dict create name B/tt_0p60/slew/A-Y/fall] [dict create name C/xx/delay/A-Y/rise]]]
+    ::udlibtk::report::fresh_only_corners $signoff
+} -result {tt_0p60 xx}
+
 cleanupTests

@@ -527,7 +527,10 @@ gives the worst per flavour and table at each supply. From `make scalecheck-full
 Each left-out cell stands on `signoff/pending` as `udlibtk:liberty:CELL/tt_0p60/present` with
 its worst miss. FAx1 misses on SN through CI at 0.55 V, where its 0.70 V slews bend sharply.
 Sign-off simulates the `tt_0p60` files again at 0.60 V (its corner sets `unlike_kit`, since
-no kit table exists there).
+no kit table exists there), and `reports/diff.md` sets its tables against those runs: in the
+sign-off run of commit b4ad5e8 the medians are 0.58% (delay) and 0.54% (slew) at grid points
+and 0.55% and 0.79% between them, and the worst item is 3.99% (XOR2xp5 L, A to Y falling,
+between points).
 
 CI's check, `make scalecheck`, runs in R, L and SL the arcs INVx1 A, NAND2xp5 A and B,
 AOI22xp5 A1 with A2 high and B1 and B2 low, and BUFx8 A, at every grid point at 0.60, 0.65 and
@@ -643,6 +646,15 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   3 and faults 1 of 1, in 2 min 44 s. Sign-off notes that it compares capacitance only
   roughly; `pincap-second-simulation` (`make test`) sets BUFx8 R's committed pin capacitance
   beside a resistor-driven run.
+- **Sign-off with the scaled corner**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) in
+  the work tree at commit b4ad5e8, after `make rebuild`, on 4 cores: `SIGNOFF OPEN`, not signed
+  off, because seven cells are left out of `tt_0p60` and stand on the open list with their
+  rows. Lock 2 of 2, rebuilt 2 of 2, liberty 283 of 290 (the seven left out), logic 98 of 98,
+  arcs 5,817 of 5,817 (the 17 `tt_0p60` files among them, simulated again at 0.60 V),
+  reference 3 of 3 (`tt_0p60` not compared: `unlike_kit`) and faults 2 of 2. The fault
+  `sl_uses_r_threshold` printed "the scaled tables miss at 0.60 V"; its unpatched control took
+  2 min 34 s and the planted run 3 min 53 s with its device tables, on cores shared with two
+  CI runs.
 - **Kit median** (sign-off's `reference`, the median error of delays and slews against the
   kit's tables over 37,044 entries a corner; plain netlist bound 25%), same run: tt 2.63%, ss
   3.95%, ff 1.85%. The cells furthest from the kit are XOR2xp5 R at tt (3.86%), BUFx8 R at ss
