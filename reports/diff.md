@@ -437,11 +437,14 @@ Each item's `table_ps` was set beside our committed table: at a grid point the e
 
 Sign-off also checks each table at its sharp bends (items named `bend1`, `bend2`), where `ngspice_ps` holds a range of its runs. Their `table_ps` is set beside our table like the others, and they are left out of the histograms and medians below.
 
+The scaled corner, tt_0p60, has no kit tables, so it stands here only, against sign-off's runs at its own supply.
+
 | corner | grid-point items | equal to our entry | between items | equal to our interpolation | bend items | equal to our table |
 |---|---:|---:|---:|---:|---:|---:|
 | tt | 756 | 756 | 756 | 756 | 48 | 48 |
 | ss | 756 | 756 | 756 | 756 | 66 | 66 |
 | ff | 756 | 756 | 756 | 756 | 36 | 36 |
+| tt_0p60 | 460 | 460 | 460 | 460 | 0 | 0 |
 
 | corner | kind | points | items | median, % | worst, % | worst item |
 |---|---|---|---:|---:|---:|---|
@@ -457,6 +460,10 @@ Sign-off also checks each table at its sharp bends (items named `bend1`, `bend2`
 | ff | delay | between | 378 | 1.0182 | -4.70 | `FAx1_ASAP7_75t_R/ff/delay/CI-SN@(A&B)/rise/between` |
 | ff | slew | grid | 378 | 0.1800 | +1.73 | `MAJIxp5_ASAP7_75t_L/ff/slew/B-Y@(C&!A)/rise` |
 | ff | slew | between | 378 | 0.4366 | -2.84 | `NAND2xp5_ASAP7_75t_R/ff/slew/B-Y@A/rise/between` |
+| tt_0p60 | delay | grid | 230 | 0.5816 | +3.60 | `AOI22xp5_ASAP7_75t_SL/tt_0p60/delay/B1-Y@(!A1&A2&B2)/fall` |
+| tt_0p60 | delay | between | 230 | 0.5515 | +3.99 | `XOR2xp5_ASAP7_75t_L/tt_0p60/delay/A-Y/fall/between` |
+| tt_0p60 | slew | grid | 230 | 0.5373 | +3.91 | `AOI22xp5_ASAP7_75t_R/tt_0p60/slew/A1-Y@(A2&B2&!B1)/rise` |
+| tt_0p60 | slew | between | 230 | 0.7904 | -3.04 | `AOI22xp5_ASAP7_75t_R/tt_0p60/slew/B2-Y@(A1&!A2&B1)/rise/between` |
 
 tt delay at grid points, (table - ngspice) / |ngspice|, 378 items:
 
@@ -746,9 +753,105 @@ below -20.0            0
 20.0 and above         0
 ```
 
+tt_0p60 delay at grid points, (table - ngspice) / |ngspice|, 230 items:
+
+```
+(B - A) / |A|, % entries
+below -20.0            0
+-20.0 to -10.0         0
+-10.0 to -5.0          0
+-5.0 to -3.0           0
+-3.0 to -2.0           0
+-2.0 to -1.0           0
+-1.0 to -0.5           1  #
+-0.5 to -0.2           6  ####
+-0.2 to 0.0           15  #########
+0.0 to 0.2            24  ##############
+0.2 to 0.5            55  #################################
+0.5 to 1.0            67  ########################################
+1.0 to 2.0            49  #############################
+2.0 to 3.0            11  #######
+3.0 to 5.0             2  #
+5.0 to 10.0            0
+10.0 to 20.0           0
+20.0 and above         0
+```
+
+tt_0p60 delay at points between the grid, (table - ngspice) / |ngspice|, 230 items:
+
+```
+(B - A) / |A|, % entries
+below -20.0            0
+-20.0 to -10.0         0
+-10.0 to -5.0          0
+-5.0 to -3.0           0
+-3.0 to -2.0           7  #######
+-2.0 to -1.0          40  #####################################
+-1.0 to -0.5          23  #####################
+-0.5 to -0.2          11  ##########
+-0.2 to 0.0           19  ##################
+0.0 to 0.2            33  ###############################
+0.2 to 0.5            43  ########################################
+0.5 to 1.0            37  ##################################
+1.0 to 2.0            15  ##############
+2.0 to 3.0             1  #
+3.0 to 5.0             1  #
+5.0 to 10.0            0
+10.0 to 20.0           0
+20.0 and above         0
+```
+
+tt_0p60 slew at grid points, (table - ngspice) / |ngspice|, 230 items:
+
+```
+(B - A) / |A|, % entries
+below -20.0            0
+-20.0 to -10.0         0
+-10.0 to -5.0          0
+-5.0 to -3.0           0
+-3.0 to -2.0           0
+-2.0 to -1.0           5  ###
+-1.0 to -0.5           8  #####
+-0.5 to -0.2           8  #####
+-0.2 to 0.0           19  ###########
+0.0 to 0.2            27  ###############
+0.2 to 0.5            52  ##############################
+0.5 to 1.0            70  ########################################
+1.0 to 2.0            35  ####################
+2.0 to 3.0             5  ###
+3.0 to 5.0             1  #
+5.0 to 10.0            0
+10.0 to 20.0           0
+20.0 and above         0
+```
+
+tt_0p60 slew at points between the grid, (table - ngspice) / |ngspice|, 230 items:
+
+```
+(B - A) / |A|, % entries
+below -20.0            0
+-20.0 to -10.0         0
+-10.0 to -5.0          0
+-5.0 to -3.0           1  #
+-3.0 to -2.0           5  ###
+-2.0 to -1.0          18  ############
+-1.0 to -0.5          16  ##########
+-0.5 to -0.2          11  #######
+-0.2 to 0.0            9  ######
+0.0 to 0.2            26  #################
+0.2 to 0.5            22  ##############
+0.5 to 1.0            62  ########################################
+1.0 to 2.0            58  #####################################
+2.0 to 3.0             2  #
+3.0 to 5.0             0
+5.0 to 10.0            0
+10.0 to 20.0           0
+20.0 and above         0
+```
+
 ## What was run and read
 
-`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit b4ad5e845899a167b3f4f2df065740ba400a7808 (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict OPEN, SHA-256 9185af833f2c011d52bcc86a9442435b2e8b5f45352c99911b172214c4036f2d). The fresh ngspice values are those of that sign-off run.
+`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 892735167663bd78d04d3335a004fb98e6a76d13 (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict OPEN, SHA-256 9185af833f2c011d52bcc86a9442435b2e8b5f45352c99911b172214c4036f2d). The fresh ngspice values are those of that sign-off run.
 
 The same run plotted the histograms with gnuplot, one PNG per corner and table kind, under `build/diff/` (not committed): tt_cell_rise.png, tt_cell_fall.png, tt_rise_transition.png, tt_fall_transition.png, ss_cell_rise.png, ss_cell_fall.png, ss_rise_transition.png, ss_fall_transition.png, ff_cell_rise.png, ff_cell_fall.png, ff_rise_transition.png, ff_fall_transition.png.
 
