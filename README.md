@@ -50,7 +50,8 @@ reading the cache and writing the files.
 
 `.ci/run` installs what it uses, checks the tools, prints the open list, rebuilds a sample from a
 cold cache, merges the committed files (`make merge`), sweeps the device tables of scale
-(`make ivtables`), runs `make test` and sign-off, and
+(`make ivtables`), runs the scaled-table check (`make scalecheck`), makes `liberty/tt_0p60`
+again and compares it, runs `make test` and sign-off, and
 makes the diff report from that sign-off run. `UDLIBTK_TESTS="envelope report" make test`
 runs only the named test files.
 
@@ -737,15 +738,15 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   (`::udlibtk::characterise::point_alone` at 40, 80 and 160 steps a time constant, run on
   commit "README and review table: clean-clone CI run on 2 cores"): its fall slew is 8.424,
   8.400 and 8.397 ps, so a step of 1/40 moves it 0.28% against 1/80 and 0.32% against 1/160.
-- **CI**: `.ci/run` on clean clones of commit def1d6c (empty HOME, CI=true), once on 4 cores
-  (`taskset -c 0-3`) and at the same time once on 2 (`taskset -c 4-5`): 20 min 45 s and
-  21 min 45 s wall. On 4 cores: rebuild 80 s (8 ngspice runs, 245 grid points), the device
-  tables of scale 11 s (18 DC sweeps), tests 1,021 s (440 ngspice runs, 110 grid points;
-  `scale.test` 20 s), sign-off 92 s with `SIGNOFF PASS` (rebuilt 2 of 2, liberty 228 of 228,
-  logic 81 of 81, arcs 4,857 of 4,857, reference 3 of 3, faults 1 of 1), diff 37 s. On 2 cores
-  the tests took 1,020 s and sign-off 153 s. Both ended `668 passed, 0 failed`, beside the six
-  listed misses. The tests run one file after another, so more cores do not shorten that
-  step. The budget is 60 minutes on 2 cores.
+- **CI**: `.ci/run` on a clean clone of commit 7648e60 (empty HOME, CI=true) on 2 cores
+  (`taskset -c 4,5`, with another CI run on two other cores): 42 min 22 s wall, `719 passed,
+  0 failed` beside the six listed misses. Rebuild 73 to 79 s (8 ngspice runs, 245 grid points),
+  the device tables 11 s, the scaled-table check 708 s (300 ngspice runs, 2,445 grid points),
+  `make scale` and its comparison 20 s, tests 1,152 s (460 ngspice runs, 118 grid points;
+  `roundtrip.test` 564 s, `scalecheck.test` 152 s with the planted fault), sign-off 525 s with
+  `SIGNOFF OPEN` (the seven cells left out of `tt_0p60`, each listed; faults 393 s of it), diff
+  36 s. The tests run one file after another, so more cores do not shorten that step. The
+  budget is 60 minutes on 2 cores, and the plan's target 50.
 - **A cell left out of a corner** (review rows DR-7 and MR-2): commit 3d4695a, whose tests
   and sources are those of b1784eb but for one shared proc and the heads of the two fit files, in a copy with
   `liberty/ss/MAJIxp5_ASAP7_75t_R.lib` deleted, its `present` row added and `make map` run
