@@ -496,7 +496,8 @@ model's ratio carries it to +6.485 ps at 0.60 V. A default group is the entry-wi
 its pin's states. The header's voltages (`nom_voltage`, `voltage_map`, the operating
 conditions, now `PVT_0P6V_25C`, and `input_voltage` and `output_voltage`) become V. Pin
 capacitances are not scaled: `-capacitance fits/pincap_tt_0p60.txt` gives those measured
-at 0.60 V, 2.4 to 5.3% below the 0.70 V values. A supply outside the range is refused.
+at 0.60 V, 2.4 to 5.3% below the 0.70 V values (`make scale-pincap` at commit 64fdfe0, from the
+0.60 V runs of `make scalecheck-runs`). A supply outside the range is refused.
 
 A cell is written only where no table of it misses the check below at any supply; the command
 refuses any other cell and names its worst miss. `make scale` writes `liberty/tt_0p60/` anew
@@ -542,8 +543,9 @@ misses nothing, and where INVx1, NAND2xp5 or AOI22xp5 is left out.
 
 The planted fault `tests/faults/sl_uses_r_threshold.patch` gives SL's device currents R's
 fitted threshold. `make scale-fault-check` fits the four SL arcs of the sample afresh on their
-committed tables and anchors and checks them at 0.60 V. Without the fault the fresh terms equal
-the committed ones and the worst is 0.30 of the bound; with it the worst is 11.09 (NAND2xp5 A,
+committed tables and anchors and checks them at 0.60 V. In `make scale-fault-shift` at commit
+7e730c6 (`fits/scalecheck_fault.txt`), without the fault the fresh terms equal the committed
+ones and the worst is 0.30 of the bound; with it the worst is 11.09 (NAND2xp5 A,
 `rise_transition` at 320 ps and 0.36 fF, 97.93 against 62.99 ps). Sign-off plants it as a
 `[[fault]]`.
 
