@@ -5,13 +5,18 @@
 namespace eval ::udlibtk::deck {
     # What a point measures, in one place: for each quantity the .measure's name and its
     # text after the name. The name is the Liberty table (or pin attribute) it fills and
-    # the pin, so a deck line says which table it fills. Levels check that the output
-    # settled; they fill no table.
+    # the pin, so a deck line says which table it fills. A transition is timed on the
+    # output's final edge: from the last crossing of its start threshold before the output
+    # first reaches the far one (the end measure), so a glitch that crosses the start
+    # threshold and comes back is not part of it. Levels check that the output settled;
+    # they fill no table.
     variable measures {
         cell_rise        {cell_rise_@PIN@       {trig v(@RELATED@) val=@V_TRIG@ @TRIG_EDGE@=1 td=@TD@ targ v(@PIN@) val=@V_TARG@ rise=1 td=@TD@}}
         cell_fall        {cell_fall_@PIN@       {trig v(@RELATED@) val=@V_TRIG@ @TRIG_EDGE@=1 td=@TD@ targ v(@PIN@) val=@V_TARG@ fall=1 td=@TD@}}
-        rise_transition  {rise_transition_@PIN@ {trig v(@PIN@) val=@V_LOW@ rise=1 td=@TD@ targ v(@PIN@) val=@V_HIGH@ rise=1 td=@TD@}}
-        fall_transition  {fall_transition_@PIN@ {trig v(@PIN@) val=@V_HIGH@ fall=1 td=@TD@ targ v(@PIN@) val=@V_LOW@ fall=1 td=@TD@}}
+        rise_end         {rise_end_@PIN@        {when v(@PIN@)=@V_HIGH@ rise=1 td=@TD@}}
+        fall_end         {fall_end_@PIN@        {when v(@PIN@)=@V_LOW@ fall=1 td=@TD@}}
+        rise_transition  {rise_transition_@PIN@ {trig v(@PIN@) val=@V_LOW@ rise=LAST td=@TD@ to=$&rise_end_@PIN@ targ v(@PIN@) val=@V_HIGH@ rise=1 td=@TD@}}
+        fall_transition  {fall_transition_@PIN@ {trig v(@PIN@) val=@V_HIGH@ fall=LAST td=@TD@ to=$&fall_end_@PIN@ targ v(@PIN@) val=@V_LOW@ fall=1 td=@TD@}}
         level_start      {level_start_@PIN@     {find v(@PIN@) at=@AT@}}
         level_turn       {level_turn_@PIN@      {find v(@PIN@) at=@AT@}}
         level_end        {level_end_@PIN@       {find v(@PIN@) at=@AT@}}
@@ -198,9 +203,10 @@ proc ::udlibtk::deck::point_block {pid header logic run load_ff timing} {
             lappend lines [measure_line cell_$edge $o [dict create RELATED $related TD $td \
                 V_TRIG [volts $vdd [dict get $header in_${input_edge}_pct]] TRIG_EDGE $input_edge \
                 V_TARG [volts $vdd [dict get $header out_${edge}_pct]]]]
-            lappend lines [measure_line ${edge}_transition $o [dict create TD $td \
-                V_LOW [volts $vdd [dict get $header slew_lo_${edge}_pct]] \
-                V_HIGH [volts $vdd [dict get $header slew_hi_${edge}_pct]]]]
+            set slew [dict create TD $td V_LOW [volts $vdd [dict get $header slew_lo_${edge}_pct]] \
+                V_HIGH [volts $vdd [dict get $header slew_hi_${edge}_pct]]]
+            lappend lines [measure_line ${edge}_end $o [dict remove $slew [expr {$edge eq "rise" ? "V_LOW" : "V_HIGH"}]]]
+            lappend lines [measure_line ${edge}_transition $o $slew]
         }
         lappend lines [measure_line level_start $o [dict create AT $tr0]] \
             [measure_line level_turn $o [dict create AT $tf0]] \
