@@ -560,9 +560,20 @@ proc ::udlibtk::trace::point_record {job p quantity pin} {
         slew_ps [dict get $p slew_ps] load_ff [dict get $p load_ff] key $key deck $deck \
         cache_file [::udlibtk::cache::path point $key] measure_name $name \
         measure_line [lindex $deck_lines $n] measure_line_number [expr {$n + 1}] cached 0]
+    # A transition's start crossing is bounded by its end measure, a line of its own
+    if {[regexp {^(rise|fall)_transition$} $quantity -> edge]} {
+        set end_name [::udlibtk::deck::measure_name ${edge}_end $pin]
+        set m [lsearch -regexp $deck_lines "^meas tran $end_name "]
+        dict set record end_name $end_name
+        dict set record end_line [lindex $deck_lines $m]
+        dict set record end_line_number [expr {$m + 1}]
+    }
     if {[::udlibtk::cache::has point $key]} {
         dict set record cached 1
         dict set record printed [::udlibtk::measure::printed_line [::udlibtk::cache::get point $key] $name]
+        if {[dict exists $record end_name]} {
+            dict set record end_printed [::udlibtk::measure::printed_line [::udlibtk::cache::get point $key] $end_name]
+        }
         dict set record values [::udlibtk::characterise::point_values $job $p]
     }
     return $record
@@ -801,8 +812,12 @@ proc ::udlibtk::trace::report_delay {result} {
     }
     foreach r $records {
         lappend out "  side state [state_text [dict get $r when]]: point [dict get $r pid], [start_text [dict get $r start]], cache key [dict get $r key]"
+        if {[dict exists $r end_line]} {
+            lappend out "    .measure at deck line [dict get $r end_line_number]: [dict get $r end_line]"
+        }
         lappend out "    .measure at deck line [dict get $r measure_line_number]: [dict get $r measure_line]"
         if {[dict get $r cached]} {
+            if {[dict exists $r end_printed]} { lappend out "    ngspice printed: [dict get $r end_printed]" }
             lappend out "    ngspice printed: [dict get $r printed]"
             lappend out "    $arithmetic = [format %.7g [dict get $r value_ps]] ps"
         } else {

@@ -51,7 +51,7 @@ test trace-run-bufx8-inner {trace -run of an inner BUFx8 R tt entry reproduces t
         [expr {abs($fresh - $table) <= 0.0005 * $table}]
 } -result {{3 3} agrees 1 1}
 
-test trace-cached-deck-and-measure {a cached entry prints the deck whose SHA-256 is its key, its .measure line and what ngspice printed} -setup {
+test trace-cached-deck-and-measure {a cached entry prints the deck whose SHA-256 is its key, its .measure lines (a transition's end and its own) and what ngspice printed} -setup {
     set d [scratch trace_cache]
 } -body {
     with_env UDLIBTK_CACHE [file join $d cache] {
@@ -65,9 +65,12 @@ test trace-cached-deck-and-measure {a cached entry prints the deck whose SHA-256
     set deck_lines [split [dict get $rec deck] \n]
     list [dict get $r verdict] [dict get $rec pid] [expr {[::udlibtk::sha256 [dict get $rec deck]] eq [dict get $rec key]}] \
         [expr {[lindex $deck_lines [dict get $rec measure_line_number]-1] eq [dict get $rec measure_line]}] \
-        [regexp {^meas tran fall_transition_Y trig v\(Y\) val=0\.63 fall=1 .* targ v\(Y\) val=0\.07 fall=1 } [dict get $rec measure_line]] \
-        [regexp {^fall_transition_y\s+=\s+\S+e-1\d targ=} [dict get $rec printed]]
-} -result {agrees A_2_5 1 1 1 1}
+        [regexp {^meas tran fall_transition_Y trig v\(Y\) val=0\.63 fall=LAST td=\S+ to=\$&fall_end_Y targ v\(Y\) val=0\.07 fall=1 } [dict get $rec measure_line]] \
+        [regexp {^fall_transition_y\s+=\s+\S+e-1\d targ=} [dict get $rec printed]] \
+        [expr {[lindex $deck_lines [dict get $rec end_line_number]-1] eq [dict get $rec end_line]}] \
+        [regexp {^meas tran fall_end_Y when v\(Y\)=0\.07 fall=1 td=} [dict get $rec end_line]] \
+        [regexp {^fall_end_y\s+=\s+\S+e-\d\d$} [dict get $rec end_printed]]
+} -result {agrees A_2_5 1 1 1 1 1 1 1}
 
 test trace-not-cached {an entry that is not cached prints its deck, says so and runs nothing} -setup {
     set d [scratch trace_cold]

@@ -158,9 +158,16 @@ has its row on the list.
   | `.measure` | fills | what it measures |
   |---|---|---|
   | `cell_rise_Y`, `cell_fall_Y` | `cell_rise`, `cell_fall` | input threshold to output threshold, on the output edge the name gives |
-  | `rise_transition_Y`, `fall_transition_Y` | `rise_transition`, `fall_transition` | between the slew thresholds, divided by `slew_derate_from_library` |
+  | `rise_transition_Y`, `fall_transition_Y` | `rise_transition`, `fall_transition` | between the slew thresholds on the output's final edge, divided by `slew_derate_from_library` |
+  | `rise_end_Y`, `fall_end_Y` | none | the first crossing of the far slew threshold, which bounds the transition's start |
   | `pin_charge_rise_A`, `pin_charge_fall_A` | `rise_capacitance`, `fall_capacitance` | the input source's charge while the input rises and falls, over VDD |
   | `level_start_Y`, `level_turn_Y`, `level_end_Y` | none | the output at each rail, for the settle check |
+
+  A transition starts at the last crossing of its start threshold before the output first
+  reaches the far one (`fall=LAST ... to=$&fall_end_Y`), so a glitch that crosses the start
+  threshold and comes back is not part of the edge. FAx1's SN dips so while CI and CON race:
+  R tt, CI falling with A high and B low, 5 ps and 0.72 fF, SN falls 0.63 to 0.07 V in 21.95 ps,
+  the time `tests/edge.test` reads from the same deck's waveform.
 
 - **Liberty** (`tcl/timing.tcl`, `tcl/liberty.tcl`): `cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition`; a `timing ()` group per side state and one default per
