@@ -96,6 +96,11 @@ test edge-measure-rising-glitch {the rise measure times the final edge of the mi
     format %.3f [expr {[dict get $v rise_transition_y] * 1e12}]
 } -result 15.864
 
+test edge-measure-glitch-just-past {a dip just past the start threshold (0.6299 V) is left out of the edge as well} -body {
+    set v [pwl_measure just_past {0 0.7 1000 0.7 1006 0.6299 1012 0.706 1020 0.706 1040 0.0 3000 0.0} fall]
+    format %.3f [expr {[dict get $v fall_transition_y] * 1e12}]
+} -result 15.864
+
 test edge-measure-no-glitch {without the glitch the measure is the plain 10%-to-90% time} -body {
     set v [pwl_measure plain {0 0.7 1020 0.7 1040 0.0 3000 0.0} fall]
     format %.3f [expr {[dict get $v fall_transition_y] * 1e12}]
