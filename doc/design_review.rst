@@ -4,7 +4,7 @@ Design review: the rows and what covers them
 This is the project's record of the design review of the udlibtk plan. Rows DR-1 to DR-21,
 and DR-24, DR-25 and DR-28 to DR-34 of its third round, are the review's own; each gives the failing case, its severity, the fix taken into this tree
 or the reason for none, and the test or run that covers it, or ``open`` with the row of
-``signoff/pending`` that keeps it. Rows SC-1 to SC-8, at the end, come from a review of the scaled library. Rows TR-1 to TR-7 come from a review of the trace command
+``signoff/pending`` that keeps it. Rows SC-1 to SC-8 come from a review of the scaled library, and row ME-1, at the end, from a fault of the transition measure found later. Rows TR-1 to TR-7 come from a review of the trace command
 and its parts, made while they were built. It was made from the issue and the plan alone,
 with failing cases worked through them by probes on this machine, and stopped at seven
 findings. Test names are tcltest names under ``tests/``; ``make test`` runs them all, and
@@ -233,9 +233,8 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        ``reports/start.md`` shows how far the operating-point start can be from a history.
        MAJIxp5 R tt ``cell_fall`` (B rising with A = 1, C = 0, 5 ps, 0.72 fF) is 10.158 ps
        from the operating point and 9.475 ps after A fell (-6.72%); FAx1 R tt SN's
-       ``rise_transition`` (CI with A = 1, B = 0, 5 ps, 0.72 fF) is 27.14 ps from the
-       operating point and 48.90 ps after A rose from 000 (+80%), and sign-off gives a range
-       of its own runs at such bends (R ss: 59.55 to 138.5 ps). Writing the slower of the
+       ``cell_fall`` (CI with A = 0, B = 0, 5 ps, 0.72 fF) is 13.26 ps from the operating
+       point and 12.16 ps after CI fell from 001 (-8.30%). Writing the slower of the
        operating point and the histories in every run would be the pessimistic convention.
      - ``start-fax1-runs-op``, ``start-histories-where-op-fails``, ``start-no-history``,
        ``start-other-cells-op``, ``start-history-head``,
@@ -899,3 +898,9 @@ arithmetic from those documents; none was simulated. It stopped at eight finding
      - Trace prints the base entry, t50, both model values and the arithmetic; ``-run``
        simulates the direct deck at the scaled supply.
      - ``trace-scaled-delay-by-hand``, ``trace-scaled-run-invx1``
+   * - ME-1
+     - FAx1 SN's slews counted a glitch before the edge: R tt, CI falling, A high, B low,
+       5 ps, 0.72 fF, 46.69 against 21.95 ps.
+     - high (limits)
+     - Transitions are timed on the output's final edge.
+     - ``edge-fax1-r-tt-sn-final-edge``, ``edge-measure-*``

@@ -26,13 +26,13 @@ the same way after the input's threshold time t50 is added, and t50 is taken off
 
 | file | made by | its commit | SHA-256 (first 16) |
 |---|---|---|---|
-| `fits/scale_R.txt` | `make scale-fit` | df13681efe3cc9558c52f8a733ee6092e4bf7a11 | 3f3b1c37f504ad89 |
-| `fits/scale_L.txt` | `make scale-fit` | df13681efe3cc9558c52f8a733ee6092e4bf7a11 (work tree modified) | 14c528f3d2aa4bb4 |
-| `fits/scale_SL.txt` | `make scale-fit` | df13681efe3cc9558c52f8a733ee6092e4bf7a11 (work tree modified) | be1fa296a486913f |
-| `fits/anchors_R.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | a2939978ece7dea9 |
-| `fits/anchors_L.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | 3d9889e627175597 |
-| `fits/anchors_SL.txt` | `make anchors` | a7f6bcd2ab2ab2c4cb8fd53720472f78cc78c500 (work tree modified) | aa4a018895056dff |
-| `fits/study_delays.txt` | `make study-runs` | 431fadc6c11f4c2885d07461e0cc496afd8e24af | 0352220abedebe11 |
+| `fits/scale_R.txt` | `make scale-fit` | a7d3402a592445c03e8fdfd01e97c0b66cd5b2a3 (work tree modified) | 1c86f3accd6688f8 |
+| `fits/scale_L.txt` | `make scale-fit` | a7d3402a592445c03e8fdfd01e97c0b66cd5b2a3 (work tree modified) | 38dff4d0a4921cec |
+| `fits/scale_SL.txt` | `make scale-fit` | a7d3402a592445c03e8fdfd01e97c0b66cd5b2a3 (work tree modified) | bcb44639b7697914 |
+| `fits/anchors_R.txt` | `make anchors` | a850e47fd5785b62490172cbb698dbdf199fb51f (work tree modified) | 3ceb319a07a530dd |
+| `fits/anchors_L.txt` | `make anchors` | a850e47fd5785b62490172cbb698dbdf199fb51f (work tree modified) | 2fad47647534457b |
+| `fits/anchors_SL.txt` | `make anchors` | a850e47fd5785b62490172cbb698dbdf199fb51f (work tree modified) | 50d392fa7e463d92 |
+| `fits/study_delays.txt` | `make study-runs` | a850e47fd5785b62490172cbb698dbdf199fb51f (work tree modified) | 2839ed00b061a85e |
 
 The fit read the device tables of `make ivtables`, whose SHA-256 each fit file records.
 The flavours' placement of R's tables:
@@ -104,7 +104,7 @@ bound.
 
 | cell | R 0.55 V | R 0.80 V | L 0.55 V | L 0.80 V | SL 0.55 V | SL 0.80 V |
 |---|---|---|---|---|---|---|
-| FAx1 | 9.08 | 0.86 | 1.96 | 6.69 | 7.68 | 0.50 |
+| FAx1 | 2.07 | 0.86 | 1.96 | 0.59 | 1.03 | 0.49 |
 | AOI22xp5 | 0.95 | 0.62 | 1.00 | 0.41 | 0.73 | 0.31 |
 | MAJIxp5 | 1.23 | 0.91 | 1.55 | 0.42 | 0.81 | 0.38 |
 | OAI21xp5 | 0.73 | 0.42 | 0.77 | 0.30 | 0.65 | 0.32 |
@@ -115,10 +115,9 @@ bound.
 
 Over the bound:
 
-- FAx1 R at 0.550 V: 9.08 (rise_transition CI (A*!B), 5 ps, 0.72 fF: 41.56 against 76.12 ps)
+- FAx1 R at 0.550 V: 2.07 (rise_transition B (A*!CI), 5 ps, 0.72 fF: 54.22 against 49.13 ps)
 - FAx1 L at 0.550 V: 1.96 (fall_transition A (!B*CI), 320 ps, 0.72 fF: 75.02 against 68.33 ps)
-- FAx1 L at 0.800 V: 6.69 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 33.21 against 19.83 ps)
-- FAx1 SL at 0.550 V: 7.68 (rise_transition CI (!A*B), 5 ps, 0.72 fF: 25.57 against 41.52 ps)
+- FAx1 SL at 0.550 V: 1.03 (cell_rise B (A*!CI), 320 ps, 0.72 fF: 47.55 against 45.23 ps)
 - MAJIxp5 R at 0.550 V: 1.23 (rise_transition C (!B*A), 320 ps, 0.36 fF: 66.47 against 70.84 ps)
 - MAJIxp5 L at 0.550 V: 1.55 (fall_transition B (!C*A), 320 ps, 0.36 fF: 52.45 against 48.69 ps)
 - BUFx8 R at 0.550 V: 1.18 (cell_fall A, 5 ps, 5.76 fF: 44.60 against 42.11 ps)
@@ -131,9 +130,9 @@ and the anchors, not scaled), as a share of the bound.
 
 | flavour | arcs | median worst | arcs over 1 | the worst arcs |
 |---|---|---|---|---|
-| R | 49 | 1.00 | 24 | FAx1 SN CI (A*!B) (10.22); FAx1 SN CI (!A*B) (9.86); FAx1 SN B (!A*!CI) (2.24) |
-| L | 49 | 1.00 | 23 | FAx1 SN CI (A*!B) (9.25); FAx1 SN CI (!A*B) (8.77); FAx1 CON B (A*!CI) (1.68) |
-| SL | 49 | 0.75 | 17 | FAx1 SN CI (A*!B) (8.24); FAx1 SN CI (!A*B) (8.16); FAx1 CON B (A*!CI) (2.28) |
+| R | 49 | 1.00 | 24 | FAx1 SN B (!A*!CI) (2.24); FAx1 SN CI (A*!B) (2.08); FAx1 CON A (!B*CI) (1.82) |
+| L | 49 | 1.00 | 23 | FAx1 SN CI (A*!B) (2.16); FAx1 CON B (A*!CI) (1.68); FAx1 SN CI (!A*B) (1.66) |
+| SL | 49 | 0.75 | 17 | FAx1 CON B (A*!CI) (2.28); FAx1 SN CI (A*!B) (2.05); XOR2xp5 Y B !A (2.02) |
 
 ## Fitted strengths beside the fins
 
@@ -163,10 +162,10 @@ strengths to its capacitance shows.
 | FAx1 | SN B (A*!CI) | 2 | 3/3 | 2.95/2.96 | 2.94/2.95 | 2.96/2.97 |
 | FAx1 | SN B (A*CI) | 1 | 3/3 | 2.97/2.98 | 2.99/2.97 | 3.01/2.96 |
 | FAx1 | SN CI (!A*!B) | 1 | 3/3 | 2.98/2.98 | 2.99/2.96 | 3.00/2.95 |
-| FAx1 | SN CI (!A*B) | 1 | 3/3 | 2.92/2.89 | 2.94/2.85 | 2.97/2.84 |
-| FAx1 | SN CI (!A*B) | 2 | 3/3 | 2.98/3.08 | 2.96/3.07 | 2.95/3.06 |
-| FAx1 | SN CI (A*!B) | 1 | 3/3 | 2.82/3.03 | 2.85/3.00 | 2.87/2.91 |
-| FAx1 | SN CI (A*!B) | 2 | 3/3 | 2.91/3.07 | 2.90/3.03 | 2.96/3.01 |
+| FAx1 | SN CI (!A*B) | 1 | 3/3 | 3.04/2.96 | 3.03/2.90 | 3.03/2.87 |
+| FAx1 | SN CI (!A*B) | 2 | 3/3 | 2.89/2.93 | 2.90/2.93 | 2.91/2.93 |
+| FAx1 | SN CI (A*!B) | 1 | 3/3 | 2.93/3.04 | 2.89/2.97 | 2.92/2.93 |
+| FAx1 | SN CI (A*!B) | 2 | 3/3 | 2.90/2.92 | 2.94/2.92 | 2.97/2.90 |
 | FAx1 | SN CI (A*B) | 1 | 3/3 | 2.96/3.01 | 2.97/2.99 | 2.99/2.99 |
 | AOI22xp5 | Y A1 (A2*!B2*!B1) | 1 | 3/3 | 2.97/3.01 | 2.97/2.99 | 2.99/2.98 |
 | AOI22xp5 | Y A1 (A2*!B2*B1) | 1 | 3/3 | 2.97/3.00 | 2.98/2.98 | 2.99/2.98 |
@@ -211,4 +210,4 @@ The committed step count against four times it, written by each fit file's write
 - L: 0.55 V, 300 against 1200 steps: at the largest load 22 edges, worst 0.0210% (XOR2xp5_ASAP7_75t_L Y A _B0, input rise at 5 ps and 23.04 fF, time_ps 236.066 against 236.016); at the smallest load 22 edges, worst 0.8215% (XOR2xp5_ASAP7_75t_L Y A _B0, input fall at 320 ps and 0.36 fF, transition_ps 17.8178 against 17.6726)
 - SL: 0.55 V, 300 against 1200 steps: at the largest load 22 edges, worst 0.0648% (XOR2xp5_ASAP7_75t_SL Y A _B0, input rise at 5 ps and 23.04 fF, time_ps 177.987 against 178.103); at the smallest load 22 edges, worst 0.9920% (XOR2xp5_ASAP7_75t_SL Y A _B0, input fall at 320 ps and 0.36 fF, transition_ps 16.5505 against 16.3879)
 
-The fits of all 147 arcs took 199.9 CPU-minutes in tclsh 8.6 (each arc's fit alone, without its model values). Each evaluation integrates 54 edges, so an edge cost 33.0 ms on the average. An arc's fit took 53 s at the median and 302 s at most.
+The fits of all 147 arcs took 390.1 CPU-minutes in tclsh 8.6 (each arc's fit alone, without its model values). Each evaluation integrates 54 edges, so an edge cost 63.9 ms on the average. An arc's fit took 100 s at the median and 797 s at most.

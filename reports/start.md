@@ -25,7 +25,7 @@ has two.
 | XOR2xp5 | fall_transition | +0.13 | +0.061 | Y A_B1 from00 (3,3) | 45.929 | 45.990 |
 | FAx1 | cell_rise | -1.65 | -0.589 | SN B_A0CI1 from011 (0,0) | 35.796 | 35.207 |
 | FAx1 | cell_fall | -8.30 | -1.101 | SN CI_A0B0 from001 (0,0) | 13.264 | 12.163 |
-| FAx1 | rise_transition | +80.17 | +21.760 | SN CI_A1B0 from000 (0,0) | 27.143 | 48.903 |
+| FAx1 | rise_transition | +1.17 | +0.316 | SN CI_A1B0 from101 (0,0) | 27.143 | 27.459 |
 | FAx1 | fall_transition | -3.77 | -0.654 | SN CI_A0B0 from001 (0,0) | 17.331 | 16.677 |
 
 186 pairs of points, each in both starts.
