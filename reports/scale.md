@@ -17,9 +17,9 @@ when any entry passes 1. A cell with any table that misses at any supply is left
 
 | file | made by | its commit | fit file SHA-256 (first 16) | direct decks | points |
 |---|---|---|---|---|---|
-| `fits/scalecheck_R.txt` | `make scalecheck-full` | 64fdfe0ad8abf9d9cdfecae8b158474058340ac4 | 3f3b1c37f504ad89 | 40 | 9761 |
-| `fits/scalecheck_L.txt` | `make scalecheck-full` | 64fdfe0ad8abf9d9cdfecae8b158474058340ac4 | 14c528f3d2aa4bb4 | 40 | 9761 |
-| `fits/scalecheck_SL.txt` | `make scalecheck-full` | 64fdfe0ad8abf9d9cdfecae8b158474058340ac4 | be1fa296a486913f | 40 | 9761 |
+| `fits/scalecheck_R.txt` | `make scalecheck-full` | 5e80af4ec1b25c78e910bee268853c41a53bef01 (work tree modified) | 1c86f3accd6688f8 | 40 | 9761 |
+| `fits/scalecheck_L.txt` | `make scalecheck-full` | 5e80af4ec1b25c78e910bee268853c41a53bef01 (work tree modified) | 38dff4d0a4921cec | 40 | 9761 |
+| `fits/scalecheck_SL.txt` | `make scalecheck-full` | 5e80af4ec1b25c78e910bee268853c41a53bef01 (work tree modified) | bcb44639b7697914 | 40 | 9761 |
 
 The direct runs are `make scalecheck-runs` (tt models, 25 C, the tt header's thresholds
 and driver waveform), cached as characterisation caches them; each deck's SHA-256 stands in
@@ -35,15 +35,15 @@ Each flavour's worst entry over every cell, arc and state, as a share of the bou
 | R | cell_rise | 0.97 | 0.54 | 0.47 | 1.05 | 0.62 | MAJIxp5 A -> Y when (!B*C) cell_rise at 0.60 V: 0.97 of the bound (320 ps, 0.36 fF: 63.19 against 60.26 ps) |
 | R | cell_fall | 0.93 | 0.61 | 0.64 | 1.09 | 0.73 | MAJIxp5 A -> Y when (B*!C) cell_fall at 0.60 V: 0.93 of the bound (320 ps, 0.36 fF: 59.70 against 57.04 ps) |
 | R | rise_transition | 1.77 | 0.96 | 0.47 | 2.45 | 0.97 | FAx1 B -> CON when (A*!CI) rise_transition at 0.60 V: 1.77 of the bound (80 ps, 0.72 fF: 55.29 against 50.80 ps) |
-| R | fall_transition | 1.16 | 0.54 | 0.46 | 10.54 | 8.75 | FAx1 CI -> SN when (A*!B) fall_transition at 0.60 V: 1.16 of the bound (10 ps, 0.72 fF: 57.46 against 61.00 ps) |
+| R | fall_transition | 0.88 | 0.45 | 0.45 | 1.26 | 0.65 | FAx1 A -> CON when (!B*CI) fall_transition at 0.60 V: 0.88 of the bound (320 ps, 0.72 fF: 70.92 against 67.93 ps) |
 | L | cell_rise | 0.66 | 0.31 | 0.31 | 1.22 | 0.60 | MAJIxp5 A -> Y when (!B*C) cell_rise at 0.60 V: 0.66 of the bound (160 ps, 0.36 fF: 33.04 against 31.73 ps) |
 | L | cell_fall | 0.57 | 0.30 | 0.26 | 1.11 | 0.42 | FAx1 CI -> CON when (!A*B) cell_fall at 0.60 V: 0.57 of the bound (320 ps, 0.72 fF: 49.86 against 48.48 ps) |
-| L | rise_transition | 0.93 | 0.45 | 7.19 | 1.48 | 0.45 | FAx1 B -> CON when (A*!CI) rise_transition at 0.60 V: 0.93 of the bound (80 ps, 1.44 fF: 60.45 against 57.76 ps) |
-| L | fall_transition | 14.91 | 0.56 | 8.13 | 15.28 | 7.67 | FAx1 CI -> SN when (!A*B) fall_transition at 0.60 V: 14.91 of the bound (5 ps, 2.88 fF: 99.29 against 56.88 ps) |
+| L | rise_transition | 0.93 | 0.45 | 0.25 | 1.48 | 0.45 | FAx1 B -> CON when (A*!CI) rise_transition at 0.60 V: 0.93 of the bound (80 ps, 1.44 fF: 60.45 against 57.76 ps) |
+| L | fall_transition | 1.24 | 0.56 | 0.51 | 1.61 | 0.96 | FAx1 A -> CON when (!B*CI) fall_transition at 0.60 V: 1.24 of the bound (320 ps, 0.72 fF: 70.56 against 66.45 ps) |
 | SL | cell_rise | 0.67 | 0.33 | 0.31 | 1.00 | 0.56 | FAx1 B -> CON when (A*!CI) cell_rise at 0.60 V: 0.67 of the bound (320 ps, 0.72 fF: 41.88 against 40.51 ps) |
 | SL | cell_fall | 0.63 | 0.30 | 0.26 | 0.86 | 0.45 | FAx1 A -> CON when (!B*CI) cell_fall at 0.60 V: 0.63 of the bound (320 ps, 0.72 fF: 23.38 against 22.12 ps) |
-| SL | rise_transition | 7.26 | 0.27 | 0.30 | 0.88 | 0.54 | FAx1 CI -> SN when (!A*B) rise_transition at 0.60 V: 7.26 of the bound (5 ps, 0.72 fF: 23.22 against 37.73 ps) |
-| SL | fall_transition | 8.11 | 0.41 | 0.36 | 9.12 | 0.67 | FAx1 CI -> SN when (A*!B) fall_transition at 0.60 V: 8.11 of the bound (10 ps, 0.72 fF: 19.92 against 36.14 ps) |
+| SL | rise_transition | 0.59 | 0.27 | 0.30 | 0.88 | 0.54 | BUFx8 A -> Y rise_transition at 0.60 V: 0.59 of the bound (320 ps, 5.76 fF: 25.73 against 24.55 ps) |
+| SL | fall_transition | 0.98 | 0.41 | 0.36 | 1.71 | 0.67 | FAx1 A -> CON when (!B*CI) fall_transition at 0.60 V: 0.98 of the bound (160 ps, 0.72 fF: 52.22 against 49.79 ps) |
 
 ## Worst error per flavour and table, written cells
 
@@ -70,7 +70,7 @@ Each cell's worst over its arcs and four tables, R / L / SL.
 
 | cell | 0.60 V | 0.65 V | 0.75 V | 0.55 V | 0.80 V |
 |---|---|---|---|---|---|
-| FAx1 | 1.77 / 14.91 / 8.11 | 0.96 / 0.56 / 0.41 | 0.47 / 8.13 / 0.36 | 10.54 / 15.28 / 9.12 | 8.75 / 7.67 / 0.67 |
+| FAx1 | 1.77 / 1.24 / 0.98 | 0.96 / 0.56 / 0.41 | 0.47 / 0.51 / 0.36 | 2.45 / 1.61 / 1.71 | 0.97 / 0.96 / 0.67 |
 | AOI22xp5 | 0.79 / 0.56 / 0.44 | 0.51 / 0.25 / 0.20 | 0.40 / 0.22 / 0.16 | 0.75 / 0.86 / 0.69 | 0.49 / 0.36 / 0.31 |
 | MAJIxp5 | 1.05 / 0.88 / 0.57 | 0.61 / 0.34 / 0.25 | 0.64 / 0.28 / 0.20 | 0.90 / 1.40 / 0.96 | 0.73 / 0.54 / 0.35 |
 | OAI21xp5 | 0.59 / 0.46 / 0.41 | 0.32 / 0.19 / 0.19 | 0.25 / 0.16 / 0.17 | 0.52 / 0.65 / 0.63 | 0.33 / 0.27 / 0.31 |
@@ -88,12 +88,12 @@ Left out, each with the count of its tables that miss and the worst of them:
 
 | cell | tables that miss | worst |
 |---|---|---|
-| FAx1_ASAP7_75t_R | 20 | CI -> SN when (A*!B) fall_transition at 0.55 V: 10.54 of the bound (10 ps, 1.44 fF: 49.77 against 105.27 ps) |
+| FAx1_ASAP7_75t_R | 16 | B -> CON when (A*!CI) rise_transition at 0.55 V: 2.45 of the bound (80 ps, 0.72 fF: 62.19 against 55.40 ps) |
 | MAJIxp5_ASAP7_75t_R | 1 | B -> Y when (C*!A) rise_transition at 0.60 V: 1.05 of the bound (320 ps, 0.36 fF: 65.11 against 61.88 ps) |
 | BUFx8_ASAP7_75t_R | 2 | A -> Y cell_fall at 0.55 V: 1.09 of the bound (5 ps, 11.52 fF: 50.30 against 47.69 ps) |
-| FAx1_ASAP7_75t_L | 15 | CI -> SN when (!A*B) fall_transition at 0.55 V: 15.28 of the bound (5 ps, 2.88 fF: 111.75 against 63.34 ps) |
+| FAx1_ASAP7_75t_L | 10 | A -> CON when (!B*CI) fall_transition at 0.55 V: 1.61 of the bound (160 ps, 0.72 fF: 49.82 against 46.11 ps) |
 | MAJIxp5_ASAP7_75t_L | 4 | B -> Y when (C*!A) rise_transition at 0.55 V: 1.40 of the bound (160 ps, 0.36 fF: 43.81 against 40.95 ps) |
-| FAx1_ASAP7_75t_SL | 8 | CI -> SN when (A*!B) fall_transition at 0.55 V: 9.12 of the bound (10 ps, 0.72 fF: 21.65 against 39.89 ps) |
+| FAx1_ASAP7_75t_SL | 5 | A -> CON when (!B*CI) fall_transition at 0.55 V: 1.71 of the bound (160 ps, 0.72 fF: 52.92 against 48.76 ps) |
 | BUFx8_ASAP7_75t_SL | 1 | A -> Y cell_rise at 0.55 V: 1.0020 of the bound (320 ps, 11.52 fF: 62.12 against 59.16 ps) |
 
 ## The planted fault
@@ -112,7 +112,7 @@ every supply as above (`make scale-fault-shift`). Sign-off's fault check runs th
 | 0.55 V | 0.45 | 15.44 | A1 -> Y when (A2*!B2*!B1) rise_transition at 0.55 V: 15.44 of the bound (320 ps, 0.72 fF: 126.47 against 71.37 ps) |
 | 0.80 V | 0.20 | 4.94 | A -> Y when B rise_transition at 0.80 V: 4.94 of the bound (320 ps, 0.72 fF: 68.76 against 91.32 ps) |
 
-Runs of `make scale-fault-shift`: without the fault at 7e730c6314a88881c1318457327dd8bec7d16b37; with it, a copy of the commit, with the fault planted.
+Runs of `make scale-fault-shift`: without the fault at b90feca5b82997dc26e9f0d44e9e8bddd6da476b; with it, a copy of the commit, with the fault planted.
 
 ## CI's sample
 
