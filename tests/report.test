@@ -258,10 +258,10 @@ proc tt_entry {cell related table index ours} {
 
 # The tolerance is 1e-9 percentage points. The diff divides in ps and sign-off does not, which
 # leaves differences of about 5e-15 points. The entries next to the middle two differ from them
-# by about 2e-4 points, so a median taken one entry off fails; the middle two are one entry
-# twice (report-kit-tt-by-hand), so here a median from one of them alone would not fail.
+# by 1.7e-4 and 1.2e-4 points, so a median taken one entry off fails; the middle two differ by
+# 1.1e-4 points (report-kit-tt-by-hand), so a median from one of them alone fails too.
 # Twice or half the median (5.27 or 1.32 %) fails, and so does the median with rise and fall
-# swapped, 21.25 % (report-kit-tt-swapped).
+# swapped, 21.22 % (report-kit-tt-swapped).
 test report-kit-tt-signoff {the diff's tt median of |ours - kit| / |kit| over the delay and slew tables is sign-off's reference median} -body {
     set s [::udlibtk::report::summary [tt_against_kit]]
     set signoff [signoff_median tt]
@@ -269,26 +269,28 @@ test report-kit-tt-signoff {the diff's tt median of |ours - kit| / |kit| over th
 } -result {37044 0 1}
 
 test report-kit-tt-by-hand {the tt median by hand from its two middle entries, and the sign of an entry on a negative kit delay} -body {
-    # The 18522nd and 18523rd of the 37044 magnitudes, sorted, are one entry twice: AOI22xp5_ASAP7_75t_L
-    # Y related_pin B1 cell_rise at (160, 2.88), in the group when (!A1 * A2 * B2) and in the
-    # default, which takes it as the slowest state:
-    #   ours 60.31, kit 58.762; (60.31 - 58.762) / 58.762 = 1.548 / 58.762 = +2.634356 %
-    #   median 2.634356 %, sign-off's 2.6343555 to 7 digits.
+    # The 18522nd and 18523rd of the 37044 magnitudes, sorted:
+    #   FAx1_ASAP7_75t_R CON related_pin B when (A * !CI) cell_rise at (160, 0.72):
+    #     ours 45.7, kit 44.5272; (45.7 - 44.5272) / 44.5272 = 1.1728 / 44.5272 = +2.633896 %
+    #   FAx1_ASAP7_75t_L SN related_pin B when (!A * !CI) cell_rise at (160, 5.76):
+    #     ours 88.7, kit 86.4236; (88.7 - 86.4236) / 86.4236 = 2.2764 / 86.4236 = +2.634003 %
+    #   median (2.633896 + 2.634003) / 2 = 2.633949 %, sign-off's 2.6339492 to 7 digits.
     # A negative kit delay keeps the error's sign, since the divisor is |kit|:
     #   AOI22xp5_ASAP7_75t_SL Y related_pin B1 when (!A1 * A2 * B2) cell_fall at (320, 0.36):
     #     ours -2.347, kit -7.42584; (-2.347 + 7.42584) / 7.42584 = 5.07884 / 7.42584 = +68.394148 %
-    set first [tt_entry AOI22xp5_ASAP7_75t_L B1 cell_rise {160 2.88} 60.31]
+    set first [tt_entry FAx1_ASAP7_75t_R B cell_rise {160 0.72} 45.7]
+    set second [tt_entry FAx1_ASAP7_75t_L B cell_rise {160 5.76} 88.7]
     set negative [tt_entry AOI22xp5_ASAP7_75t_SL B1 cell_fall {320 0.36} -2.347]
     set sorted [lsort -real [lmap e [tt_against_kit] {expr {abs([lindex $e 4])}}]]
     set middle [lrange $sorted 18521 18522]
-    list [lmap e [list $first $negative] {list [lindex $e 1] [lindex $e 2] [format %.6f [lindex $e 4]]}] \
-        [expr {$middle eq [list [expr {abs([lindex $first 4])}] [expr {abs([lindex $first 4])}]]}] \
-        [expr {abs(2.634356 - [signoff_median tt]) < 1e-6}]
-} -result {{{58.762 60.31 2.634356} {-7.42584 -2.347 68.394148}} 1 1}
+    list [lmap e [list $first $second $negative] {list [lindex $e 1] [lindex $e 2] [format %.6f [lindex $e 4]]}] \
+        [expr {$middle eq [list [expr {abs([lindex $first 4])}] [expr {abs([lindex $second 4])}]]}] \
+        [expr {abs(2.633949 - [signoff_median tt]) < 1e-6}]
+} -result {{{44.5272 45.7 2.633896} {86.4236 88.7 2.634003} {-7.42584 -2.347 68.394148}} 1 1}
 
 test report-kit-tt-swapped {with rise and fall swapped, or the median doubled or halved, the tt median leaves the tolerance} -body {
     # Ours against the kit's table of the other edge: cell_rise against cell_fall, rise_transition
-    # against fall_transition, and the reverse; 21.25 % on the committed files.
+    # against fall_transition, and the reverse; 21.22 % on the committed files.
     set other {cell_rise cell_fall cell_fall cell_rise rise_transition fall_transition fall_transition rise_transition}
     set kit_ps [dict create]
     foreach e [tt_against_kit] { dict set kit_ps [lindex $e 0] [lindex $e 1] }
@@ -302,7 +304,7 @@ test report-kit-tt-swapped {with rise and fall swapped, or the median doubled or
     set median [dict get [::udlibtk::report::summary [tt_against_kit]] median_pct]
     list [format %.2f [::udlibtk::report::median $swapped]] \
         [lmap x [list [::udlibtk::report::median $swapped] [expr {2 * $median}] [expr {$median / 2}]] {expr {abs($x - $signoff) > 1e-9}}]
-} -result {21.25 {1 1 1}}
+} -result {21.22 {1 1 1}}
 
 # The report's agreement with sign-off's run, on made-up figures: entries of 2 % and 4 % give a
 # median of 3 %

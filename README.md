@@ -474,9 +474,10 @@ voltages, 300 steps over the edge's window, and a device table read outside its 
 error. The terms are fitted by Gauss-Newton with at most eight damped iterations, stopping
 when an iteration's three damped trials all cost more.
 
-Figures, from the committed fit of `make scale-fit` on 8 cores (147 arcs in 30 min 3 s; the
-fits alone 200 CPU-minutes, 33.0 ms an edge on the average with every core busy) and
-`reports/scale_model.md`:
+Figures, from the committed fit of `make scale-fit` on 8 cores, run of 2026-12-24 on the
+final-edge slews while eight characterisation and check runs shared the cores (the fits alone
+390 CPU-minutes, 63.9 ms an edge on the average; alone on 8 cores an earlier fit took 30 min,
+33.0 ms an edge), and `reports/scale_model.md`:
 
 - Against the study's direct runs at 0.600, 0.665 and 0.735 V, which the fit never saw, the
   worst scaled entry is 0.64 (R), 0.59 (L) and 0.67 (SL) of the 5%/2 ps bound, each at BUFx8.
@@ -487,8 +488,8 @@ fits alone 200 CPU-minutes, 33.0 ms an edge on the average with every core busy)
 - The fitted strengths land on the netlists' fins: INVx1 R 2.98 and 2.98 of its 3 and 3,
   NAND2xp5 R A 3.00 and 1.98 of 3 and 2 (the report lists every arc).
 - 64 of the 147 arcs do not reproduce their own fitted values within the bound. The worst are
-  FAx1's SN through CI with A and B unequal, at 8 to 10 times, whose slews at 5 ps and 0.72 fF
-  are bends of the measured tables (the start spread of `reports/start.md`); these stand on
+  FAx1's, at up to 2.28 times (SN through B with A and CI low in R, SN through CI with A high
+  and B low in L, CON through B with A high and CI low in SL); these stand on
   `signoff/pending` as `test:scale-fit-arcs-within-bound`.
 
 ## The scaled library
@@ -525,19 +526,20 @@ body. CI makes the folder again and compares it byte for byte.
 
 An error is a share of sign-off's bound, 5% or 2 ps, whichever is larger. `reports/scale.md`
 gives the worst per flavour and table at each supply. From `make scalecheck-full` at commit
-64fdfe0 (29,034 direct points simulated in 244 CPU-minutes, the check itself 29 CPU-minutes):
+5e80af4, on the final-edge slews (29,175 direct points simulated by `make scalecheck-runs` with
+up to 16 processes sharing 8 cores, the check itself 29 CPU-minutes):
 
 | cells | R | L | SL |
 |---|---|---|---|
 | written to `tt_0p60` | 5 of 8 | 6 of 8 | 6 of 8 |
 | worst written table | 0.79 (AOI22xp5) | 0.91 (BUFx8) | 0.96 (MAJIxp5) |
-| left out | FAx1 (10.54), MAJIxp5 (1.05), BUFx8 (1.09) | FAx1 (15.28), MAJIxp5 (1.40) | FAx1 (9.12), BUFx8 (1.0020) |
+| left out | FAx1 (2.45), MAJIxp5 (1.05), BUFx8 (1.09) | FAx1 (1.61), MAJIxp5 (1.40) | FAx1 (1.71), BUFx8 (1.0020) |
 
 Each left-out cell stands on `signoff/pending` as `udlibtk:liberty:CELL/tt_0p60/present` with
-its worst miss. FAx1 misses on SN through CI at 0.55 V, where its 0.70 V slews bend sharply.
+its worst miss. FAx1 misses worst on CON through A or B at 0.55 V.
 Sign-off simulates the `tt_0p60` files again at 0.60 V (its corner sets `unlike_kit`, since
 no kit table exists there), and `reports/diff.md` sets its tables against those runs: in the
-sign-off run of commit b4ad5e8 the medians are 0.58% (delay) and 0.54% (slew) at grid points
+sign-off run of commit 4ff357c the medians are 0.58% (delay) and 0.54% (slew) at grid points
 and 0.55% and 0.79% between them, and the worst item is 3.99% (XOR2xp5 L, A to Y falling,
 between points).
 
@@ -656,29 +658,33 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   3 and faults 1 of 1, in 2 min 44 s. Sign-off notes that it compares capacitance only
   roughly; `pincap-second-simulation` (`make test`) sets BUFx8 R's committed pin capacitance
   beside a resistor-driven run.
-- **Sign-off with the scaled corner**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) in
-  the work tree at commit b4ad5e8, after `make rebuild`, on 4 cores: `SIGNOFF OPEN`, not signed
-  off, because seven cells are left out of `tt_0p60` and stand on the open list with their
-  rows. Lock 2 of 2, rebuilt 2 of 2, liberty 283 of 290 (the seven left out), logic 98 of 98,
-  arcs 5,817 of 5,817 (the 17 `tt_0p60` files among them, simulated again at 0.60 V),
-  reference 3 of 3 (`tt_0p60` not compared: `unlike_kit`) and faults 2 of 2. The fault
-  `sl_uses_r_threshold` printed "the scaled tables miss at 0.60 V"; its unpatched control took
-  2 min 34 s and the planted run 3 min 53 s with its device tables, on cores shared with two
-  CI runs.
+- **Sign-off with the scaled corner, on the final-edge slews**: `signoff run
+  signoff/udlibtk.toml` (signoff 1.6c) in the work tree at commit 4ff357c (every file
+  characterised again from cold with the final-edge measure), after `make rebuild`, with `make
+  test` on the same 8 cores: `SIGNOFF OPEN`, not signed off, because seven cells are left out
+  of `tt_0p60` and stand on the open list with their rows. Lock 2 of 2, rebuilt 2 of 2,
+  liberty 283 of 290 (the seven left out), logic 98 of 98, arcs 5,667 of 5,667 (the 17
+  `tt_0p60` files among them, simulated again at 0.60 V; no table has a sharp bend where
+  sign-off looks for one, against 150 bend items on the files before), reference 3 of 3
+  (`tt_0p60` not compared: `unlike_kit`) and faults 2 of 2 in 329 s. The fault
+  `sl_uses_r_threshold` printed "the scaled tables miss at 0.60 V". In the run of commit
+  b4ad5e8, before the measure was mended, its unpatched control took 2 min 34 s and the planted
+  run 3 min 53 s with its device tables, on cores shared with two CI runs.
 - **Kit median** (sign-off's `reference`, the median error of delays and slews against the
   kit's tables over 37,044 entries a corner; plain netlist bound 25%), same run: tt 2.63%, ss
-  3.95%, ff 1.85%. The cells furthest from the kit are XOR2xp5 R at tt (3.86%), BUFx8 R at ss
+  3.95%, ff 1.85% (2.633949%, 3.946123% and 1.850836%). The cells furthest from the kit are XOR2xp5 R at tt (3.86%), BUFx8 R at ss
   (6.16%) and XOR2xp5 R at ff (2.4%).
 - **FAx1**, same run, from sign-off's `reference.CORNER.csv` (3,528 entries a flavour and
-  corner): the median against the kit is 3.65%, 2.74% and 2.14% in R, L and SL at tt, 6.13%,
-  4.35% and 3.24% at ss, and 2.23%, 1.76% and 1.46% at ff. Of its 1,446 arcs items with a
-  single ngspice value the worst is 0.81 of the bound: R tt, CI to SN rising with A and B
-  high, between points (60 ps, 1.08 fF), the table's 31.38 ps against 33.00 ps. At some sharp
-  bends of SN's slew sign-off gives a range of its own runs (R ss, CI to SN falling with B
-  high and A low, at 7.5 ps and 2.16 fF: 59.55 to 138.5 ps, the table 98.56 ps). Sign-off's
-  own FAx1 decks start each transient from its operating point, with no `.ic`; 84 of the 84
-  operating points of its R tt decks needed ngspice's dynamic gmin stepping and all were
-  found (a run of `signoff run --only arcs` on the R tt file alone, 165 of 165 items).
+  corner): the median against the kit is 3.64%, 2.74% and 2.14% in R, L and SL at tt, 6.13%,
+  4.34% and 3.24% at ss, and 2.23%, 1.76% and 1.46% at ff (`reports/diff.md`). Every FAx1
+  slew entry is within 9.6% of the kit's (up to 131% above it at SN's glitches before the
+  measure was mended); its delays differ by up to +2,778% where the kit's delay is near 0 ps
+  (SL ff, SN from B with A and CI low, `cell_fall` at 320 ps and 1.44 fF). Of its 1,296 arcs items, each with a single ngspice value, the worst
+  is 0.81 of the bound: R tt, CI to SN rising with A and B high, between points (60 ps,
+  1.08 fF), the table's 31.38 ps against 33.00 ps. Sign-off's own FAx1 decks start each
+  transient from its operating point, with no `.ic`; 84 of the 84 operating points of its R
+  tt decks needed ngspice's dynamic gmin stepping and all were found (a run of `signoff run
+  --only arcs` on the R tt file alone at commit 7f76212, 165 of 165 items).
 - **Committed file sizes** (bytes, after `make characterise` at commit 234095b): every one
   of the 72 files under the 50,000-byte limit. FAx1's are written without their six default
   groups (with them they would be about 51.5 KB). The first comment takes about 900 bytes of
@@ -698,6 +704,15 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   | BUFx8 | 1 | 8,627 | 8,655 |
   | INVx1 | 1 | 8,348 | 8,384 |
 
+- **make characterise with the final-edge measure**, from cold (the measure changed every
+  deck): `make -j8 -k` at commit a850e47 over the 72 characterisation targets, with the
+  anchors, the study runs and `make scalecheck-runs` in the same make and `make scale-fit`
+  beside it on the same 8 cores. Every target ran without an error; each FAx1 file took
+  674 to 700 s at tt, 762 to 844 s at ss and 953 to 1,104 s at ff. Against the files before
+  it, the body of every file of the seven other cells is the same byte for byte, and FAx1's
+  files change only in SN's slews from CI with A and B unequal: 7 to 12 entries a file, by up
+  to 53.9% (R ss, `fall_transition` with A high and B low at 5 ps and 0.72 fF, 74.53 to
+  34.37 ps).
 - **make characterise** of the eight cells from cold (the count limit, the damped steps and the
   current tolerance changed every deck), `make -k characterise NPROC=8` at commit 234095b:
   44 min 3 s of wall time, 305 CPU-minutes, every one of the 72 targets without an error.
@@ -782,11 +797,11 @@ Each names the run that made it; runs were on this session's machine (8 cores).
   tree at commit c519c82, after `make rebuild`: `SIGNOFF PASS`, with faults 1 of 1
   (`envelope_keeps_faster`: the command exited with 2 and printed "the envelope is faster
   than a corner", 8 s), and the arcs and reference figures as above.
-- **The diff report**: `make diff` from the sign-off run above (commit 7f76212's files), in
-  55 s on one core: the kit medians 2.634356%, 3.946830% and 1.850902% at tt, ss and ff, equal
-  to sign-off's to 1.5e-14 percentage points; against fresh ngspice the medians at grid points
-  are 0.206% (delay) and 0.161% (slew) at tt, and between points 0.635% and 0.380%; all 48, 66
-  and 36 bend items at tt, ss and ff equal our tables (`reports/diff.md` gives every corner).
+- **The diff report**: `make diff` from the sign-off run of commit 4ff357c above, in 26 s on
+  one core: the kit medians 2.633949%, 3.946123% and 1.850836% at tt, ss and ff, equal to
+  sign-off's to 8.4e-15 percentage points; against fresh ngspice the medians at grid points
+  are 0.206% (delay) and 0.161% (slew) at tt, and between points 0.635% and 0.378%; sign-off
+  gave no bend items (`reports/diff.md` gives every corner).
 
 ## Layout
 

@@ -14,9 +14,9 @@ The median of |ours - kit| / |kit| over the four delay and slew tables, beside s
 
 | corner | entries | sign-off's rows | equal to a row | against 0 | under 1.0 ps | groups with a stand-in | median here, % | sign-off's median, % | difference |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 37044 | 37044 | 37044 | 0 | 10 | 42 | 2.634356 | 2.634356 | 1.5e-14 |
-| ss | 37044 | 37044 | 37044 | 0 | 4 | 42 | 3.946830 | 3.946830 | 3.1e-15 |
-| ff | 37044 | 37044 | 37044 | 0 | 32 | 42 | 1.850902 | 1.850902 | 2.0e-15 |
+| tt | 37044 | 37044 | 37044 | 0 | 10 | 42 | 2.633949 | 2.633949 | 2.2e-15 |
+| ss | 37044 | 37044 | 37044 | 0 | 4 | 42 | 3.946123 | 3.946123 | -3.1e-15 |
+| ff | 37044 | 37044 | 37044 | 0 | 32 | 42 | 1.850836 | 1.850836 | 8.4e-15 |
 
 Sign-off's rows are its per-entry record of the reference, `models/reference.CORNER.csv` beside its report.json; an entry is equal to a row when its cell, table, our value and the kit's value are the row's. The medians differ only in the last bits of a double.
 
@@ -26,18 +26,18 @@ Per corner and table kind, with the worst entry by relative error and the larges
 |---|---|---:|---:|---:|---|---:|
 | tt | cell_rise | 9261 | 2.6858 | +28.08 | FAx1_ASAP7_75t_SL SN/B when (!A * CI) cell_rise (320, 0.72) | 52.201 |
 | tt | cell_fall | 9261 | 6.0938 | +18535.50 | AOI22xp5_ASAP7_75t_SL Y/B1 default cell_fall (320, 0.72) | 59.177 |
-| tt | rise_transition | 9261 | 1.5201 | +85.20 | FAx1_ASAP7_75t_R SN/CI when (!A * B) rise_transition (5, 0.72) | 28.220 |
-| tt | fall_transition | 9261 | 2.3982 | +121.29 | FAx1_ASAP7_75t_R SN/CI when (A * !B) fall_transition (5, 0.72) | 36.938 |
+| tt | rise_transition | 9261 | 1.5201 | -11.26 | OAI21xp5_ASAP7_75t_SL Y/A1 default rise_transition (320, 0.36) | 28.220 |
+| tt | fall_transition | 9261 | 2.3981 | -10.64 | OAI21xp5_ASAP7_75t_SL Y/B when (!A1 * A2) fall_transition (320, 0.36) | 36.938 |
 | tt | capacitance | 171 | 1.5212 | -15.70 | XOR2xp5_ASAP7_75t_SL B rise_capacitance | -0.168 |
 | ss | cell_rise | 9261 | 3.7790 | +22.82 | FAx1_ASAP7_75t_SL SN/B when (!A * CI) cell_rise (320, 0.72) | 101.730 |
 | ss | cell_fall | 9261 | 8.0450 | +6330.73 | NAND2xp5_ASAP7_75t_SL Y/A default cell_fall (320, 0.72) | 119.710 |
-| ss | rise_transition | 9261 | 2.4332 | +84.03 | FAx1_ASAP7_75t_R SN/CI when (!A * B) rise_transition (5, 0.72) | 73.220 |
-| ss | fall_transition | 9261 | 4.1033 | +131.33 | FAx1_ASAP7_75t_R SN/CI when (A * !B) fall_transition (5, 0.72) | 92.880 |
+| ss | rise_transition | 9261 | 2.4328 | -9.59 | OAI21xp5_ASAP7_75t_SL Y/A1 default rise_transition (320, 0.36) | 73.220 |
+| ss | fall_transition | 9261 | 4.1032 | -8.85 | OAI21xp5_ASAP7_75t_SL Y/B when (!A1 * A2) fall_transition (320, 0.36) | 92.880 |
 | ss | capacitance | 171 | 1.4638 | -16.41 | XOR2xp5_ASAP7_75t_SL B capacitance | -0.162 |
 | ff | cell_rise | 9261 | 1.9335 | +46.67 | FAx1_ASAP7_75t_SL SN/B when (!A * CI) cell_rise (320, 0.72) | 24.055 |
 | ff | cell_fall | 9261 | 4.4459 | +3542.05 | OAI21xp5_ASAP7_75t_SL Y/B when (A1 * A2) cell_fall (320, 0.36) | 25.800 |
 | ff | rise_transition | 9261 | 0.9616 | -11.48 | INVx1_ASAP7_75t_SL Y/A default rise_transition (320, 0.72) | 11.958 |
-| ff | fall_transition | 9261 | 1.4690 | +107.05 | FAx1_ASAP7_75t_R SN/CI when (A * !B) fall_transition (5, 0.72) | 32.771 |
+| ff | fall_transition | 9261 | 1.4678 | -10.65 | NAND2xp5_ASAP7_75t_SL Y/A default fall_transition (320, 0.36) | 16.292 |
 | ff | capacitance | 171 | 1.5516 | -16.21 | XOR2xp5_ASAP7_75t_SL B rise_capacitance | -0.193 |
 
 ### tt, per cell
@@ -52,9 +52,9 @@ Each table kind's median of |ours - kit| / |kit| in percent, with its worst rela
 | BUFx8_ASAP7_75t_L | 4.64 (+13.10) | 4.10 (+5.10) | 1.43 (+1.57) | 2.30 (+2.67) | Y/A default cell_rise (320, 5.76) |
 | BUFx8_ASAP7_75t_R | 5.15 (+12.43) | 5.12 (+5.80) | 2.01 (+2.79) | 3.47 (+3.79) | Y/A default cell_rise (320, 5.76) |
 | BUFx8_ASAP7_75t_SL | 3.93 (+12.79) | 3.13 (+4.31) | 1.03 (-4.43) | 1.68 (-6.34) | Y/A default cell_rise (320, 5.76) |
-| FAx1_ASAP7_75t_L | 2.68 (+17.93) | 5.07 (+65.50) | 1.64 (+73.61) | 2.80 (+102.77) | SN/CI when (A * !B) fall_transition (5, 0.72) |
-| FAx1_ASAP7_75t_R | 3.27 (+13.42) | 6.14 (+21.87) | 2.24 (+85.20) | 3.83 (+121.29) | SN/CI when (A * !B) fall_transition (5, 0.72) |
-| FAx1_ASAP7_75t_SL | 2.20 (+28.08) | 4.33 (+544.78) | 1.22 (-8.77) | 1.96 (+87.06) | SN/CI when (!A * !B) cell_fall (320, 1.44) |
+| FAx1_ASAP7_75t_L | 2.68 (+17.93) | 5.07 (+65.50) | 1.64 (-4.75) | 2.80 (+5.41) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_R | 3.27 (+13.42) | 6.14 (+21.87) | 2.24 (+3.70) | 3.83 (+6.14) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_SL | 2.20 (+28.08) | 4.33 (+544.78) | 1.22 (-8.77) | 1.96 (-8.39) | SN/CI when (!A * !B) cell_fall (320, 1.44) |
 | INVx1_ASAP7_75t_L | 2.70 (+3.43) | 5.70 (+40.96) | 1.24 (-3.02) | 1.81 (+2.99) | Y/A default cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_R | 3.49 (+5.25) | 6.02 (+22.45) | 2.08 (+3.31) | 3.26 (+4.16) | Y/A default cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_SL | 2.07 (-5.75) | 5.70 (+168.42) | 1.21 (-9.24) | 1.68 (-5.91) | Y/A default cell_fall (320, 0.72) |
@@ -135,12 +135,12 @@ below -20.0            0
 0.0 to 0.2           202  ##
 0.2 to 0.5           457  ####
 0.5 to 1.0           997  ##########
-1.0 to 2.0          4154  ########################################
-2.0 to 3.0          1828  ##################
+1.0 to 2.0          4155  ########################################
+2.0 to 3.0          1829  ##################
 3.0 to 5.0            27  #
 5.0 to 10.0            1  #
 10.0 to 20.0           0
-20.0 and above         2  #
+20.0 and above         0
 ```
 
 tt fall_transition, (ours - kit) / |kit|, 9261 entries:
@@ -160,11 +160,11 @@ below -20.0            0
 0.2 to 0.5           208  ###
 0.5 to 1.0           416  ######
 1.0 to 2.0          1720  #########################
-2.0 to 3.0          2784  ########################################
-3.0 to 5.0          2685  #######################################
-5.0 to 10.0            2  #
+2.0 to 3.0          2788  ########################################
+3.0 to 5.0          2698  #######################################
+5.0 to 10.0           10  #
 10.0 to 20.0           0
-20.0 and above        25  #
+20.0 and above         0
 ```
 
 Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CON related_pin B default; FAx1_ASAP7_75t_R CON related_pin CI default; FAx1_ASAP7_75t_R SN related_pin A default; FAx1_ASAP7_75t_R SN related_pin B default; FAx1_ASAP7_75t_R SN related_pin CI default; FAx1_ASAP7_75t_R SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON default; FAx1_ASAP7_75t_L CON related_pin A default; FAx1_ASAP7_75t_L CON related_pin B default; FAx1_ASAP7_75t_L CON related_pin CI default; FAx1_ASAP7_75t_L SN related_pin A default; FAx1_ASAP7_75t_L SN related_pin B default; FAx1_ASAP7_75t_L SN related_pin CI default; FAx1_ASAP7_75t_L SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON default; FAx1_ASAP7_75t_SL CON related_pin A default; FAx1_ASAP7_75t_SL CON related_pin B default; FAx1_ASAP7_75t_SL CON related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin A default; FAx1_ASAP7_75t_SL SN related_pin B default; FAx1_ASAP7_75t_SL SN related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON default.
@@ -181,9 +181,9 @@ Each table kind's median of |ours - kit| / |kit| in percent, with its worst rela
 | BUFx8_ASAP7_75t_L | 5.77 (+13.41) | 5.94 (+6.54) | 2.67 (+3.11) | 4.32 (+4.79) | Y/A default cell_rise (320, 5.76) |
 | BUFx8_ASAP7_75t_R | 6.63 (+12.54) | 7.25 (+7.98) | 3.48 (+4.24) | 6.09 (+6.68) | Y/A default cell_rise (320, 5.76) |
 | BUFx8_ASAP7_75t_SL | 5.06 (+13.96) | 4.94 (+5.63) | 1.89 (-2.62) | 3.03 (-4.32) | Y/A default cell_rise (320, 5.76) |
-| FAx1_ASAP7_75t_L | 3.86 (+16.35) | 7.32 (+39.51) | 2.86 (+72.48) | 4.65 (+110.02) | SN/CI when (A * !B) fall_transition (5, 0.72) |
-| FAx1_ASAP7_75t_R | 4.55 (+13.08) | 9.09 (+20.03) | 3.63 (+84.03) | 6.42 (+131.33) | SN/CI when (A * !B) fall_transition (5, 0.72) |
-| FAx1_ASAP7_75t_SL | 3.24 (+22.82) | 6.19 (+369.93) | 2.13 (+64.19) | 3.23 (+88.46) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_L | 3.86 (+16.35) | 7.32 (+39.51) | 2.86 (+3.47) | 4.65 (+6.95) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_R | 4.55 (+13.08) | 9.09 (+20.03) | 3.63 (+4.29) | 6.42 (+8.67) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_SL | 3.24 (+22.82) | 6.19 (+369.93) | 2.13 (-7.64) | 3.22 (-6.77) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_L | 3.61 (+4.12) | 7.03 (+31.13) | 2.45 (+2.90) | 3.83 (+5.22) | Y/A default cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_R | 4.42 (+5.52) | 8.53 (+20.15) | 3.32 (+3.74) | 5.64 (+7.11) | Y/A default cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_SL | 2.90 (-6.82) | 6.50 (+71.42) | 2.05 (-7.06) | 2.63 (+4.07) | Y/A default cell_fall (320, 0.72) |
@@ -265,11 +265,11 @@ below -20.0            0
 0.2 to 0.5           193  ##
 0.5 to 1.0           407  ####
 1.0 to 2.0          1517  ################
-2.0 to 3.0          3733  ########################################
-3.0 to 5.0          2357  #########################
+2.0 to 3.0          3735  ########################################
+3.0 to 5.0          2360  #########################
 5.0 to 10.0            0
 10.0 to 20.0           0
-20.0 and above         5  #
+20.0 and above         0
 ```
 
 ss fall_transition, (ours - kit) / |kit|, 9261 entries:
@@ -289,11 +289,11 @@ below -20.0            0
 0.2 to 0.5           119  #
 0.5 to 1.0           208  ###
 1.0 to 2.0           570  #######
-2.0 to 3.0          1040  #############
-3.0 to 5.0          3186  #######################################
-5.0 to 10.0         3275  ########################################
+2.0 to 3.0          1042  #############
+3.0 to 5.0          3193  #######################################
+5.0 to 10.0         3290  ########################################
 10.0 to 20.0           0
-20.0 and above        24  #
+20.0 and above         0
 ```
 
 Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CON related_pin B default; FAx1_ASAP7_75t_R CON related_pin CI default; FAx1_ASAP7_75t_R SN related_pin A default; FAx1_ASAP7_75t_R SN related_pin B default; FAx1_ASAP7_75t_R SN related_pin CI default; FAx1_ASAP7_75t_R SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON default; FAx1_ASAP7_75t_L CON related_pin A default; FAx1_ASAP7_75t_L CON related_pin B default; FAx1_ASAP7_75t_L CON related_pin CI default; FAx1_ASAP7_75t_L SN related_pin A default; FAx1_ASAP7_75t_L SN related_pin B default; FAx1_ASAP7_75t_L SN related_pin CI default; FAx1_ASAP7_75t_L SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON default; FAx1_ASAP7_75t_SL CON related_pin A default; FAx1_ASAP7_75t_SL CON related_pin B default; FAx1_ASAP7_75t_SL CON related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin A default; FAx1_ASAP7_75t_SL SN related_pin B default; FAx1_ASAP7_75t_SL SN related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON default.
@@ -310,9 +310,9 @@ Each table kind's median of |ours - kit| / |kit| in percent, with its worst rela
 | BUFx8_ASAP7_75t_L | 3.67 (+11.81) | 2.83 (+3.85) | 0.71 (-2.86) | 1.26 (-3.92) | Y/A default cell_rise (320, 5.76) |
 | BUFx8_ASAP7_75t_R | 3.95 (+12.29) | 3.97 (+4.95) | 1.02 (+1.70) | 1.84 (+2.05) | Y/A default cell_rise (320, 5.76) |
 | BUFx8_ASAP7_75t_SL | 3.32 (+11.16) | 2.06 (+3.35) | 0.69 (-6.92) | 1.04 (-8.57) | Y/A default cell_rise (320, 5.76) |
-| FAx1_ASAP7_75t_L | 1.94 (+21.55) | 3.73 (+273.92) | 0.95 (-7.66) | 1.64 (+93.18) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
-| FAx1_ASAP7_75t_R | 2.26 (+14.18) | 4.12 (+30.49) | 1.28 (+2.70) | 2.23 (+107.05) | SN/CI when (A * !B) fall_transition (5, 0.72) |
-| FAx1_ASAP7_75t_SL | 1.59 (+46.67) | 3.21 (+2777.53) | 0.67 (-9.57) | 1.19 (+80.52) | SN/B when (!A * !CI) cell_fall (320, 1.44) |
+| FAx1_ASAP7_75t_L | 1.94 (+21.55) | 3.73 (+273.92) | 0.95 (-7.66) | 1.64 (-6.39) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_R | 2.26 (+14.18) | 4.12 (+30.49) | 1.28 (+2.70) | 2.23 (+4.75) | SN/CI when (!A * !B) cell_fall (320, 0.72) |
+| FAx1_ASAP7_75t_SL | 1.59 (+46.67) | 3.21 (+2777.53) | 0.67 (-9.57) | 1.19 (-9.49) | SN/B when (!A * !CI) cell_fall (320, 1.44) |
 | INVx1_ASAP7_75t_L | 2.04 (-3.32) | 5.33 (+76.22) | 0.87 (-6.49) | 1.16 (-4.57) | Y/A default cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_R | 2.63 (+4.51) | 5.20 (+27.71) | 1.00 (+1.78) | 1.68 (+2.39) | Y/A default cell_fall (320, 0.72) |
 | INVx1_ASAP7_75t_SL | 1.63 (-5.49) | 5.08 (+250.33) | 0.79 (-11.48) | 1.17 (-9.12) | Y/A default cell_fall (320, 0.72) |
@@ -417,21 +417,21 @@ below -20.0            0
 0.0 to 0.2           230  ##
 0.2 to 0.5           392  ####
 0.5 to 1.0          1067  ###########
-1.0 to 2.0          3803  ########################################
-2.0 to 3.0          1404  ###############
-3.0 to 5.0             7  #
-5.0 to 10.0            0
+1.0 to 2.0          3807  ########################################
+2.0 to 3.0          1409  ###############
+3.0 to 5.0            19  #
+5.0 to 10.0            1  #
 10.0 to 20.0           0
-20.0 and above        22  #
+20.0 and above         0
 ```
 
 Only in the kit: FAx1_ASAP7_75t_R CON related_pin A default; FAx1_ASAP7_75t_R CON related_pin B default; FAx1_ASAP7_75t_R CON related_pin CI default; FAx1_ASAP7_75t_R SN related_pin A default; FAx1_ASAP7_75t_R SN related_pin B default; FAx1_ASAP7_75t_R SN related_pin CI default; FAx1_ASAP7_75t_R SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_R SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_R SN related_pin CON default; FAx1_ASAP7_75t_L CON related_pin A default; FAx1_ASAP7_75t_L CON related_pin B default; FAx1_ASAP7_75t_L CON related_pin CI default; FAx1_ASAP7_75t_L SN related_pin A default; FAx1_ASAP7_75t_L SN related_pin B default; FAx1_ASAP7_75t_L SN related_pin CI default; FAx1_ASAP7_75t_L SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_L SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_L SN related_pin CON default; FAx1_ASAP7_75t_SL CON related_pin A default; FAx1_ASAP7_75t_SL CON related_pin B default; FAx1_ASAP7_75t_SL CON related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin A default; FAx1_ASAP7_75t_SL SN related_pin B default; FAx1_ASAP7_75t_SL SN related_pin CI default; FAx1_ASAP7_75t_SL SN related_pin CON when (A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (A * !B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * B * !CI); FAx1_ASAP7_75t_SL SN related_pin CON when (!A * !B * CI); FAx1_ASAP7_75t_SL SN related_pin CON default.
 
 ## Against fresh ngspice
 
-Sign-off simulates each delay and slew table again at one grid point and at one point between grid points, and its report.json gives each item's `table_ps` (the table's value, interpolated between points) and `ngspice_ps`. Here ngspice is A and the table B, so the error is (table - ngspice) / |ngspice|. The report read 5606 delay and slew items and left out the 211 capacitance items, which give text only.
+Sign-off simulates each delay and slew table again at one grid point and at one point between grid points, and its report.json gives each item's `table_ps` (the table's value, interpolated between points) and `ngspice_ps`. Here ngspice is A and the table B, so the error is (table - ngspice) / |ngspice|. The report read 5456 delay and slew items and left out the 211 capacitance items, which give text only.
 
-Of `ngspice_ps` the greatest value is taken. For a `when` group both values are the same; for a default group they are the least and the greatest over the side states, and our default entry is the greatest of the states. On the 458 grid-point items whose two values differ, the median error is 0.21 % against the greatest and 8.02 % against the least.
+Of `ngspice_ps` the greatest value is taken. For a `when` group both values are the same; for a default group they are the least and the greatest over the side states, and our default entry is the greatest of the states. On the 456 grid-point items whose two values differ, the median error is 0.21 % against the greatest and 7.93 % against the least.
 
 Each item's `table_ps` was set beside our committed table: at a grid point the entry at its slew and load, between points the bilinear interpolation of the four entries around it. Sign-off's text gives the slew and load to four significant digits (184.3 fF for 184.32), so each is taken as the index value that rounds to it, or between points as the midpoint of two neighbouring index values. Values are counted equal within one part in 10^9, because sign-off interpolates at grid points too and its `table_ps` carries the rounding (14.810000000000002 for an entry of 14.81).
 
@@ -441,25 +441,25 @@ The scaled corner, tt_0p60, has no kit tables, so it stands here only, against s
 
 | corner | grid-point items | equal to our entry | between items | equal to our interpolation | bend items | equal to our table |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 756 | 756 | 756 | 756 | 48 | 48 |
-| ss | 756 | 756 | 756 | 756 | 66 | 66 |
-| ff | 756 | 756 | 756 | 756 | 36 | 36 |
+| tt | 756 | 756 | 756 | 756 | 0 | 0 |
+| ss | 756 | 756 | 756 | 756 | 0 | 0 |
+| ff | 756 | 756 | 756 | 756 | 0 | 0 |
 | tt_0p60 | 460 | 460 | 460 | 460 | 0 | 0 |
 
 | corner | kind | points | items | median, % | worst, % | worst item |
 |---|---|---|---:|---:|---:|---|
 | tt | delay | grid | 378 | 0.2062 | -4.58 | `MAJIxp5_ASAP7_75t_R/tt/delay/B-Y@(C&!A)/rise` |
 | tt | delay | between | 378 | 0.6350 | -5.77 | `NAND2xp5_ASAP7_75t_SL/tt/delay/A-Y@B/fall/between` |
-| tt | slew | grid | 378 | 0.1613 | +2.14 | `MAJIxp5_ASAP7_75t_R/tt/slew/B-Y@(C&!A)/rise` |
-| tt | slew | between | 378 | 0.3802 | -2.85 | `OAI21xp5_ASAP7_75t_R/tt/slew/B-Y@(A1&!A2)/rise/between` |
-| ss | delay | grid | 378 | 0.2272 | -3.70 | `FAx1_ASAP7_75t_L/ss/delay/A-SN@(!B&!CI)/rise` |
+| tt | slew | grid | 378 | 0.1610 | +2.14 | `MAJIxp5_ASAP7_75t_R/tt/slew/B-Y@(C&!A)/rise` |
+| tt | slew | between | 378 | 0.3784 | -2.85 | `OAI21xp5_ASAP7_75t_R/tt/slew/B-Y@(A1&!A2)/rise/between` |
+| ss | delay | grid | 378 | 0.2273 | -3.70 | `FAx1_ASAP7_75t_L/ss/delay/A-SN@(!B&!CI)/rise` |
 | ss | delay | between | 378 | 0.4663 | -4.94 | `NAND2xp5_ASAP7_75t_SL/ss/delay/A-Y/fall/between` |
-| ss | slew | grid | 378 | 0.1670 | -1.67 | `FAx1_ASAP7_75t_L/ss/slew/A-SN@(!B&!CI)/rise` |
-| ss | slew | between | 378 | 0.3818 | -28.83 | `FAx1_ASAP7_75t_R/ss/slew/CI-SN@(!A&B)/fall/between` |
+| ss | slew | grid | 378 | 0.1644 | -1.67 | `FAx1_ASAP7_75t_L/ss/slew/A-SN@(!B&!CI)/rise` |
+| ss | slew | between | 378 | 0.3818 | -2.68 | `NAND2xp5_ASAP7_75t_R/ss/slew/B-Y/rise/between` |
 | ff | delay | grid | 378 | 0.1999 | -4.15 | `FAx1_ASAP7_75t_R/ff/delay/A-SN@(!B&!CI)/rise` |
 | ff | delay | between | 378 | 1.0182 | -4.70 | `FAx1_ASAP7_75t_R/ff/delay/CI-SN@(A&B)/rise/between` |
 | ff | slew | grid | 378 | 0.1800 | +1.73 | `MAJIxp5_ASAP7_75t_L/ff/slew/B-Y@(C&!A)/rise` |
-| ff | slew | between | 378 | 0.4366 | -2.84 | `NAND2xp5_ASAP7_75t_R/ff/slew/B-Y@A/rise/between` |
+| ff | slew | between | 378 | 0.4374 | -2.84 | `NAND2xp5_ASAP7_75t_R/ff/slew/B-Y@A/rise/between` |
 | tt_0p60 | delay | grid | 230 | 0.5816 | +3.60 | `AOI22xp5_ASAP7_75t_SL/tt_0p60/delay/B1-Y@(!A1&A2&B2)/fall` |
 | tt_0p60 | delay | between | 230 | 0.5515 | +3.99 | `XOR2xp5_ASAP7_75t_L/tt_0p60/delay/A-Y/fall/between` |
 | tt_0p60 | slew | grid | 230 | 0.5373 | +3.91 | `AOI22xp5_ASAP7_75t_R/tt_0p60/slew/A1-Y@(A2&B2&!B1)/rise` |
@@ -524,12 +524,12 @@ below -20.0            0
 -3.0 to -2.0           0
 -2.0 to -1.0           1  #
 -1.0 to -0.5          27  ########
--0.5 to -0.2          84  ##########################
--0.2 to 0.0          131  ########################################
-0.0 to 0.2            91  ############################
+-0.5 to -0.2          84  #########################
+-0.2 to 0.0          132  ########################################
+0.0 to 0.2            89  ###########################
 0.2 to 0.5            37  ###########
 0.5 to 1.0             4  #
-1.0 to 2.0             2  #
+1.0 to 2.0             3  #
 2.0 to 3.0             1  #
 3.0 to 5.0             0
 5.0 to 10.0            0
@@ -548,8 +548,8 @@ below -20.0            0
 -3.0 to -2.0          12  ########
 -2.0 to -1.0          41  ##########################
 -1.0 to -0.5          48  ##############################
--0.5 to -0.2          39  #########################
--0.2 to 0.0           61  #######################################
+-0.5 to -0.2          40  #########################
+-0.2 to 0.0           60  ######################################
 0.0 to 0.2            63  ########################################
 0.2 to 0.5            56  ####################################
 0.5 to 1.0            48  ##############################
@@ -594,10 +594,10 @@ below -20.0            0
 -10.0 to -5.0          0
 -5.0 to -3.0           2  #
 -3.0 to -2.0          28  ########
--2.0 to -1.0         102  ############################
--1.0 to -0.5          50  ##############
--0.5 to -0.2         148  ########################################
--0.2 to 0.0           46  ############
+-2.0 to -1.0         102  ###########################
+-1.0 to -0.5          50  #############
+-0.5 to -0.2         149  ########################################
+-0.2 to 0.0           45  ############
 0.0 to 0.2             0
 0.2 to 0.5             0
 0.5 to 1.0             0
@@ -618,12 +618,12 @@ below -20.0            0
 -10.0 to -5.0          0
 -5.0 to -3.0           0
 -3.0 to -2.0           0
--2.0 to -1.0           5  ##
+-2.0 to -1.0           4  #
 -1.0 to -0.5          29  ##########
--0.5 to -0.2          84  ############################
--0.2 to 0.0          121  ########################################
-0.0 to 0.2            96  ################################
-0.2 to 0.5            37  ############
+-0.5 to -0.2          85  #############################
+-0.2 to 0.0          118  ########################################
+0.0 to 0.2           100  ##################################
+0.2 to 0.5            36  ############
 0.5 to 1.0             6  ##
 1.0 to 2.0             0
 2.0 to 3.0             0
@@ -637,18 +637,18 @@ ss slew at points between the grid, (table - ngspice) / |ngspice|, 378 items:
 
 ```
 (B - A) / |A|, % entries
-below -20.0            1  #
+below -20.0            0
 -20.0 to -10.0         0
 -10.0 to -5.0          0
 -5.0 to -3.0           0
 -3.0 to -2.0          11  #######
--2.0 to -1.0          50  ###############################
--1.0 to -0.5          28  #################
--0.5 to -0.2          46  ############################
--0.2 to 0.0           61  ######################################
-0.0 to 0.2            65  ########################################
+-2.0 to -1.0          50  ##############################
+-1.0 to -0.5          27  ################
+-0.5 to -0.2          51  ###############################
+-0.2 to 0.0           56  ##################################
+0.0 to 0.2            66  ########################################
 0.2 to 0.5            52  ################################
-0.5 to 1.0            53  #################################
+0.5 to 1.0            54  #################################
 1.0 to 2.0            11  #######
 2.0 to 3.0             0
 3.0 to 5.0             0
@@ -740,8 +740,8 @@ below -20.0            0
 -3.0 to -2.0          18  ############
 -2.0 to -1.0          51  #################################
 -1.0 to -0.5          33  #####################
--0.5 to -0.2          40  ##########################
--0.2 to 0.0           47  ##############################
+-0.5 to -0.2          41  ##########################
+-0.2 to 0.0           46  ##############################
 0.0 to 0.2            61  #######################################
 0.2 to 0.5            62  ########################################
 0.5 to 1.0            61  #######################################
@@ -851,7 +851,7 @@ below -20.0            0
 
 ## What was run and read
 
-`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 892735167663bd78d04d3335a004fb98e6a76d13 (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict OPEN, SHA-256 9185af833f2c011d52bcc86a9442435b2e8b5f45352c99911b172214c4036f2d). The fresh ngspice values are those of that sign-off run.
+`make diff` (`tclsh tcl/report.tcl report -out reports/diff.md -png build/diff`) wrote this report at commit 4ff357c47b0b90bf73d5c24954ba98f27ab6dbd9 (work tree modified). It simulates nothing: it reads the 72 committed libraries under `liberty/`, the kit's shipped files below, and sign-off's `build/signoff/udlibtk/report.json` (signoff 1.6c, verdict OPEN, SHA-256 bec701319e25c6e055539ddb5a4ef7be2118f31c807edacd5abf8a3b85f5fb67). The fresh ngspice values are those of that sign-off run.
 
 The same run plotted the histograms with gnuplot, one PNG per corner and table kind, under `build/diff/` (not committed): tt_cell_rise.png, tt_cell_fall.png, tt_rise_transition.png, tt_fall_transition.png, ss_cell_rise.png, ss_cell_fall.png, ss_rise_transition.png, ss_fall_transition.png, ff_cell_rise.png, ff_cell_fall.png, ff_rise_transition.png, ff_fall_transition.png.
 

@@ -6,8 +6,8 @@ Made by `make study` from two committed files, with no simulation:
 
 | file | made by | SHA-256 |
 |---|---|---|
-| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | 8309df142b98e2d8 |
-| `fits/study_delays.txt` | `make study-runs` (ngspice transients, 431fadc6c11f4c2885d07461e0cc496afd8e24af) | 0352220abedebe11 |
+| `fits/devices.txt` | `make fits` (ngspice DC sweeps, `templates/iv.sp`) | cd100755d476f844 |
+| `fits/study_delays.txt` | `make study-runs` (ngspice transients, a850e47fd5785b62490172cbb698dbdf199fb51f (work tree modified)) | 2839ed00b061a85e |
 
 The textbook is *Fundamentals of Modern VLSI Devices* (Taur and Ning, second edition). The
 project's copy ends at the start of Section 3.2.2, so the relations of Section 5.3 (Sensitivity
