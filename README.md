@@ -581,8 +581,8 @@ is not cached, runs it first (a second or so). What ngspice printed for the entr
 only once the points are in `build/cache`, which `make` fills for the tt cells (or `make
 characterise`, or this cell's `bin/udlibtk characterise` into `build/`); `-run` simulates the
 entry's points again whatever the cache holds. The output below comes from a run at commit
-532585d on this machine, with the cache that `make characterise` of the committed files
-filled. The 314-line deck is cut to its head and the point's block
+64f754b on this machine, with the cache that `make characterise` of the committed files
+filled. The 316-line deck is cut to its head and the point's block
 (`...` marks each cut), and paths are shown from the work tree. The test `readme-trace-example`
 runs the command above without `-run` and requires the cache keys, `.measure` lines and
 verdict printed here.
@@ -616,12 +616,12 @@ verdict printed here.
       cell XOR2xp5_ASAP7_75t_R at tt; pin Y, related_pin B, the timing group with no when (non_unate)
       cell_rise at index_1 (input_net_transition) 40 ps, point 4 of 7; index_2 (total_output_net_capacitance) 0.36 fF, point 1 of 7
       the entry is the greatest of its side states, and of a state's starts where it has several:
-      side state !A: point B_A0_3_0, started from the operating point, cache key c32dcaeee3db9a47bb7e967153ecf0dab3dfc2e003c525344a7be27193061df9
+      side state !A: point B_A0_3_0, started from the operating point, cache key 482d70de882623c446a1e923b0ba9aaff00c71f631b004a57740e5340c69d804
         .measure at deck line 302: meas tran cell_rise_Y trig v(B) val=0.35 rise=1 td=5.78128410132e-12 targ v(Y) val=0.35 rise=1 td=5.78128410132e-12
         ngspice printed: cell_rise_y         =  2.855177e-11 targ=  5.427634e-11 trig=  2.572457e-11
         (targ - trig) x 1e12 = 28.55177 ps
-      side state A: point B_A1_3_0, started from the operating point, cache key 04639d5b08f3a8dbfc176b88a20102c0a6291adee97d50eaed6af5b2a0d6c324
-        .measure at deck line 304: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36528621172e-10 targ v(Y) val=0.35 rise=1 td=3.36528621172e-10
+      side state A: point B_A1_3_0, started from the operating point, cache key 87e36b2996b494b820fa79e671d5170d0b3c9b01917a1ac6b0c98e1871d188a9
+        .measure at deck line 305: meas tran cell_rise_Y trig v(B) val=0.35 fall=1 td=3.36528621172e-10 targ v(Y) val=0.35 rise=1 td=3.36528621172e-10
         ngspice printed: cell_rise_y         =  1.810146e-11 targ=  3.745734e-10 trig=  3.564719e-10
         (targ - trig) x 1e12 = 18.10146 ps
       greatest: side state !A (B_A0_3_0)
