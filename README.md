@@ -116,6 +116,10 @@ has its row on the list.
   corner loads the models once and loops over side states and the slew x load grid in one
   `.control` block (`alterparam`, `reset`, `tran`, `meas`). Inputs follow the header's
   `normalized_driver_waveform` scaled to each slew; both output edges come from one transient.
+  Every output carries the point's load, so a table of a two-output cell holds when its other
+  output carries the same load. FAx1's SN arcs through CON (A, B or CI with the other two
+  unequal) are faster than the table when CON carries less than SN and slower when it carries
+  more.
   The edges stand 12 estimated output time constants apart and each point is checked to have
   settled within 1% of the rail; the maximum step is 1/80 of that time constant. Each point is
   cached under the SHA-256 of the deck that would simulate it alone and stored as it finishes,
@@ -336,9 +340,11 @@ names each corner with its file, operating conditions and SHA-256, the cells lef
 how many entries of each table kind came from each corner.
 
 `make envelope` writes `build/lib/udlibtk_FLAVOUR_envelope.lib` from the merged ss, tt and ff
-libraries of `make merge` and prints those counts. On the committed files every delay and
-slew entry comes from ss and every pin capacitance from ff; in R, 89 `rise_transition` and 57
-`fall_transition` entries are raised from a smaller index.
+libraries of `make merge` and prints those counts. On the committed files of commit ade3d3d
+it takes, in each flavour, all 3,087 entries of each delay and slew table kind from ss, and
+each of the 19 pins' capacitances from ff. The entries taken from a smaller index are, in R, L
+and SL, 181, 127 and 82 of `rise_transition`, 186, 132 and 62 of `fall_transition`, 0, 0 and
+64 of `cell_fall`, and 0, 0 and 1 of `cell_rise`.
 
 `make envelope-check` (`sta/envelope.tcl` in the `sta` shell) is the envelope's path check:
 on each flavour's mapped adder with `designs/adder4.sdc`, a fresh `sta` per library
@@ -784,15 +790,13 @@ Each names the run that made it; runs were on this session's machine (8 cores).
 - **The study's runs**: `make fits` ran 18 ngspice decks in about 9 s; `make study-runs`
   simulated 531 of its 648 points in 130 s on 4 cores (9 came from an earlier trial run and
   108 from the committed tt runs' cache).
-- **The envelope** (`make envelope` and `make envelope-check` at commit ce0915e, on the merged
-  files of the committed libraries): the three envelopes in 1.2 s, the path check of 20 paths
-  in each flavour (12 `sta` runs) in 1.0 s. Every delay and slew entry comes from ss and every
-  pin capacitance from ff; the entries raised from a smaller index are, in R, L and SL, 89, 49
-  and 37 of `rise_transition`, 57, 37 and 16 of `fall_transition`, and 0, 0 and 52 of
-  `cell_fall`. The envelope's margin over the latest corner runs from 0 ps (a[2] to sum[2],
-  one stage with no pin load after it) to 23.05 ps (R, cin to sum[3] fall), all of it from
-  ff's greater pin capacitance. With the planted fault the envelope falls short of ss and of
-  tt on all 60 paths (120 shortfalls), by up to 146.4 ps.
+- **The envelope** (`make envelope` and `make envelope-check` at commit ade3d3d, on the merged
+  files of the committed libraries): the three envelopes in 1.3 s, the path check of 20 paths
+  in each flavour (12 `sta` runs) in 1.0 s, with the counts of "The worst-case envelope"
+  above. The envelope's margin over the latest corner runs from 0 ps (a[2] to sum[2], one
+  stage with no pin load after it) to 23.03 ps (R, cin to sum[3] fall), all of it from ff's
+  greater pin capacitance. With the planted fault, at commit ce0915e, the envelope fell short
+  of ss and of tt on all 60 paths (120 shortfalls), by up to 146.4 ps.
 - **Sign-off with the fault**: `signoff run signoff/udlibtk.toml` (signoff 1.6c) in the work
   tree at commit c519c82, after `make rebuild`: `SIGNOFF PASS`, with faults 1 of 1
   (`envelope_keeps_faster`: the command exited with 2 and printed "the envelope is faster
