@@ -277,8 +277,8 @@ for DR-12 to DR-16; those below are assessed here from the failing case.
        the bound, all at BUFx8; INVx1 and NAND2xp5 stay within 0.28. The probe's miss,
        NAND2xp5 R A ``fall_transition`` at 320 ps and 0.36 fF, is 0.19 with the stack-node
        term. Not closed: 64 of the 147 arcs do not reproduce their own fitted values within
-       the bound, and scaled from 0.70 V FAx1's SN through CI misses its 0.55 V anchor by up
-       to 9.1 times at a bend of its measured table, which
+       the bound, and scaled from 0.70 V FAx1 R misses its 0.55 V anchor by up to 2.07 times
+       (CON through B with A high and CI low, ``rise_transition`` at 5 ps and 0.72 fF), which
        ``test:scale-fit-arcs-within-bound`` keeps.
      - ``scale-fit-files``, ``scale-fit-recovers``, ``scale-stages-*``; the scaled-table check
        (``make scalecheck``, ``fits/scalecheck_*.txt``)
